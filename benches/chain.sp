@@ -1,0 +1,24 @@
+* chain: the whole Commuta circuit waking up from power-down (architecture, "Benches and figures")
+* Source: 100 kOhm in each leg, common mode VDD/2, differential voff + 0.5 mV sin(2 pi 200 Hz (t - t_pd)
+* + sig_deg); voff and sig_deg come from the row. Run to t_pd + 7 ms. Post-processing: meas.chain.
+.include $ROOT/cells/core.spice
+.include $ROOT/cells/commuta.spice
+.include $ROOT/benches/bench_fixture.inc
+VCM cm 0 {vdd/2}
+VOFP sp cm {voff/2}
+VSIG sa sp SIN(0 0.5m 200 {tpd} 0 {sig_deg})
+VOFN sn cm {-voff/2}
+RSP sa inp 100k
+RSN sn inn 100k
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+tran 0.5u 7.1m 0 0.5u
+linearize
+let vout = v(outp) - v(outn)
+let vs = v(sa) - v(sp)
+let idd = -i(vdd)
+let vg = v(xdut.xcore.gp) - v(xdut.xcore.gn)
+wrdata chain.txt vout vs idd vg
+.endc

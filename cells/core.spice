@@ -1,0 +1,30 @@
+* core: the drawn core of Commuta (not drawn yet): CHin, CHfb, CHdsl, R_hp, the capacitor array,
+* the gate bias and Gm1 with its output chopper.
+* Chopper orientation (all three choppers and CHout switch on the same phases):
+*   CHin  A=INN B=INP -> Cin top plates TINP (to GP) / TINN (to GN): in P1 GP's capacitor sees INN.
+*         With Gm1+Gm2 inverting from GP to OUTP-OUTN this gives OUTP-OUTN = +(Cin/Cfb)(INP-INN).
+*   CHfb  A=OUTP B=OUTN -> Cfb top plates: in P1 OUTP feeds back to GP (negative feedback).
+*   CHdsl A=VDN B=VDP (through R_hp) -> Chp top plates: OUT gets +(Chp/Cfb)(VDP-VDN), so the
+*         inverting DSL integrator closes a negative loop and settles at VDP-VDN = -(Cin/Chp) voff.
+* R_hp, 1.1 MOhm a side (high_po 0.35 um x 1180 um): Chp's charge reaches the gates with the source's
+* time constant ((Rs + R_on) Cin = 1.13 us = R_hp Chp), so the offset-cancelling charges meet
+* (design-review R4).
+* R_fb, 11 MOhm a side (high_po 0.35 um x 11850 um), in series with CHfb: for the same reason the
+* feedback charge (Cfb) must arrive with the input's time constant (R_fb Cfb = 1.1 us). Without it every
+* chopper edge puts a spike of about 2 vout Cfb/Ctot on the gates, OUT rings by about twice the signal
+* for some 20 us, and the RRL, which sees that spike train demodulated as a DC, feeds a signal-sized
+* current back and takes 2-4 dB of gain (docs/failures.md). Its noise, 4kT R_fb, is divided by Cin/Cfb
+* at the input: 4 nV/rtHz.
+* Ports: INP INN OUTP OUTN O1P O1N FP FN VDP VDN VCMI P1 P1B P2 P2B RST NBIAS PD VDD VSS
+.subckt core INP INN OUTP OUTN O1P O1N FP FN VDP VDN VCMI P1 P1B P2 P2B RST NBIAS PD VDD VSS
+XCHIN INN INP TINP TINN P1 P1B P2 P2B VDD VSS chop_tg
+XRFBP OUTP OUTPR VSS sky130_fd_pr__res_high_po w=0.35 l=11850
+XRFBN OUTN OUTNR VSS sky130_fd_pr__res_high_po w=0.35 l=11850
+XCHFB OUTPR OUTNR TFBP TFBN P1 P1B P2 P2B VDD VSS chop_tg
+XRHPP VDP VDPR VSS sky130_fd_pr__res_high_po w=0.35 l=1180
+XRHPN VDN VDNR VSS sky130_fd_pr__res_high_po w=0.35 l=1180
+XCHDS VDNR VDPR THPP THPN P1 P1B P2 P2B VDD VSS chop_tg
+XCAP TINP TINN TFBP TFBN THPP THPN GP GN VSS capbank
+XINB GP GN VCMI RST VDD VSS inbias
+XGM1 GP GN O1P O1N FP FN P1 P1B P2 P2B NBIAS PD VDD VSS gm1
+.ends core

@@ -1,0 +1,166 @@
+"""meas.chain on synthetic chain.txt files with known answers."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")   # here and in the commands run
+import numpy as np  # noqa: E402
+import pytest  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from meas import chain  # noqa: E402
+from meas.io import MeasError, read_wrdata, write_wrdata  # noqa: E402
+
+T_PD, DT, A = 0.1e-3, 1e-6, 0.5e-3
+T0 = T_PD + 2e-3                     # window start
+
+
+def tone(t, deg=0.0):
+    return A * np.sin(2 * np.pi * 200 * (t - T_PD) + np.radians(deg))
+
+
+def square(t, amp, f=10e3, phase=0.3):
+    """Square wave of amplitude amp whose edges fall between samples."""
+    return amp * np.sign(np.sin(2 * np.pi * f * t + phase))
+
+
+def wave(gain=100.0, deg=0.0, out=None, t_end=T_PD + 7e-3, idd=None, vg=None):
+    """Columns of chain.txt: vout = gain * vs + out(t)."""
+    t = np.arange(int(round(t_end / DT)) + 1) * DT
+    vs = tone(t, deg)
+    return {"time": t, "vout": gain * vs + (out(t) if out else 0.0), "vs": vs,
+            "idd": idd(t) if idd else np.full_like(t, 28.5e-6),
+            "vg": vg(t) if vg else np.full_like(t, 1e-4)}
+
+
+def figures(cols, **kw):
+    return dict(chain.measure(cols["time"], cols["vout"], cols["vs"], cols["idd"], cols["vg"], **kw))
+
+
+@pytest.mark.parametrize("deg", [0, 90])
+@pytest.mark.parametrize("gain", [100, -100])
+@pytest.mark.parametrize("dc", [0.05, -0.05])
+def test_gain_and_sign_with_50mv_dc_at_out(gain, deg, dc):
+    f = figures(wave(gain, deg, lambda t: np.full_like(t, dc)))
+    assert f["gain_db"] == pytest.approx(40.0, abs=1e-3)
+    assert f["gain_sign"] == np.sign(gain)
+    assert f["track_err_pct"] == pytest.approx(100.0, abs=0.1)    # 50 mV against 100 * 0.5 mV
+    assert f["track_ac_pct"] < 0.01
+    assert f["out_dc_mv"] == pytest.approx(50.0, abs=1e-3)
+    assert f["out_dc_signed_mv"] == pytest.approx(1e3 * dc, abs=1e-3)
+
+
+@pytest.mark.parametrize("deg", [0, 90])
+@pytest.mark.parametrize("gain", [100, -100])
+@pytest.mark.parametrize("first,second", [(0.05, -0.05), (-0.05, 0.05)])
+def test_dc_step_at_out_in_both_orders(gain, deg, first, second):
+    # two tone periods in the window, the step after the first: each DC spans whole periods; the
+    # boxcar turns the step into a 100 us ramp, which moves G by up to 2 % (0.17 dB) at 90 deg and
+    # track_err by up to 4 %
+    step = T0 + 5e-3
+    f = figures(wave(gain, deg, lambda t: np.where(t < step, first, second), t_end=T0 + 10e-3))
+    assert f["gain_db"] == pytest.approx(40.0, abs=0.2)
+    assert f["gain_sign"] == np.sign(gain)
+    assert 99.0 < f["track_err_pct"] < 105.0
+    assert f["out_dc_mv"] < 1.0
+
+
+def test_gain_50_reads_34_db():
+    f = figures(wave(50))
+    assert f["gain_db"] == pytest.approx(20 * np.log10(50), abs=1e-3)   # 33.98, not 40
+    assert f["track_err_pct"] < 0.01
+
+
+@pytest.mark.parametrize("deg", [0, 90])
+def test_offset_2p5mv_at_out(deg):
+    f = figures(wave(100, deg, lambda t: np.full_like(t, 2.5e-3)))
+    assert f["track_err_pct"] == pytest.approx(5.0, abs=0.01)
+    assert f["track_ac_pct"] < 0.01
+    assert f["out_dc_mv"] == pytest.approx(2.5, abs=1e-4)
+    assert f["out_dc_signed_mv"] == pytest.approx(2.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("t_end", [T_PD + 7e-3, T_PD + 7e-3 + 37e-6])   # end on and off a clock edge
+def test_ripple_of_a_10khz_square(t_end):
+    amp = 1e-3
+    f = figures(wave(100, 0, lambda t: square(t, amp), t_end=t_end))
+    assert f["ripple_mvpk"] == pytest.approx(1e3 * 4 / np.pi * amp, rel=1e-3)
+    assert f["gain_db"] == pytest.approx(40.0, abs=1e-3)     # the boxcar removes the ripple
+    assert f["track_err_pct"] < 0.01
+
+
+def test_ripple_ignores_20khz():
+    f = figures(wave(100, 0, lambda t: 1e-3 * np.sin(2 * np.pi * 20e3 * t + 0.4)))
+    assert f["ripple_mvpk"] < 1e-6
+
+
+def bump(t, at, height, width=300e-6):
+    return np.where(np.abs(t - at) < width / 2, height, 0.0)
+
+
+@pytest.mark.parametrize("first,second", [(1e-3, -2e-3), (-2e-3, 1e-3), (2e-3, -1e-3), (-1e-3, 2e-3)])
+def test_track_err_picks_the_larger_error(first, second):
+    # bumps centred on zero crossings of vs_f (tone at 0 deg, boxcar delay 50 us) leave G alone
+    t1, t2 = T_PD + 2.5e-3 + 50e-6, T_PD + 5e-3 + 50e-6
+    f = figures(wave(100, 0, lambda t: bump(t, t1 + 50e-6, first) + bump(t, t2 + 50e-6, second)))
+    assert f["track_err_pct"] == pytest.approx(100 * 2e-3 / (100 * A), rel=0.01)   # 4 %, not 2 %
+
+
+def test_idd_is_the_window_mean():
+    f = figures(wave(idd=lambda t: 28.5e-6 + square(t, 5e-6) + np.where(t < T0, 1e-3, 0.0)))
+    assert f["idd_ua"] == pytest.approx(28.5, abs=1e-3)   # the wake-up before the window is left out
+
+
+@pytest.mark.parametrize("pos,neg", [(20e-3, -30e-3), (30e-3, -20e-3)])
+def test_gate_spike_picks_the_larger_edge(pos, neg):
+    def vg(t):   # 2-sample spikes at both clock edges, +pos at one, neg at the other
+        ph = np.round(t / DT).astype(int) % 100
+        return 1e-4 + np.where(ph < 2, pos, 0.0) + np.where((ph >= 50) & (ph < 52), neg, 0.0)
+    f = figures(wave(vg=vg))
+    mean_shift = 2 * (pos + neg) / 100
+    want = max(abs(pos - mean_shift), abs(neg - mean_shift))
+    assert f["gate_spike_mv"] == pytest.approx(1e3 * want, rel=1e-6)
+
+
+def test_window_shorter_than_required_fails():
+    with pytest.raises(MeasError, match="window not covered"):
+        figures(wave(t_end=T_PD + 6e-3))                            # 4 ms of window, one period is 5 ms
+    with pytest.raises(MeasError, match="window not covered"):
+        figures(wave(), min_periods=2)
+
+
+def test_no_tone_in_vs_fails():
+    cols = wave()
+    cols["vs"] = np.zeros_like(cols["vs"])
+    with pytest.raises(MeasError, match="no tone"):
+        figures(cols)
+
+
+def test_cli_prints_the_figures_only(tmp_path):
+    cols = wave(100, 90, lambda t: 2.5e-3 + square(t, 1e-3))
+    write_wrdata(tmp_path / "chain.txt", cols)
+    assert read_wrdata(tmp_path / "chain.txt", ("vout",))["vout"] == pytest.approx(cols["vout"], abs=1e-10)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, "-m", "meas.chain"], cwd=ROOT, env=env, capture_output=True,
+                       text=True, timeout=60)
+    assert r.returncode == 0, r.stderr
+    lines = r.stdout.splitlines()
+    assert all(re.fullmatch(r"\w+ = \S+", ln) for ln in lines)
+    got = {k: float(v) for k, v in (ln.split(" = ") for ln in lines)}
+    assert list(got) == ["gain_db", "track_err_pct", "ripple_mvpk", "idd_ua", "gain_sign",
+                         "track_ac_pct", "out_dc_mv", "out_dc_signed_mv", "gate_spike_mv"]
+    assert got["gain_db"] == pytest.approx(40.0, abs=1e-3)
+    assert got["track_err_pct"] == pytest.approx(5.0, abs=0.01)
+    assert got["ripple_mvpk"] == pytest.approx(4 / np.pi, rel=1e-3)
+    assert got["idd_ua"] == pytest.approx(28.5, rel=1e-6)
+
+
+def test_cli_overrides_move_the_window(tmp_path):
+    # the same file read with t_pd = 1 ms: the window starts 0.9 ms later and no longer covers 5 ms
+    write_wrdata(tmp_path / "chain.txt", wave())
+    r = subprocess.run([sys.executable, "-m", "meas.chain", str(tmp_path), "--t-pd", "1e-3"],
+                       cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert r.returncode != 0 and "window not covered" in r.stderr and r.stdout == ""
