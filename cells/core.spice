@@ -15,12 +15,15 @@
 * for some 20 us, and the RRL, which sees that spike train demodulated as a DC, feeds a signal-sized
 * current back and takes 2-4 dB of gain (docs/failures.md). Its noise, 4kT R_fb, is divided by Cin/Cfb
 * at the input: 4 nV/rtHz.
+* During RST, chopgate closes all four switches of CHin and CHfb (no capacitor keeps a differential
+* charge at the release; the gate reset opens first, then chopping resumes).
 * Ports: INP INN OUTP OUTN O1P O1N FP FN VDP VDN VCMI P1 P1B P2 P2B RST NBIAS PD VDD VSS
 .subckt core INP INN OUTP OUTN O1P O1N FP FN VDP VDN VCMI P1 P1B P2 P2B RST NBIAS PD VDD VSS
-XCHIN INN INP TINP TINN P1 P1B P2 P2B VDD VSS chop_tg
+XCHG P1 P2 RST P1R P1RB P2R P2RB VDD VSS chopgate
+XCHIN INN INP TINP TINN P1R P1RB P2R P2RB VDD VSS chop_tg
 XRFBP OUTP OUTPR VSS sky130_fd_pr__res_high_po w=0.35 l=11850
 XRFBN OUTN OUTNR VSS sky130_fd_pr__res_high_po w=0.35 l=11850
-XCHFB OUTPR OUTNR TFBP TFBN P1 P1B P2 P2B VDD VSS chop_tg
+XCHFB OUTPR OUTNR TFBP TFBN P1R P1RB P2R P2RB VDD VSS chop_tg
 XRHPP VDP VDPR VSS sky130_fd_pr__res_high_po w=0.35 l=1180
 XRHPN VDN VDNR VSS sky130_fd_pr__res_high_po w=0.35 l=1180
 XCHDS VDNR VDPR THPP THPN P1 P1B P2 P2B VDD VSS chop_tg

@@ -1,0 +1,33 @@
+# Commuta: build, tests and sign-off. `make help` lists the targets.
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all help test chain signoff clean
+
+all: rtl
+
+help:
+	@echo "make rtl      build the sequencer image that the benches load (build/rtl/commuta_seq_cosim.vvp)"
+	@echo "make test     measurement, noise-folding and sequencer tests"
+	@echo "make chain    the main job: the chain bench at tt (signoff sim) and a PNG of the wake-up in build/"
+	@echo "make signoff  signoff run on every configuration in signoff/ (the last line is the verdict)"
+	@echo "make seq      the sequencer's self-checking Icarus bench and reset test"
+
+include rtl/rtl.mk
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	bash tests/seq/test_bench_catches.sh
+	bash tests/seq/test_seq_sh.sh
+
+chain: rtl
+	signoff sim signoff/commuta.toml chain --corner tt
+	$(PYTHON) scripts/plot_wake.py build/signoff/commuta.sim.chain/spec/chain build/chain_wake.png
+
+signoff: rtl
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+clean:
+	rm -rf build spec
