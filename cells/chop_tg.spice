@@ -5,7 +5,7 @@
 * injected charge is common-mode by construction; what is left is its voltage dependence and mismatch.
 *
 * Sizes: nfet W=8 L=0.15. At ss_cold (1.62 V, -40 C) the pfet is nearly off at mid-rail and the nfet
-* carries the gate: W=8 gives R_on = 13 kOhm at 0.81 V against the 20 kOhm budget (W=6 gave 19.7k, no
+* carries the gate: W=8 gives R_on = 13.5 kOhm at 0.81 V against the 20 kOhm budget (W=6 gave 19.7k, no
 * margin; W=2 gave 107k). pfet W=4 (half the nfet) covers the upper rail with the same charge scale.
 * Dummies are half-size (the main channel charge splits about half to each side), drain and source on
 * Y/Z, gated by the complement of the main device's gate so they take back charge on the same edge.

@@ -2,24 +2,26 @@
 *   d(VDP-VDN)/dt = -(gm/C)(OUTP-OUTN), C = 135 pF a side (MOS), gm/C = 0.31 /s slow, about 500 /s FAST.
 *   Integrating nodes XP/XN (the buffers' inputs); VDP/VDN are the buffered copies.
 *
-* Integrator: pfet input pair (MA on OUTP, MB on OUTN) in weak inversion, nfet diode loads of 20 units.
-* Each side of XP/XN gets a sourcing copy and a sinking copy of opposite branches, 1 unit each (1/20):
-*   XP: source copy of I(MA), sink copy of I(MB)   -> falls when OUTP > OUTN (the inverting sign)
-*   XN: source copy of I(MB), sink copy of I(MA)
+* Integrator: nfet input pair (MA on OUTP, MB on OUTN) in weak inversion, pfet diode loads of 20 units.
+* Each of XP/XN gets a sourcing copy and a sinking copy of opposite branches, 1 unit each (1/20):
+*   XP: source copy of I(MB), sink copy of I(MA)   -> falls when OUTP > OUTN (the inverting sign)
+*   XN: source copy of I(MA), sink copy of I(MB)
 * The copies do not feed XP/XN directly: each enters the source of a cascode splitter of 40 equal units,
 * one unit to the integrating node, 39 to a rail (dump). So in slow mode XP/XN get 1/40 of the copy.
 * FAST (high): the tail grows from 1 to 40 units and the 39 dump units are turned off (their gates go to the
 * rail), so the one unit passes the whole copy: 40 x 40 = 1600 times the slow gm, and nothing switches
 * on XP/XN itself.  gm per the transfer above = gm(MA) * (1/20) * (1/40 slow or 1 FAST).
-* Tail unit 1.25 nA (PREF: 50 nA into 40 units): slow gm = 0.625n/(n*Ut) /20 /40 = about 20 pS.
-* Common mode of XP/XN: a pfet four-input pair compares (VDP+VDN)/2 with (OUTP+OUTN)/2 and adds equal
+* Tail unit about 1 nA (42 nA into 40 units): slow gm/C = 0.35 /s, FAST 550 /s at tt (dsl_tb, schematic).
+* FAST slew of the main pair is limited to its copy current (about 0.05 V/ms); a FAST-only booster with a
+* dead zone of about 80 mV at OUT adds up to 50 nA a side beyond it (see the booster below).
+* Common mode of XP/XN: an nfet four-input pair compares (VDP+VDN)/2 with a local VDD/2 and adds equal
 * currents to both sourcing (I_L) and both sinking (I_R) splitter inputs, so it is divided alike.
 * RST: one transmission gate between XP and XN (its junctions sit on both nodes alike; its channel
 * charge splits evenly), the CM loop holds the common mode.
 * Leakage (design-review R7): XP and XN carry the same devices: one pfet and one nfet splitter unit, the
 * MOS capacitors, a buffer input gate and one side of the RST gate each.
 * Buffers: 5-transistor followers, nfet_01v8_lvt pair so the input reaches CM - 0.3 V at 1.62 V, -40 C;
-* tail 0.7 uA from NBIAS (sources and sinks up to 0.7 uA; R_out about 1/gm = 0.1 MOhm).
+* tail 0.65 uA from NBIAS (sources and sinks up to that; R_out about 1/gm = 0.1 MOhm).
 * PD high: NBIAS is cut from every gate here and the gates go to the rails; outputs float.
 * Every MOSFET carries ad/as = 0.29*W um^2, pd/ps = 2*(W+0.29) um per finger (times m for m>1).
 
@@ -38,9 +40,9 @@ XGN1 NBIAS pdb gn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XGN2 NBIAS PD gn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGN3 gn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- integrator reference: NBIAS (W=2 L=4 -> 1 uA) scaled by W/L 1/24 -> about 44 nA (L=20 gave
+* ---- integrator reference: NBIAS (W=2 L=4 -> 1 uA) scaled by W/L 1/24 (W=0.42 L=20, the longest bin) -> about 42 nA (W=0.5 gave
 *      gm/C = 0.39 /s slow and 600 /s FAST at tt: 24 % high) ----
-XMNB vbp gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=24 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNB vbp gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet diode of 40 units W=1 L=4: 1.25 nA a unit
 XPREF vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the same 50 nA into an nfet diode of 40 units: vbn, 1.25 nA a unit
@@ -78,13 +80,21 @@ XNB1 snn nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * ---- common-mode loop: nfet four-input pair, tail 1 unit (slow) + 39 (FAST) ----
 *      I_L (gates VDP, VDN) rises with the outputs' CM: its copy is sunk from both nfet splitter inputs;
-*      I_R (gates OUTP, OUTN) falls then: its copy is sourced into both pfet splitter inputs.
+*      I_R (gates on the local VDD/2, vcml) falls then: its copy is sourced into both pfet splitter inputs.
 XMCT1 tc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCT2 tc gf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=39 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCT2 tc gf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=799 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC1 nl VDP tc VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC2 nl VDN tc VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC3 nr OUTP tc VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC4 nr OUTN tc VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC3 nr vcml tc VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC4 nr vcml tc VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VDD/2 for the CM loop: two equal long pfet diodes, bulks on their sources, a few nA; PD opens it.
+* (OUT's own common mode served first, but during RST and wake-up OUT swings to the rails and one
+* of the two sensing devices turned off: the outputs' CM went to 1.38 V and drifted for milliseconds.)
+XMV0 vt gn_pu VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMV1 vcml vcml vt vt sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV2 VSS VSS vcml vcml sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV3 gn_pu pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV4 gn_pu pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPLD nl nl VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPRD nr nr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPR1 spp nr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -149,5 +159,39 @@ XB2N VDN VDN tbn VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58
 XBMN bmn bmn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XBON VDN bmn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCBN VDN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* ---- FAST slew booster with a dead zone (FAST only): a second nfet pair (W=4 L=1, weak inversion)
+*      with a 0.5 uA tail; each branch current is copied 1:1 and 0.9 of the tail is taken off it
+*      (W=1.8 against the tail's W=2, both L=8 on NBIAS). Only the excess, once one branch carries more
+*      than 0.9 of the tail (|OUTP-OUTN| beyond about 80 mV), flows into an nfet diode and is mirrored
+*      onto the integrating nodes: up to 50 nA, 0.37 V/ms on 135 pF. Inside the dead zone the booster
+*      adds no gain, so the servo's small-signal corner stays the one of the main pair.
+*      Signs as the main pair: OUTP > OUTN sinks from XP and sources into XN.
+XQT tq gn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQTS tq2 FAST tq VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQA qa OUTP tq2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQB qb OUTN tq2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQAD qa qa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQBD qb qb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQAC ra qa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQBC rb qb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQAZ ra gn VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=8 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XQBZ rb gn VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=8 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* the excess: nfet diodes (conduct only when the copy beats the dead-zone sink)
+XQAE ra ra VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQBE rb rb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sinks: excess of A from XP, excess of B from XN
+XQAS XP ra VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQBS XN rb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sources: excess of A into XN, excess of B into XP (through pfet mirrors)
+XQAM ua ra VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQBM ub rb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQAU ua ua VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQBU ub ub VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQAO XN ua VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQBO XP ub VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* slow mode: the source mirrors' gates held at VDD, so the low-Vt outputs leak nothing into XP/XN
+XQAP ua FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XQBP ub FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends dsl

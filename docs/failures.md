@@ -1,0 +1,43 @@
+# Design failures met, with cause and fix
+
+Each entry: what was seen, in which run, the cause, the fix. Runs named "hand run" are ngspice runs
+of a bench deck with the kit's models included by hand (scratch decks, not committed), at tt.
+
+## 1. Gm1's output common mode collapsed (first operating point)
+Seen: hand run of bias + gm1 + gm2 at tt, static choppers: O1P/O1N at 0.13 V, the NMOS cascodes in
+triode. Cause: the CMFB1 loop steered the PMOS top sources, whose range could not absorb the ratio
+error between the PMOS tail (at 0.35 V of Vsd against its reference's 1.07 V) and the NMOS fold
+sinks. Fix: the top sources and the tail come from one PMOS reference; CMFB1 steers a part of the
+NMOS fold sinks (XMS3/XMS4 on NCM) instead; VCN and VCP references re-sized for 0.3 V margins.
+
+## 2. Gm2's output common mode at 0.04 V
+Seen: same bench, after raising Gm1's tail: OUT at 0.04 V. Cause: Gm2's NMOS (W=5) took 4 µA at
+CMFB1's level while the PMOS loads could give only 4.7 x CMFB2's diode current. Fix: Gm2 NMOS back
+to W=3, loads W=18 (range about 7 µA against 3 µA).
+
+## 3. The RRL servoed the signal away (gain 33-37.6 dB)
+Seen: hand runs of the chain deck at tt, voff = 0: gain 36-37.6 dB, and 40 dB with the RRL removed.
+Causes, two: (a) the RRL's integrating MOS capacitor XCI had its drain, not its gate, on INT (gate on
+VSS), so INT had about 0.3 pF instead of 40 pF and the integrator was about 100 times too fast: an
+.ac of the rrl block showed an integrator gain of 95 at 100 Hz against 0.7 designed; the loop then
+tracked the 200 Hz signal through CHsns and CHout. (b) the RRL's reference IR (a 0.6 nA diode) was
+dragged 0.24 V by INT during RST, so at the release Gm3 sat at its limit and put 2.4 mV of offset on
+the gates (370 mV of ripple decaying over 2 ms). Fix: XCI's gate on INT; IR made 100 times stiffer
+(W=200 L=4 at 60 nA, the same current density as the mirror's diode). After both: 40.18 dB,
+track_err 0.30%, ripple 0.12 mV (voff = 0).
+
+## 4. Gain 0.4 dB low from the source resistance, spikes at every chopper edge
+Seen: hand run without a feedback resistor: gain 39.60 dB, track_err 0.72%, and OUT spikes of about
+twice the signal after each chopper edge. Cause: the input's charge reaches the gates through
+(Rs + R_on) Cin = 1.1 us while Cfb's came at once (review case 4 of the second review, and the same
+mechanism as design-review R4 for Chp). Fix: R_fb = 11 MOhm (high_po) in series with CHfb, so
+R_fb Cfb matches (Rs + R_on) Cin: gain 40.18 dB, track_err 0.30% in the same bench. The main loop's
+Miller capacitors went from 1 pF to 3 pF to keep the loop's crossover below R_fb Cfb's pole.
+
+## 5. The sequencer's image did not load in a hand-built run
+Seen: a hand run with a .vvp built without the wrapper as the only top: ngspice printed
+"mismatched XSPICE/co-simulator input counts: 12/0" and the outputs sat at out_undef (VDD/2),
+half-enabling RST and FAST. Cause: the image must have commuta_seq_cosim as its only top module
+(rtl/rtl.mk builds it with -s). Fix: the benches load only build/rtl/commuta_seq_cosim.vvp from
+`make rtl`. A missing image makes ngspice hang rather than fail (found by the sequencer's helper run):
+the sign-off's time-out ends such a run, as a failure.
