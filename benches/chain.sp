@@ -15,10 +15,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 tran 0.5u 7.1m 0 0.5u
-linearize
-let vout = v(outp) - v(outn)
-let vs = v(sa) - v(sp)
-let idd = -i(vdd)
+* integrals on the simulator's own time points, so that the uniform grid keeps every charge packet
+* of the chopper edges (sampling the waveforms themselves at 0.5 us loses part of them)
 let vg = v(xdut.xcore.gp) - v(xdut.xcore.gn)
+let vo_i = integ(v(outp) - v(outn))
+let vs_i = integ(v(sa) - v(sp))
+let qdd = integ(-i(vdd))
+linearize vo_i vs_i qdd vg
+let vout = deriv(vo_i)
+let vs = deriv(vs_i)
+let idd = deriv(qdd)
 wrdata chain.txt vout vs idd vg
 .endc

@@ -14,7 +14,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 tran 0.5u 3.1m 0 0.5u
-linearize
-let vout = v(outp) - v(outn)
+* the integral on the simulator's own time points keeps every charge packet on the uniform grid
+let vo_i = integ(v(outp) - v(outn))
+linearize vo_i
+let vout = deriv(vo_i)
 wrdata quiet.txt vout
 .endc

@@ -15,8 +15,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 tran 1u 12.1m 0 1u
-linearize
-let vpin = v(inp) - v(inn)
-let iin = (v(sa) - v(inp)) / 100k
+* the input current comes in packets of about 1 us at each chopper edge: sampling it on a 1 us grid
+* lost most of their charge (13.7 MOhm instead of 4.8), so the charge and the voltage's integral
+* are taken on the simulator's own time points and differentiated on the uniform grid
+let qin = integ((v(sa) - v(inp)) / 100k)
+let vpi = integ(v(inp) - v(inn))
+linearize qin vpi
+let iin = deriv(qin)
+let vpin = deriv(vpi)
 wrdata zin.txt vpin iin
 .endc

@@ -10,7 +10,7 @@
 * No self-biased loop: nothing needs a start-up circuit.
 .subckt bias IBIAS PD NBIAS PBIAS VCMI VCMO VDD VSS
 * PD complement (logic enters through the IP's own inverters)
-XIP0 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP0 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN0 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * input diode: the reference device of every NMOS mirror (W=2 L=4: moderate inversion at 1 uA,
 * long L for matching and output resistance)
@@ -23,13 +23,13 @@ XMNPD NBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 p
 * PMOS reference: 1 uA from one NMOS unit into a W=8 L=2 PMOS diode (Vsg about 1.0 V at tt)
 XMN1 PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMPPD PBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPPD PBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * VCMI: 0.5 uA (PMOS W=4 L=2, half the reference) into a wide NMOS diode in weak inversion
 XMP2 VCMI PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2 VCMI VCMI VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 * VCMO = VDD/2: two identical PMOS diodes, each bulk on its own source (no body effect difference);
 * PD opens the stack through XMPS (W=2: its drop is negligible at nA)
-XMPS VT PD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS VT PD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPA VCMO VCMO VT VT sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB VSS VSS VCMO VCMO sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

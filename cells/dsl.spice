@@ -42,7 +42,11 @@ XGN3 gn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 
 * ---- integrator reference: NBIAS (W=2 L=4 -> 1 uA) scaled by W/L 1/24 (W=0.42 L=20, the longest bin) -> about 42 nA (W=0.5 gave
 *      gm/C = 0.39 /s slow and 600 /s FAST at tt: 24 % high) ----
-XMNB vbp gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* (four L=5 in series: at ss and -40 C the models' 8-20 um bin stopped the transient)
+XMNBA vbp gn nb1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNBB nb1 gn nb2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNBC nb2 gn nb3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNBD nb3 gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pfet diode of 40 units W=1 L=4: 1.25 nA a unit
 XPREF vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the same 50 nA into an nfet diode of 40 units: vbn, 1.25 nA a unit
@@ -129,13 +133,14 @@ XKPDN VSS gcp spn VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=39 ad=1.16 as=1.16 pd=8.
 XKNXN XN vcn snn VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKNDN VDD gcn snn VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=39 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- integrating capacitors, about 135 pF a side: nfet_01v8_lvt (S/D/B on VSS, W=20 L=20, 19 x 400 um^2)
+* ---- integrating capacitors, about 135 pF a side: nfet_01v8_lvt (S/D/B on VSS, W=20 L=8, 48 x 160 um^2; L=20 sat in the models' 8-20 um bin, which stopped
+*      the transient at ss and -40 C)
 *      in parallel with pfet_01v8_lvt (S/D/B on VDD, W=20 L=8 (its longest bin), 48 x 160 um^2). Low-Vt so
 *      that both are inverted at mid-rail and one of them over the whole CM +- 0.3 V range at 1.62 V, -40 C
 *      (pfet_01v8 needs 1.0 V of Vsg there). Gate current is off in these models (igcmod=0). ----
-XCNP VSS XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 m=19 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCNP VSS XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCPP VDD XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCNN VSS XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 m=19 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCNN VSS XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCPN VDD XN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ---- RST: one transmission gate XP-XN (nfet 0.42/0.5, pfet 0.42/0.5), even channel charge ----

@@ -10,13 +10,13 @@
 * Ports: GP GN O1P O1N FP FN P1 P1B P2 P2B NBIAS PD VDD VSS
 .subckt gm1 GP GN O1P O1N FP FN P1 P1B P2 P2B NBIAS PD VDD VSS
 * ---- PD complement (full-swing logic from the top level's inverters)
-XIP0 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP0 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN0 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- local PMOS reference: 1 uA from one NBIAS unit into a W=8 L=2 PMOS diode
 XMB1 PB NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMB2PD PB PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2PD PB PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- tail: 15 x the reference (W=120 L=2), about 12 uA at its low Vsd; 6 uA a side gives gm1 about
 * 100 uS (gm/Id about 17
@@ -52,19 +52,22 @@ XMU1 YP PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.3
 XMU2 YN PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * ---- CHout, PMOS half: P1 straight (YP->ZP, YN->ZN), P2 crossed; PMOS switches near VDD (Vsg 1.5 V)
-XD1 YP P1B ZP VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD2 YN P1B ZN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD3 YP P2B ZN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD4 YN P2B ZP VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD1 YP P1B ZP VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2 YN P1B ZN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD3 YP P2B ZN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD4 YN P2B ZP VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- PMOS cascodes (2 uA, W=16 L=1), gate VCP
 XMD1 O1P VCP ZP VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMD2 O1N VCP ZN VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * ---- cascode gate references, 0.5 uA each (half an NBIAS unit: W=1 L=4)
-* VCN: a long narrow NMOS diode (W=0.42 L=20, strong inversion) puts VCN about 0.6 V above the cascodes' source level, so the
+* VCN: a long narrow NMOS diode (W=0.42, L=16 as two in series, strong inversion) puts VCN about 0.6 V above the cascodes' source level, so the
 * fold nodes sit near 0.35 V: the sinks stay saturated and Gm3's NMOS pair fits under them
-XMB3 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* (two L=8 devices in series on one gate, an L=16 diode: at ss and -40 C the model bin of L=20 left the
+* operating point singular at this device's source in power-down)
+XMB3A VCN VCN VCNM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3B VCNM VCN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMB4 VCN PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB4PD VCN PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * VCP: a long narrow PMOS diode from VDD (W=0.42 L=8) puts VCP near 0.4 V, so the top sources keep
@@ -85,7 +88,7 @@ XMF4 VDD VREF1 CF2 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4
 XMF5 CF1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF6 CF2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF7 PCM PCM VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMF7PD PCM PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF7PD PCM PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF8 NCM PCM VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF9 NCM NCM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF9PD NCM PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -6,7 +6,7 @@
 * Budget (tt): 2 x 3 uA + CMFB2 1 uA.
 * Ports: O1P O1N OUTP OUTN NBIAS PD VDD VSS
 .subckt gm2 O1P O1N OUTP OUTN NBIAS PD VDD VSS
-XIP0 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP0 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN0 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- common-source devices: W=3 L=1, about 3 uA (6 x the CMFB1 replica W=0.5 L=1 at 0.5 uA, plus
@@ -27,7 +27,7 @@ XCC1 O1P OUTN sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 XCC2 O1N OUTP sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * ---- VDD/2 for CMFB2: two equal long PMOS diodes, bulks on their sources, a few nA; PD opens it
-XMR0 VT2 PD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR0 VT2 PD VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR1 VCM2 VCM2 VT2 VT2 sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR2 VSS VSS VCM2 VCM2 sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -40,5 +40,5 @@ XMF4 PCM2 VCM2 CF2 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4
 XMF5 CF1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF6 CF2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF7 PCM2 PCM2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF7PD PCM2 PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF7PD PCM2 PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gm2

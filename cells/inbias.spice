@@ -6,7 +6,7 @@
 * takes back the channel charge. Both sides are identical, so the injection is common mode; the differential
 * part is mismatch only (budget 1 fC).
 .subckt inbias GP GN VCMI RST VDD VSS
-XIP0 RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP0 RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN0 RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * pseudo-resistors, W=0.42 L=2 (small junctions, small leakage)
 XPA1 GP GP MP MP sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -10,20 +10,24 @@
 * Ports: OUTP OUTN FP FN P1 P1B P2 P2B FAST RST NBIAS PD VDD VSS
 .subckt rrl OUTP OUTN FP FN P1 P1B P2 P2B FAST RST NBIAS PD VDD VSS
 * ---- logic complements (full-swing inputs from the top level's inverters)
-XIP0 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP0 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN0 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIP1 RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP1 RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN1 RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- sense chopper: OUT demodulated into the integrator's gates SP/SN (P1 straight)
 XCH OUTP OUTN SP SN P1 P1B P2 P2B VDD VSS chop_tg
 
-* ---- nA reference: 1/24 of a unit from NBIAS (W=0.42 L=20, the longest binned L) into a wide NMOS
+* ---- nA reference: 1/24 of a unit from NBIAS (W=0.42, L=20 as four L=5 in series: at ss and -40 C the
+* models' 8-20 um bin stopped the transient) into a wide NMOS
 * diode (W/L = 20) in weak
 * inversion; devices of W/L = 0.3 on its gate then carry about 1/66 of that (about 0.6 nA)
-XMR1 NA NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMR1A NA NBIAS NR1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMR1B NR1 NBIAS NR2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMR1C NR2 NBIAS NR3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMR1D NR3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMR2 NA NA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2PD NA PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMR2PD NA PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMR3 NW NA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR4 NW NW VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMR4PD NW PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -37,8 +41,8 @@ XMI4 INT IA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58
 XMI5 CI NW VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMI6 CF NW VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMI7 CI FAST CF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* C_i = 40 pF of NMOS gate capacitance (W=240 L=20 in 12 fingers; inverted at INT near 1 V)
-XCI VSS INT VSS VSS sky130_fd_pr__nfet_01v8 W=240 L=20 nf=12 ad=69.6 as=69.6 pd=486.96 ps=486.96
+* C_i = 40 pF of NMOS gate capacitance (W=600 L=8 in 30 fingers, 4800 um^2; inverted at INT near 1 V)
+XCI VSS INT VSS VSS sky130_fd_pr__nfet_01v8 W=600 L=8 nf=30 ad=174 as=174 pd=1217.4 ps=1217.4
 * reference IR: a replica of the mirror's diode at the same current density but 100 times wider and
 * carrying 100 times the current (W=200 L=4 at about 60 nA from NBIAS, W=0.42 L=14): the same Vsg as
 * the mirror, with an impedance of about 0.5 MOhm, so RST can pull INT onto it without moving it (a
@@ -47,7 +51,7 @@ XMI8 IR IR VDD VDD sky130_fd_pr__pfet_01v8 W=200 L=4 nf=10 ad=58 as=58 pd=405.8 
 XMI9 IR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * RST: transmission gate INT-IR holds the integrator at its reference
 XMRS1 INT RST IR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRS2 INT RSTB IR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRS2 INT RSTB IR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- level shift: wide NMOS followers (W/L = 20 at 0.1 uA each, W=0.42 L=8 on NBIAS: weak inversion)
 * bring INT and IR down by about 0.4 V to Gm3's gates, so Gm3's tail keeps about 0.15 V

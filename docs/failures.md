@@ -41,3 +41,30 @@ half-enabling RST and FAST. Cause: the image must have commuta_seq_cosim as its 
 (rtl/rtl.mk builds it with -s). Fix: the benches load only build/rtl/commuta_seq_cosim.vvp from
 `make rtl`. A missing image makes ngspice hang rather than fail (found by the sequencer's helper run):
 the sign-off's time-out ends such a run, as a failure.
+
+## 6. The input impedance read 13.7 MOhm (a flattering measurement error)
+Seen: `signoff sim signoff/commuta.toml zin --corner tt`: zin_mohm = 13.66 against about 4.8 MOhm
+expected from 1/(2 fch Cin) - Rs. Cause: the input current flows in packets of about 1 us at each
+chopper edge; the deck sampled it on ngspice's 1 us linearized grid, which kept only part of each
+packet's charge. Fix: the decks integrate on the simulator's own time points (integ), linearize the
+integral and differentiate it (deriv), so every packet's charge stays on the grid (zin, chain and
+quiet). Hand run of the fixed zin deck at tt: 4.82 MOhm.
+
+## 7. Power-down current 0.65 uA at ff_hot
+Seen: `signoff run` (pd at ff_hot): 0.648 uA against 0.5. Cause: an off pfet_01v8 at L=0.15 with its
+gate at its source leaks about 50 nA per um at ff_hot (the clock generator's helper run found it
+first); the logic inverters (PD, RST, FAST complements), the reset override's gates and the
+power-down pull-ups used L=0.15. Hand run with the blocks on separate supply sources: bias 56 nA,
+core 254 nA (chopgate), gm2 56 nA, rrl 105 nA. Fix: every such pfet at L=0.25 (the choppers'
+switches are not between the supplies and keep L=0.15). Same hand run after the fix: 21.5 nA.
+
+## 8. No operating point, then no transient, at ss_cold
+Seen: `signoff run`: every ss_cold transient failed ("Transient op failed", then after a first fix
+"Timestep too small" right after power-down release). Causes: (a) the operating point was singular
+at the internal source node of gm1's VCN diode (nfet_01v8 W=0.42 L=20, all terminals at 0 V in
+power-down); (b) with that mended, the transient still stopped at 0.1 ms; a hand run with both the
+RRL and the DSL replaced by empty stand-ins ran, with either one in place it stopped. Both used
+nfet devices of L = 20 um (the models' 8-20 um bin). Fix: every such device is now a series stack
+of L <= 8 um devices of the same total L (gm1 XMB3, rrl XMR1, dsl XMNB) or an L=8 device of the same
+area (rrl XCI, dsl MOS capacitors). Which of the replaced devices caused (b) was not isolated.
+The hand run of the chain deck at ss_cold (0.8 ms) then ran through.
