@@ -6,9 +6,10 @@
 *   CHfb  A=OUTP B=OUTN -> Cfb top plates: in P1 OUTP feeds back to GP (negative feedback).
 *   CHdsl A=VDN B=VDP (through R_hp) -> Chp top plates: OUT gets +(Chp/Cfb)(VDP-VDN), so the
 *         inverting DSL integrator closes a negative loop and settles at VDP-VDN = -(Cin/Chp) voff.
-* R_hp, 1.1 MOhm a side (high_po 0.35 um x 1180 um): Chp's charge reaches the gates with the source's
-* time constant ((Rs + R_on) Cin = 1.13 us = R_hp Chp), so the offset-cancelling charges meet
-* (design-review R4).
+* R_hp, 0.95 MOhm a side (high_po 0.35 um x 1020 um): Chp's charge reaches the gates with the source's
+* time constant ((Rs + R_on) Cin, about 1.0 us at tt), the DSL buffer's output resistance (about
+* 0.05 MOhm) included, so the offset-cancelling charges meet (design-review R4). With 1.1 MOhm the gate
+* spike at +50 mV was 12 mV at tt; with 0.95 MOhm, 5.8 mV (hand runs of the chain deck).
 * R_fb, 11 MOhm a side (high_po 0.35 um x 11850 um), in series with CHfb: for the same reason the
 * feedback charge (Cfb) must arrive with the input's time constant (R_fb Cfb = 1.1 us). Without it every
 * chopper edge puts a spike of about 2 vout Cfb/Ctot on the gates, OUT rings by about twice the signal
@@ -24,8 +25,8 @@ XCHIN INN INP TINP TINN P1R P1RB P2R P2RB VDD VSS chop_tg
 XRFBP OUTP OUTPR VSS sky130_fd_pr__res_high_po w=0.35 l=11850
 XRFBN OUTN OUTNR VSS sky130_fd_pr__res_high_po w=0.35 l=11850
 XCHFB OUTPR OUTNR TFBP TFBN P1R P1RB P2R P2RB VDD VSS chop_tg
-XRHPP VDP VDPR VSS sky130_fd_pr__res_high_po w=0.35 l=1180
-XRHPN VDN VDNR VSS sky130_fd_pr__res_high_po w=0.35 l=1180
+XRHPP VDP VDPR VSS sky130_fd_pr__res_high_po w=0.35 l=1020
+XRHPN VDN VDNR VSS sky130_fd_pr__res_high_po w=0.35 l=1020
 XCHDS VDNR VDPR THPP THPN P1 P1B P2 P2B VDD VSS chop_tg
 XCAP TINP TINN TFBP TFBN THPP THPN GP GN VSS capbank
 XINB GP GN VCMI RST VDD VSS inbias

@@ -21,7 +21,8 @@
 * Leakage (design-review R7): XP and XN carry the same devices: one pfet and one nfet splitter unit, the
 * MOS capacitors, a buffer input gate and one side of the RST gate each.
 * Buffers: 5-transistor followers, nfet_01v8_lvt pair so the input reaches CM - 0.3 V at 1.62 V, -40 C;
-* tail 0.65 uA from NBIAS (sources and sinks up to that; R_out about 1/gm = 0.1 MOhm).
+* tail about 2 uA from NBIAS (W=4.2 L=4): each chopper edge moves Chp by up to 0.5 V through R_hp in about
+* 1 us (0.5 uA peaks; second review case 5); R_out about 1/gm = 0.05 MOhm.
 * PD high: NBIAS is cut from every gate here and the gates go to the rails; outputs float.
 * Every MOSFET carries ad/as = 0.29*W um^2, pd/ps = 2*(W+0.29) um per finger (times m for m>1).
 
@@ -149,8 +150,9 @@ XRP XP rstb XN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 
 * ---- buffers: 5T followers. At ss_cold a pfet_01v8 diode needs 1.2 V at 0.33 uA, so the mirror is
 *      pfet_01v8_lvt W=20 L=1 (0.6 V); the pair is nfet_01v8_lvt W=20 L=2 so the input reaches 0.5 V.
-*      Tail W=1.4 L=4 on NBIAS: 0.7 uA. (Follows 0.3-1.4 V at ss_cold, schematic DC sweep.) ----
-XBTP tbp gn VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+*      Tail W=4.2 L=4 on NBIAS: about 2 uA (was 0.7 uA; the DC sweep of 0.3-1.4 V at ss_cold was run with
+*      0.7 uA). ----
+XBTP tbp gn VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.218 as=1.218 pd=9.98 ps=9.98
 XB1P bmp XP tbp VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XB2P VDP VDP tbp VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XBMP bmp bmp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -158,7 +160,7 @@ XBOP VDP bmp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58
 * output compensation: 0.5 pF MIM makes the output pole dominant over the mirror pole
 XCBP VDP VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-XBTN tbn gn VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XBTN tbn gn VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.218 as=1.218 pd=9.98 ps=9.98
 XB1N bmn XN tbn VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XB2N VDN VDN tbn VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XBMN bmn bmn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

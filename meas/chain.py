@@ -15,6 +15,8 @@ The least-squares sums are integrals over the window (trapezoid weights).
   ripple_mvpk   = |10 kHz Fourier component of vout| over the last whole chopper periods of the window
   idd_ua        = mean of idd over the same whole chopper periods
   gate_spike_mv = max|vg - boxcar(vg)| over the window
+  gate_dc_mv    = |mean of boxcar(vg)| over the window: a DC left on Gm1's gates in the chopped frame
+                  (a charge trapped at the reset's release would show here)
 """
 import sys
 
@@ -96,6 +98,7 @@ def measure(t, vout, vs, idd, vg, path="chain.txt", t_pd=T_PD, t_skip=T_SKIP, fc
         ("out_dc_mv", 1e3 * abs(c)),
         ("out_dc_signed_mv", 1e3 * c),
         ("gate_spike_mv", 1e3 * float(np.max(np.abs(vg[n - 1:][w] - vg_f)))),
+        ("gate_dc_mv", 1e3 * abs(float(np.sum(trapezoid_weights(vg_f.size) * vg_f) / np.sum(trapezoid_weights(vg_f.size))))),
     ]
 
 

@@ -125,6 +125,16 @@ def test_gate_spike_picks_the_larger_edge(pos, neg):
     assert f["gate_spike_mv"] == pytest.approx(1e3 * want, rel=1e-6)
 
 
+@pytest.mark.parametrize("dc", [1.5e-3, -1.5e-3, 3e-3])
+def test_gate_dc_is_the_magnitude_of_the_mean(dc):
+    def vg(t):   # a DC on the gates, 10 kHz square of +-5 mV around it, and a 2 mV step before the window
+        ph = np.round(t / DT).astype(int) % 100
+        return dc + np.where(ph < 50, 5e-3, -5e-3) + np.where(t < T0, 2e-3, 0.0)
+    f = figures(wave(vg=vg))
+    # the first boxcar of the window reaches 100 us back into the step: 0.02 mV of 1.5
+    assert f["gate_dc_mv"] == pytest.approx(1e3 * abs(dc), abs=0.05)   # 1.5 mV, not 3 or 0
+
+
 def test_window_shorter_than_required_fails():
     with pytest.raises(MeasError, match="window not covered"):
         figures(wave(t_end=T_PD + 6e-3))                            # 4 ms of window, one period is 5 ms
@@ -151,7 +161,7 @@ def test_cli_prints_the_figures_only(tmp_path):
     assert all(re.fullmatch(r"\w+ = \S+", ln) for ln in lines)
     got = {k: float(v) for k, v in (ln.split(" = ") for ln in lines)}
     assert list(got) == ["gain_db", "track_err_pct", "ripple_mvpk", "idd_ua", "gain_sign",
-                         "track_ac_pct", "out_dc_mv", "out_dc_signed_mv", "gate_spike_mv"]
+                         "track_ac_pct", "out_dc_mv", "out_dc_signed_mv", "gate_spike_mv", "gate_dc_mv"]
     assert got["gain_db"] == pytest.approx(40.0, abs=1e-3)
     assert got["track_err_pct"] == pytest.approx(5.0, abs=0.01)
     assert got["ripple_mvpk"] == pytest.approx(4 / np.pi, rel=1e-3)
