@@ -99,3 +99,20 @@ A first version with the reference at W=0.5 gave 0.388 /s slow and 600 /s FAST a
   - RST charge (0.5 fC budget);
   - the R7 drift bench at ff_hot over 6 ms;
   - the power-down current.
+
+## Changes made in the whole circuit after the block-bench figures above
+
+The figures above come from the block bench before these changes; the block bench has not been
+run again since (what was run is the whole chain, see the README's results):
+
+- A FAST-only slew booster with a dead zone (second nfet pair, 0.5 uA tail, copies less 0.9 of the
+  tail, rectified by nfet diodes): up to 50 nA a side beyond about 80 mV of OUT error. Without it the
+  servo needed about 5 ms to reach 0.25 V a side and OUT sat at its rail through the window.
+- The CM loop's reference is a local VDD/2 (two long pfet diodes), not OUT's own CM, which left the
+  outputs' CM at 1.38 V during the wake-up; its FAST tail is 800 units (1 uA) so it can hold the CM
+  against the booster's mismatch.
+- The buffers' tail is about 2 uA (W=4.2), for the 0.5 uA peaks at each chopper edge.
+- The reference's nfet is four W=0.42 L=5 in series, and the nfet MOS capacitors are L=8 (48 x 160
+  um^2), out of the models' 8-20 um bin, which stopped the transient at ss_cold.
+- Open: the CM sense follows the higher output at 0.5 V differential (signoff/pending, dsl_cm); the
+  FAST-to-slow switch moves OUT by about 35 mV (dsl_mode_step).

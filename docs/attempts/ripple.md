@@ -1,0 +1,14 @@
+# Attempts at the row ripple (and settle_ripple): 10 kHz component of OUT at most 5 mV
+
+Figures from the schematic; hand runs are runs of the chain deck with the sequencer replaced by
+PWL sources of the same timing (scratch decks, not committed).
+
+1. First RRL (hand run, tt, voff = 0): ripple 370 mV after the reset, decaying over 2 ms, and the
+   RRL servoed the signal (gain 33-37.6 dB). Causes in docs/failures.md 3 (the integrating MOS
+   capacitor wired by its drain; the reference dragged during RST).
+2. RRL with the capacitor's gate on INT and a stiff reference (hand run, tt, voff = 0):
+   ripple 0.12 mV over the window, gain 40.18 dB. With the DSL in and voff = ±50 mV
+   (`signoff sim ... chain --corner tt`): settle_ripple 1.0-3.3 mV (met at tt). quiet at tt with two
+   mismatch samples (`signoff sim ... quiet --corner tt --samples 2`): 13-31 mV, the RRL still
+   recovering from the wake-up within the 1 ms window. ff_hot: 160-550 mV (the gates carry about
+   1 mV of DC there; see function.md).

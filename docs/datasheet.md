@@ -1,0 +1,50 @@
+# Commuta datasheet (first cut, schematic)
+
+Chopper-stabilised, capacitively coupled instrumentation amplifier with a ripple-reduction loop and a
+DC servo loop, on SKY130, for burst-mode biopotential sensing. Every figure on this page comes from
+the **schematic** (transistor-level, junction areas and estimated wire loads; no layout exists yet),
+simulated by ngspice under `signoff`; the run that made each is named with it. Noise figures are
+estimates from .noise, folded over the chopper harmonics (ngspice has no periodic noise analysis).
+
+## Interface
+
+| pin | function |
+|---|---|
+| VDD, VSS | 1.62-1.98 V supply |
+| INP, INN | electrode inputs (100 kOhm sources in the benches), up to ±50 mV of electrode offset |
+| OUTP, OUTN | differential output, common mode VDD/2, +100 (INP-INN) in the band; 5 pF each |
+| IBIAS | 1 uA into the pin from VDD |
+| CLK | 10 kHz chopper clock |
+| PD, RST, FAST | power-down, reset and fast-settling controls, active high, from the sequencer commuta_seq |
+
+Wake-up: PD falls at t_pd; from the first clock edge the sequencer holds RST for n_rst = 2 cycles
+and FAST for n_fast = 15 cycles, then raises ready (docs/seq.md). During RST the gates are held at
+VCMI, CHin and CHfb are closed on both phases, and both loop integrators are held.
+
+## Main figures
+
+The full table (every row, every corner) is in the README's results, from the run named there.
+Wake-up at tt, +50 mV offset, tone at 0 degrees (docs/img/chain_wake_tt.png, written by
+`python3 scripts/plot_wake.py build/signoff/commuta/spec/chain/tt_sig_deg_0_voff_0.05
+docs/img/chain_wake_tt.png` from the run of commit 35f0927; the plot shows OUT against 100 times the
+tone and the 100 us mean of their difference):
+
+![wake-up](img/chain_wake_tt.png)
+
+| figure (tt) | value | run |
+|---|---|---|
+| gain, ±50 mV offset, 0° | 40.15-40.31 dB | `signoff sim signoff/commuta.toml chain --corner tt`, commit 0dc3bfe |
+| active current, bench bias included | 31.7 uA | same |
+| gate spike at the chopper edges | 5.3-5.4 mV | same |
+| DC left on the gates after reset | 5-17 uV | same |
+| 10 kHz component in the wake-up runs | 1.0-3.3 mV | same |
+| tracking error from 2 ms, DC included | 31-150 % (unmet) | same |
+| input impedance at 100 Hz | 4.77 MOhm (tt), 4.23 MOhm (ss_cold) | `signoff run`, commit 35f0927 (tt); `signoff sim ... zin --corner ss_cold`, commit 0dc3bfe |
+| input noise 0.5-100 Hz (estimate) | about 1.6 uVrms (unmet) | `signoff run`, commit 35f0927 |
+| power-down current at ff_hot | 0.022 uA | `signoff run`, commit 35f0927 |
+
+## Blocks
+
+Block datasheets written while designing: docs/blocks/chop_tg.md, docs/blocks/clkgen.md,
+docs/blocks/dsl.md; the sequencer: docs/seq.md. The other cells carry the reasons for their sizes in
+their comments (cells/*.spice).
