@@ -26,22 +26,25 @@ VCMI, CHin and CHfb are closed on both phases, and both loop integrators are hel
 The full table (every row, every corner) is in the README's results, from the run named there.
 Wake-up at tt, +50 mV offset, tone at 0 degrees (docs/img/chain_wake_tt.png, written by
 `python3 scripts/plot_wake.py build/signoff/commuta/spec/chain/tt_sig_deg_0_voff_0.05
-docs/img/chain_wake_tt.png` from the run of commit 35f0927; the plot shows OUT against 100 times the
-tone and the 100 us mean of their difference):
+docs/img/chain_wake_tt.png` from the `.ci/run` of commit 3bf4730; the plot shows OUT against 100 times
+the tone and the 100 us mean of their difference; the spikes are the chopper edges):
 
 ![wake-up](img/chain_wake_tt.png)
 
-| figure (tt) | value | run |
-|---|---|---|
-| gain, ±50 mV offset, 0° | 40.15-40.31 dB | `signoff sim signoff/commuta.toml chain --corner tt`, commit 0dc3bfe |
-| active current, bench bias included | 31.7 uA | same |
-| gate spike at the chopper edges | 5.3-5.4 mV | same |
-| DC left on the gates after reset | 5-17 uV | same |
-| 10 kHz component in the wake-up runs | 1.0-3.3 mV | same |
-| tracking error from 2 ms, DC included | 31-150 % (unmet) | same |
-| input impedance at 100 Hz | 4.77 MOhm (tt), 4.23 MOhm (ss_cold) | `signoff run`, commit 35f0927 (tt); `signoff sim ... zin --corner ss_cold`, commit 0dc3bfe |
-| input noise 0.5-100 Hz (estimate) | about 1.6 uVrms (unmet) | `signoff run`, commit 35f0927 |
-| power-down current at ff_hot | 0.022 uA | `signoff run`, commit 35f0927 |
+All from `.ci/run` (`signoff run signoff/commuta.toml`) on a clean clone of commit 3bf4730:
+
+| figure | value |
+|---|---|
+| gain, ±50 mV offset, 0° and 90° | 40.15-40.31 dB at tt; 39.97-40.90 dB at ss_cold; 36.2-43.5 dB at ff_hot (unmet) |
+| active current, bench bias included (tt) | 31.7 uA |
+| power-down current (ff_hot) | 0.022 uA |
+| input impedance at 100 Hz | 4.77 MOhm (tt), 4.23 MOhm (ss_cold), 5.39 MOhm (ff_hot) |
+| input noise 0.5-100 Hz (.noise estimate, folded) | 1.57 uVrms (tt), 1.44 (ss_cold), 2.34 (ff_hot) (unmet) |
+| 10 kHz component in the wake-up runs | 1.0-3.3 mV (tt, ss_cold); 160-270 mV (ff_hot) |
+| 10 kHz component, quiet, 5 mismatch samples | 16-95 mV (tt) (unmet) |
+| tracking error from 2 ms, DC included | 31-150 % at tt (unmet; design-review R3) |
+| gate spike at the chopper edges (tt) | 5.3-5.4 mV |
+| DC left on the gates after reset (tt) | 9-17 uV |
 
 ## Blocks
 
