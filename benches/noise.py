@@ -41,7 +41,7 @@ from meas.io import MeasError  # noqa: E402
 FIT_BAND = (2.0, 10000.0)
 GM1_FRAME = ("xdut.xcore.xgm1.", "xdut.xcore.xinb.", "xdut.xrrl.")
 DSL_FRAME = ("xdut.xdsl.", "xdut.xcore.xrhp")
-SRC_FRAME = ("rsp", "rsn")
+SRC_FRAME = re.compile(r"(rsp|rsn)(_|$)")   # the bench's source resistors
 
 DECK = """* noise: Commuta, .noise with the choppers held in phase P1
 .include "{header}"
@@ -111,9 +111,23 @@ def frame_of(name):
         return "gm1"
     if path.startswith(DSL_FRAME):
         return "dsl"
-    if re.match(r"(rsp|rsn)(_|$)", path):
+    if SRC_FRAME.match(path):
         return "src"
     return "base"
+
+
+def fit_white_flicker(freq, psd, band=FIT_BAND):
+    """(S_w, S_w f_c) of S(f) = S_w + S_w f_c / f, least squares in relative terms (each point
+    weighted by 1/S, so the white floor near the top of the band counts as much as the 1/f part)."""
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if inside.sum() < 3:
+        raise MeasError(f"fewer than 3 points of the noise grid lie in {band[0]}-{band[1]} Hz")
+    weight = 1.0 / psd[inside]
+    design = np.column_stack([np.ones(inside.sum()), 1.0 / freq[inside]]) * weight[:, None]
+    (s_w, s_f), *_ = np.linalg.lstsq(design, psd[inside] * weight, rcond=None)
+    if s_w <= 0:
+        raise MeasError("the Gm1-frame fit gave no white level")
+    return float(s_w), max(float(s_f), 0.0)
 
 
 def main():
@@ -137,15 +151,7 @@ def main():
     total = vectors["inoise_spectrum"] ** 2
     if not np.allclose(covered, total, rtol=0.02):
         raise MeasError("the per-device contributions do not add up to the total input noise")
-    band = (freq >= FIT_BAND[0]) & (freq <= FIT_BAND[1])
-    # least squares in relative terms (each point weighted by 1/S), so the white floor near 10 kHz
-    # counts as much as the 1/f region below it
-    weight = 1.0 / parts["gm1"][band]
-    design = np.column_stack([np.ones(band.sum()), 1.0 / freq[band]]) * weight[:, None]
-    (s_w, s_f), *_ = np.linalg.lstsq(design, parts["gm1"][band] * weight, rcond=None)
-    if s_w <= 0:
-        raise MeasError("the Gm1-frame fit gave no white level")
-    s_f = max(s_f, 0.0)
+    s_w, s_f = fit_white_flicker(freq, parts["gm1"])
     grid = np.logspace(np.log10(0.1), np.log10(49 * 10e3 + 1e3), 2000)
     s_m = s_w + s_f / grid
     base = parts["dsl"] + parts["src"] + parts["base"]
@@ -158,6 +164,7 @@ def main():
         if not np.isfinite(value):
             raise MeasError(f"figure {name} is not a finite number")
         print(f"{name} = {value:.6g}")
+
 
 if __name__ == "__main__":
     try:

@@ -12,10 +12,10 @@
 * spike at +50 mV was 12 mV at tt; with 0.95 MOhm, 5.8 mV (hand runs of the chain deck).
 * R_fb, 11 MOhm a side (high_po 0.35 um x 11850 um), in series with CHfb: for the same reason the
 * feedback charge (Cfb) must arrive with the input's time constant (R_fb Cfb = 1.1 us). Without it every
-* chopper edge puts a spike of about 2 vout Cfb/Ctot on the gates, OUT rings by about twice the signal
-* for some 20 us, and the RRL, which sees that spike train demodulated as a DC, feeds a signal-sized
-* current back and takes 2-4 dB of gain (docs/failures.md). Its noise, 4kT R_fb, is divided by Cin/Cfb
-* at the input: 4 nV/rtHz.
+* chopper edge puts a spike of about 2 vout Cfb/Ctot on the gates and OUT spikes by about twice the
+* signal, and the source's divider is not cancelled: hand runs of the chain deck at tt, voff = 0, gave
+* 39.60 dB without R_fb and 40.18 dB with it (docs/failures.md 4). Its noise, 4kT R_fb, is divided by
+* Cin/Cfb at the input: 4 nV/rtHz.
 * During RST, chopgate closes all four switches of CHin and CHfb (no capacitor keeps a differential
 * charge at the release; the gate reset opens first, then chopping resumes).
 * Ports: INP INN OUTP OUTN O1P O1N FP FN VDP VDN VCMI P1 P1B P2 P2B RST NBIAS PD VDD VSS

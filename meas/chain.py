@@ -54,6 +54,12 @@ def trapezoid_weights(m):
     return w
 
 
+def window_mean(x):
+    """The mean of x over the window as an integral (trapezoid weights, like the fits)."""
+    w = trapezoid_weights(x.size)
+    return float(np.sum(w * x) / np.sum(w))
+
+
 def gain_fit(y, x):
     """Least-squares gain of y on x over the window, no offset term."""
     w = trapezoid_weights(x.size)
@@ -98,7 +104,7 @@ def measure(t, vout, vs, idd, vg, path="chain.txt", t_pd=T_PD, t_skip=T_SKIP, fc
         ("out_dc_mv", 1e3 * abs(c)),
         ("out_dc_signed_mv", 1e3 * c),
         ("gate_spike_mv", 1e3 * float(np.max(np.abs(vg[n - 1:][w] - vg_f)))),
-        ("gate_dc_mv", 1e3 * abs(float(np.sum(trapezoid_weights(vg_f.size) * vg_f) / np.sum(trapezoid_weights(vg_f.size))))),
+        ("gate_dc_mv", 1e3 * abs(window_mean(vg_f))),
     ]
 
 
