@@ -49,7 +49,7 @@ The table is filled from `signoff run` (spec/table.md); every figure here comes 
 (no layout exists yet) and from the run named under it.
 
 Run: `.ci/run` on a clean clone of commit 3bf4730 (that is `signoff run signoff/commuta.toml`),
-2026-12-23; verdict SIGNOFF OPEN (everything that failed is in `signoff/pending`). Whole CI run
+2026-12-23, and again on commit 0874303 with an identical table (sign-off 599 s); verdict SIGNOFF OPEN (everything that failed is in `signoff/pending`). Whole CI run
 about 10 minutes on 8 cores, of which the sign-off 575 s; one chain run at tt took about 2.5 minutes
 inside it (eight runs sharing the cores) and 68 s alone. Every figure below is from the schematic.
 The table is signoff's spec/table.md of that run:
