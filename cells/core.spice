@@ -4,8 +4,10 @@
 *   CHin  A=INN B=INP -> Cin top plates TINP (to GP) / TINN (to GN): in P1 GP's capacitor sees INN.
 *         With Gm1+Gm2 inverting from GP to OUTP-OUTN this gives OUTP-OUTN = +(Cin/Cfb)(INP-INN).
 *   CHfb  A=OUTP B=OUTN -> Cfb top plates: in P1 OUTP feeds back to GP (negative feedback).
-*   CHdsl A=VDN B=VDP (through R_hp) -> Chp top plates: OUT gets +(Chp/Cfb)(VDP-VDN), so the
+*   CHdsl A=VDN B=VDP -> R_hp -> Chp top plates: OUT gets +(Chp/Cfb)(VDP-VDN), so the
 *         inverting DSL integrator closes a negative loop and settles at VDP-VDN = -(Cin/Chp) voff.
+*         R_hp lies between CHdsl and the Chp plates, so the capacitance that CHdsl swaps at each edge
+*         sits on the buffers' driven outputs, not on the plates (gate spike 5.4 -> 4.3 mV at tt, +50 mV).
 * R_hp, 0.95 MOhm a side (high_po 0.35 um x 1020 um): Chp's charge reaches the gates with the source's
 * time constant ((Rs + R_on) Cin, about 1.0 us at tt), the DSL buffer's output resistance (about
 * 0.05 MOhm) included, so the offset-cancelling charges meet (design-review R4). With 1.1 MOhm the gate
@@ -25,9 +27,9 @@ XCHIN INN INP TINP TINN P1R P1RB P2R P2RB VDD VSS chop_tg
 XRFBP OUTP OUTPR VSS sky130_fd_pr__res_high_po w=0.35 l=11850
 XRFBN OUTN OUTNR VSS sky130_fd_pr__res_high_po w=0.35 l=11850
 XCHFB OUTPR OUTNR TFBP TFBN P1R P1RB P2R P2RB VDD VSS chop_tg
-XRHPP VDP VDPR VSS sky130_fd_pr__res_high_po w=0.35 l=1020
-XRHPN VDN VDNR VSS sky130_fd_pr__res_high_po w=0.35 l=1020
-XCHDS VDNR VDPR THPP THPN P1 P1B P2 P2B VDD VSS chop_tg
+XCHDS VDN VDP HPY HPZ P1 P1B P2 P2B VDD VSS chop_tg
+XRHPP HPY THPP VSS sky130_fd_pr__res_high_po w=0.35 l=1020
+XRHPN HPZ THPN VSS sky130_fd_pr__res_high_po w=0.35 l=1020
 XCAP TINP TINN TFBP TFBN THPP THPN GP GN VSS capbank
 XINB GP GN VCMI RST VDD VSS inbias
 XGM1 GP GN O1P O1N FP FN P1 P1B P2 P2B NBIAS PD VDD VSS gm1
