@@ -4,12 +4,13 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all help test chain signoff clean
+.PHONY: all help test chain signoff layout clean
 
-all: rtl
+all: rtl layout
 
 help:
 	@echo "make rtl      build the sequencer image that the benches load (build/rtl/commuta_seq_cosim.vvp)"
+	@echo "make layout   draw the core's cells into build/gds (layout/core.py)"
 	@echo "make test     measurement, noise-folding and sequencer tests"
 	@echo "make chain    the main job: the chain bench at tt (signoff sim) and a PNG of the wake-up in build/"
 	@echo "make signoff  signoff run on every configuration in signoff/ (the last line is the verdict)"
@@ -22,11 +23,14 @@ test: rtl
 	bash tests/seq/test_bench_catches.sh
 	bash tests/seq/test_seq_sh.sh
 
-chain: rtl
+layout:
+	$(PYTHON) layout/core.py build/gds
+
+chain: rtl layout
 	signoff sim signoff/commuta.toml chain --corner tt
 	$(PYTHON) scripts/plot_wake.py build/signoff/commuta.sim.chain/spec/chain build/chain_wake.png
 
-signoff: rtl
+signoff: rtl layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 clean:

@@ -18,12 +18,15 @@ tran 0.5u 7.1m 0 0.5u
 * integrals on the simulator's own time points, so that the uniform grid keeps every charge packet
 * of the chopper edges (sampling the waveforms themselves at 0.5 us loses part of them)
 let vg = v(xdut.xcore.gp) - v(xdut.xcore.gn)
-let vo_i = integ(v(outp) - v(outn))
+let vo = v(outp) - v(outn)
+* gate spikes and output glitches are narrower than the grid: kept on the simulator's own points
+wrdata chain_raw.txt vg vo
+let vo_i = integ(vo)
 let vs_i = integ(v(sa) - v(sp))
 let qdd = integ(-i(vdd))
-linearize vo_i vs_i qdd vg
+linearize vo_i vs_i qdd
 let vout = deriv(vo_i)
 let vs = deriv(vs_i)
 let idd = deriv(qdd)
-wrdata chain.txt vout vs idd vg
+wrdata chain.txt vout vs idd
 .endc

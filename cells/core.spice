@@ -16,7 +16,7 @@
 * feedback charge (Cfb) must arrive with the input's time constant (R_fb Cfb = 1.1 us). Without it every
 * chopper edge puts a spike of about 2 vout Cfb/Ctot on the gates and OUT spikes by about twice the
 * signal, and the source's divider is not cancelled: hand runs of the chain deck at tt, voff = 0, gave
-* 39.60 dB without R_fb and 40.18 dB with it (docs/failures.md 4). Its noise, 4kT R_fb, is divided by
+* 39.60 dB without R_fb and 40.18 dB with it (doc/failures.md 4). Its noise, 4kT R_fb, is divided by
 * Cin/Cfb at the input: 4 nV/rtHz.
 * During RST, chopgate closes all four switches of CHin and CHfb (no capacitor keeps a differential
 * charge at the release; the gate reset opens first, then chopping resumes).

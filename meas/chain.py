@@ -1,22 +1,30 @@
-"""Figures of the chain bench: gain, tracking, ripple, supply current, gate spikes.
+"""Figures of the chain bench: gain, tracking, ripple, supply current, gate spikes, output glitches.
 
-    python3 -m meas.chain [DIR]     reads DIR/chain.txt (time vout vs idd vg), DIR = $SIGNOFF_DIR by default
+    python3 -m meas.chain [DIR]     reads DIR/chain.txt (time vout vs idd, a uniform grid) and
+                                    DIR/chain_raw.txt (time vg vo, the simulator's own points);
+                                    DIR = $SIGNOFF_DIR by default
 
 vout_f and vs_f are vout and vs averaged over one chopper period: a trailing 100 us boxcar, so the
 value at t is the mean over (t - 100 us, t] (both delayed alike by 50 us), used only where the whole
 box lies in the file. The window runs from t_pd + 2 ms to the end of the file.
 It must span at least one whole tone period (5 ms: the bench runs to t_pd + 7 ms), or the run fails.
 The least-squares sums are integrals over the window (trapezoid weights).
-  G             = int(vout_f vs_f) / int(vs_f^2)                   least squares, no offset term
-  gain_db       = 20 log10 |G|;  gain_sign = sign(G)
+  G, c0, r      least squares of vout_f on [vs_f, 1, t - t_mid]: the gain, a constant and a ramp, so
+                that neither DC nor drift moves G
+  gain_db       = 20 log10 |G|;  gain_sign = sign(G);  drift_mv_per_ms = r (1 V/s = 1 mV/ms)
   track_err_pct = 100 max|vout_f - G vs_f| / (|G| A)               A = 0.5 mV, DC included
   track_ac_pct  = 100 max|vout_f - Ga vs_f - c| / (|Ga| A)         least squares on [vs_f, 1]
   out_dc_mv     = |c| in mV;  out_dc_signed_mv = c in mV
   ripple_mvpk   = |10 kHz Fourier component of vout| over the last whole chopper periods of the window
   idd_ua        = mean of idd over the same whole chopper periods
-  gate_spike_mv = max|vg - boxcar(vg)| over the window
-  gate_dc_mv    = |mean of boxcar(vg)| over the window: a DC left on Gm1's gates in the chopped frame
-                  (a charge trapped at the reset's release would show here)
+The gate and glitch figures are taken on the simulator's own points (chain_raw.txt), because a
+chopper-edge spike can be narrower than the uniform grid. The window's whole chopper periods are
+[t0 + k T, t0 + (k + 1) T); each period's mean is the integral of the raw points over it (trapezoid,
+the ends interpolated) divided by T.
+  gate_spike_mv = max |vg - its period mean| over the window's whole periods
+  gate_dc_mv    = |mean of vg| over the window's whole periods: a DC left on Gm1's gates in the
+                  chopped frame (a charge trapped at the reset's release would show here)
+  out_glitch_mv = max |vo - its period mean| over the window's whole periods (vo = OUTP - OUTN)
 """
 import sys
 
@@ -54,16 +62,33 @@ def trapezoid_weights(m):
     return w
 
 
-def window_mean(x):
-    """The mean of x over the window as an integral (trapezoid weights, like the fits)."""
-    w = trapezoid_weights(x.size)
-    return float(np.sum(w * x) / np.sum(w))
+def gain_ramp_fit(y, x, t):
+    """Least-squares gain, constant and ramp (per second) of y on [x, 1, t - t_mid] over the window."""
+    r = np.sqrt(trapezoid_weights(x.size))
+    basis = np.column_stack([x, np.ones_like(x), t - 0.5 * (t[0] + t[-1])])
+    (g, c, ramp), *_ = np.linalg.lstsq(basis * r[:, None], y * r, rcond=None)
+    return float(g), float(c), float(ramp)
 
 
-def gain_fit(y, x):
-    """Least-squares gain of y on x over the window, no offset term."""
-    w = trapezoid_weights(x.size)
-    return float(np.sum(w * y * x) / np.sum(w * x * x))
+def period_stats(t, x, t0, period, path, what):
+    """(largest |x - its period mean|, mean of x) over the whole periods [t0 + k period, ...) that
+    end by the last raw point; t may be non-uniform (the simulator's own points)."""
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise MeasError(f"{path}: time of the raw points does not rise")
+    count = int(np.floor((t[-1] - t0) / period * (1 + 1e-9)))
+    if count < 1:
+        raise MeasError(f"{path}: no whole chopper period of {what} from {t0:.6g} s to {t[-1]:.6g} s")
+    worst, total = 0.0, 0.0
+    for k in range(count):
+        a, b = t0 + k * period, t0 + (k + 1) * period
+        inside = (t > a) & (t < b)
+        ts = np.concatenate(([a], t[inside], [b]))
+        xs = np.concatenate(([np.interp(a, t, x)], x[inside], [np.interp(b, t, x)]))
+        area = float(np.trapezoid(xs, ts))
+        mean = area / period
+        total += area
+        worst = max(worst, float(np.max(np.abs(xs - mean))))
+    return worst, total / (count * period)
 
 
 def gain_offset_fit(y, x):
@@ -78,22 +103,26 @@ def track_pct(y, x, g, c, amp):
     return 100.0 * float(np.max(np.abs(y - g * x - c))) / (abs(g) * amp)
 
 
-def measure(t, vout, vs, idd, vg, path="chain.txt", t_pd=T_PD, t_skip=T_SKIP, fch=FCH,
-            f_tone=F_TONE, amp=TONE_AMP, min_periods=MIN_TONE_PERIODS):
-    """[(name, value)] of the chain figures from the waveforms."""
+def measure(t, vout, vs, idd, raw, path="chain.txt", t_pd=T_PD, t_skip=T_SKIP, fch=FCH,
+            f_tone=F_TONE, amp=TONE_AMP, min_periods=MIN_TONE_PERIODS, raw_path="chain_raw.txt"):
+    """[(name, value)] of the chain figures from the waveforms; raw = {time, vg, vo} on the
+    simulator's own points."""
     dt = uniform_step(t, path)
     n = samples_per(1.0 / fch, dt, "chopper", path)
     t0 = t_pd + t_skip
     w = filtered_window(t, n, t0, min_periods / f_tone, path)
-    vout_f, vs_f, vg_f = (boxcar(x, n)[w] for x in (vout, vs, vg))
+    vout_f, vs_f = (boxcar(x, n)[w] for x in (vout, vs))
+    t_f = t[n - 1:][w]
     if np.sqrt(np.mean(vs_f ** 2)) < 1e-3 * amp:
         raise MeasError(f"{path}: column vs holds no tone over the window (rms "
                         f"{np.sqrt(np.mean(vs_f ** 2)):.3g} V against a {amp:.3g} V tone)")
-    g = gain_fit(vout_f, vs_f)
+    g, _, ramp = gain_ramp_fit(vout_f, vs_f, t_f)
     if g == 0.0:
         raise MeasError(f"{path}: vout does not follow vs at all (gain 0)")
     ga, c = gain_offset_fit(vout_f, vs_f)
     p = whole_periods(t, t0, n, "chopper", path)
+    spike, gate_dc = period_stats(raw["time"], raw["vg"], t0, 1.0 / fch, raw_path, "vg")
+    glitch, _ = period_stats(raw["time"], raw["vo"], t0, 1.0 / fch, raw_path, "vo")
     return [
         ("gain_db", 20.0 * np.log10(abs(g))),
         ("track_err_pct", track_pct(vout_f, vs_f, g, 0.0, amp)),
@@ -103,8 +132,10 @@ def measure(t, vout, vs, idd, vg, path="chain.txt", t_pd=T_PD, t_skip=T_SKIP, fc
         ("track_ac_pct", track_pct(vout_f, vs_f, ga, c, amp)),
         ("out_dc_mv", 1e3 * abs(c)),
         ("out_dc_signed_mv", 1e3 * c),
-        ("gate_spike_mv", 1e3 * float(np.max(np.abs(vg[n - 1:][w] - vg_f)))),
-        ("gate_dc_mv", 1e3 * abs(window_mean(vg_f))),
+        ("gate_spike_mv", 1e3 * spike),
+        ("gate_dc_mv", 1e3 * abs(gate_dc)),
+        ("out_glitch_mv", 1e3 * glitch),
+        ("drift_mv_per_ms", ramp),
     ]
 
 
@@ -120,10 +151,11 @@ def main(argv=None):
     args = p.parse_args(argv)
 
     def run(a):
-        path = f"{run_dir(a)}/chain.txt"
-        d = read_wrdata(path, ("vout", "vs", "idd", "vg"))
-        return measure(d["time"], d["vout"], d["vs"], d["idd"], d["vg"], path, a.t_pd, a.t_skip,
-                       a.fch, a.f_tone, a.tone_amp, a.min_periods)
+        path, raw_path = f"{run_dir(a)}/chain.txt", f"{run_dir(a)}/chain_raw.txt"
+        d = read_wrdata(path, ("vout", "vs", "idd"))
+        raw = read_wrdata(raw_path, ("vg", "vo"))
+        return measure(d["time"], d["vout"], d["vs"], d["idd"], raw, path, a.t_pd, a.t_skip,
+                       a.fch, a.f_tone, a.tone_amp, a.min_periods, raw_path)
     return emit("chain", run, args)
 
 

@@ -27,17 +27,28 @@ def square(t, amp, f=10e3, phase=0.3):
     return amp * np.sign(np.sin(2 * np.pi * f * t + phase))
 
 
-def wave(gain=100.0, deg=0.0, out=None, t_end=T_PD + 7e-3, idd=None, vg=None):
-    """Columns of chain.txt: vout = gain * vs + out(t)."""
+def wave(gain=100.0, deg=0.0, out=None, t_end=T_PD + 7e-3, idd=None, vg=None, vo=None, raw_t=None):
+    """Columns of chain.txt: vout = gain * vs + out(t); under "raw", the columns of chain_raw.txt
+    (vg, vo) on a time grid of uneven steps, as the simulator leaves them."""
     t = np.arange(int(round(t_end / DT)) + 1) * DT
     vs = tone(t, deg)
+    if raw_t is None:
+        raw_t = np.cumsum(np.tile([0.3e-6, 0.7e-6, 0.45e-6], int(t_end / 1.45e-6) + 1))
+        raw_t = np.concatenate(([0.0], raw_t[raw_t < t_end], [t_end]))
+    raw = {"time": raw_t, "vg": vg(raw_t) if vg else np.full_like(raw_t, 1e-4),
+           "vo": vo(raw_t) if vo else np.zeros_like(raw_t)}
     return {"time": t, "vout": gain * vs + (out(t) if out else 0.0), "vs": vs,
-            "idd": idd(t) if idd else np.full_like(t, 28.5e-6),
-            "vg": vg(t) if vg else np.full_like(t, 1e-4)}
+            "idd": idd(t) if idd else np.full_like(t, 28.5e-6), "raw": raw}
 
 
 def figures(cols, **kw):
-    return dict(chain.measure(cols["time"], cols["vout"], cols["vs"], cols["idd"], cols["vg"], **kw))
+    return dict(chain.measure(cols["time"], cols["vout"], cols["vs"], cols["idd"], cols["raw"], **kw))
+
+
+def with_edges(base, spikes, width=50e-9):
+    """A raw grid refined around each spike centre (as ngspice refines around a clock edge)."""
+    extra = np.concatenate([c + np.linspace(-width, width, 9) for c in spikes])
+    return np.unique(np.concatenate((base, extra)))
 
 
 @pytest.mark.parametrize("deg", [0, 90])
@@ -55,16 +66,15 @@ def test_gain_and_sign_with_50mv_dc_at_out(gain, deg, dc):
 
 @pytest.mark.parametrize("deg", [0, 90])
 @pytest.mark.parametrize("gain", [100, -100])
-@pytest.mark.parametrize("first,second", [(0.05, -0.05), (-0.05, 0.05)])
+@pytest.mark.parametrize("first,second", [(5e-3, -5e-3), (-5e-3, 5e-3)])
 def test_dc_step_at_out_in_both_orders(gain, deg, first, second):
-    # two tone periods in the window, the step after the first: each DC spans whole periods; the
-    # boxcar turns the step into a 100 us ramp, which moves G by up to 2 % (0.17 dB) at 90 deg and
-    # track_err by up to 4 %
+    # two tone periods in the window, a 10 mV step after the first: the fit's constant and ramp take
+    # the step only in part, so G moves by up to about 0.4 dB; track_err counts the step as DC
     step = T0 + 5e-3
     f = figures(wave(gain, deg, lambda t: np.where(t < step, first, second), t_end=T0 + 10e-3))
-    assert f["gain_db"] == pytest.approx(40.0, abs=0.2)
+    assert f["gain_db"] == pytest.approx(40.0, abs=0.5)
     assert f["gain_sign"] == np.sign(gain)
-    assert 99.0 < f["track_err_pct"] < 105.0
+    assert 9.0 < f["track_err_pct"] < 16.0           # the 5 mV step (10 %) and the gain error
     assert f["out_dc_mv"] < 1.0
 
 
@@ -106,7 +116,8 @@ def test_track_err_picks_the_larger_error(first, second):
     # bumps centred on zero crossings of vs_f (tone at 0 deg, boxcar delay 50 us) leave G alone
     t1, t2 = T_PD + 2.5e-3 + 50e-6, T_PD + 5e-3 + 50e-6
     f = figures(wave(100, 0, lambda t: bump(t, t1 + 50e-6, first) + bump(t, t2 + 50e-6, second)))
-    assert f["track_err_pct"] == pytest.approx(100 * 2e-3 / (100 * A), rel=0.01)   # 4 %, not 2 %
+    # the fit's constant and ramp take a little of the bumps: 4.0-4.1 %, not 2 %
+    assert f["track_err_pct"] == pytest.approx(100 * 2e-3 / (100 * A), rel=0.03)
 
 
 def test_idd_is_the_window_mean():
@@ -114,25 +125,65 @@ def test_idd_is_the_window_mean():
     assert f["idd_ua"] == pytest.approx(28.5, abs=1e-3)   # the wake-up before the window is left out
 
 
-@pytest.mark.parametrize("pos,neg", [(20e-3, -30e-3), (30e-3, -20e-3)])
-def test_gate_spike_picks_the_larger_edge(pos, neg):
-    def vg(t):   # 2-sample spikes at both clock edges, +pos at one, neg at the other
-        ph = np.round(t / DT).astype(int) % 100
-        return 1e-4 + np.where(ph < 2, pos, 0.0) + np.where((ph >= 50) & (ph < 52), neg, 0.0)
-    f = figures(wave(vg=vg))
-    mean_shift = 2 * (pos + neg) / 100
-    want = max(abs(pos - mean_shift), abs(neg - mean_shift))
-    assert f["gate_spike_mv"] == pytest.approx(1e3 * want, rel=1e-6)
+EDGE1, EDGE2 = T0 + 25e-6, T0 + 75e-6       # two clock edges in the window's first period
+
+
+@pytest.mark.parametrize("pos,neg", [(18e-3, -30e-3), (30e-3, -18e-3)])
+def test_gate_spike_of_50ns_on_the_raw_points(pos, neg):
+    # triangles 50 ns wide at two edges: a 0.5 us grid would miss them; the larger one is read
+    base = wave()["raw"]["time"]
+    raw_t = with_edges(base, [EDGE1, EDGE2])
+
+    def vg(t):
+        return (1e-4 + pos * np.clip(1 - np.abs(t - EDGE1) / 25e-9, 0, None)
+                + neg * np.clip(1 - np.abs(t - EDGE2) / 25e-9, 0, None))
+    f = figures(wave(vg=vg, raw_t=raw_t))
+    # each triangle moves its period's mean by its area over 100 us: 0.25 ppm of its height
+    assert f["gate_spike_mv"] == pytest.approx(1e3 * max(pos, -neg), rel=1e-3)    # 30, not 18
+    assert f["gate_dc_mv"] == pytest.approx(0.1, abs=0.01)
 
 
 @pytest.mark.parametrize("dc", [1.5e-3, -1.5e-3, 3e-3])
 def test_gate_dc_is_the_magnitude_of_the_mean(dc):
     def vg(t):   # a DC on the gates, 10 kHz square of +-5 mV around it, and a 2 mV step before the window
-        ph = np.round(t / DT).astype(int) % 100
-        return dc + np.where(ph < 50, 5e-3, -5e-3) + np.where(t < T0, 2e-3, 0.0)
+        return dc + square(t, 5e-3) + np.where(t < T0 - 10e-6, 2e-3, 0.0)
     f = figures(wave(vg=vg))
-    # the first boxcar of the window reaches 100 us back into the step: 0.02 mV of 1.5
-    assert f["gate_dc_mv"] == pytest.approx(1e3 * abs(dc), abs=0.05)   # 1.5 mV, not 3 or 0
+    assert f["gate_dc_mv"] == pytest.approx(1e3 * abs(dc), abs=0.01)   # 1.5 mV, not 3 or 0
+    assert f["gate_spike_mv"] == pytest.approx(5.0, abs=0.05)           # the square's half swing
+
+
+@pytest.mark.parametrize("up,down", [(213e-3, -68e-3), (68e-3, -213e-3)])
+def test_out_glitch_is_the_largest_excursion_from_the_period_mean(up, down):
+    # a known glitch at every edge: OUT jumps by up at one edge and by down at the other, each
+    # decaying with 2 us, on top of the tone; both signs and both orders
+    def vo(t):
+        ph = np.mod(t - T0, 100e-6)
+        return (100 * tone(t) + up * np.where(ph >= 25e-6, np.exp(-(ph - 25e-6) / 2e-6), 0.0) * (ph < 75e-6)
+                + down * np.where(ph >= 75e-6, np.exp(-(ph - 75e-6) / 2e-6), 0.0))
+    base = wave()["raw"]["time"]
+    edges = T0 + np.concatenate([k * 100e-6 + np.array([25e-6, 75e-6]) for k in range(50)])
+    f = figures(wave(vo=vo, raw_t=with_edges(base, edges, width=20e-9)))
+    big = max(abs(up), abs(down))
+    # the period mean holds (up + down) 2 us / 100 us and the tone moves 0.6 mV a period
+    assert f["out_glitch_mv"] == pytest.approx(1e3 * big, rel=0.02)      # 213, not 68
+    assert f["out_glitch_mv"] < 1e3 * big * 1.02
+
+
+def test_ramp_under_the_tone_leaves_the_gain():
+    # 0.35 mV/ms of drift moved a gain fit with no ramp term by about 0.09 dB
+    f = figures(wave(100, 90, lambda t: 0.35 * (t - T0) + 0.01))
+    assert f["gain_db"] == pytest.approx(40.0, abs=0.002)
+    assert f["drift_mv_per_ms"] == pytest.approx(0.35, rel=1e-3)
+    f = figures(wave(100, 0, lambda t: -0.2 * (t - T0)))
+    assert f["drift_mv_per_ms"] == pytest.approx(-0.2, rel=1e-3)
+
+
+def test_raw_points_that_do_not_reach_a_whole_period_fail():
+    cols = wave()
+    keep = cols["raw"]["time"] < T0 + 50e-6
+    cols["raw"] = {k: v[keep] for k, v in cols["raw"].items()}
+    with pytest.raises(MeasError, match="no whole chopper period"):
+        figures(cols)
 
 
 def test_window_shorter_than_required_fails():
@@ -151,7 +202,9 @@ def test_no_tone_in_vs_fails():
 
 def test_cli_prints_the_figures_only(tmp_path):
     cols = wave(100, 90, lambda t: 2.5e-3 + square(t, 1e-3))
+    raw = cols.pop("raw")
     write_wrdata(tmp_path / "chain.txt", cols)
+    write_wrdata(tmp_path / "chain_raw.txt", raw)
     assert read_wrdata(tmp_path / "chain.txt", ("vout",))["vout"] == pytest.approx(cols["vout"], abs=1e-10)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     r = subprocess.run([sys.executable, "-m", "meas.chain"], cwd=ROOT, env=env, capture_output=True,
@@ -161,7 +214,8 @@ def test_cli_prints_the_figures_only(tmp_path):
     assert all(re.fullmatch(r"\w+ = \S+", ln) for ln in lines)
     got = {k: float(v) for k, v in (ln.split(" = ") for ln in lines)}
     assert list(got) == ["gain_db", "track_err_pct", "ripple_mvpk", "idd_ua", "gain_sign",
-                         "track_ac_pct", "out_dc_mv", "out_dc_signed_mv", "gate_spike_mv", "gate_dc_mv"]
+                         "track_ac_pct", "out_dc_mv", "out_dc_signed_mv", "gate_spike_mv", "gate_dc_mv",
+                         "out_glitch_mv", "drift_mv_per_ms"]
     assert got["gain_db"] == pytest.approx(40.0, abs=1e-3)
     assert got["track_err_pct"] == pytest.approx(5.0, abs=0.01)
     assert got["ripple_mvpk"] == pytest.approx(4 / np.pi, rel=1e-3)
@@ -170,7 +224,30 @@ def test_cli_prints_the_figures_only(tmp_path):
 
 def test_cli_overrides_move_the_window(tmp_path):
     # the same file read with t_pd = 1 ms: the window starts 0.9 ms later and no longer covers 5 ms
-    write_wrdata(tmp_path / "chain.txt", wave())
+    cols = wave()
+    write_wrdata(tmp_path / "chain_raw.txt", cols.pop("raw"))
+    write_wrdata(tmp_path / "chain.txt", cols)
     r = subprocess.run([sys.executable, "-m", "meas.chain", str(tmp_path), "--t-pd", "1e-3"],
                        cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert r.returncode != 0 and "window not covered" in r.stderr and r.stdout == ""
+
+
+def test_cli_fails_without_the_raw_file(tmp_path):
+    cols = wave()
+    cols.pop("raw")
+    write_wrdata(tmp_path / "chain.txt", cols)
+    r = subprocess.run([sys.executable, "-m", "meas.chain", str(tmp_path)], cwd=ROOT,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode != 0 and "chain_raw.txt: no such file" in r.stderr and r.stdout == ""
+
+
+def test_cli_fails_on_a_garbled_raw_file(tmp_path):
+    cols = wave()
+    write_wrdata(tmp_path / "chain_raw.txt", cols.pop("raw"))
+    write_wrdata(tmp_path / "chain.txt", cols)
+    lines = (tmp_path / "chain_raw.txt").read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    (tmp_path / "chain_raw.txt").write_text("\n".join(lines) + "\n")
+    r = subprocess.run([sys.executable, "-m", "meas.chain", str(tmp_path)], cwd=ROOT,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode != 0 and "garbled" in r.stderr and r.stdout == ""

@@ -14,7 +14,7 @@ from meas.io import write_wrdata  # noqa: E402
 
 DT = 1e-6
 BENCHES = {   # command: file, columns, length of a good file
-    "chain": ("chain.txt", ("vout", "vs", "idd", "vg"), 7.1e-3),
+    "chain": ("chain.txt", ("vout", "vs", "idd"), 7.1e-3),
     "quiet": ("quiet.txt", ("vout",), 3.1e-3),
     "zin": ("zin.txt", ("vpin", "iin"), 12.1e-3),
 }
@@ -38,6 +38,9 @@ def run(bench, folder):
 def lines_of(tmp_path, bench):
     fname = BENCHES[bench][0]
     write_wrdata(tmp_path / fname, good(bench))
+    if bench == "chain":   # its companion on the simulator's own points, left good
+        t = np.cumsum(np.tile([0.3e-6, 0.9e-6], 3600))
+        write_wrdata(tmp_path / "chain_raw.txt", {"time": t, "vg": 1e-4 + 0 * t, "vo": 1e-3 * np.sin(1e5 * t)})
     return tmp_path / fname, (tmp_path / fname).read_text().splitlines(keepends=True)
 
 

@@ -1,5 +1,5 @@
 // seq_ref: reference model of commuta_seq for the Icarus bench, written from the rules
-// (docs/seq.md), not from the RTL: it numbers the rising clk edges after pd falls
+// (doc/seq.md), not from the RTL: it numbers the rising clk edges after pd falls
 // (E0, E1, ...) with an unbounded integer and makes each output change at its edge.
 //   pd high      : rst = 1, fast = 1, ready = 0 at once, numbering restarts.
 //   E(n_rst)     : rst falls.

@@ -1,0 +1,242 @@
+"""Drawn cells of Commuta's core, one GDS a cell, in klayout.db.
+
+    python3 layout/core.py [OUTDIR]      writes OUTDIR/capbank.gds and OUTDIR/chop_tg.gds (build/gds)
+
+Coordinates are in um on the 5 nm grid; every port is labelled on metal in the top cell.
+"""
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+DBU = 0.001
+
+# GDS layer, datatype
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16), MET5: (72, 16)}
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+class Cell:
+    """A top cell and its shapes, drawn in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.keepout = {}          # layer: boxes where no cut of that layer may be placed
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(index).insert(db.DBox(x1, y1, x2, y2))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space, margin):
+        """An array of square cuts of size on pitch size + space, centred in the box less margin."""
+        x1, x2, y1, y2 = x1 + margin, x2 - margin, y1 + margin, y2 - margin
+        pitch = size + space
+        nx = max(1, int((x2 - x1 - size) // pitch) + 1)
+        ny = max(1, int((y2 - y1 - size) // pitch) + 1)
+        ox = snap((x1 + x2 - (nx - 1) * pitch - size) / 2)
+        oy = snap((y1 + y2 - (ny - 1) * pitch - size) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = ox + i * pitch, oy + j * pitch
+                if any(cx < bx2 and cx + size > bx1 and cy < by2 and cy + size > by1
+                       for bx1, by1, bx2, by2 in self.keepout.get(layer, ())):
+                    continue
+                self.box(layer, cx, cy, cx + size, cy + size)
+
+    def port(self, layer, name, x1, y1, x2, y2):
+        self.box(PIN[layer], x1, y1, x2, y2)
+        for purpose in (PIN[layer], LABEL[layer]):
+            index = self.layout.layer(*purpose)
+            self.cell.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(snap((x1 + x2) / 2),
+                                                                              snap((y1 + y2) / 2)))))
+
+
+# ---------------------------------------------------------------------------------------------
+# CAPBANK
+# Unit: cap_mim_m3_1 of 6.92 x 6.92 um (100 fF) on a pitch of 8.5 um, so that the bottom plates
+# (capm grown by 0.14 um) keep the 1.2 um of capm.2b. Rows are one side each, in the order
+# P N N P P N N P P N N P P N (common centroid of the two sides in y); a row's bottom plates are
+# one met3 strip on its gate node. The centre rows hold Chp and Cfb, point-symmetric between the
+# sides. A ring of dummies surrounds the array: dummies on an active row are shorted to that row's
+# gate node, the top and bottom dummy rows to VSS.
+UNIT = 6.92
+PITCH = 8.5
+COLUMNS = 16
+ROW_SIDES = "PNNPPNNPPNNPPN"
+CENTRE_FIRST = 5                            # columns 5-10 of the centre rows
+SPECIAL = {                                 # (row, column): what the unit is, if not Cin
+    (7, 5): "HP", (7, 6): "HP", (7, 7): "HP", (7, 8): "HP", (7, 9): "HP", (7, 10): "FB",
+    (8, 5): "D", (8, 6): "HP", (8, 7): "HP", (8, 8): "HP", (8, 9): "HP", (8, 10): "HP",
+    (6, 5): "FB", (6, 6): "HP", (6, 7): "HP", (6, 8): "HP", (6, 9): "HP", (6, 10): "HP",
+    (5, 5): "HP", (5, 6): "HP", (5, 7): "HP", (5, 8): "HP", (5, 9): "HP", (5, 10): "D",
+}
+M4_LOW, M4_HIGH = 0.9, UNIT - 0.9           # the top-plate met4 band inside a unit's height
+BUS_X = {"GP": -12.0, "GN": -14.5, "VSS": -17.0}   # met2 bottom-plate buses, 1.2 um wide
+
+
+def x_of(column):
+    return column * PITCH
+
+
+def y_of(row):
+    return -row * PITCH
+
+
+def unit_with_cuts(cell, x, y):
+    """capm and its via3 array (the top-plate contact)."""
+    cell.box(CAPM, x, y, x + UNIT, y + UNIT)
+    cell.cuts(VIA3, x, y + M4_LOW, x + UNIT, y + M4_HIGH, 0.2, 0.6, 0.3)
+
+
+def shorted_dummy(cell, x, y, outer_left):
+    """A dummy whose top plate is tied to its own bottom plate: via3 on the met3 beside the capm."""
+    unit_with_cuts(cell, x, y)
+    gx = x - 1.0 if outer_left else x + UNIT
+    cell.box(MET4, min(gx, x), y + M4_LOW, max(gx + 1.0, x + UNIT), y + M4_HIGH)
+    cell.cuts(VIA3, gx + 0.3, y + M4_LOW, gx + 0.7, y + M4_HIGH, 0.2, 0.2, 0.1)
+
+
+def via4_stack(cell, x1, y1, x2, y2):
+    """via4 cuts (0.8 um) in the overlap box of a met4 band and a met5 line. Magic does not stack a
+    MiM contact (via3 on capm) under a via4, so no via3 is placed under this box."""
+    cell.cuts(VIA4, x1, y1, x2, y2, 0.8, 0.8, 0.31)
+    cell.keepout.setdefault(VIA3, []).append((x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1))
+
+
+def capbank(layout):
+    """Drawn twice: the first pass only collects where the via4 stacks fall."""
+    probe = Cell(db.Layout(), "capbank")
+    draw_capbank(probe)
+    cell = Cell(layout, "capbank")
+    cell.keepout = probe.keepout
+    draw_capbank(cell)
+    return cell
+
+
+def draw_capbank(cell):
+    right = x_of(COLUMNS) + UNIT + 1.2
+    strip_left = BUS_X["VSS"] - 0.8
+    top_y = y_of(-1) + UNIT + 0.14
+    bottom_y = y_of(len(ROW_SIDES)) - 0.14
+
+    # bottom-plate buses (met2), full height
+    for net, bx in BUS_X.items():
+        cell.box(MET2, bx, bottom_y - 6.0, bx + 1.2, top_y + 6.0)
+        cell.port(MET2, net, bx, bottom_y - 6.0, bx + 1.2, bottom_y - 4.8)
+
+    # rows: met3 strip (bottom plates), via2 onto the row's bus
+    rows = [(-1, "VSS")] + [(r, "GP" if s == "P" else "GN") for r, s in enumerate(ROW_SIDES)] \
+        + [(len(ROW_SIDES), "VSS")]
+    for row, net in rows:
+        y = y_of(row)
+        cell.box(MET3, strip_left, y - 0.14, right, y + UNIT + 0.14)
+        bx = BUS_X[net]
+        cell.cuts(VIA2, bx, y + 1.0, bx + 1.2, y + UNIT - 1.0, 0.2, 0.2, 0.1)
+
+    # dummy rows: every unit shorted, one met4 band over the row
+    for row in (-1, len(ROW_SIDES)):
+        y = y_of(row)
+        cell.box(MET4, x_of(-1) - 1.0, y + M4_LOW, right - 0.2, y + M4_HIGH)
+        for column in range(-1, COLUMNS + 1):
+            unit_with_cuts(cell, x_of(column), y)
+            gx = x_of(column) + UNIT
+            cell.cuts(VIA3, gx + 0.3, y + M4_LOW, gx + 0.7, y + M4_HIGH, 0.2, 0.2, 0.1)
+
+    # active rows
+    buses = {"P": {"TIN": (0.4, 2.4)}, "N": {"TIN": (4.4, 6.4)}}
+    for row, side in enumerate(ROW_SIDES):
+        y = y_of(row)
+        shorted_dummy(cell, x_of(-1), y, outer_left=True)
+        shorted_dummy(cell, x_of(COLUMNS), y, outer_left=False)
+        kinds = [SPECIAL.get((row, column), "IN") for column in range(COLUMNS)]
+        column = 0
+        while column < COLUMNS:                     # met4 segments of equal kind
+            end = column
+            while end + 1 < COLUMNS and kinds[end + 1] == kinds[column] and kinds[column] != "D":
+                end += 1
+            kind = kinds[column]
+            if kind == "D":
+                shorted_dummy(cell, x_of(column), y, outer_left=True)
+            else:
+                for c in range(column, end + 1):
+                    unit_with_cuts(cell, x_of(c), y)
+                cell.box(MET4, x_of(column), y + M4_LOW, x_of(end) + UNIT, y + M4_HIGH)
+                if kind == "IN":                     # onto the side's TIN buses at columns 0 and 15
+                    lo, hi = buses[side]["TIN"]
+                    for c in (0, COLUMNS - 1):
+                        if column <= c <= end:
+                            via4_stack(cell, x_of(c) + lo, y + M4_LOW, x_of(c) + hi, y + M4_HIGH)
+            column = end + 1
+
+    # TIN buses (met5), joined above (P) or below (N) the array by a met4 bar
+    join = {"P": top_y + 2.0, "N": bottom_y - 2.0 - 2.0}
+    for side, net in (("P", "TINP"), ("N", "TINN")):
+        lo, hi = buses[side]["TIN"]
+        jy = join[side]
+        cell.box(MET4, x_of(0) + lo - 0.2, jy, x_of(COLUMNS - 1) + hi + 0.2, jy + 2.0)
+        for c in (0, COLUMNS - 1):
+            y1 = min(jy, y_of(len(ROW_SIDES) - 1))
+            y2 = max(jy + 2.0, y_of(0) + UNIT)
+            cell.box(MET5, x_of(c) + lo, y1, x_of(c) + hi, y2)
+            via4_stack(cell, x_of(c) + lo, jy, x_of(c) + hi, jy + 2.0)
+        mid = x_of(COLUMNS // 2) + 2.0 if side == "P" else x_of(COLUMNS // 2 - 2)
+        cell.port(MET4, net, mid, jy + 0.5, mid + 1.0, jy + 1.5)
+
+    # Chp and Cfb lines (met5): P side up to the top edge, N side down to the bottom edge
+    lines = {("P", "HP"): ("THPP", 7, (7, 8)), ("P", "FB"): ("TFBP", 10, (7,)),
+             ("N", "HP"): ("THPN", 8, (5, 6)), ("N", "FB"): ("TFBN", 5, (6,))}
+    for (side, kind), (net, column, line_rows) in lines.items():
+        x1, x2 = x_of(column) + 0.4, x_of(column) + 2.4
+        if side == "P":
+            y1, y2 = y_of(max(line_rows)) + M4_LOW, top_y + 8.0
+            pin = (y2 - 1.6, y2)
+        else:
+            y1, y2 = bottom_y - 10.0, y_of(min(line_rows)) + M4_HIGH
+            pin = (y1, y1 + 1.6)
+        cell.box(MET5, x1, y1, x2, y2)
+        for row in line_rows:
+            via4_stack(cell, x1, y_of(row) + M4_LOW, x2, y_of(row) + M4_HIGH)
+        cell.port(MET5, net, x1, pin[0], x2, pin[1])
+
+
+def main(argv):
+    out = Path(argv[1] if len(argv) > 1 else "build/gds")
+    out.mkdir(parents=True, exist_ok=True)
+    for draw in (capbank,):
+        layout = db.Layout()
+        layout.dbu = DBU
+        cell = draw(layout)
+        layout.write(str(out / f"{cell.cell.name}.gds"))
+        print(f"wrote {out / (cell.cell.name + '.gds')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -40,7 +40,7 @@ built. What is not met or not built stands in `signoff/pending`.
 | `dsl` | DC servo loop: gm-C integrator with current division, buffers driving R_hp, CHdsl, Chp |
 | `core`, `commuta` | the levels above (core: the part to be drawn; commuta: the whole IP) |
 
-The sequencer is `rtl/commuta_seq.sv` (docs/seq.md); the measurements are the Python package
+The sequencer is `rtl/commuta_seq.sv` (doc/seq.md); the measurements are the Python package
 `meas/`; the benches are plain ngspice decks in `benches/`.
 
 ## Results
@@ -81,7 +81,7 @@ The table is signoff's spec/table.md of that run:
 
 ss_cold's gain figures are 39.97-40.90 dB and ff_hot's 36.2-43.5 dB (values.csv of the same run); at
 ff_hot the RRL is out of range. The first-cut state of each row and the reasons are in
-`signoff/pending`; the attempts at missed rows in docs/attempts/; the datasheet in docs/datasheet.md.
+`signoff/pending`; the attempts at missed rows in doc/attempts/; the datasheet in doc/datasheet.md.
 
 
 ## Tools and set-up
@@ -94,8 +94,8 @@ tool that judges the design (`signoff help`). Only a last line of **SIGNOFF PASS
 On a fresh machine, two commands do all the set-up and work:
 
 ```
-python3 -m pip install -r requirements.txt && make chain   # main job: chain bench at tt, build/chain_wake.png
-python3 -m pip install -r requirements.txt && make test    # the tests
+bash scripts/setup.sh && make chain   # main job: chain bench at tt, build/chain_wake.png
+bash scripts/setup.sh && make test    # the tests
 ```
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`; `.ci/run` is what CI runs
@@ -108,5 +108,5 @@ python3 -m pip install -r requirements.txt && make test    # the tests
 - `meas/` measurement code (chain, quiet, zin, noise folding) with tests in `tests/`.
 - `rtl/` the sequencer and its d_cosim wrapper; `tests/seq/` its benches and planted test bugs.
 - `signoff/` the configuration, the copy of the locked limits, and `pending`.
-- `docs/` datasheet, review table (docs/review.md), design failures (docs/failures.md), attempts at
-  missed rows (docs/attempts/).
+- `doc/` datasheet, review table (doc/design_review.rst), design failures (doc/failures.md), attempts at
+  missed rows (doc/attempts/).

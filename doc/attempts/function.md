@@ -5,7 +5,7 @@ All figures from the schematic, `signoff sim signoff/commuta.toml chain --corner
 
 1. First whole circuit (commit 35f0927, `signoff run`): tt 40.30 dB (met); ss_cold 22.4 dB;
    ff_hot 43.6 dB (+50 mV) and 36.1 dB (-50 mV). ss_cold had first failed to simulate at all
-   (docs/failures.md 8).
+   (doc/failures.md 8).
 2. Gm1's gate level VCMI from 0.45-0.54 V (weak-inversion nfet diode) to 0.2 V (poly resistor), so the
    pfet pair's tail keeps about 0.3 V at ss_cold (a static operating point at ss_cold had shown the
    tail at 33 mV and O1P/O1N at 0.1 V); the DSL buffers' tail from 0.7 to 2 uA; R_hp 1.1 to 0.95 MOhm

@@ -18,15 +18,15 @@ estimates from .noise, folded over the chopper harmonics (ngspice has no periodi
 | PD, RST, FAST | power-down, reset and fast-settling controls, active high, from the sequencer commuta_seq |
 
 Wake-up: PD falls at t_pd; from the first clock edge the sequencer holds RST for n_rst = 2 cycles
-and FAST for n_fast = 15 cycles, then raises ready (docs/seq.md). During RST the gates are held at
+and FAST for n_fast = 15 cycles, then raises ready (doc/seq.md). During RST the gates are held at
 VCMI, CHin and CHfb are closed on both phases, and both loop integrators are held.
 
 ## Main figures
 
 The full table (every row, every corner) is in the README's results, from the run named there.
-Wake-up at tt, +50 mV offset, tone at 0 degrees (docs/img/chain_wake_tt.png, written by
+Wake-up at tt, +50 mV offset, tone at 0 degrees (doc/img/chain_wake_tt.png, written by
 `python3 scripts/plot_wake.py build/signoff/commuta/spec/chain/tt_sig_deg_0_voff_0.05
-docs/img/chain_wake_tt.png` from the `.ci/run` of commit 3bf4730; the plot shows OUT against 100 times
+doc/img/chain_wake_tt.png` from the `.ci/run` of commit 3bf4730; the plot shows OUT against 100 times
 the tone and the 100 us mean of their difference; the spikes are the chopper edges):
 
 ![wake-up](img/chain_wake_tt.png)
@@ -48,6 +48,6 @@ All from `.ci/run` (`signoff run signoff/commuta.toml`) on a clean clone of comm
 
 ## Blocks
 
-Block datasheets written while designing: docs/blocks/chop_tg.md, docs/blocks/clkgen.md,
-docs/blocks/dsl.md; the sequencer: docs/seq.md. The other cells carry the reasons for their sizes in
+Block datasheets written while designing: doc/blocks/chop_tg.md, doc/blocks/clkgen.md,
+doc/blocks/dsl.md; the sequencer: doc/seq.md. The other cells carry the reasons for their sizes in
 their comments (cells/*.spice).

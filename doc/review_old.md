@@ -14,13 +14,13 @@ part of it, the rest is listed in signoff/pending), **open** (listed in signoff/
 
 | finding | what was done | shown by | state |
 |---|---|---|---|
-| R1 DSL node cannot drive the chopped Chp | dsl has a follower buffer on each side (2 µA tail, sources and sinks it) driving R_hp, CHdsl, Chp | chain at tt, voff = ±50 mV: gain 40.15–40.31 dB with the DSL holding VDP−VDN near ∓0.5 V; dsl block bench (benches/blocks/dsl_tb.sp, docs/blocks/dsl.md): 0.486 V held while chopping | handled at tt; corners open |
+| R1 DSL node cannot drive the chopped Chp | dsl has a follower buffer on each side (2 µA tail, sources and sinks it) driving R_hp, CHdsl, Chp | chain at tt, voff = ±50 mV: gain 40.15–40.31 dB with the DSL holding VDP−VDN near ∓0.5 V; dsl block bench (benches/blocks/dsl_tb.sp, doc/blocks/dsl.md): 0.486 V held while chopping | handled at tt; corners open |
 | R2 gain fit includes the electrode offset | meas.chain fits OUT on the tone alone (vs), no offset term | tests/test_meas_chain.py: gain ±100 with ±50 mV of DC in both orders, 0° and 90°, gain 50 → 34 dB, missing and garbled files | handled |
-| R3 FAST freezes part of the tone as DC | the frozen term is left in track_err (DC counted); chain runs 0° and 90°; track_ac_pct and out_dc_mv printed | chain at tt: track_err 31–150 %, track_ac 2.3–3.4 %, out_dc 14–76 mV | open (settle row pending; docs/attempts/settle.md) |
+| R3 FAST freezes part of the tone as DC | the frozen term is left in track_err (DC counted); chain runs 0° and 90°; track_ac_pct and out_dc_mv printed | chain at tt: track_err 31–150 %, track_ac 2.3–3.4 %, out_dc 14–76 mV | open (settle row pending; doc/attempts/settle.md) |
 | R4 Chp's charge reaches the gates too soon | R_hp = 0.95 MΩ a side (R_hp Chp with the buffer's output resistance = (Rs + R_on) Cin at tt); the same fix for Cfb: R_fb = 11 MΩ | project row gate_spike (at most 20 mV, Gm1's linear range): 5.3–5.4 mV at tt; 3.2–4.1 mV at ff_hot, 10.0–10.4 mV at ss_cold (single-corner runs) | handled at tt; the match across corners is listed (dsl_buffer_edge) |
-| R5 no source divider in the gain; zin the tightest row | Cin 100 units; R_fb matches the input's time constant, so the divider cancels (without R_fb: 39.60 dB, with: 40.18 dB at voff = 0, hand runs, docs/failures.md 4) | gain rows at tt; zin: 4.77 MΩ (tt), 4.23 MΩ (ss_cold), 5.39 MΩ (ff_hot) | handled (zin met at every corner, 6% margin at ss_cold) |
+| R5 no source divider in the gain; zin the tightest row | Cin 100 units; R_fb matches the input's time constant, so the divider cancels (without R_fb: 39.60 dB, with: 40.18 dB at voff = 0, hand runs, doc/failures.md 4) | gain rows at tt; zin: 4.77 MΩ (tt), 4.23 MΩ (ss_cold), 5.39 MΩ (ff_hot) | handled (zin met at every corner, 6% margin at ss_cold) |
 | R6 reset opens the main loop while the integrators run | RST holds the RRL integrator on a stiff reference and the DSL integrator at zero differential; chopgate closes CHin/CHfb during RST | chain at tt: the wake-up (build/chain_wake.png) | partly: OUT is still near its rail for about 0.5 ms after RST (DSL slew); ss_cold not run |
-| R7 leakage drives the slow DSL at ff_hot | integrating nodes carry the same devices on both sides (docs/blocks/dsl.md) | no drift bench yet | open (listed) |
+| R7 leakage drives the slow DSL at ff_hot | integrating nodes carry the same devices on both sides (doc/blocks/dsl.md) | no drift bench yet | open (listed) |
 | R8 DSL noise is kT/C; folding by frame | C = 135 pF a side (MOS); benches/noise.py splits contributions into Gm1 and baseband frames and folds only the Gm1 frame | noise: 1.57 µVrms at tt (vn_gm1 1.01, vn_dsl 1.06, vn_src 0.57), 1.44 at ss_cold, 2.34 at ff_hot | open: noise row missed, listed |
 
 ## Second review (issue 4), cases 1–5

@@ -4,7 +4,7 @@ Figures from the schematic; hand runs are runs of the chain deck with the sequen
 PWL sources of the same timing (scratch decks, not committed).
 
 1. First RRL (hand run, tt, voff = 0): ripple 370 mV after the reset, decaying over 2 ms, and the
-   RRL servoed the signal (gain 33-37.6 dB). Causes in docs/failures.md 3 (the integrating MOS
+   RRL servoed the signal (gain 33-37.6 dB). Causes in doc/failures.md 3 (the integrating MOS
    capacitor wired by its drain; the reference dragged during RST).
 2. RRL with the capacitor's gate on INT and a stiff reference (hand run, tt, voff = 0):
    ripple 0.12 mV over the window, gain 40.18 dB. With the DSL in and voff = ±50 mV
