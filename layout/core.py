@@ -226,10 +226,149 @@ def draw_capbank(cell):
         cell.port(MET5, net, x1, pin[0], x2, pin[1])
 
 
+# ---------------------------------------------------------------------------------------------
+# MOSFETS
+# One finger, channel width W along y, L = 0.15 along x; source and drain regions of 0.29 um (the
+# schematics' ad = as = 0.29 W), each with a column of licons, li, mcon and a met1 strap that runs
+# to a met2 rail. The gate leaves through a poly pad at one end of the finger (up or down) with a
+# met1 wire to its rail.
+SD = 0.29
+GATE_L = 0.15
+CUT_PITCH = 0.36
+
+
+def mosfet(cell, x0, y0, width, left_rail, right_rail, gate_rail, up):
+    """Finger at (x0, y0) (diff's lower left); rails are met2 y ranges (y1, y2); the pad is at the
+    top (up) or the bottom. Returns the diff box."""
+    x1, x2 = x0, x0 + 2 * SD + GATE_L
+    cell.box(DIFF, x1, y0, x2, y0 + width)
+    gx1, gx2 = x0 + SD, x0 + SD + GATE_L
+    cell.box(POLY, gx1, y0 - 0.13, gx2, y0 + width + 0.13)
+
+    # source and drain columns
+    count = int((width - 0.08 - 0.1 - 0.17) // CUT_PITCH) + 1
+    first = y0 + 0.08
+    last_top = first + (count - 1) * CUT_PITCH + 0.17
+    for cx, outward, rail in ((x0 + 0.06, -1, left_rail), (x2 - 0.06 - 0.17, 1, right_rail)):
+        for k in range(count):
+            cy = first + k * CUT_PITCH
+            cell.box(LICON, cx, cy, cx + 0.17, cy + 0.17)
+            cell.box(MCON, cx, cy, cx + 0.17, cy + 0.17)
+        lo, hi = (cx - 0.08, cx + 0.17) if outward < 0 else (cx, cx + 0.17 + 0.08)
+        cell.box(LI, lo, first - 0.08, hi, last_top + 0.08)
+        mlo, mhi = (cx - 0.09, cx + 0.2) if outward < 0 else (cx - 0.03, cx + 0.26)
+        ry1, ry2 = rail
+        cell.box(MET1, mlo, min(first - 0.06, ry1), mhi, max(last_top + 0.06, ry2))
+        vx = mlo + 0.085 if outward < 0 else mhi - 0.085 - 0.15
+        cell.box(VIA1, vx, (ry1 + ry2) / 2 - 0.075, vx + 0.15, (ry1 + ry2) / 2 + 0.075)
+
+    # gate pad and wire
+    gc = (gx1 + gx2) / 2
+    if up:
+        py1 = y0 + width + 0.17
+        cell.box(POLY, gx1, y0 + width, gx2, py1)
+    else:
+        py1 = y0 - 0.5
+        cell.box(POLY, gx1, py1 + 0.33, gx2, y0)
+    cell.box(POLY, gc - 0.165, py1, gc + 0.165, py1 + 0.33)
+    cell.box(LICON, gc - 0.085, py1 + 0.08, gc + 0.085, py1 + 0.25)
+    cell.box(NPC, gc - 0.185, py1 - 0.02, gc + 0.185, py1 + 0.35)
+    cell.box(LI, gc - 0.165, py1, gc + 0.165, py1 + 0.33)
+    cell.box(MCON, gc - 0.085, py1 + 0.08, gc + 0.085, py1 + 0.25)
+    ry1, ry2 = gate_rail
+    cell.box(MET1, gc - 0.16, min(py1 + 0.02, ry1), gc + 0.16, max(py1 + 0.31, ry2))
+    cell.box(VIA1, gc - 0.075, (ry1 + ry2) / 2 - 0.075, gc + 0.075, (ry1 + ry2) / 2 + 0.075)
+    return x1, y0, x2, y0 + width
+
+
+def tap(cell, x0, y0, height, rail, kind):
+    """A tap column (kind "p" on the substrate, "n" in the n-well) with its met1 strap to a rail."""
+    cell.box(TAP, x0, y0, x0 + 0.41, y0 + height)
+    cell.box(PSDM if kind == "p" else NSDM, x0 - 0.125, y0 - 0.125, x0 + 0.535, y0 + height + 0.125)
+    count = int((height - 0.24 - 0.17) // CUT_PITCH) + 1
+    for k in range(count):
+        cy = y0 + 0.12 + k * CUT_PITCH
+        cell.box(LICON, x0 + 0.12, cy, x0 + 0.29, cy + 0.17)
+        cell.box(MCON, x0 + 0.12, cy, x0 + 0.29, cy + 0.17)
+    top = y0 + 0.12 + (count - 1) * CUT_PITCH + 0.17
+    cell.box(LI, x0 + 0.04, y0 + 0.04, x0 + 0.37, top + 0.08)
+    ry1, ry2 = rail
+    cell.box(MET1, x0 + 0.03, min(y0 + 0.06, ry1), x0 + 0.38, max(top + 0.06, ry2))
+    cell.box(VIA1, x0 + 0.13, (ry1 + ry2) / 2 - 0.075, x0 + 0.28, (ry1 + ry2) / 2 + 0.075)
+
+
+# ---------------------------------------------------------------------------------------------
+# CHOP_TG
+# NMOS row below, PMOS row above, each side of the axis of symmetry the mirror of the other (the
+# Y side left, the Z side right). Source and drain rails run below the NMOS row and above the
+# PMOS row and are joined by met3 at the left end; the clock rails run between the rows.
+RAIL_W = 0.34
+RAIL_PITCH = 0.54
+DEVICE_PITCH = 1.5
+NMOS = [("XDN2Y", "Y", "P2B", "Y", 4), ("XDN1Y", "Y", "P1B", "Y", 4), ("XMN4", "B", "P2", "Y", 8),
+        ("XMN1", "A", "P1", "Y", 8), ("XMN3", "Z", "P2", "A", 8), ("XMN2", "Z", "P1", "B", 8),
+        ("XDN1Z", "Z", "P1B", "Z", 4), ("XDN2Z", "Z", "P2B", "Z", 4)]
+PMOS = [("XDP2Y", "Y", "P2", "Y", 2), ("XDP1Y", "Y", "P1", "Y", 2), ("XMP4", "B", "P2B", "Y", 4),
+        ("XMP1", "A", "P1B", "Y", 4), ("XMP3", "Z", "P2B", "A", 4), ("XMP2", "Z", "P1B", "B", 4),
+        ("XDP1Z", "Z", "P1", "Z", 2), ("XDP2Z", "Z", "P2", "Z", 2)]
+PMOS_Y = 12.5
+
+
+def chop_tg(layout):
+    cell = Cell(layout, "chop_tg")
+    width = len(NMOS) * DEVICE_PITCH
+    left, right = -2.2, width + 1.6
+
+    def rails(names, base, step):
+        return {n: (base + k * step, base + k * step + RAIL_W) for k, n in enumerate(names)}
+    low = rails(["A", "B", "Y", "Z"], -1.24, -RAIL_PITCH)
+    clock = rails(["P1", "P1B", "P2", "P2B"], 9.2, RAIL_PITCH)
+    high = rails(["A", "B", "Y", "Z"], PMOS_Y + 4.7, RAIL_PITCH)
+    vss = (-3.9, -3.4)
+    vdd = (PMOS_Y + 4.7 + 4 * RAIL_PITCH, PMOS_Y + 4.7 + 4 * RAIL_PITCH + 0.5)
+    for table in (low, clock, high):
+        for net, (y1, y2) in table.items():
+            cell.box(MET2, left, y1, right, y2)
+    for y1, y2 in (vss, vdd):
+        cell.box(MET2, left, y1, right, y2)
+
+    # devices
+    for k, (name, drain, gate, source, w) in enumerate(NMOS):
+        mosfet(cell, k * DEVICE_PITCH, 0.0, w, low[drain], low[source], clock[gate], up=True)
+    for k, (name, drain, gate, source, w) in enumerate(PMOS):
+        x0 = k * DEVICE_PITCH + 0.75
+        mosfet(cell, x0, PMOS_Y, w, high[drain], high[source], clock[gate], up=False)
+    cell.box(NSDM, -0.125, -0.125, (len(NMOS) - 1) * DEVICE_PITCH + 0.855, 8.125)
+    cell.box(PSDM, 0.625, PMOS_Y - 0.125, (len(PMOS) - 1) * DEVICE_PITCH + 1.605, PMOS_Y + 4.125)
+
+    # taps: substrate at both ends of the NMOS row, n-well at both ends of the PMOS row
+    for x0 in (-0.95, width - 0.2):
+        tap(cell, x0, 0.0, 8.0, vss, "p")
+    for x0 in (-0.2, width + 0.55):
+        tap(cell, x0, PMOS_Y, 4.0, vdd, "n")
+    cell.box(NWELL, -0.5, PMOS_Y - 0.7, width + 1.3, PMOS_Y + 4.3)
+
+    # met3 joins of the two rails of each source and drain net, at the left end
+    for k, net in enumerate(["A", "B", "Y", "Z"]):
+        x1 = left + 0.05 + k * 0.7 - 2.9
+        cell.box(MET3, x1, low[net][0] - 0.1, x1 + 0.4, high[net][1] + 0.1)
+        for y1, y2 in (low[net], high[net]):
+            cell.box(MET2, x1 - 0.05, y1, left, y2)
+            cell.box(VIA2, x1 + 0.1, (y1 + y2) / 2 - 0.1, x1 + 0.3, (y1 + y2) / 2 + 0.1)
+
+    for net, (y1, y2) in low.items():
+        cell.port(MET2, net, right - 0.6, y1, right, y2)
+    for net, (y1, y2) in clock.items():
+        cell.port(MET2, net, right - 0.6, y1, right, y2)
+    cell.port(MET2, "VSS", right - 0.6, vss[0], right, vss[1])
+    cell.port(MET2, "VDD", right - 0.6, vdd[0], right, vdd[1])
+    return cell
+
+
 def main(argv):
     out = Path(argv[1] if len(argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    for draw in (capbank,):
+    for draw in (capbank, chop_tg):
         layout = db.Layout()
         layout.dbu = DBU
         cell = draw(layout)
