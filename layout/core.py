@@ -90,7 +90,6 @@ UNIT = 6.92
 PITCH = 8.5
 COLUMNS = 16
 ROW_SIDES = "PNNPPNNPPNNPPN"
-CENTRE_FIRST = 5                            # columns 5-10 of the centre rows
 SPECIAL = {                                 # (row, column): what the unit is, if not Cin
     (7, 5): "HP", (7, 6): "HP", (7, 7): "HP", (7, 8): "HP", (7, 9): "HP", (7, 10): "FB",
     (8, 5): "D", (8, 6): "HP", (8, 7): "HP", (8, 8): "HP", (8, 9): "HP", (8, 10): "HP",
@@ -237,12 +236,12 @@ GATE_L = 0.15
 CUT_PITCH = 0.36
 
 
-def mosfet(cell, x0, y0, width, left_rail, right_rail, gate_rail, up):
+def mosfet(cell, x0, y0, width, left_rail, right_rail, gate_rail, up, length=GATE_L):
     """Finger at (x0, y0) (diff's lower left); rails are met2 y ranges (y1, y2); the pad is at the
     top (up) or the bottom. Returns the diff box."""
-    x1, x2 = x0, x0 + 2 * SD + GATE_L
+    x1, x2 = x0, x0 + 2 * SD + length
     cell.box(DIFF, x1, y0, x2, y0 + width)
-    gx1, gx2 = x0 + SD, x0 + SD + GATE_L
+    gx1, gx2 = x0 + SD, x0 + SD + length
     cell.box(POLY, gx1, y0 - 0.13, gx2, y0 + width + 0.13)
 
     # source and drain columns
@@ -365,10 +364,161 @@ def chop_tg(layout):
     return cell
 
 
+# ---------------------------------------------------------------------------------------------
+# SMALL CELLS ON RAILS
+# NMOS row below, PMOS row above. Rails (met2) in four bands: the NMOS sources and drains below
+# their row, the NMOS gates above it, the PMOS gates below their row, the PMOS sources and drains
+# above it; VSS at the bottom, VDD at the top. A net with rails in several bands is joined by a
+# met3 column at the left end. Each PMOS bulk net other than VDD gets an n-well of its own.
+def rail_cell(layout, name, devices, ports, mims=()):
+    """devices: (kind, drain, gate, source, bulk, w, l) in placing order; mims: (top, bottom)."""
+    cell = Cell(layout, name)
+    nmos = [d for d in devices if d[0] == "n"]
+    pmos = [d for d in devices if d[0] == "p"]
+    for d in nmos:
+        if d[4] != "VSS":
+            raise ValueError(f"{name}: an NMOS bulk other than VSS ({d})")
+
+    def band(nets, base, step):
+        return {n: (base + k * step, base + k * step + RAIL_W) for k, n in enumerate(nets)}
+
+    def ordered(items):
+        return list(dict.fromkeys(items))
+
+    n_sd = ordered(n for d in nmos for n in (d[1], d[3]))
+    n_g = ordered(d[2] for d in nmos)
+    p_g = ordered(d[2] for d in pmos)
+    p_sd = ordered([n for d in pmos for n in (d[1], d[3])] + [d[4] for d in pmos if d[4] != "VDD"])
+    n_height = max([d[5] for d in nmos] + [0.42])
+    p_height = max([d[5] for d in pmos] + [0.42])
+    vss = (-0.8 - len(n_sd) * RAIL_PITCH - 0.6, -0.8 - len(n_sd) * RAIL_PITCH - 0.1)
+    low = band(n_sd, -0.8 - RAIL_W, -RAIL_PITCH)
+    ngate = band(n_g, n_height + 1.0, RAIL_PITCH)
+    pgate_base = n_height + 1.0 + len(n_g) * RAIL_PITCH + 0.6
+    pgate = band(p_g, pgate_base, RAIL_PITCH)
+    p_y = pgate_base + len(p_g) * RAIL_PITCH + 1.0
+    high = band(p_sd, p_y + p_height + 0.8, RAIL_PITCH)
+    vdd_y = p_y + p_height + 0.8 + len(p_sd) * RAIL_PITCH + 0.1
+    vdd = (vdd_y, vdd_y + 0.5)
+
+    # devices: NMOS row with substrate taps at its ends
+    x = 0.0
+    tap(cell, x - 0.95, 0.0, n_height, vss, "p")
+    for kind, drain, gate, source, bulk, w, l in nmos:
+        mosfet(cell, x, 0.0, w, low[drain], low[source], ngate[gate], up=True, length=l)
+        x += 2 * SD + l + 1.0
+    cell.box(NSDM, -0.125, -0.125, x - 1.0 + 0.125, n_height + 0.125)
+    tap(cell, x - 0.2, 0.0, n_height, vss, "p")
+    right = x + 0.8
+
+    # PMOS row, grouped by bulk net, each group in its own n-well with a tap at its left end
+    x = 0.0
+    for bulk in ordered(d[4] for d in pmos):
+        group = [d for d in pmos if d[4] == bulk]
+        rail = vdd if bulk == "VDD" else high[bulk]
+        tap(cell, x, p_y, p_height, rail, "n")
+        start = x
+        x += 0.95
+        for kind, drain, gate, source, _, w, l in group:
+            mosfet(cell, x, p_y + p_height - w, w, high[drain], high[source], pgate[gate], up=False, length=l)
+            x += 2 * SD + l + 1.0
+        cell.box(PSDM, start + 0.825, p_y + p_height - max(d[5] for d in group) - 0.125, x - 0.875,
+                 p_y + p_height + 0.125)
+        tap(cell, x - 0.6, p_y, p_height, rail, "n")     # both ends: every p-diff within 15 um of a tap
+        cell.box(NWELL, start - 0.3, p_y - 0.7, x, p_y + p_height + 0.3)
+        x += 2.0
+    right = max(right, x)
+
+    # MIM capacitors at the right end: bottom plate on met3, top plate up through met4
+    mim_x = right + 1.0
+    mim_rails = []
+    for top, bottom in mims:
+        mim_rails.append((top, bottom, mim_x))
+        mim_x += UNIT + 3.0
+    if mims:
+        right = mim_x
+
+    # rails
+    left = -4.0 - 0.7 * 8
+    for table in (low, ngate, pgate, high):
+        for net, (y1, y2) in table.items():
+            cell.box(MET2, left, y1, right, y2)
+    for y1, y2 in (vss, vdd):
+        cell.box(MET2, left, y1, right, y2)
+
+    # MIM units: met3 bottom plate joined to its rail by via2, met4 over the top plate joined down
+    # to a met3 island on the top net's rail
+    for top, bottom, mx in mim_rails:
+        rails = {**low, **ngate, **pgate, **high, "VSS": vss, "VDD": vdd}
+        by = rails[bottom]
+        ty = rails[top]
+        my = max(vdd[1], max(y for y1, y in rails.values())) + 2.0
+        cell.box(MET3, mx - 0.14, my - 0.14, mx + UNIT + 0.14, my + UNIT + 0.14)
+        cell.box(CAPM, mx, my, mx + UNIT, my + UNIT)
+        cell.cuts(VIA3, mx, my + 0.9, mx + UNIT, my + UNIT - 0.9, 0.2, 0.6, 0.3)
+        cell.box(MET4, mx + 0.1, my + 0.7, mx + UNIT - 0.1, my + UNIT - 0.7)
+        # bottom plate down to its rail
+        cell.box(MET3, mx, by[0], mx + 0.6, my)
+        cell.box(VIA2, mx + 0.2, (by[0] + by[1]) / 2 - 0.1, mx + 0.4, (by[0] + by[1]) / 2 + 0.1)
+        # top plate: met4 down the right side onto a met3 island on the top net's rail
+        tx = mx + UNIT - 1.6
+        cell.box(MET4, tx, ty[0] - 0.2, tx + 1.0, my + 1.0)
+        cell.box(MET3, tx, ty[0] - 0.05, tx + 1.0, ty[1] + 0.05)
+        cell.box(VIA3, tx + 0.4, (ty[0] + ty[1]) / 2 - 0.1, tx + 0.6, (ty[0] + ty[1]) / 2 + 0.1)
+        cell.box(VIA2, tx + 0.4, (ty[0] + ty[1]) / 2 - 0.1, tx + 0.6, (ty[0] + ty[1]) / 2 + 0.1)
+
+    # met3 columns joining a net's rails in several bands
+    bands = (low, ngate, pgate, high, {"VSS": vss, "VDD": vdd})
+    column = left + 0.2
+    for net in ordered(n for table in bands for n in table):
+        pieces = [table[net] for table in bands if net in table]
+        if len(pieces) < 2:
+            continue
+        cell.box(MET3, column, min(p[0] for p in pieces) - 0.05, column + 0.4, max(p[1] for p in pieces) + 0.05)
+        for y1, y2 in pieces:
+            cell.box(VIA2, column + 0.1, (y1 + y2) / 2 - 0.1, column + 0.3, (y1 + y2) / 2 + 0.1)
+        column += 0.7
+
+    # ports, on the first rail of each port net
+    for net in ports:
+        y1, y2 = next(table[net] for table in bands if net in table)
+        cell.port(MET2, net, right - 0.6, y1, right, y2)
+    return cell
+
+
+CHOPGATE = [
+    ("p", "DLY", "RST", "VDD", "VDD", 0.42, 8), ("n", "DLY", "RST", "VSS", "VSS", 1, 0.15),
+    ("p", "RSTD", "DLY", "VDD", "VDD", 1, 0.25), ("n", "RSTD", "DLY", "VSS", "VSS", 0.5, 0.15),
+    ("p", "NA1", "P1", "VDD", "VDD", 4, 0.25), ("p", "P1RB", "RSTD", "NA1", "VDD", 4, 0.25),
+    ("n", "P1RB", "P1", "VSS", "VSS", 1, 0.15), ("n", "P1RB", "RSTD", "VSS", "VSS", 1, 0.15),
+    ("p", "P1R", "P1RB", "VDD", "VDD", 4, 0.25), ("n", "P1R", "P1RB", "VSS", "VSS", 2, 0.15),
+    ("p", "NB1", "P2", "VDD", "VDD", 4, 0.25), ("p", "P2RB", "RSTD", "NB1", "VDD", 4, 0.25),
+    ("n", "P2RB", "P2", "VSS", "VSS", 1, 0.15), ("n", "P2RB", "RSTD", "VSS", "VSS", 1, 0.15),
+    ("p", "P2R", "P2RB", "VDD", "VDD", 4, 0.25), ("n", "P2R", "P2RB", "VSS", "VSS", 2, 0.15),
+]
+
+INBIAS = [
+    ("p", "RSTB", "RST", "VDD", "VDD", 1, 0.25), ("n", "RSTB", "RST", "VSS", "VSS", 0.5, 0.15),
+    ("p", "GP", "GP", "MP", "MP", 0.42, 2), ("p", "VCMI", "VCMI", "MP", "MP", 0.42, 2),
+    ("p", "GN", "GN", "MN", "MN", 0.42, 2), ("p", "VCMI", "VCMI", "MN", "MN", 0.42, 2),
+    ("n", "GP", "RST", "VCMI", "VSS", 0.84, 0.15), ("n", "GN", "RST", "VCMI", "VSS", 0.84, 0.15),
+    ("n", "GP", "RSTB", "GP", "VSS", 0.42, 0.15), ("n", "GN", "RSTB", "GN", "VSS", 0.42, 0.15),
+]
+
+
+def chopgate(layout):
+    return rail_cell(layout, "chopgate", CHOPGATE, ["P1", "P2", "RST", "P1R", "P1RB", "P2R", "P2RB",
+                                                    "VDD", "VSS"], mims=[("DLY", "VSS")])
+
+
+def inbias(layout):
+    return rail_cell(layout, "inbias", INBIAS, ["GP", "GN", "VCMI", "RST", "VDD", "VSS"])
+
+
 def main(argv):
     out = Path(argv[1] if len(argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    for draw in (capbank, chop_tg):
+    for draw in (capbank, chop_tg, chopgate, inbias):
         layout = db.Layout()
         layout.dbu = DBU
         cell = draw(layout)
