@@ -96,7 +96,12 @@ SPECIAL = {                                 # (row, column): what the unit is, i
     (6, 5): "FB", (6, 6): "HP", (6, 7): "HP", (6, 8): "HP", (6, 9): "HP", (6, 10): "HP",
     (5, 5): "HP", (5, 6): "HP", (5, 7): "HP", (5, 8): "HP", (5, 9): "HP", (5, 10): "D",
 }
-M4_LOW, M4_HIGH = 0.9, UNIT - 0.9           # the top-plate met4 band inside a unit's height
+# The top-plate met4 band is narrow: Magic counts met4 over the bottom plate as a capacitance in
+# parallel with the MIM even where the top plate lies between them (a full-height band added 4.5 %
+# to Cin and 5.4 % to Cfb). Over the Cin units under the Chp and Cfb lines it is full height, so
+# that the lines face the Cin top plates and not the gate nodes (narrow there, Cfb read 2.7 % high).
+M4_LOW, M4_HIGH = UNIT / 2 - 0.8, UNIT / 2 + 0.8
+SHIELDED_COLUMNS = (5, 7, 8, 10)
 BUS_X = {"GP": -12.0, "GN": -14.5, "VSS": -17.0}   # met2 bottom-plate buses, 1.2 um wide
 
 
@@ -186,6 +191,8 @@ def draw_capbank(cell):
             else:
                 for c in range(column, end + 1):
                     unit_with_cuts(cell, x_of(c), y)
+                    if c in SHIELDED_COLUMNS and kind == "IN":
+                        cell.box(MET4, x_of(c), y, x_of(c) + UNIT, y + UNIT)
                 cell.box(MET4, x_of(column), y + M4_LOW, x_of(end) + UNIT, y + M4_HIGH)
                 if kind == "IN":                     # onto the side's TIN buses at columns 0 and 15
                     lo, hi = buses[side]["TIN"]
