@@ -13,7 +13,7 @@ RSN sn inn 100k
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 tran 0.5u 7.1m 0 0.5u
 * integrals on the simulator's own time points, so that the uniform grid keeps every charge packet
 * of the chopper edges (sampling the waveforms themselves at 0.5 us loses part of them)

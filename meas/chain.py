@@ -73,8 +73,9 @@ def gain_ramp_fit(y, x, t):
 def period_stats(t, x, t0, period, path, what):
     """(largest |x - its period mean|, mean of x) over the whole periods [t0 + k period, ...) that
     end by the last raw point; t may be non-uniform (the simulator's own points)."""
-    if t.size < 2 or np.any(np.diff(t) <= 0):
-        raise MeasError(f"{path}: time of the raw points does not rise")
+    # a breakpoint can appear twice at one printed time (a jump); only a falling time is refused
+    if t.size < 2 or np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise MeasError(f"{path}: time of the raw points falls or does not advance")
     count = int(np.floor((t[-1] - t0) / period * (1 + 1e-9)))
     if count < 1:
         raise MeasError(f"{path}: no whole chopper period of {what} from {t0:.6g} s to {t[-1]:.6g} s")

@@ -251,3 +251,17 @@ def test_cli_fails_on_a_garbled_raw_file(tmp_path):
     r = subprocess.run([sys.executable, "-m", "meas.chain", str(tmp_path)], cwd=ROOT,
                        capture_output=True, text=True, timeout=60)
     assert r.returncode != 0 and "garbled" in r.stderr and r.stdout == ""
+
+
+def test_repeated_raw_times_are_read_and_falling_times_fail():
+    cols = wave()
+    raw = cols["raw"]
+    k = int(np.searchsorted(raw["time"], T0 + 30e-6))
+    for name in raw:                        # a jump: the same time twice, 40 mV apart on vg
+        raw[name] = np.insert(raw[name], k, raw[name][k])
+    raw["vg"][k + 1:] += np.where(raw["time"][k + 1:] < T0 + 60e-6, 40e-3, 0.0)
+    f = figures(cols)
+    assert f["gate_spike_mv"] == pytest.approx(40 * (1 - 0.3), rel=0.02)     # 30 us of 100 at +40 mV
+    raw["time"][k + 5] = raw["time"][k + 3]
+    with pytest.raises(MeasError, match="falls"):
+        figures(cols)
