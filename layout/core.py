@@ -97,9 +97,11 @@ SPECIAL = {                                 # (row, column): what the unit is, i
     (5, 5): "HP", (5, 6): "HP", (5, 7): "HP", (5, 8): "HP", (5, 9): "HP", (5, 10): "D",
 }
 # The top-plate met4 band is narrow: Magic counts met4 over the bottom plate as a capacitance in
-# parallel with the MIM even where the top plate lies between them (a full-height band added 4.5 %
-# to Cin and 5.4 % to Cfb). Over the Cin units under the Chp and Cfb lines it is full height, so
-# that the lines face the Cin top plates and not the gate nodes (narrow there, Cfb read 2.7 % high).
+# parallel with the MIM even where the top plate lies between them (about 2 fF a unit with this
+# band, 4.5 fF with a full-height one). The Chp and Cfb lines cross rows of both sides, so the units
+# under them get full-height met4, which the lines face instead of the other side's gate node; the
+# lone Cfb unit gets it too, which matches its extracted share to a Cin unit's (differential
+# Cin/Cfb 99.7 extracted, 102.5 without).
 M4_LOW, M4_HIGH = UNIT / 2 - 0.8, UNIT / 2 + 0.8
 SHIELDED_COLUMNS = (5, 7, 8, 10)
 BUS_X = {"GP": -12.0, "GN": -14.5, "VSS": -17.0}   # met2 bottom-plate buses, 1.2 um wide
@@ -188,10 +190,12 @@ def draw_capbank(cell):
             kind = kinds[column]
             if kind == "D":
                 shorted_dummy(cell, x_of(column), y, outer_left=True)
+                if column in SHIELDED_COLUMNS:
+                    cell.box(MET4, x_of(column), y, x_of(column) + UNIT, y + UNIT)
             else:
                 for c in range(column, end + 1):
                     unit_with_cuts(cell, x_of(c), y)
-                    if c in SHIELDED_COLUMNS and kind == "IN":
+                    if c in SHIELDED_COLUMNS or kind == "FB":
                         cell.box(MET4, x_of(c), y, x_of(c) + UNIT, y + UNIT)
                 cell.box(MET4, x_of(column), y + M4_LOW, x_of(end) + UNIT, y + M4_HIGH)
                 if kind == "IN":                     # onto the side's TIN buses at columns 0 and 15
