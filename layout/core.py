@@ -331,9 +331,11 @@ def chop_tg(layout):
 
     def rails(names, base, step):
         return {n: (base + k * step, base + k * step + RAIL_W) for k, n in enumerate(names)}
-    low = rails(["A", "B", "Y", "Z"], -1.24, -RAIL_PITCH)
+    # Y and Z each lie beside one input rail and one supply rail, mirrored between the two bands,
+    # so that their couplings match (A B Y Z in order gave B-Y 9.2 fF against B-Z 3.6 fF)
+    low = rails(["Y", "A", "B", "Z"], -1.24, -RAIL_PITCH)
     clock = rails(["P1", "P1B", "P2", "P2B"], 9.2, RAIL_PITCH)
-    high = rails(["A", "B", "Y", "Z"], PMOS_Y + 4.7, RAIL_PITCH)
+    high = rails(["Z", "B", "A", "Y"], PMOS_Y + 4.7, RAIL_PITCH)
     vss = (-3.9, -3.4)
     vdd = (PMOS_Y + 4.7 + 4 * RAIL_PITCH, PMOS_Y + 4.7 + 4 * RAIL_PITCH + 0.5)
     for table in (low, clock, high):
@@ -359,7 +361,7 @@ def chop_tg(layout):
     cell.box(NWELL, -0.5, PMOS_Y - 0.7, width + 1.3, PMOS_Y + 4.3)
 
     # met3 joins of the two rails of each source and drain net, at the left end
-    for k, net in enumerate(["A", "B", "Y", "Z"]):
+    for k, net in enumerate(["Y", "A", "B", "Z"]):
         x1 = left + 0.05 + k * 0.7 - 2.9
         cell.box(MET3, x1, low[net][0] - 0.1, x1 + 0.4, high[net][1] + 0.1)
         for y1, y2 in (low[net], high[net]):
