@@ -496,6 +496,9 @@ def rail_cell(layout, name, devices, ports, mims=()):
     for net in ports:
         y1, y2 = next(table[net] for table in bands if net in table)
         cell.port(MET2, net, right - 0.6, y1, right, y2)
+    cell.rails = {net: [table[net] for table in bands if net in table]
+                  for net in ordered(n for table in bands for n in table)}
+    cell.right = right
     return cell
 
 
@@ -510,13 +513,12 @@ CHOPGATE = [
     ("p", "P2R", "P2RB", "VDD", "VDD", 4, 0.25), ("n", "P2R", "P2RB", "VSS", "VSS", 2, 0.15),
 ]
 
-INBIAS = [
-    ("p", "RSTB", "RST", "VDD", "VDD", 1, 0.25), ("n", "RSTB", "RST", "VSS", "VSS", 0.5, 0.15),
+INBIAS_HALF = [      # the GP side; the GN side is its mirror image
+    ("p", "RSTBP", "RST", "VDD", "VDD", 1, 0.25), ("n", "RSTBP", "RST", "VSS", "VSS", 0.5, 0.15),
     ("p", "GP", "GP", "MP", "MP", 0.42, 2), ("p", "VCMI", "VCMI", "MP", "MP", 0.42, 2),
-    ("p", "GN", "GN", "MN", "MN", 0.42, 2), ("p", "VCMI", "VCMI", "MN", "MN", 0.42, 2),
-    ("n", "GP", "RST", "VCMI", "VSS", 0.84, 0.15), ("n", "GN", "RST", "VCMI", "VSS", 0.84, 0.15),
-    ("n", "GP", "RSTB", "GP", "VSS", 0.42, 0.15), ("n", "GN", "RSTB", "GN", "VSS", 0.42, 0.15),
+    ("n", "GP", "RST", "VCMI", "VSS", 0.84, 0.15), ("n", "GP", "RSTBP", "GP", "VSS", 0.42, 0.15),
 ]
+INBIAS_SHARED = ("RST", "VCMI", "VDD", "VSS")
 
 
 def chopgate(layout):
@@ -525,7 +527,31 @@ def chopgate(layout):
 
 
 def inbias(layout):
-    return rail_cell(layout, "inbias", INBIAS, ["GP", "GN", "VCMI", "RST", "VDD", "VSS"])
+    """Two mirrored halves, so that RST's and RSTB's couplings to GP and to GN match: a charge
+    difference at the reset's release is an offset at the gates (0.4 mV with one RSTB inverter
+    and both sides on one set of rails, extracted)."""
+    half = rail_cell(db.Layout(), "half", INBIAS_HALF, [])
+    cell = Cell(layout, "inbias")
+    gap = 0.6
+    shift = -half.right - gap
+    for mirror in (False, True):
+        trans = db.DCplxTrans(1.0, 180.0, True, 0.0, 0.0) if mirror else db.DCplxTrans(1.0, 0.0, False, 0.0, 0.0)
+        trans = trans * db.DCplxTrans(db.DVector(shift, 0.0))
+        for index in half.layout.layer_indexes():
+            info = half.layout.get_info(index)
+            target = layout.layer(info.layer, info.datatype)
+            for shape in half.cell.shapes(index).each():
+                if shape.is_box():
+                    cell.cell.shapes(target).insert(shape.dbox.transformed(trans))
+    # shared rails bridge the axis; the ports sit on the outer ends
+    for net in INBIAS_SHARED:
+        for y1, y2 in half.rails[net]:
+            cell.box(MET2, -gap - 0.2, y1, gap + 0.2, y2)
+    for net, side in (("GP", -1), ("GN", 1), ("VCMI", -1), ("RST", -1), ("VDD", -1), ("VSS", -1)):
+        y1, y2 = half.rails["GP" if net == "GN" else net][0]
+        x = -gap - 1.2 if side < 0 else gap + 0.6
+        cell.port(MET2, net, x, y1, x + 0.6, y2)
+    return cell
 
 
 def main(argv):
