@@ -68,3 +68,29 @@ nfet devices of L = 20 um (the models' 8-20 um bin). Fix: every such device is n
 of L <= 8 um devices of the same total L (gm1 XMB3, rrl XMR1, dsl XMNB) or an L=8 device of the same
 area (rrl XCI, dsl MOS capacitors). Which of the replaced devices caused (b) was not isolated.
 The hand run of the chain deck at ss_cold (0.8 ms) then ran through.
+
+## 9. The drawn array's Cin/Cfb read 99.2, then 97.4, then 102.5
+Seen: `signoff run signoff/core.toml` (bench capbank, extracted array). With full-height top-plate
+bands Cin/Cfb read 99.2 single-ended; with narrow bands 97.4-98.0; measured differentially, as the
+amplifier sees it, 102.1-102.9. Causes: Magic counts met4 over the bottom plate as a capacitance in
+parallel with each MIM even where the top plate lies between them (about 2 fF a unit with a narrow
+band, 4.5 fF with a full one); the lone Cfb unit lacked the same share, and the Cfb lines, which
+cross rows of both sides on met5, coupled 3.1 fF onto the other side's gate node. Fix: full-height
+met4 over every unit under the Chp and Cfb lines (the lines face top plates, not gate nodes) and
+over the Cfb unit; the bench drives each pair of plates differentially and reads I(GP) - I(GN).
+Same run after the fix: 99.67-99.75 at the three corners.
+
+## 10. The extracted chopper quad coupled its outputs unequally to the inputs
+Seen: `signoff extract signoff/core.toml chop_tg`: B-Y 9.2 fF against B-Z 3.6 fF. Cause: the rails
+ran A, B, Y, Z in both bands, so Y lay beside B and Z beside the supply. Fix: Y and Z each beside
+one input rail and one supply rail, mirrored between the bands, and the met3 joins in the same
+order: A-Y 9.5 against B-Z 8.9 fF, B-Y 3.3 against A-Z 3.7 fF.
+
+## 11. 0.4 mV of DC on Gm1's gates once the gate bias was drawn
+Seen: `signoff sim signoff/commuta.toml chain --corner tt` with the drawn cells extracted: gate_dc_mv
+0.40 (0.02 on the schematic) and ripple 10.6-11.6 mV; with only the array and the chopper quad
+extracted, 0.021 mV and 2.4 mV. Cause: the gate bias's rails ran GP and GN beside different neighbours,
+so RST and RSTB coupled unequal charges into the two gates at the reset's release. Fix: the gate bias
+drawn as two mirrored halves, each with its own RSTB inverter (the schematic has the second
+inverter too): RST couples 2.68 fF into each gate. Same chain run after the fix: gate_dc_mv 0.021,
+ripple 2.47 mV.
