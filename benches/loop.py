@@ -8,10 +8,12 @@ cells/core.spice and cells/commuta.spice: copies under new names in which only t
 are renamed, so they follow the cells as they change. A sensing gate or an instance that is not
 found stops the bench.
 
-The sweep starts at 300 Hz. Below about 100 Hz the circuit with its choppers standing still is not
-the chopped circuit: the gates' DC is held by the bench's aids and the DSL integrates a static
-chopper's output, and the low-frequency loop gain follows the aids (at tt it read 561 at 0 deg in
-phase 1 and 645 at 180 deg in phase 2 with the DSL free, and -116 in phase 1 with the DSL held).
+The differential loop's sweep starts at 300 Hz. Below about 100 Hz the circuit with its choppers
+standing still is not the chopped circuit: the gates' DC is held by the bench's aids and the DSL
+integrates a static chopper's output, and the low-frequency loop gain follows the aids (at tt it
+read 561 at 0 deg in phase 1 and 645 at 180 deg in phase 2 with the DSL free, and -116 in phase 1
+with the DSL held). The common-mode loops do not pass the gates and are swept from 0.1 Hz, where
+their gain is real and positive.
 Bench-only operating-point aids, as in the noise bench: 10 GOhm from each Gm1 gate to VCMI, 1 TOhm
 across the DSL's integrating nodes, 1 Ohm from the RRL's integrator output to its reference.
 
@@ -64,13 +66,13 @@ set wr_vecnames
 option numdgt=12
 op
 print v(outp) v(outn) v({a_p}) v({b_p}) v(xdut.p1) v(xdut.p2) v(xdut.xcore.gp) v(xdut.xcore.gn)
-ac dec 20 300 100meg
+ac dec 20 {start} 100meg
 wrdata voltage.txt v({a_p}) v({b_p})
 alter VTP acmag=0
 alter VTN acmag=0
 alter ITP acmag=1
 alter ITN acmag=1
-ac dec 20 300 100meg
+ac dec 20 {start} 100meg
 * i(VTP) flows from b through the source to a: the driver returns ix from a into b
 let ix = -i(VTP)
 let iy = 1 + ix
@@ -199,17 +201,17 @@ def run(folder, header, netlist, mode, phase):
     if missing:
         raise MeasError(f"operating-point aid nodes missing in dsl/rrl: {', '.join(missing)}")
     if mode == "dm":
-        a_p, a_n, b_p, b_n, angle = "pa_p", "pa_n", "outp", "outn", 180
+        a_p, a_n, b_p, b_n, angle, start = "pa_p", "pa_n", "outp", "outn", 180, 300
     elif mode == "cmfb2":
-        a_p, a_n, b_p, b_n, angle = "outp", "outn", "pb_p", "pb_n", 0
+        a_p, a_n, b_p, b_n, angle, start = "outp", "outn", "pb_p", "pb_n", 0, 0.1
     else:
-        a_p, a_n, b_p, b_n, angle = "pa_p", "pa_n", "pb_p", "pb_n", 0
+        a_p, a_n, b_p, b_n, angle, start = "pa_p", "pa_n", "pb_p", "pb_n", 0, 0.1
     clk = "{vdd}" if phase == 1 else "0"
     work = folder / f"{mode}_p{phase}"
     work.mkdir(parents=True, exist_ok=True)
     (work / "loop.sp").write_text(DECK.format(mode=mode, phase=phase, header=header, netlist=netlist, root=ROOT,
                                               cells=cells, clk=clk, a_p=a_p, a_n=a_n, b_p=b_p, b_n=b_n,
-                                              angle=angle))
+                                              angle=angle, start=start))
     done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=work, capture_output=True, text=True)
     (work / "loop.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", done.stdout + done.stderr):
