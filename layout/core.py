@@ -32,6 +32,9 @@ CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
+LVTN = (125, 44)
+POLYRES = (66, 13)
+RPM = (86, 20)
 PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16), MET5: (72, 16)}
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 
@@ -378,16 +381,92 @@ def chop_tg(layout):
 
 
 # ---------------------------------------------------------------------------------------------
+# POLY RESISTORS
+# sky130_fd_pr__res_high_po: a body of width w marked by POLYRES, folded into legs of at most
+# LEG_MAX um, with a head of 2.16 um at each end holding a 0.19 x 2.0 um licon; RPM, PSDM and NPC
+# cover the whole resistor. Each head reaches its rail with a met1 strap.
+LEG_MAX = 40.0
+HEAD = 2.16
+
+
+def resistor(cell, x0, y0, width, length, rail_a, rail_b):
+    """Resistor whose first leg starts at (x0, y0) going up; returns the x just past it."""
+    legs = max(1, int(-(-length // LEG_MAX)))
+    pitch = width + 0.6
+    leg = (length - (legs - 1) * pitch) / legs      # Magic counts a turn as one pitch of length
+    body = []
+    for k in range(legs):
+        x = x0 + k * pitch
+        body.append((x, y0, x + width, y0 + leg))
+        if k < legs - 1:                           # the turn, at the top or the bottom
+            y = y0 + leg if k % 2 == 0 else y0 - width
+            body.append((x, y, x + pitch + width, y + width))
+    for box in body:
+        cell.box(POLY, *box)
+        cell.box(POLYRES, *box)
+    # heads: the first leg's bottom end and the last leg's free end
+    last_x = x0 + (legs - 1) * pitch
+    last_up = (legs - 1) % 2 == 1
+    heads = [(x0, y0 - HEAD, rail_a, False), (last_x, (y0 + leg) if not last_up else y0 - HEAD, rail_b, True)]
+    if legs % 2 == 0:
+        heads[1] = (last_x, y0 - HEAD, rail_b, False)
+    else:
+        heads[1] = (last_x, y0 + leg, rail_b, True)
+    ys = []
+    for hx, hy, rail, top in heads:
+        cell.box(POLY, hx, hy, hx + width, hy + HEAD)
+        cx = hx + width / 2
+        cy1 = hy + (HEAD - 2.0) / 2
+        cell.box(LICON, cx - 0.095, cy1, cx + 0.095, cy1 + 2.0)
+        cell.box(LI, cx - 0.175, cy1 - 0.08, cx + 0.175, cy1 + 2.08)
+        cell.box(MCON, cx - 0.085, cy1 + 0.2, cx + 0.085, cy1 + 0.37)
+        ry1, ry2 = rail
+        cell.box(MET1, cx - 0.16, min(cy1 + 0.14, ry1), cx + 0.16, max(cy1 + 0.43, ry2))
+        cell.box(VIA1, cx - 0.075, (ry1 + ry2) / 2 - 0.075, cx + 0.075, (ry1 + ry2) / 2 + 0.075)
+        ys += [hy, hy + HEAD]
+    x1, x2 = x0 - 0.5, last_x + width + 0.5
+    y1, y2 = min(ys + [y0 - width]) - 0.2, max(ys + [y0 + leg + width]) + 0.2
+    for layer in (RPM, PSDM, NPC):
+        cell.box(layer, x1, y1, x2, y2)
+    return x2 + 1.4
+
+
+# ---------------------------------------------------------------------------------------------
 # SMALL CELLS ON RAILS
 # NMOS row below, PMOS row above. Rails (met2) in four bands: the NMOS sources and drains below
 # their row, the NMOS gates above it, the PMOS gates below their row, the PMOS sources and drains
 # above it; VSS at the bottom, VDD at the top. A net with rails in several bands is joined by a
 # met3 column at the left end. Each PMOS bulk net other than VDD gets an n-well of its own.
-def rail_cell(layout, name, devices, ports, mims=()):
-    """devices: (kind, drain, gate, source, bulk, w, l) in placing order; mims: (top, bottom)."""
+def fingers(device):
+    """(kind, drain, gate, source, bulk, finger width, l, low_vt) for each finger of a device
+    (kind, drain, gate, source, bulk, w, l[, nf[, "lvt"]])."""
+    kind, drain, gate, source, bulk, w, l = device[:7]
+    nf = device[7] if len(device) > 7 else 1
+    low_vt = len(device) > 8 and device[8] == "lvt"
+    return [(kind, drain, gate, source, bulk, w / nf, l, low_vt)] * nf
+
+
+def pair_fingers(a, b, nf):
+    """Fingers of two matched devices of nf fingers each in A B B A order, a dummy at each end
+    (gate, drain and source on the bulk: shorted, so LVS drops it)."""
+    order = [a if k % 4 in (0, 3) else b for k in range(2 * nf)]
+    w, l, bulk = a[5] / nf, a[6], a[4]
+    dummy = (a[0], bulk, bulk, bulk, bulk, w, l, False)
+    return [dummy] + [(d[0], d[1], d[2], d[3], d[4], w, l, False) for d in order] + [dummy]
+
+
+def rail_cell(layout, name, devices, ports, mims=(), resistors=(), order=None):
+    """devices: MOSFETs (see fingers) or ("pair", device, device, nf) in placing order; mims:
+    (top, bottom); resistors: (a, b, w, l); order: band name ("nsd", "ngate", "pgate", "psd") to
+    the nets to place first in that band, from the rows outwards for the source and drain bands
+    and from the NMOS row upwards for the gate bands."""
+    order = order or {}
     cell = Cell(layout, name)
-    nmos = [d for d in devices if d[0] == "n"]
-    pmos = [d for d in devices if d[0] == "p"]
+    expanded = []
+    for d in devices:
+        expanded += pair_fingers(d[1], d[2], d[3]) if d[0] == "pair" else fingers(d)
+    nmos = [d for d in expanded if d[0] == "n"]
+    pmos = [d for d in expanded if d[0] == "p"]
     for d in nmos:
         if d[4] != "VSS":
             raise ValueError(f"{name}: an NMOS bulk other than VSS ({d})")
@@ -395,17 +474,23 @@ def rail_cell(layout, name, devices, ports, mims=()):
     def band(nets, base, step):
         return {n: (base + k * step, base + k * step + RAIL_W) for k, n in enumerate(nets)}
 
-    def ordered(items):
-        return list(dict.fromkeys(items))
+    def ordered(items, first=()):
+        items = list(dict.fromkeys(items))
+        return [n for n in first if n in items] + [n for n in items if n not in first]
 
-    n_sd = ordered(n for d in nmos for n in (d[1], d[3]))
-    n_g = ordered(d[2] for d in nmos)
-    p_g = ordered(d[2] for d in pmos)
-    p_sd = ordered([n for d in pmos for n in (d[1], d[3])] + [d[4] for d in pmos if d[4] != "VDD"])
+    n_sd = ordered((n for d in nmos for n in (d[1], d[3])), order.get("nsd", ()))
+    n_g = ordered((d[2] for d in nmos), order.get("ngate", ()))
+    p_g = ordered((d[2] for d in pmos), order.get("pgate", ()))
+    p_sd = ordered([n for d in pmos for n in (d[1], d[3])] + [d[4] for d in pmos if d[4] != "VDD"],
+                   order.get("psd", ()))
+    p_sd = [n for n in p_sd if n != "VDD"] + (["VDD"] if "VDD" in p_sd else [])
+    r_nets = ordered(n for r in resistors for n in r[:2])
     n_height = max([d[5] for d in nmos] + [0.42])
     p_height = max([d[5] for d in pmos] + [0.42])
-    vss = (-0.8 - len(n_sd) * RAIL_PITCH - 0.6, -0.8 - len(n_sd) * RAIL_PITCH - 0.1)
     low = band(n_sd, -0.8 - RAIL_W, -RAIL_PITCH)
+    vss_top = -0.8 - len(n_sd) * RAIL_PITCH - 0.1
+    vss = (vss_top - 0.5, vss_top)
+    res_band = band(r_nets, vss[0] - 0.6 - RAIL_W, -RAIL_PITCH)
     ngate = band(n_g, n_height + 1.0, RAIL_PITCH)
     pgate_base = n_height + 1.0 + len(n_g) * RAIL_PITCH + 0.6
     pgate = band(p_g, pgate_base, RAIL_PITCH)
@@ -414,17 +499,34 @@ def rail_cell(layout, name, devices, ports, mims=()):
     vdd_y = p_y + p_height + 0.8 + len(p_sd) * RAIL_PITCH + 0.1
     vdd = (vdd_y, vdd_y + 0.5)
 
-    # devices: NMOS row with substrate taps at its ends
+    def rail_of(table, net):
+        return vdd if net == "VDD" and net not in table else vss if net == "VSS" and net not in table \
+            else table[net]
+
+    def low_vt_mark(box):
+        x1, y1, x2, y2 = box
+        cell.box(LVTN, x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+
+    # NMOS row with substrate taps at its ends and every 12 um
     x = 0.0
     tap(cell, x - 0.95, 0.0, n_height, vss, "p")
-    for kind, drain, gate, source, bulk, w, l in nmos:
-        mosfet(cell, x, 0.0, w, low[drain], low[source], ngate[gate], up=True, length=l)
+    since_tap = 0.0
+    for kind, drain, gate, source, bulk, w, l, low_vt in nmos:
+        if since_tap > 12.0:
+            tap(cell, x, 0.0, n_height, vss, "p")
+            x += 0.95
+            since_tap = 0.0
+        box = mosfet(cell, x, 0.0, w, rail_of(low, drain), rail_of(low, source), ngate[gate], up=True, length=l)
+        cell.box(NSDM, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+        if low_vt:
+            low_vt_mark(box)
         x += 2 * SD + l + 1.0
-    cell.box(NSDM, -0.125, -0.125, x - 1.0 + 0.125, n_height + 0.125)
+        since_tap += 2 * SD + l + 1.0
     tap(cell, x - 0.2, 0.0, n_height, vss, "p")
     right = x + 0.8
 
-    # PMOS row, grouped by bulk net, each group in its own n-well with a tap at its left end
+    # PMOS row, grouped by bulk net, each group in its own n-well with taps at its ends and every
+    # 12 um
     x = 0.0
     for bulk in ordered(d[4] for d in pmos):
         group = [d for d in pmos if d[4] == bulk]
@@ -432,14 +534,31 @@ def rail_cell(layout, name, devices, ports, mims=()):
         tap(cell, x, p_y, p_height, rail, "n")
         start = x
         x += 0.95
-        for kind, drain, gate, source, _, w, l in group:
-            mosfet(cell, x, p_y + p_height - w, w, high[drain], high[source], pgate[gate], up=False, length=l)
+        since_tap = 0.0
+        for kind, drain, gate, source, _, w, l, low_vt in group:
+            if since_tap > 12.0:
+                tap(cell, x - 0.4, p_y, p_height, rail, "n")
+                x += 0.55
+                since_tap = 0.0
+            box = mosfet(cell, x, p_y + p_height - w, w, rail_of(high, drain), rail_of(high, source),
+                         pgate[gate], up=False, length=l)
+            cell.box(PSDM, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+            if low_vt:
+                low_vt_mark(box)
             x += 2 * SD + l + 1.0
-        cell.box(PSDM, start + 0.825, p_y + p_height - max(d[5] for d in group) - 0.125, x - 0.875,
-                 p_y + p_height + 0.125)
+            since_tap += 2 * SD + l + 1.0
         tap(cell, x - 0.6, p_y, p_height, rail, "n")     # both ends: every p-diff within 15 um of a tap
         cell.box(NWELL, start - 0.3, p_y - 0.7, x, p_y + p_height + 0.3)
         x += 2.0
+    right = max(right, x)
+
+    # resistors in a row below the VSS rail
+    x = 0.0
+    for a, b, w, l in resistors:
+        top = res_band[r_nets[-1]][0] - 1.0 - HEAD
+        legs = max(1, int(-(-l // LEG_MAX)))
+        leg = (l - (legs - 1) * (w + 0.6)) / legs
+        x = resistor(cell, x, top - leg, w, l, res_band[a], res_band[b])
     right = max(right, x)
 
     # MIM capacitors at the right end: bottom plate on met3, top plate up through met4
@@ -453,7 +572,7 @@ def rail_cell(layout, name, devices, ports, mims=()):
 
     # rails
     left = -4.0 - 0.7 * 8
-    for table in (low, ngate, pgate, high):
+    for table in (low, ngate, pgate, high, res_band):
         for net, (y1, y2) in table.items():
             cell.box(MET2, left, y1, right, y2)
     for y1, y2 in (vss, vdd):
@@ -481,7 +600,7 @@ def rail_cell(layout, name, devices, ports, mims=()):
         cell.box(VIA2, tx + 0.4, (ty[0] + ty[1]) / 2 - 0.1, tx + 0.6, (ty[0] + ty[1]) / 2 + 0.1)
 
     # met3 columns joining a net's rails in several bands
-    bands = (low, ngate, pgate, high, {"VSS": vss, "VDD": vdd})
+    bands = (low, ngate, pgate, high, res_band, {"VSS": vss, "VDD": vdd})
     column = left + 0.2
     for net in ordered(n for table in bands for n in table):
         pieces = [table[net] for table in bands if net in table]
@@ -521,6 +640,84 @@ INBIAS_HALF = [      # the GP side; the GN side is its mirror image
 INBIAS_SHARED = ("RST", "VCMI", "VDD", "VSS")
 
 
+GM1 = [
+    ("p", "PDB", "PD", "VDD", "VDD", 1, 0.25),                  # XIP0
+    ("n", "PDB", "PD", "VSS", "VSS", 0.5, 0.15),                # XIN0
+    ("n", "PB", "NBIAS", "VSS", "VSS", 2, 4),                   # XMB1
+    ("p", "PB", "PB", "VDD", "VDD", 8, 2, 2),                   # XMB2
+    ("p", "PB", "PDB", "VDD", "VDD", 1, 0.25),                  # XMB2PD
+    ("p", "TAIL", "PB", "VDD", "VDD", 96, 2, 24),               # XMT
+    ("pair", ("p", "FP", "GP", "TAIL", "VDD", 760, 1.25), ("p", "FN", "GN", "TAIL", "VDD", 760, 1.25), 76),
+    ("n", "FP", "NS", "SP", "VSS", 48, 16, 12),                 # XMS1
+    ("n", "FN", "NS", "SN", "VSS", 48, 16, 12),                 # XMS2
+    ("n", "NS", "NS", "SR0", "VSS", 4, 16),                     # XMSR
+    ("p", "NS", "PB", "VDD", "VDD", 4, 2.15),                   # XMSF
+    ("n", "NS", "PD", "VSS", "VSS", 0.5, 0.15),                 # XMSPD
+    ("n", "FP", "NCM", "SQP", "VSS", 8, 16, 2),                 # XMS3
+    ("n", "FN", "NCM", "SQN", "VSS", 8, 16, 2),                 # XMS4
+    ("n", "NCM", "NCM", "SQC", "VSS", 4, 16),                   # XMSC
+    ("n", "NCM", "PD", "VSS", "VSS", 0.5, 0.15),                # XMSCPD
+    ("n", "FP", "P1", "XP", "VSS", 2, 0.15),                    # XC1
+    ("n", "FN", "P1", "XN", "VSS", 2, 0.15),                    # XC2
+    ("n", "FP", "P2", "XN", "VSS", 2, 0.15),                    # XC3
+    ("n", "FN", "P2", "XP", "VSS", 2, 0.15),                    # XC4
+    ("n", "O1P", "VCN", "XP", "VSS", 64, 8, 8),                 # XMC1
+    ("n", "O1N", "VCN", "XN", "VSS", 64, 8, 8),                 # XMC2
+    ("n", "PT", "NBIAS", "VSS", "VSS", 1, 4),                   # XMB9
+    ("p", "PT", "PT", "TR0", "VDD", 4, 8),                      # XMB10
+    ("p", "PT", "PDB", "VDD", "VDD", 1, 0.25),                  # XMB10PD
+    ("p", "YP", "PT", "TP", "VDD", 16, 8, 4),                   # XMU1
+    ("p", "YN", "PT", "TN", "VDD", 16, 8, 4),                   # XMU2
+    ("p", "YP", "P1B", "ZP", "VDD", 2, 0.25),                   # XD1
+    ("p", "YN", "P1B", "ZN", "VDD", 2, 0.25),                   # XD2
+    ("p", "YP", "P2B", "ZN", "VDD", 2, 0.25),                   # XD3
+    ("p", "YN", "P2B", "ZP", "VDD", 2, 0.25),                   # XD4
+    ("p", "O1P", "VCP", "ZP", "VDD", 16, 1, 4, "lvt"),          # XMD1
+    ("p", "O1N", "VCP", "ZN", "VDD", 16, 1, 4, "lvt"),          # XMD2
+    ("p", "VCN", "PB", "VDD", "VDD", 4, 2),                     # XMB4
+    ("n", "VCN", "VCN", "VCNR", "VSS", 0.42, 7),                # XMB3
+    ("n", "VCN", "PD", "VSS", "VSS", 0.5, 0.15),                # XMB4PD
+    ("p", "VCP", "VCP", "VCPR", "VDD", 4, 1, 1, "lvt"),         # XMB5
+    ("n", "VCP", "NBIAS", "VSS", "VSS", 1, 4),                  # XMB6
+    ("n", "VREF1", "VREF1", "VSS", "VSS", 1, 1),                # XMB7
+    ("p", "VREF1", "PB", "VDD", "VDD", 8, 2, 2),                # XMB8
+    ("n", "PCM", "O1P", "CF1", "VSS", 8, 2, 2, "lvt"),          # XMF1
+    ("n", "PCX", "VREF1", "CF1", "VSS", 8, 2, 2, "lvt"),        # XMF2
+    ("n", "PCM", "O1N", "CF2", "VSS", 8, 2, 2, "lvt"),          # XMF3
+    ("n", "PCX", "VREF1", "CF2", "VSS", 8, 2, 2, "lvt"),        # XMF4
+    ("n", "CF1", "NBIAS", "VSS", "VSS", 1, 4),                  # XMF5
+    ("n", "CF2", "NBIAS", "VSS", "VSS", 1, 4),                  # XMF6
+    ("p", "PCM", "PCM", "VDD", "VDD", 8, 2, 2),                 # XMF7
+    ("p", "PCM", "PDB", "VDD", "VDD", 1, 0.25),                 # XMF7PD
+    ("p", "PCX", "PCX", "VDD", "VDD", 8, 2, 2),                 # XMF9
+    ("p", "NCM", "PCM", "VDD", "VDD", 12, 2, 3),                # XMF8
+]
+GM1_RESISTORS = [
+    ("SP", "VSS", 1.41, 86), ("SN", "VSS", 1.41, 86),                         # XRS1, XRS2
+    *[(f"SR{k}", f"SR{k + 1}" if k < 11 else "VSS", 1.41, 86) for k in range(12)],   # XRSR1-12
+    ("SQP", "VSS", 1.41, 260), ("SQN", "VSS", 1.41, 260),                     # XRS3, XRS4
+    ("SQC", "VSS", 1.41, 520),                                                # XRSC
+    ("VDD", "TR1", 1.41, 216), ("TR1", "TR2", 1.41, 216), ("TR2", "TR3", 1.41, 216),
+    ("TR3", "TR0", 1.41, 216),                                                # XRT1-4
+    ("VDD", "TP", 1.41, 216), ("VDD", "TN", 1.41, 216),                       # XRU1, XRU2
+    ("VCNR", "VSS", 0.35, 310), ("VDD", "VCPR", 0.35, 950),                   # XRB3, XRB5
+]
+# Each side's sensitive nets have quiet neighbours, mirrored; the gates sit at the top of their
+# band, next to the pair, so that no clock line runs beside them.
+GM1_ORDER = {
+    "nsd": ["PB", "NS", "SP", "FP", "XP", "O1P", "O1N", "XN", "FN", "SN", "NCM"],
+    "psd": ["PB", "TP", "YP", "ZP", "O1P", "FP", "TAIL", "FN", "O1N", "ZN", "YN", "TN"],
+    "ngate": ["P1", "P2", "PD", "NBIAS", "NS", "NCM", "VCN", "VREF1", "O1P", "O1N"],
+    "pgate": ["PDB", "P1B", "P2B", "PT", "PCM", "PCX", "PB", "GP", "GN", "VCP"],
+}
+
+
+def gm1(layout):
+    return rail_cell(layout, "gm1", GM1, ["GP", "GN", "O1P", "O1N", "FP", "FN", "P1", "P1B", "P2", "P2B",
+                                         "NBIAS", "PD", "VDD", "VSS"],
+                     resistors=GM1_RESISTORS, order=GM1_ORDER)
+
+
 def chopgate(layout):
     return rail_cell(layout, "chopgate", CHOPGATE, ["P1", "P2", "RST", "P1R", "P1RB", "P2R", "P2RB",
                                                     "VDD", "VSS"], mims=[("DLY", "VSS")])
@@ -557,7 +754,7 @@ def inbias(layout):
 def main(argv):
     out = Path(argv[1] if len(argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    for draw in (capbank, chop_tg, chopgate, inbias):
+    for draw in (capbank, chop_tg, chopgate, inbias, gm1):
         layout = db.Layout()
         layout.dbu = DBU
         cell = draw(layout)
