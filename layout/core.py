@@ -39,6 +39,9 @@ PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 
 
+LABELS = True
+
+
 def snap(v):
     return round(v / 0.005) * 0.005
 
@@ -74,6 +77,8 @@ class Cell:
                 self.box(layer, cx, cy, cx + size, cy + size)
 
     def port(self, layer, name, x1, y1, x2, y2):
+        if not LABELS:             # a cell drawn inside the core carries no labels of its own
+            return
         self.box(PIN[layer], x1, y1, x2, y2)
         for purpose in (PIN[layer], LABEL[layer]):
             index = self.layout.layer(*purpose)
@@ -377,6 +382,10 @@ def chop_tg(layout):
         cell.port(MET2, net, right - 0.6, y1, right, y2)
     cell.port(MET2, "VSS", right - 0.6, vss[0], right, vss[1])
     cell.port(MET2, "VDD", right - 0.6, vdd[0], right, vdd[1])
+    cell.pins = {net: [(0.0, width - 0.5, *rail) for table in (low, clock, high) if net in table
+                       for rail in [table[net]]] for net in ["Y", "A", "B", "Z", "P1", "P1B", "P2", "P2B"]}
+    cell.pins["VSS"] = [(0.0, width - 0.5, *vss)]
+    cell.pins["VDD"] = [(0.0, width - 0.5, *vdd)]
     return cell
 
 
@@ -389,9 +398,10 @@ LEG_MAX = 40.0
 HEAD = 2.16
 
 
-def resistor(cell, x0, y0, width, length, rail_a, rail_b):
-    """Resistor whose first leg starts at (x0, y0) going up; returns the x just past it."""
-    legs = max(1, int(-(-length // LEG_MAX)))
+def resistor(cell, x0, y0, width, length, rail_a, rail_b, leg_max=LEG_MAX, legs=None):
+    """Resistor whose first leg starts at (x0, y0) going up; returns the x just past it and the
+    x of its two heads' straps."""
+    legs = legs or max(1, int(-(-length // leg_max)))
     pitch = width + 0.6
     leg = (length - (legs - 1) * pitch) / legs      # Magic counts a turn as one pitch of length
     body = []
@@ -412,7 +422,7 @@ def resistor(cell, x0, y0, width, length, rail_a, rail_b):
         heads[1] = (last_x, y0 - HEAD, rail_b, False)
     else:
         heads[1] = (last_x, y0 + leg, rail_b, True)
-    ys = []
+    ys, straps = [], []
     for hx, hy, rail, top in heads:
         cell.box(POLY, hx, hy, hx + width, hy + HEAD)
         cx = hx + width / 2
@@ -424,11 +434,12 @@ def resistor(cell, x0, y0, width, length, rail_a, rail_b):
         cell.box(MET1, cx - 0.16, min(cy1 + 0.14, ry1), cx + 0.16, max(cy1 + 0.43, ry2))
         cell.box(VIA1, cx - 0.075, (ry1 + ry2) / 2 - 0.075, cx + 0.075, (ry1 + ry2) / 2 + 0.075)
         ys += [hy, hy + HEAD]
+        straps.append(cx)
     x1, x2 = x0 - 0.5, last_x + width + 0.5
     y1, y2 = min(ys + [y0 - width]) - 0.2, max(ys + [y0 + leg + width]) + 0.2
     for layer in (RPM, PSDM, NPC):
         cell.box(layer, x1, y1, x2, y2)
-    return x2 + 1.4
+    return x2 + 1.4, straps
 
 
 # ---------------------------------------------------------------------------------------------
@@ -558,7 +569,7 @@ def rail_cell(layout, name, devices, ports, mims=(), resistors=(), order=None):
         top = res_band[r_nets[-1]][0] - 1.0 - HEAD
         legs = max(1, int(-(-l // LEG_MAX)))
         leg = (l - (legs - 1) * (w + 0.6)) / legs
-        x = resistor(cell, x, top - leg, w, l, res_band[a], res_band[b])
+        x, _ = resistor(cell, x, top - leg, w, l, res_band[a], res_band[b])
     right = max(right, x)
 
     # MIM capacitors at the right end: bottom plate on met3, top plate up through met4
@@ -618,6 +629,10 @@ def rail_cell(layout, name, devices, ports, mims=(), resistors=(), order=None):
     cell.rails = {net: [table[net] for table in bands if net in table]
                   for net in ordered(n for table in bands for n in table)}
     cell.right = right
+    usable = (mim_rails[0][2] if mims else right) - 1.5       # clear of the MIM units' met3
+    start = max(1.0, column + 0.6)                              # clear of the join columns
+    cell.pins = {net: [(start, usable, *rail) for rail in rails] for net, rails in cell.rails.items()
+                 if net in ports}
     return cell
 
 
@@ -651,7 +666,7 @@ GM1 = [
     ("n", "FP", "NS", "SP", "VSS", 48, 16, 12),                 # XMS1
     ("n", "FN", "NS", "SN", "VSS", 48, 16, 12),                 # XMS2
     ("n", "NS", "NS", "SR0", "VSS", 4, 16),                     # XMSR
-    ("p", "NS", "PB", "VDD", "VDD", 4, 2.15),                   # XMSF
+    ("p", "NS", "PB", "VDD", "VDD", 4, 1.9),                    # XMSF
     ("n", "NS", "PD", "VSS", "VSS", 0.5, 0.15),                 # XMSPD
     ("n", "FP", "NCM", "SQP", "VSS", 8, 16, 2),                 # XMS3
     ("n", "FN", "NCM", "SQN", "VSS", 8, 16, 2),                 # XMS4
@@ -700,7 +715,7 @@ GM1_RESISTORS = [
     ("VDD", "TR1", 1.41, 216), ("TR1", "TR2", 1.41, 216), ("TR2", "TR3", 1.41, 216),
     ("TR3", "TR0", 1.41, 216),                                                # XRT1-4
     ("VDD", "TP", 1.41, 216), ("VDD", "TN", 1.41, 216),                       # XRU1, XRU2
-    ("VCNR", "VSS", 0.35, 310), ("VDD", "VCPR", 0.35, 950),                   # XRB3, XRB5
+    ("VCNR", "VSS", 0.35, 370), ("VDD", "VCPR", 0.35, 950),                   # XRB3, XRB5
 ]
 # Each side's sensitive nets have quiet neighbours, mirrored; the gates sit at the top of their
 # band, next to the pair, so that no clock line runs beside them.
@@ -748,13 +763,162 @@ def inbias(layout):
         y1, y2 = half.rails["GP" if net == "GN" else net][0]
         x = -gap - 1.2 if side < 0 else gap + 0.6
         cell.port(MET2, net, x, y1, x + 0.6, y2)
+    inner = half.right - 1.5 - 1.0                     # the half's usable length
+    cell.pins = {"GP": [(shift + 1.0, shift + half.right - 1.5, *r) for r in half.rails["GP"]],
+                 "GN": [(-shift - half.right + 1.5, -shift - 1.0, *r) for r in half.rails["GP"]]}
+    for net in INBIAS_SHARED:
+        cell.pins[net] = [(shift + 1.0, shift + 1.0 + inner, *r) for r in half.rails[net]]
+    return cell
+
+
+# ---------------------------------------------------------------------------------------------
+# CORE
+# The capacitor array at the left; the choppers, the chopper gate, the gate bias and the poly
+# resistors in a row to its right; Gm1 below. Nets run on met4 tracks in two channels: above the
+# array (the P side's top plates) and between the row and Gm1 (everything else); each pin reaches
+# its track by a met3 drop from its met2 rail. The Cin, Cfb and Chp top plates of each side leave
+# the array on the side that the array's routing gives them (P above, N below).
+TRACK_H, TRACK_PITCH = 1.4, 2.0
+TOP_TRACKS = ["TINP", "TFBP", "THPP"]
+# the gate nodes run between the two supplies' tracks, the chopped top plates and clocks further out
+BOTTOM_TRACKS = ["TINN", "TFBN", "THPN", "VSS", "GP", "GN", "VDD", "INP", "INN", "OUTP", "OUTN",
+                 "OUTPR", "OUTNR", "VDP", "VDN", "HPY", "HPZ", "P1", "P1B", "P2", "P2B", "P1R",
+                 "P1RB", "P2R", "P2RB", "RST", "VCMI", "NBIAS", "PD", "O1P", "O1N", "FP", "FN"]
+CORE_PORTS = ["INP", "INN", "OUTP", "OUTN", "O1P", "O1N", "FP", "FN", "VDP", "VDN", "VCMI", "P1",
+              "P1B", "P2", "P2B", "RST", "NBIAS", "PD", "VDD", "VSS"]
+LEAVES = [   # instance, cell, {cell pin: core net}
+    ("CHin", "chop_tg", {"A": "INN", "B": "INP", "Y": "TINP", "Z": "TINN", "P1": "P1R", "P1B": "P1RB",
+                         "P2": "P2R", "P2B": "P2RB"}),
+    ("CHfb", "chop_tg", {"A": "OUTPR", "B": "OUTNR", "Y": "TFBP", "Z": "TFBN", "P1": "P1R",
+                         "P1B": "P1RB", "P2": "P2R", "P2B": "P2RB"}),
+    ("CHdsl", "chop_tg", {"A": "VDN", "B": "VDP", "Y": "HPY", "Z": "HPZ"}),
+    ("chopgate", "chopgate", {}),
+    ("inbias", "inbias", {}),
+]
+ROW_START, ROW_GAP = 160.0, 6.0
+LEAF_Y = -60.0
+GM1_TOP = -215.0
+
+
+def core(layout):
+    global LABELS
+    LABELS = False
+    try:
+        parts = {"capbank": capbank(layout), "chop_tg": chop_tg(layout), "chopgate": chopgate(layout),
+                 "inbias": inbias(layout), "gm1": gm1(layout)}
+    finally:
+        LABELS = True
+    cell = Cell(layout, "core")
+    track_y = {net: 28.0 + k * 2.4 for k, net in enumerate(TOP_TRACKS)}
+    track_y.update({net: -136.4 - k * TRACK_PITCH for k, net in enumerate(BOTTOM_TRACKS)})
+    reach = {}                                     # net: [x of every connection]
+
+    def place(part, x, y):
+        cell.cell.insert(db.DCellInstArray(parts[part].cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    def via_stack(x, y, net, from_layer):
+        """From a met2 (or met3) point at (x, y) down or up a met3 drop to the net's track."""
+        ty = track_y[net]
+        if from_layer == MET2:
+            cell.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        lo, hi = sorted((y, ty + TRACK_H / 2))
+        cell.box(MET3, x - 0.2, lo - 0.2, x + 0.2, hi + 0.2)
+        cell.box(VIA3, x - 0.1, ty + TRACK_H / 2 - 0.1, x + 0.1, ty + TRACK_H / 2 + 0.1)
+        reach.setdefault(net, []).append(x)
+
+    def drops(part, x0, y0, nets):
+        """One drop for each of the part's pin nets, at distinct x along its rails."""
+        used = []
+        for pin, net in nets.items():
+            x1, x2, y1, y2 = min(parts[part].pins[pin], key=lambda r: abs(r[2] + y0 - track_y[net]))
+            x = x1 + 0.4
+            while any(abs(x - u) < 0.9 for u in used):
+                x += 0.9
+            if x > x2:
+                raise ValueError(f"{part}: no room on the rail of {pin} for another drop")
+            used.append(x)
+            via_stack(x0 + x, y0 + (y1 + y2) / 2, net, MET2)
+
+    # ARRAY: gate-node and VSS buses run down into the channel; the top plates leave by met4 and met5
+    place("capbank", 0.0, 0.0)
+    top_y = y_of(-1) + UNIT + 0.14
+    bottom_y = y_of(len(ROW_SIDES)) - 0.14
+    for net, bx in BUS_X.items():
+        ty = track_y[net]
+        cell.box(MET2, bx, ty, bx + 1.2, bottom_y - 6.0)
+        cell.box(MET3, bx + 0.2, ty + 0.2, bx + 1.0, ty + TRACK_H - 0.2)
+        cell.box(VIA2, bx + 0.5, ty + 0.6, bx + 0.7, ty + 0.8)
+        cell.box(VIA3, bx + 0.5, ty + 0.6, bx + 0.7, ty + 0.8)
+        reach.setdefault(net, []).append(bx + 0.6)
+    cell.box(MET4, 100.0, top_y + 3.0, 101.0, track_y["TINP"] + TRACK_H)          # TINP bar up
+    reach.setdefault("TINP", []).append(100.5)
+    bar_n = bottom_y - 4.0
+    cell.box(VIA3, 60.4, bar_n + 0.9, 60.6, bar_n + 1.1)                          # TINN bar down
+    cell.box(MET3, 60.2, track_y["TINN"], 60.8, bar_n + 1.3)
+    cell.box(VIA3, 60.4, track_y["TINN"] + 0.6, 60.6, track_y["TINN"] + 0.8)
+    reach.setdefault("TINN", []).append(60.5)
+    for net, column, up in (("THPP", 7, True), ("TFBP", 10, True), ("THPN", 8, False), ("TFBN", 5, False)):
+        x1, x2 = x_of(column) + 0.4, x_of(column) + 2.4
+        ty = track_y[net]
+        if up:
+            cell.box(MET5, x1, top_y + 7.0, x2, ty + TRACK_H + 0.1)
+        else:
+            cell.box(MET5, x1, ty - 0.1, x2, bottom_y - 9.0)
+        cell.box(VIA4, x1 + 0.6, ty + 0.3, x1 + 1.4, ty + 1.1)
+        reach.setdefault(net, []).append(x1 + 1.0)
+
+    # ROW: choppers, chopper gate, gate bias
+    x = ROW_START
+    for name, part, nets in LEAVES:
+        box = parts[part].cell.dbbox()
+        x -= box.left
+        place(part, x, LEAF_Y)
+        pins = dict(nets)
+        own = parts[part].pins
+        for pin in own:
+            pins.setdefault(pin, pin)
+        drops(part, x, LEAF_Y, pins)
+        x += box.right + ROW_GAP
+
+    # POLY RESISTORS: R_hp (odd legs on P: HPY below, THPP above; even legs on N) and R_fb
+    for net_a, net_b, length, legs, leg_top in (("HPY", "THPP", 1020, 17, -10.0), ("HPZ", "THPN", 1020, 18, -10.0),
+                                                ("OUTP", "OUTPR", 11850, 120, -20.0),
+                                                ("OUTN", "OUTNR", 11850, 120, -20.0)):
+        pitch = 0.35 + 0.6
+        leg = (length - (legs - 1) * pitch) / legs
+        y0 = leg_top - leg
+        below = (y0 - HEAD - 1.5, y0 - HEAD - 1.16)
+        above = (leg_top + HEAD + 1.16, leg_top + HEAD + 1.5)
+        rail_b = above if legs % 2 else below
+        x_end, straps = resistor(cell, x, y0, 0.35, length, below, rail_b, legs=legs)
+        for net, strap, rail in ((net_a, straps[0], below), (net_b, straps[1], rail_b)):
+            cell.box(MET2, strap - 0.3, rail[0], strap + 0.9, rail[1])
+            via_stack(strap + 0.5, (rail[0] + rail[1]) / 2, net, MET2)
+        x = x_end + 2.0
+
+    # GM1 below the channel
+    gm1_box = parts["gm1"].cell.dbbox()
+    gy = GM1_TOP - gm1_box.top
+    place("gm1", 0.0, gy)
+    own = parts["gm1"].pins
+    drops("gm1", 0.0, gy, {pin: pin for pin in own if pin in track_y})
+
+    # TRACKS and ports
+    right = x + 5.0
+    for net, xs in reach.items():
+        ty = track_y[net]
+        x1 = min(xs) - 1.0
+        x2 = max(xs + [right - 2.0 if net in CORE_PORTS else min(xs)]) + 1.0
+        cell.box(MET4, x1, ty, x2, ty + TRACK_H)
+        if net in CORE_PORTS:
+            cell.port(MET4, net, x2 - 1.0, ty, x2, ty + TRACK_H)
     return cell
 
 
 def main(argv):
     out = Path(argv[1] if len(argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    for draw in (capbank, chop_tg, chopgate, inbias, gm1):
+    for draw in (capbank, chop_tg, chopgate, inbias, gm1, core):
         layout = db.Layout()
         layout.dbu = DBU
         cell = draw(layout)
