@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all help test chain signoff layout clean
+.PHONY: all help test chain signoff layout crossings clean
 
 all: rtl layout
 
@@ -15,6 +15,7 @@ help:
 	@echo "make chain    the main job: the chain bench at tt (signoff sim) and a PNG of the wake-up in build/"
 	@echo "make signoff  signoff run on every configuration in signoff/ (the last line is the verdict)"
 	@echo "make seq      the sequencer's self-checking Icarus bench and reset test"
+	@echo "make crossings  the short benches at the crossings of the specification's ranges (not in CI)"
 
 include rtl/rtl.mk
 
@@ -32,6 +33,11 @@ chain: rtl layout
 
 signoff: rtl layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+CROSSINGS := ss_cold,ff_hot_lowv,ss_passlow,ff_passhigh
+crossings: rtl layout
+	signoff sim benches/crossings.toml quiet --corner $(CROSSINGS) --samples 0 --at voff=0.05 --out build/crossings/quiet
+	signoff sim benches/crossings.toml loop pd --corner $(CROSSINGS) --out build/crossings/loop_pd
 
 clean:
 	rm -rf build spec
