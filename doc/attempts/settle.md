@@ -1,9 +1,21 @@
 # Attempts at the row settle: tracking within 1 % of peak from 2 ms, DC included
 
-Analysis (design-review R3): while FAST is high the servo follows part of the 200 Hz tone; when FAST
-falls that part stays as DC and decays with the 0.5 Hz corner. The settle row counts it.
+## Bound (design-review R18)
+The servo must learn the electrode offset from the same input that carries the 200 Hz tone. What it
+holds when FAST ends is a weighted average of the input over the time L that it has listened. For
+any weighting that is never negative and sums to one, the average of A sin(wt + p) over a span L,
+at the worst phase p, is at least A cos(wL/2) when wL < pi: the weight that the average gives the
+tone cannot be cancelled by a non-negative weighting shorter than half a tone period. From the
+release of RST to the window (L = 1.775 ms at n_rst = 2) that is cos(pi 200 Hz 1.775 ms) = 44 % of
+the tone's peak, and 31 % from the release of power-down (L = 2 ms). The row asks for 1 %, so no
+causal servo of this kind meets it; the DC it leaves then decays with the 0.5 Hz corner (0.32 s),
+far slower than the window. The design aims at the least DC (no step at the mode switch, FAST ended
+after the loops have settled) and the row stays printed as unmet with its best figure.
+
+## Attempts
+All figures from `signoff sim signoff/commuta.toml chain --corner C` or `signoff run` at the commit
+named, schematic unless marked extracted.
 
 1. First cut with the DSL's FAST booster (`signoff sim signoff/commuta.toml chain --corner tt`):
    track_err 31-150 %, track_ac 2.3-3.4 %, out_dc 14-76 mV at tt; the DSL's FAST-to-slow switch also
-   moves OUT by about 35 mV (quiet at tt). Not yet attempted: a lower FAST gain with the booster doing
-   the slewing, a smaller mode-switch step. The row stays unmet.
+   moved OUT by about 35 mV (quiet at tt).
