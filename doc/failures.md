@@ -94,3 +94,16 @@ so RST and RSTB coupled unequal charges into the two gates at the reset's releas
 drawn as two mirrored halves, each with its own RSTB inverter (the schematic has the second
 inverter too): RST couples 2.68 fF into each gate. Same chain run after the fix: gate_dc_mv 0.021,
 ripple 2.47 mV.
+
+## 12. Gain 2.8 % high on the schematic and 5 % high with the drawn cells extracted
+Seen: `signoff sim signoff/commuta.toml chain --corner tt --at voff=0 --at sig_deg=0` at commit
+f50c945 (hand-edited copies for the variations): 40.24 dB on the schematic (`--schematic`), 40.43 dB with the drawn cells extracted;
+the same with the RRL's and the DSL's integrators held (40.43 dB), and with Gm2's Miller capacitors
+halved (40.42 dB), so neither a servo nor the main loop's speed sets it. Halving R_fb gave 39.96 dB.
+Cause: the gain is read from OUT averaged over each chopper period, which includes the transient
+after each edge. The input charge arrives through (Rs + R_on) Cin and the feedback charge through
+R_fb; R_fb's own distributed capacitance adds R_fb C_dist/2 to its delay, so the feedback charge
+comes late and each edge leaves an area of about 2 vout (t_fb - t_in) at OUT, a gain error of
+4 (t_fb - t_in)/T (+2.8 % for 0.7 us at T = 100 us). The two runs put the equal-delay point near
+6.3 MOhm on the schematic. Fix: R_fb sized for equal delays with the blocks and the extraction of
+the final circuit (doc/attempts/function.md).
