@@ -2,28 +2,32 @@
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the
 chopped circuit is an estimate: one .noise run of the whole circuit with every chopper held in
-phase P1 (CLK held high), awake, RST and FAST low; each device's contribution at the output is
-referred to the input by the signal gain and put in one of two frames (architecture, "The model";
-design-review R8):
+phase P1 (CLK held high), awake, RST and FAST low, swept to 1 MHz, and three .ac runs that give the
+transfer to OUT of a current at each node where a chopped device's noise enters (FP/FN, YP/YN, GP/GN).
 
-  Gm1 frame (between the input and output choppers; folded over the odd chopper harmonics by
-    meas.fold): Gm1 with its output chopper, the gate bias, the RRL (it injects at Gm1's fold nodes);
-  baseband frame (added as it is): the source resistors, R_fb, R_hp, CHin, CHfb, CHdsl, the DSL,
-    Gm2, the bias block, the clock generator.
+Each device is put in a frame by its place against CHout (architecture, "The model"):
+  folded (Gm1's frame, chopped by CHout): the input pair, its tail and reference, the fold sinks with
+    their degeneration and gate bias, the top sources and their reference, the gate node (inbias),
+    and the RRL, which acts on Gm1 only through Gm3's drains at FP/FN;
+  baseband (added as it is): the cascodes, CHout's switches, the cascode gate references, CMFB1 (its
+    noise is common mode at FP/FN; unfolded is the pessimistic count), the source resistors, R_fb,
+    R_hp, CHin, CHfb, CHdsl, the DSL, Gm2, the bias block, the clock generator.
+A folded device's own spectrum is its output noise divided by the transfer of its entry node at the
+same frequency; it is referred to the input with the in-band ratio of that transfer to the signal's
+(a constant for FP and YP, 1/f for the gate node, where a current integrates on the capacitors), then
+folded by meas.fold up to the sweep's end, with the harmonics beyond it summed from its level there.
 
-The Gm1 frame is fitted as S_m(f) = S_w (1 + f_c/f) over 2 Hz-10 kHz, where the loop gain is high and
-the closed-loop transfer of a Gm1-frame source is flat, and that fit is what folds (harmonics up to
-49 fch + 100 Hz). Bench-only operating-point aids, noiseless (noisy=0): 10 GOhm from each Gm1 gate to
-VCMI (in the chopped circuit the gates' DC is set by the reset; in a static .op the pseudo-resistors'
-leakage alone would set it); 1 TOhm across the DSL's integrating nodes (its loop has no DC path
-through Chp when the choppers stand still); 1 Ohm from the RRL's integrator output to its reference
-(with the choppers standing still the RRL would act as a DC servo of about 100 Hz on the signal;
-chopped, its integrator sees the signal only at 10 kHz and lets the band through, so the noise run
-holds it: what remains of the RRL is the noise of its followers and Gm3).
+Bench-only operating-point aids, noiseless: 1e13 H from each Gm1 gate to VCMI (in the chopped circuit
+the gates' DC is set by the reset; the inductor holds it at DC and resonates with the gate node's
+13 pF near 0.014 Hz, below the sweep, where 10 GOhm put a 1.4 Hz high-pass into the signal's
+transfer and inflated the baseband sources below 3 Hz); 1 TOhm across the DSL's integrating nodes (its loop
+has no DC path through Chp when the choppers stand still); 1 Ohm from the RRL's integrator output to
+its reference (standing still, the RRL would be a DC servo of about 100 Hz on the signal; chopped, its
+integrator sees the signal only at 10 kHz). The nodes these aids name are checked in the netlist.
 
-Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST; prints vn_uvrms (total), vn_gm1,
-vn_dsl, vn_src, vn_base (baseband total), white_nv (Gm1 frame white level, nV/rtHz), fc_hz.
-Exits non-zero when ngspice fails or a vector is missing.
+Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST; prints vn_uvrms (total), vn_gm1 (the
+gm1 cell, each device in its frame), vn_dsl, vn_src, vn_rrl, vn_gate, vn_base (the rest of the
+baseband frame); the largest device shares go to stderr and to noise_shares.txt.
 """
 import os
 import re
@@ -35,13 +39,43 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from meas.fold import measure  # noqa: E402
+from meas.fold import F1, F2, FCH, fold, vrms  # noqa: E402
 from meas.io import MeasError  # noqa: E402
 
-FIT_BAND = (2.0, 10000.0)
-GM1_FRAME = ("xdut.xcore.xgm1.", "xdut.xcore.xinb.", "xdut.xrrl.")
-DSL_FRAME = ("xdut.xdsl.", "xdut.xcore.xrhp")
-SRC_FRAME = re.compile(r"(rsp|rsn)(_|$)")   # the bench's source resistors
+F_TOP = 1e6             # Hz, end of the sweeps (at least 500 kHz; whole decades from 0.1 Hz, so
+                        # .noise and .ac step alike)
+BAND = (F1, F2)         # where the in-band transfer ratios are taken
+FLAT_TOL = 0.1          # largest spread of an in-band ratio before the entry model is refused
+SHARES_SHOWN = 12
+
+# FRAMES OF THE GM1 CELL, DEVICE BY DEVICE
+# folded devices name the node where their noise enters; "base" is unfolded. Every device of gm1
+# must be listed here, and every listed device must be in the netlist.
+GM1_DEVICES = {
+    "xmp1": "fp", "xmp2": "fp", "xmt": "fp", "xmb1": "fp", "xmb2": "fp",
+    "xms1": "fp", "xms2": "fp", "xrs1": "fp", "xrs2": "fp",
+    "xmsr": "fp", "xmsf": "fp", **{f"xrsr{k}": "fp" for k in range(1, 4)},
+    "xms3": "fp", "xms4": "fp", "xrs3": "fp", "xrs4": "fp",
+    "xmu1": "yp", "xmu2": "yp", "xru1": "yp", "xru2": "yp", "xmb9": "yp", "xmb10": "yp",
+    **{f"xrt{k}": "yp" for k in range(1, 5)},
+    "xmc1": "base", "xmc2": "base", "xmd1": "base", "xmd2": "base",
+    **{f"xc{k}": "base" for k in range(1, 5)}, **{f"xd{k}": "base" for k in range(1, 5)},
+    "xmb3": "base", "xmb4": "base", "xrb3": "base", "xrb5": "base", "xmb5": "base", "xmb6": "base",
+    "xmb7": "base", "xmb8": "base", **{f"xmf{k}": "base" for k in range(1, 10)},
+    "xmsc": "base", "xrsc": "base", "xmscpd": "base",
+    "xip0": "base", "xin0": "base", "xmb2pd": "base", "xmb10pd": "base", "xmspd": "base",
+    "xmb4pd": "base", "xmf7pd": "base",
+}
+GM1 = "xdut.xcore.xgm1."
+GATE = "xdut.xcore.xinb."
+RRL = "xdut.xrrl."
+RRL_GM3 = ("xmg1", "xmg2", "xmg3")     # Gm3's pair and tail: the RRL's entry into FP/FN
+DSL = ("xdut.xdsl.", "xdut.xcore.xrhp")
+SRC = re.compile(r"^(rsp|rsn)$")        # the bench's source resistors
+
+# nodes that the bench's aids and injections name: (subcircuit, node)
+AID_NODES = [("core", "GP"), ("core", "GN"), ("commuta", "VCMI"), ("commuta", "FP"), ("commuta", "FN"),
+             ("gm1", "YP"), ("gm1", "YN"), ("dsl", "XP"), ("dsl", "XN"), ("rrl", "INT"), ("rrl", "IR")]
 
 DECK = """* noise: Commuta, .noise with the choppers held in phase P1
 .include "{header}"
@@ -62,29 +96,82 @@ RSN cm inn 100k
 xdut vdd 0 inp inn outp outn ibias clk pd rst fast commuta
 CLP outp 0 5p
 CLN outn 0 5p
-RGPB xdut.xcore.gp xdut.vcmi 10G noisy=0
-RGNB xdut.xcore.gn xdut.vcmi 10G noisy=0
+LGPB xdut.xcore.gp xdut.vcmi 1e13
+LGNB xdut.xcore.gn xdut.vcmi 1e13
 RDSL xdut.xdsl.xp xdut.xdsl.xn 1T noisy=0
 RRRL xdut.xrrl.int xdut.xrrl.ir 1 noisy=0
+* injections for the entry transfers (no DC, no noise; AC set one at a time below)
+IFP xdut.fn xdut.fp DC 0 AC 0
+IYP xdut.xcore.xgm1.yn xdut.xcore.xgm1.yp DC 0 AC 0
+IGP xdut.xcore.gn xdut.xcore.gp DC 0 AC 0
 .control
 set filetype=ascii
 option numdgt=8
 op
 print v(xdut.xcore.gp) v(xdut.xcore.gn) v(outp) v(outn)
-noise v(outp,outn) VSIG dec 20 0.1 10k 1
+noise v(outp,outn) VSIG dec 20 0.1 {f_top} 1
 setplot noise1
 write noise_raw.txt all
+alter @vsig[acmag] = 0
+alter @ifp[acmag] = 1
+ac dec 20 0.1 {f_top}
+let h_fp = mag(v(outp) - v(outn))
+wrdata entry_fp.txt h_fp
+alter @ifp[acmag] = 0
+alter @iyp[acmag] = 1
+ac dec 20 0.1 {f_top}
+let h_yp = mag(v(outp) - v(outn))
+wrdata entry_yp.txt h_yp
+alter @iyp[acmag] = 0
+alter @igp[acmag] = 1
+ac dec 20 0.1 {f_top}
+let h_gp = mag(v(outp) - v(outn))
+wrdata entry_gp.txt h_gp
 .endc
 .end
 """
 
 
+def subckt_nodes(netlist_text):
+    """{subcircuit name: set of node names (upper case)} from the instance lines of a SPICE netlist."""
+    nodes, name = {}, None
+    for raw_line in netlist_text.splitlines():
+        line = raw_line.split("*", 1)[0] if raw_line.lstrip().startswith("*") else raw_line
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            name = words[1].lower()
+            nodes[name] = {w.upper() for w in words[2:] if "=" not in w}
+        elif key == ".ends":
+            name = None
+        elif name and key[0] in "xmrcd":
+            terminals = [w for w in words[1:] if "=" not in w]
+            count = {"m": 4, "r": 2, "c": 2, "d": 2}.get(key[0], len(terminals) - 1)
+            nodes[name].update(w.upper() for w in terminals[:count])
+    return nodes
+
+
+def check_aid_nodes(netlist_text):
+    """Fails when a node that the bench's aids or injections name is gone from its subcircuit."""
+    nodes = subckt_nodes(netlist_text)
+    missing = [f"{cell}.{node}" for cell, node in AID_NODES if node not in nodes.get(cell, set())]
+    if missing:
+        raise MeasError("the noise bench's aids name nodes that the netlist no longer has: "
+                        + ", ".join(missing))
+
+
 def run_ngspice(folder):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    (folder / "noise.sp").write_text(DECK.format(header=header, netlist=netlist, root=ROOT))
+    text = "\n".join(Path(p).read_text() for p in (netlist, ROOT / "cells" / "core.spice",
+                                                     ROOT / "cells" / "commuta.spice"))
+    check_aid_nodes(text)
+    deck = DECK.format(header=header, netlist=netlist, root=ROOT, f_top=f"{F_TOP:g}")
+    (folder / "noise.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "noise.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", done.stdout):
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", done.stdout + done.stderr):
         raise MeasError(f"ngspice failed (exit {done.returncode}); see {folder}/noise.log")
 
 
@@ -103,31 +190,121 @@ def read_raw(path):
     return dict(zip(names, rows.T))
 
 
-def frame_of(name):
+def read_entry(path):
+    """(frequency, |H|) from a wrdata file of one real vector."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] < 2:
+        raise MeasError(f"{path}: fewer than 2 rows of frequency and magnitude")
+    return data[:, 0], data[:, -1]
+
+
+def device_of(name):
+    """Instance path of the device behind a per-device noise vector (onoise.m.PATH.MODEL,
+    onoise_r.PATH.PART, onoise_NAME for the bench's own elements)."""
     lower = name.lower()
-    path = lower.split("onoise", 1)[1].lstrip("._")
-    path = re.sub(r"^(m|r|c|x)\.", "", path)
-    if path.startswith(GM1_FRAME):
-        return "gm1"
-    if path.startswith(DSL_FRAME):
-        return "dsl"
-    if SRC_FRAME.match(path):
-        return "src"
-    return "base"
+    if not lower.startswith("onoise"):
+        raise MeasError(f"{name}: not an output noise vector")
+    rest = lower[len("onoise"):]
+    if rest.startswith((".m.", "_m.", ".r.", "_r.", ".c.", "_c.", ".d.", "_d.")):
+        return rest[3:].rsplit(".", 1)[0]
+    return rest.lstrip("._")
 
 
-def fit_white_flicker(freq, psd, band=FIT_BAND):
-    """(S_w, S_w f_c) of S(f) = S_w + S_w f_c / f, least squares in relative terms (each point
-    weighted by 1/S, so the white floor near the top of the band counts as much as the 1/f part)."""
-    inside = (freq >= band[0]) & (freq <= band[1])
+def frame_of(device):
+    """(group, entry) of a device: group is gm1, gate, rrl, dsl, src or base; entry is fp, yp or gp
+    for a folded device and None for a baseband one. Unknown gm1 devices fail."""
+    if device.startswith(GM1):
+        local = device[len(GM1):].split(".", 1)[0]
+        if local not in GM1_DEVICES:
+            raise MeasError(f"{device}: a gm1 device that the noise bench does not place; "
+                            "add it to GM1_DEVICES with its frame")
+        entry = GM1_DEVICES[local]
+        return "gm1", (None if entry == "base" else entry)
+    if device.startswith(GATE):
+        return "gate", "gp"
+    if device.startswith(RRL):
+        return "rrl", "fp"
+    if device.startswith(DSL):
+        return "dsl", None
+    if SRC.match(device):
+        return "src", None
+    return "base", None
+
+
+def check_listed(devices):
+    """Fails when a listed gm1 device or one of Gm3's devices is absent from the noise run."""
+    present = {d[len(GM1):].split(".", 1)[0] for d in devices if d.startswith(GM1)}
+    missing = [GM1 + d for d in GM1_DEVICES if d not in present]
+    rrl = {d[len(RRL):].split(".", 1)[0] for d in devices if d.startswith(RRL)}
+    missing += [RRL + d for d in RRL_GM3 if d not in rrl]
+    if missing:
+        raise MeasError("devices listed in the noise bench are absent from the run: " + ", ".join(missing))
+
+
+def entry_ratio(freq, h_entry, h_signal, power):
+    """The in-band ratio |H_entry / H_signal| * f**(power/2) (constant when the entry model holds)."""
+    inside = (freq >= BAND[0]) & (freq <= BAND[1])
     if inside.sum() < 3:
-        raise MeasError(f"fewer than 3 points of the noise grid lie in {band[0]}-{band[1]} Hz")
-    weight = 1.0 / psd[inside]
-    design = np.column_stack([np.ones(inside.sum()), 1.0 / freq[inside]]) * weight[:, None]
-    (s_w, s_f), *_ = np.linalg.lstsq(design, psd[inside] * weight, rcond=None)
-    if s_w <= 0:
-        raise MeasError("the Gm1-frame fit gave no white level")
-    return float(s_w), max(float(s_f), 0.0)
+        raise MeasError("fewer than 3 points of the sweep lie in the band")
+    ratio = h_entry[inside] / h_signal[inside] * freq[inside] ** (power / 2)
+    middle = float(np.median(ratio))
+    spread = float(np.max(np.abs(ratio / middle - 1)))
+    if not np.isfinite(middle) or middle <= 0 or spread > FLAT_TOL:
+        raise MeasError(f"in-band entry ratio not flat (spread {spread:.3g}): the entry model fails")
+    return middle
+
+
+def referred(freq, onoise, h_entry, ratio, power):
+    """Input-referred spectrum of a folded device in Gm1's frame, on the sweep's frequencies."""
+    return (onoise / h_entry) ** 2 * ratio ** 2 / freq ** power
+
+
+def measure(vectors, entries):
+    """[(name, value)] figures and [(device, uVrms)] shares from the noise vectors and the entry
+    transfers {entry: |H|} on the same frequencies."""
+    freq = vectors.get("frequency")
+    if freq is None or "onoise_spectrum" not in vectors or "inoise_spectrum" not in vectors:
+        raise MeasError("the noise plot lacks frequency, onoise_spectrum or inoise_spectrum")
+    if freq[-1] < 500e3 * (1 - 1e-9):
+        raise MeasError(f"the noise sweep ends at {freq[-1]:.6g} Hz, below 500 kHz")
+    h_signal = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
+    powers = {"fp": 0, "yp": 0, "gp": 2}
+    ratios = {e: entry_ratio(freq, entries[e], h_signal, powers[e]) for e in powers}
+
+    # a device's total (no suffix): its sub-terms (.id, .1overf, _thermal, ...) are already in it
+    totals = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"
+              and not re.search(r"(\.(id|1overf|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_1overf|_thermal)$", name)]
+    if not totals:
+        raise MeasError("no per-device noise contributions in the noise plot")
+    out2 = {}
+    for name in totals:
+        device = device_of(name)
+        out2[device] = out2.get(device, 0.0) + vectors[name] ** 2
+    if not np.allclose(sum(out2.values()), vectors["onoise_spectrum"] ** 2, rtol=0.02, atol=0):
+        raise MeasError("the per-device contributions do not add up to the total output noise")
+    check_listed(out2)
+
+    grid = np.geomspace(F1, F2, 400)
+    groups = {g: np.zeros_like(grid) for g in ("gm1", "gate", "rrl", "dsl", "src", "base")}
+    shares = []
+    for device, power2 in out2.items():
+        group, entry = frame_of(device)
+        if entry is None:
+            psd = np.interp(grid, freq, power2 / h_signal ** 2)
+        else:
+            own = referred(freq, np.sqrt(power2), entries[entry], ratios[entry], powers[entry])
+            psd = fold(freq, own, FCH, None, F2)(grid)
+        groups[group] = groups[group] + psd
+        shares.append((device, 1e6 * vrms(grid, np.maximum(psd, 1e-40))))
+    total = sum(groups.values())
+    figures = [("vn_uvrms", 1e6 * vrms(grid, total))]
+    figures += [(f"vn_{g}", 1e6 * vrms(grid, np.maximum(groups[g], 1e-40)))
+                for g in ("gm1", "dsl", "src", "rrl", "gate", "base")]
+    shares.sort(key=lambda item: -item[1])
+    return figures, shares
 
 
 def main():
@@ -135,32 +312,17 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     run_ngspice(folder)
     vectors = read_raw(folder / "noise_raw.txt")
-    freq = vectors.get("frequency")
-    if freq is None or "onoise_spectrum" not in vectors or "inoise_spectrum" not in vectors:
-        raise MeasError("the noise plot lacks frequency, onoise_spectrum or inoise_spectrum")
-    gain2 = (vectors["onoise_spectrum"] / vectors["inoise_spectrum"]) ** 2
-    parts = {"gm1": 0.0, "dsl": 0.0, "src": 0.0, "base": 0.0}
-    # a device's total (no suffix): its sub-terms (.id, .1overf, _thermal, ...) are already in it
-    totals = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"
-              and not re.search(r"(\.(id|1overf|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_1overf|_thermal)$", name)]
-    if not totals:
-        raise MeasError("no per-device noise contributions in the noise plot")
-    for name in totals:
-        parts[frame_of(name)] = parts[frame_of(name)] + vectors[name] ** 2 / gain2
-    covered = sum(parts.values())
-    total = vectors["inoise_spectrum"] ** 2
-    if not np.allclose(covered, total, rtol=0.02):
-        raise MeasError("the per-device contributions do not add up to the total input noise")
-    s_w, s_f = fit_white_flicker(freq, parts["gm1"])
-    grid = np.logspace(np.log10(0.1), np.log10(49 * 10e3 + 1e3), 2000)
-    s_m = s_w + s_f / grid
-    base = parts["dsl"] + parts["src"] + parts["base"]
-    figures = dict(measure(grid, s_m, np.interp(grid, freq, base)))
-    figures["vn_dsl"] = dict(measure(grid, s_m, np.interp(grid, freq, parts["dsl"])))["vn_base"]
-    figures["vn_src"] = dict(measure(grid, s_m, np.interp(grid, freq, parts["src"])))["vn_base"]
-    figures["white_nv"] = np.sqrt(s_w) * 1e9
-    figures["fc_hz"] = s_f / s_w
-    for name, value in figures.items():
+    entries = {}
+    for entry in ("fp", "yp", "gp"):
+        freq, magnitude = read_entry(folder / f"entry_{entry}.txt")
+        if freq.shape != vectors["frequency"].shape or not np.allclose(freq, vectors["frequency"], rtol=1e-6):
+            raise MeasError(f"entry_{entry}.txt: its frequencies are not the noise sweep's")
+        entries[entry] = magnitude
+    figures, shares = measure(vectors, entries)
+    lines = [f"{device} {value:.4g} uVrms" for device, value in shares[:SHARES_SHOWN]]
+    (folder / "noise_shares.txt").write_text("\n".join(f"{d} {v:.6g}" for d, v in shares) + "\n")
+    print("largest device shares (uVrms, each in its frame):\n  " + "\n  ".join(lines), file=sys.stderr)
+    for name, value in figures:
         if not np.isfinite(value):
             raise MeasError(f"figure {name} is not a finite number")
         print(f"{name} = {value:.6g}")

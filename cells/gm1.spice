@@ -1,95 +1,123 @@
-* gm1: Commuta's first stage. Folded cascode with a large pfet_01v8 input pair in weak inversion
-* (gates GP/GN at VCMI, about 0.35 V), NMOS fold sinks, and the output chopper CHout placed at both
-* cascode nodes (between the fold nodes FP/FN and the NMOS cascodes, and between the PMOS top sources
-* and the PMOS cascodes), so that the pair and every current source are chopped: their offset and
-* 1/f noise leave as a 10 kHz ripple that the ripple-reduction loop (rrl) cancels at FP/FN.
-* CMFB1 holds the output common mode O1P/O1N at VREF1 (through part of the fold sinks), the gate voltage of a replica of Gm2's input
-* device at Gm2's current density, so Gm2's current follows the bias, not the process.
-* Sign: GP up -> less pair current into FP -> O1P down (phase P1); Gm2 inverts again.
-* Budget (tt): tail 12 uA, top sources 2 x 2 uA, local references 2.5 uA, CMFB1 about 1.5 uA.
-* Ports: GP GN O1P O1N FP FN P1 P1B P2 P2B NBIAS PD VDD VSS
+* gm1: folded-cascode first stage with its output chopper CHout
 .subckt gm1 GP GN O1P O1N FP FN P1 P1B P2 P2B NBIAS PD VDD VSS
-* ---- PD complement (full-swing logic from the top level's inverters)
+* PD COMPLEMENT
 XIP0 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN0 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- local PMOS reference: 1 uA from one NBIAS unit into a W=8 L=2 PMOS diode
+* PMOS REFERENCE FOR THE TAIL
 XMB1 PB NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMB2PD PB PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- tail: 15 x the reference (W=120 L=2), about 12 uA at its low Vsd; 6 uA a side gives gm1 about
-* 100 uS (gm/Id about 17
-* for this pfet_01v8 near weak inversion: it does not reach the ideal 1/(n Ut))
-XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=2 nf=15 ad=34.8 as=34.8 pd=248.7 ps=248.7
+* TAIL AND INPUT PAIR
+* 12 x XMB2 with the same 4 um fingers: 12 uA
+XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 W=96 L=2 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92
+* 1125 um^2 each, so the pair leaves 0.25 mV of the 0.3 mV offset budget; W/L = 720 at 6 uA keeps it
+* in weak inversion, and L=1.25 keeps Vsg low enough for the tail at ss_cold (L=2 added about 0.1 V)
+XMP1 FP GP TAIL VDD sky130_fd_pr__pfet_01v8 W=900 L=1.25 nf=90 ad=261 as=261 pd=1852.2 ps=1852.2
+XMP2 FN GN TAIL VDD sky130_fd_pr__pfet_01v8 W=900 L=1.25 nf=90 ad=261 as=261 pd=1852.2 ps=1852.2
 
-* ---- input pair: W*L = 500 um^2 each (1/f noise and offset, sigma Vos about 0.3 mV); W/L = 320 for
-* weak inversion at 6 uA
-XMP1 FP GP TAIL VDD sky130_fd_pr__pfet_01v8 W=400 L=1.25 nf=40 ad=116 as=116 pd=823.2 ps=823.2
-XMP2 FN GN TAIL VDD sky130_fd_pr__pfet_01v8 W=400 L=1.25 nf=40 ad=116 as=116 pd=823.2 ps=823.2
+* FOLD SINKS
+* One long sink a side over 20 kOhm of poly, 6.4 uA (half the tail and a little): gm about 70 uS
+* degenerated to about 30 uS, area 768 um^2 for flicker noise; 4kT/R of the poly sets the floor near
+* 0.5 pA/rtHz. The poly is 2.85 um wide: at 1.41 um its mismatch alone gave 0.1 mV of offset
+XMS1 FP NS SP VSS sky130_fd_pr__nfet_01v8 W=48 L=16 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
+XMS2 FN NS SN VSS sky130_fd_pr__nfet_01v8 W=48 L=16 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
+XRS1 SP VSS VSS sky130_fd_pr__res_high_po w=2.85 l=174
+XRS2 SN VSS VSS sky130_fd_pr__res_high_po w=2.85 l=174
+* sink replica at 1/12: one finger of XMS1 over three XRS1 of four times the length, fed from PB by
+* one of XMB2's 4 um fingers made a little short (L=1.9, 0.53 uA), so the sinks follow the tail at
+* every corner and CMFB1 sits near its balance
+XMSR NS NS SR0 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRSR1 SR0 SR1 VSS sky130_fd_pr__res_high_po w=2.85 l=696
+XRSR2 SR1 SR2 VSS sky130_fd_pr__res_high_po w=2.85 l=696
+XRSR3 SR2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=696
+XMSF NS PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1.9 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSPD NS PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- fold sinks: 6 NBIAS units each (W=12 L=4, fixed) plus a part that CMFB1 sets (W=6 L=4 on NCM,
-* about 2.5 uA at tt, range 0-5 uA): the PMOS tail and top sources come from one PMOS reference, so the
-* loop only has to absorb the NMOS/PMOS ratio error and the Vds differences of the mirrors
-XMS1 FP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
-XMS2 FN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
-XMS3 FP NCM VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=4 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XMS4 FN NCM VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=4 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74
+* CMFB1 PART OF THE SINKS
+* The top sources' current, about 1.5 uA a side: two XMS1 fingers over 60 kOhm, gate NCM from a
+* half-size diode, a fast node in the CM loop (CMFB1 on NS, behind 2 x 768 um^2 of gate, rang at
+* 220 kHz)
+XMS3 FP NCM SQP VSS sky130_fd_pr__nfet_01v8 W=8 L=16 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMS4 FN NCM SQN VSS sky130_fd_pr__nfet_01v8 W=8 L=16 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XRS3 SQP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=260
+XRS4 SQN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=260
+XMSC NCM NCM SQC VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRSC SQC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=520
+XMSCPD NCM PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- CHout, NMOS half: P1 straight (FP->XP, FN->XN), P2 crossed. W=2 L=0.15: R_on about 1 kOhm,
-* far below the cascode's 1/gm (about 25 kOhm), so the switches add no gain error
+* CHOUT, NMOS HALF
+* R_on about 1 kOhm, far below the cascode's 1/gm
 XC1 FP P1 XP VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC2 FN P1 XN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC3 FP P2 XN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC4 FN P2 XP VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- NMOS cascodes (2 uA, W/L = 8: Vds,sat about 0.1 V), gate VCN
-XMC1 O1P VCN XP VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMC2 O1N VCN XN VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* NMOS CASCODES
+* 1.7 uA in weak inversion (Vdsat about 0.09 V at ff_hot); 512 um^2 because their flicker noise is not
+* chopped (with 128 um^2 they gave 0.14 uVrms each at ff_hot)
+XMC1 O1P VCN XP VSS sky130_fd_pr__nfet_01v8 W=64 L=8 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+XMC2 O1N VCN XN VSS sky130_fd_pr__nfet_01v8 W=64 L=8 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
 
-* ---- PMOS top sources, 2 uA each from the local PMOS reference (W=16 L=2, 2 x XMB2)
-XMU1 YP PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XMU2 YN PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* PMOS TOP SOURCES
+* 1.7 uA each, L=8, over 50 kOhm of poly (0.1 V): the poly's 4kT/R sets their noise near 0.3 pA/rtHz,
+* where the bare L=8 devices gave 0.09 uVrms each at ff_hot
+XMB9 PT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB10 PT PT TR0 VDD sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRT1 VDD TR1 VSS sky130_fd_pr__res_high_po w=1.41 l=216
+XRT2 TR1 TR2 VSS sky130_fd_pr__res_high_po w=1.41 l=216
+XRT3 TR2 TR3 VSS sky130_fd_pr__res_high_po w=1.41 l=216
+XRT4 TR3 TR0 VSS sky130_fd_pr__res_high_po w=1.41 l=216
+XMB10PD PT PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU1 YP PT TP VDD sky130_fd_pr__pfet_01v8 W=16 L=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMU2 YN PT TN VDD sky130_fd_pr__pfet_01v8 W=16 L=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XRU1 VDD TP VSS sky130_fd_pr__res_high_po w=1.41 l=216
+XRU2 VDD TN VSS sky130_fd_pr__res_high_po w=1.41 l=216
 
-* ---- CHout, PMOS half: P1 straight (YP->ZP, YN->ZN), P2 crossed; PMOS switches near VDD (Vsg 1.5 V)
+* CHOUT, PMOS HALF
 XD1 YP P1B ZP VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD2 YN P1B ZN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD3 YP P2B ZN VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD4 YN P2B ZP VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- PMOS cascodes (2 uA, W=16 L=1), gate VCP
-XMD1 O1P VCP ZP VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XMD2 O1N VCP ZN VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* PMOS CASCODES
+* lvt, so VCP stays well above VSS at ss_cold
+XMD1 O1P VCP ZP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMD2 O1N VCP ZN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
-* ---- cascode gate references, 0.5 uA each (half an NBIAS unit: W=1 L=4)
-* VCN: a long narrow NMOS diode (W=0.42, L=16 as two in series, strong inversion) puts VCN about 0.6 V above the cascodes' source level, so the
-* fold nodes sit near 0.35 V: the sinks stay saturated and Gm3's NMOS pair fits under them
-* (two L=8 devices in series on one gate, an L=16 diode: at ss and -40 C the model bin of L=20 left the
-* operating point singular at this device's source in power-down)
-XMB3A VCN VCN VCNM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMB3B VCNM VCN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* CASCODE GATE REFERENCES
+* VCN = (the sinks' IR drop, copied in poly at 0.5 uA) + (Vgs of a diode at 20 times XMC1's current
+* density): FP sits one sink drop plus about 0.25 V above VSS, below O1P/O1N by the cascodes' Vdsat
+* and a margin at every corner
 XMB4 VCN PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB3 VCN VCN VCNR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRB3 VCNR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=370
 XMB4PD VCN PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VCP: a long narrow PMOS diode from VDD (W=0.42 L=8) puts VCP near 0.4 V, so the top sources keep
-* about 0.3 V across them
-XMB5 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* VCP: 0.95 MOhm of poly from VDD over a quarter-size XMD1 diode at 0.5 uA: the top sources and
+* their poly keep about 0.47 V
+XRB5 VDD VCPR VSS sky130_fd_pr__res_high_po w=0.35 l=950
+XMB5 VCP VCP VCPR VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB6 VCP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- CMFB1: VREF1 = gate of a replica of Gm2's input device (W=3 L=1 at 3 uA -> W=0.5 L=1 at 0.5 uA)
-XMB7 VREF1 VREF1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMB8 VREF1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* two NMOS pairs (0.5 uA tails): O1P and O1N against VREF1. The output side feeds the PMOS diode
-* PCM, mirrored 1:1 into the NMOS diode NCM, which sets the controlled part of the fold sinks: a
-* rising output common mode sinks more at FP/FN and pulls O1P/O1N down (negative loop)
-XMF1 PCM O1P CF1 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF2 VDD VREF1 CF1 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF3 PCM O1N CF2 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF4 VDD VREF1 CF2 VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* CMFB1
+* VREF1: a replica of Gm2's input device at its current density (W=1 L=1 at 1 uA)
+XMB7 VREF1 VREF1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB8 VREF1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* O1P and O1N each against VREF1; lvt in weak inversion so the tails keep their Vds at ff_hot, where
+* O1P/O1N sit near 0.6 V (nfet_01v8 W=2 L=1 left them in triode at every corner)
+XMF1 PCM O1P CF1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMF2 PCX VREF1 CF1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMF3 PCM O1N CF2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMF4 PCX VREF1 CF2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMF5 CF1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF6 CF2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF7 PCM PCM VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PCM carries the O1 side's 0.5 uA at balance, copied 1.5 times into NCM: a rising output CM sinks more
+* at FP/FN. PCX takes the VREF1 side, so both halves of each pair see the same Vds (into VDD they held
+* O1P/O1N about 20 mV above VREF1). The loop crosses near 270 kHz with 55 deg at tt; a cross-coupled
+* boost on PCM/PCX, which halved the offset to VREF1, left about 30 deg
+XMF7 PCM PCM VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMF7PD PCM PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF8 NCM PCM VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMF9 NCM NCM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF9PD NCM PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMF9 PCX PCX VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMF8 NCM PCM VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
 .ends gm1

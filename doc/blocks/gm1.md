@@ -1,0 +1,92 @@
+# gm1 — first stage with CHout (schematic)
+
+`cells/gm1.spice`, `.subckt gm1 GP GN O1P O1N FP FN P1 P1B P2 P2B NBIAS PD VDD VSS`
+
+## Design
+
+Gm1 is a folded cascode with a pfet_01v8 input pair. CHout sits at both cascode sources, so the pair,
+the fold sinks and the top sources are chopped and only the cascodes and CMFB1 work at baseband.
+
+- **Pair and tail.** W=900 L=1.25 (1125 µm²) a side, 6 µA each, deep in weak inversion. The area is
+  set by offset. L=2 raised Vsg by about 0.1 V and starved the tail at ss_cold. The tail is 12 fingers
+  of the PMOS reference's 4 µm finger (12 µA).
+- **Fold sinks.** One nfet W=48 L=16 a side over 20 kΩ of high_po (2.85 µm wide) carries 6.4 µA. Its
+  gate NS comes from a 1/12 replica (one finger over the same poly, twelve times as long) fed from the
+  PMOS reference, so the sink follows the tail at every corner. The degenerated gm is about 30 µS
+  against the pair's 108 µS, and the poly's 4kT/R sets the floor near 0.5 pA/√Hz.
+- **CMFB1.** It sets the rest of the fold current (about 1.5 µA a side, the top sources' share)
+  through two more sink fingers per side over 60 kΩ (XMS3/XMS4). Their gate NCM comes from a half-size
+  diode, so the loop has no slow node. Two nfet_01v8_lvt pairs in weak inversion compare O1P and O1N
+  with VREF1, a replica of Gm2's input device. Both halves drain into equal PMOS diodes. The low Vgs of
+  the lvt pairs keeps the tails saturated (R17).
+- **Top sources.** pfet W=16 L=8 a side over 50 kΩ of poly, 1.7 µA, from their own degenerated diode.
+- **Cascodes.** The NMOS pair is W=64 L=8 (512 µm²) because its flicker noise reaches the input
+  unchopped. The PMOS pair is pfet_01v8_lvt.
+- **Cascode gates.** VCN is the sinks' IR drop copied in poly plus the Vgs of a diode at 20 times the
+  cascodes' current density, so FP follows the poly corner like the sinks. VCP is VDD minus 0.95 MΩ
+  of poly at 0.5 µA minus an lvt diode, so the top sources keep about 0.47 V.
+- **Power-down.** PD pulls PB, PT and PCM to VDD and NS, NCM and VCN to VSS.
+
+gm2 changed only in CMFB2. Its pairs are nfet_01v8_lvt W=8 L=2 and the OUT side drains into a copy of
+the PCM2 diode. The loads have 2 µm fingers like the diode.
+
+## Block benches
+
+Every block bench here runs with `ngspice -D ngbehavior=hsa -D ng_nomodcheck -b DECK` from a build
+folder, which are the settings signoff gives ngspice. In the default mode, single-finger devices
+carried about 11 % more current than in signoff's runs, and the mismatch samples differed.
+
+The fixture (`benches/blocks/gm1_fixture.sp`) holds gm1, gm2 and bias with the choppers in P1. GP/GN
+sit at VCMI with a 1/100 differential DC feedback from OUT (the DSL's role in the chip). Each fold
+node carries a 0.15 µA sink for Gm3, and each output 5 pF.
+
+## Operating point and saturation margins
+
+Decks `benches/blocks/gm1_op_C.sp` for C in the table. ss_lowrc is ss at 1.62 V and −40 C with res and
+cap low, and ff_highrc is ff at 1.62 V and 85 C with res and cap high. The margin is |Vds| − |Vdsat|
+of the 47 devices of gm1 and gm2 that are meant to be saturated (switches, PD and logic devices
+excluded).
+
+| corner | FP (V) | O1P (V) | VREF1 (V) | OUT CM (V) | tail (µA) | gm pair (µS) | Gm2 side (µA) | I(VDD) (µA) | three tightest margins (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.425 | 0.658 | 0.664 | 0.915 | 11.91 | 109 | 3.11 | 30.3 | gm1 MF5 104, MF6 104, MS1 168 |
+| ss_cold | 0.420 | 0.724 | 0.732 | 0.807 | 11.57 | 125 | 3.75 | 30.5 | gm1 MF5 118, MF6 118, MB9 144 |
+| ff_hot | 0.418 | 0.602 | 0.607 | 1.021 | 12.13 | 105 | 2.72 | 30.5 | gm1 MF5 94, MF6 94, MC1 111 |
+| ss_lowrc | 0.372 | 0.725 | 0.732 | 0.806 | 11.60 | 125 | 3.81 | 30.7 | gm1 MU1 101, MU2 101, MF5 118 |
+| ff_highrc | 0.466 | 0.598 | 0.606 | 0.845 | 11.84 | 103 | 2.52 | 29.5 | gm1 MC1 58, MC2 58, MF5 89 |
+
+The CMFB1 part of the sinks is centred for a Gm3 that sinks 0.15 µA from each fold node. A Gm3 that
+sources it instead moves O1P up by 17–20 mV (Gm2 then carries 3.7–5.1 µA a side). With XMSF at L=1.85
+instead of 1.9, O1P sits within 4 mV of VREF1 again and every margin stays at 62 mV or more (same
+decks with the stand-in reversed, on a scratch copy of the cell).
+
+The devices named in design-review R17 keep these margins over the five corners: CMFB1's tails
+(MF5/MF6) 89–118 mV, VCP's sink (MB6) 352–1058 mV and CMFB2's tails 185–436 mV. I(VDD) includes the
+bench's 1 µA into IBIAS. FP stays above 0.40 V except at ss_lowrc (0.37 V), where the poly is low and
+the sinks need less.
+
+CMFB1's loop was broken at the sinks' gates (1 GH for DC, 1 F for the injection, a copy of the gates'
+load on NCM) in a scratch copy of the cell, with rescap nominal. Its loop gain is 70 dB at 100 Hz, and
+it crosses at 272, 255 and 287 kHz with 55, 68 and 59 deg of phase margin (tt, ss_cold, ff_hot).
+
+## Offset
+
+`benches/blocks/gm1_vos.sp` (tt, kit mismatch on, 100 fixed-seed samples): σVos = 0.272 mV, mean
+−0.015 mV, input-referred through the fixture's DC feedback. The pair (1125 µm² a side) gives about
+0.25 mV of it. With a pair ten times larger the rest read 0.17 mV. By the kit's 2.06 %/√(w·l), about
+0.1 mV of that came from the sinks' degeneration at 1.41 µm width, so that poly is now 2.85 µm wide.
+
+## Noise
+
+`signoff sim signoff/commuta.toml noise --corner C -j 2` (whole circuit, schematic). Figures are in
+µVrms over 0.5–100 Hz, input-referred. Each gm1 device is in its own frame: the pair, the sinks and the
+top sources are folded, the cascodes unfolded.
+
+| corner | pair | fold sinks (incl. CMFB1 part, poly) | top sources | cascodes | rest of gm1 | vn_gm1 | vn_uvrms |
+|---|---|---|---|---|---|---|---|
+| tt | 0.199 | 0.192 | 0.078 | 0.029 | 0.001 | 0.288 | 1.258 |
+| ss_cold | 0.165 | 0.143 | 0.059 | 0.023 | 0.002 | 0.228 | 1.137 |
+| ff_hot | 0.229 | 0.229 | 0.092 | 0.049 | 0.002 | 0.340 | 2.174 |
+
+The totals were taken with the other blocks as committed (bbaff52). The DSL buffers and the source
+resistors dominate them.
