@@ -662,7 +662,7 @@ GM1 = [
     ("p", "PB", "PB", "VDD", "VDD", 8, 2, 2),                   # XMB2
     ("p", "PB", "PDB", "VDD", "VDD", 1, 0.25),                  # XMB2PD
     ("p", "TAIL", "PB", "VDD", "VDD", 96, 2, 24),               # XMT
-    ("pair", ("p", "FP", "GP", "TAIL", "VDD", 760, 1.25), ("p", "FN", "GN", "TAIL", "VDD", 760, 1.25), 76),
+    ("pair", ("p", "FP", "GP", "TAIL", "VDD", 900, 1.25), ("p", "FN", "GN", "TAIL", "VDD", 900, 1.25), 90),
     ("n", "FP", "NS", "SP", "VSS", 48, 16, 12),                 # XMS1
     ("n", "FN", "NS", "SN", "VSS", 48, 16, 12),                 # XMS2
     ("n", "NS", "NS", "SR0", "VSS", 4, 16),                     # XMSR
@@ -708,8 +708,8 @@ GM1 = [
     ("p", "NCM", "PCM", "VDD", "VDD", 12, 2, 3),                # XMF8
 ]
 GM1_RESISTORS = [
-    ("SP", "VSS", 1.41, 86), ("SN", "VSS", 1.41, 86),                         # XRS1, XRS2
-    *[(f"SR{k}", f"SR{k + 1}" if k < 11 else "VSS", 1.41, 86) for k in range(12)],   # XRSR1-12
+    ("SP", "VSS", 2.85, 174), ("SN", "VSS", 2.85, 174),                       # XRS1, XRS2
+    ("SR0", "SR1", 2.85, 696), ("SR1", "SR2", 2.85, 696), ("SR2", "VSS", 2.85, 696),   # XRSR1-3
     ("SQP", "VSS", 1.41, 260), ("SQN", "VSS", 1.41, 260),                     # XRS3, XRS4
     ("SQC", "VSS", 1.41, 520),                                                # XRSC
     ("VDD", "TR1", 1.41, 216), ("TR1", "TR2", 1.41, 216), ("TR2", "TR3", 1.41, 216),
