@@ -8,14 +8,16 @@ cells/core.spice and cells/commuta.spice: copies under new names in which only t
 are renamed, so they follow the cells as they change. A sensing gate or an instance that is not
 found stops the bench.
 
-The differential loop's sweep starts at 300 Hz. Below about 100 Hz the circuit with its choppers
-standing still is not the chopped circuit: the gates' DC is held by the bench's aids and the DSL
-integrates a static chopper's output, and the low-frequency loop gain follows the aids (at tt it
-read 561 at 0 deg in phase 1 and 645 at 180 deg in phase 2 with the DSL free, and -116 in phase 1
-with the DSL held). The common-mode loops do not pass the gates and are swept from 0.1 Hz, where
-their gain is real and positive.
-Bench-only operating-point aids, as in the noise bench: 10 GOhm from each Gm1 gate to VCMI, 1 TOhm
-across the DSL's integrating nodes, 1 Ohm from the RRL's integrator output to its reference.
+The differential loop's sweep starts at 300 Hz, the common-mode loops' at 0.1 Hz. Below a few
+hundred hertz the circuit with its choppers standing still is not the chopped circuit: the gates'
+DC is held by the bench's aids and the DSL integrates a static chopper's output, so the low-frequency
+loop gain follows the aids (at tt it read 561 at 0 deg in phase 1 and 645 at 180 deg in phase 2
+with the DSL free, and -116 in phase 1 with the DSL held); meas.loop reads each margin at its
+crossover as the angle from -1, which needs no phase unwrapped from there.
+Bench-only operating-point aids, as in the noise bench: 1e13 H from each Gm1 gate to VCMI (a DC
+level, open in the sweep), 1 TOhm across the DSL's integrating nodes, 1 Ohm from the RRL's
+integrator output to its reference, and a nodeset of OUT at VDD/2 (at ss_cold the static operating
+point otherwise settled with OUT's common mode at 0.29 V in some runs).
 
 Prints pm_dm_deg, ugf_khz (the differential loop's worst phase and its crossover), pm_cm_deg (the
 worst common-mode loop), pm_cmfb1_deg and pm_cmfb2_deg. Exits non-zero when a run fails.
@@ -56,8 +58,9 @@ VTP {b_p} {a_p} DC 0 AC 1 0
 VTN {b_n} {a_n} DC 0 AC 1 {angle}
 ITP 0 {b_p} AC 0 0
 ITN 0 {b_n} AC 0 {angle}
-RGPB xdut.xcore.gp xdut.vcmi 10G
-RGNB xdut.xcore.gn xdut.vcmi 10G
+LGPB xdut.xcore.gp xdut.vcmi 1e13
+LGNB xdut.xcore.gn xdut.vcmi 1e13
+.nodeset v(outp)={{vdd/2}} v(outn)={{vdd/2}}
 RDSL xdut.xdsl.xp xdut.xdsl.xn 1T
 RRRL xdut.xrrl.int xdut.xrrl.ir 1
 .control

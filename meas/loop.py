@@ -11,10 +11,10 @@ returns through the shorted voltage source.
                                         small difference that printed digits would lose)
     T   = (T_v T_i - 1) / (T_v + T_i + 2)
 
-At the lowest frequency the phase of T must lie between -135 and +45 deg for a negative loop (a
-dominant pole below the sweep lags it towards -90 deg; a positive loop would read near 180 deg,
-or near +90 deg past a pole). The phase margin is 180 deg plus the phase of T,
-unwrapped from the lowest frequency, where |T| first falls through 1.
+The phase margin at a crossover (|T| falling through 1) is the angle between T and -1 there,
+2 asin(|1 + T| / 2), which needs no unwrapping of the phase from a low frequency (with the choppers
+standing still, the bench's low-frequency loop gain follows its operating-point aids). Every
+crossover in the sweep is read and the smallest margin is kept.
 """
 import numpy as np
 
@@ -36,23 +36,25 @@ def loop_gain(va, vb, ix, iy):
 
 
 def phase_margin(freq, t):
-    """(phase margin in deg, unity-gain frequency in Hz) of the loop gain t on freq."""
+    """(smallest phase margin in deg, its crossover frequency in Hz) of the loop gain t on freq."""
     freq, t = np.asarray(freq, float), np.asarray(t, complex)
     if freq.shape != t.shape or freq.size < 2 or np.any(np.diff(freq) <= 0):
         raise MeasError("frequencies must rise and match the loop gain")
     mag = np.abs(t)
     if mag[0] <= 1:
         raise MeasError(f"|T| = {mag[0]:.3g} at {freq[0]:.3g} Hz: no loop gain to cross over from")
-    if not -135 < np.degrees(np.angle(t[0])) < 45:
-        raise MeasError(f"T = {t[0]:.3g} at {freq[0]:.3g} Hz: the loop is not negative there")
-    below = np.flatnonzero(mag <= 1)
-    if below.size == 0:
+    falls = np.flatnonzero((mag[:-1] > 1) & (mag[1:] <= 1))
+    if falls.size == 0:
         raise MeasError(f"|T| stays above 1 up to {freq[-1]:.3g} Hz: no crossover in the sweep")
-    k = int(below[0])
-    phase = np.degrees(np.unwrap(np.angle(t)))
-    # interpolate in log f between the last point above 1 and the first at or below it
-    lm1, lm2 = np.log(mag[k - 1]), np.log(mag[k])
-    share = lm1 / (lm1 - lm2) if lm1 != lm2 else 0.0
-    lf = np.log(freq[k - 1]) + share * (np.log(freq[k]) - np.log(freq[k - 1]))
-    ph = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return 180.0 + ph, float(np.exp(lf))
+    worst = None
+    for k in falls:
+        # interpolate log |T| and T itself in log f between the points either side of 1
+        lm1, lm2 = np.log(mag[k]), np.log(mag[k + 1])
+        share = lm1 / (lm1 - lm2)
+        lf = np.log(freq[k]) + share * (np.log(freq[k + 1]) - np.log(freq[k]))
+        tc = t[k] + share * (t[k + 1] - t[k])
+        tc = tc / abs(tc)
+        margin = float(np.degrees(2 * np.arcsin(min(abs(1 + tc) / 2, 1.0))))
+        if worst is None or margin < worst[0]:
+            worst = (margin, float(np.exp(lf)))
+    return worst

@@ -42,11 +42,26 @@ def test_phase_margin_of_two_pole_loops(p2, want):
     assert ugf == pytest.approx(fc, rel=0.05)
 
 
-def test_a_positive_loop_fails():
-    with pytest.raises(MeasError, match="not negative"):
-        phase_margin(FREQ, -two_pole())
-    with pytest.raises(MeasError, match="not negative"):       # a pole below the sweep: still positive
-        phase_margin(FREQ[40:], -two_pole()[40:])
+def test_a_positive_loop_has_no_margin():
+    # -T crosses over at +180 deg - (the loop's own lag): right on the far side of -1
+    pm, _ = phase_margin(FREQ, -two_pole())
+    assert pm == pytest.approx(180 - 51.9, abs=0.5)
+    # a loop of three equal poles: past -180 deg at its crossover, a small margin either way
+    s = 1j * FREQ
+    pm, _ = phase_margin(FREQ, 1e3 / (1 + s / 1e3) ** 3)
+    assert pm == pytest.approx(abs(180 - 3 * np.degrees(np.arctan(np.sqrt(1e3 ** (2 / 3) - 1)))), abs=0.5)
+
+
+def test_the_smallest_of_two_crossovers_is_kept():
+    # a loop that dips below 1, rises again through a resonance and falls again
+    s = 1j * FREQ
+    t = 30 / (1 + s / 1e3) / (1 + s / (20 * 1e5) + (s / 1e5) ** 2)
+    mags = np.abs(t)
+    falls = np.flatnonzero((mags[:-1] > 1) & (mags[1:] <= 1))
+    assert falls.size >= 2
+    pm, ugf = phase_margin(FREQ, t)
+    single = [phase_margin(FREQ[: k + 2], t[: k + 2])[0] for k in falls]
+    assert pm == pytest.approx(min(single), abs=1e-9)
 
 
 def test_no_crossover_fails():
