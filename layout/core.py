@@ -882,8 +882,8 @@ def core(layout):
 
     # POLY RESISTORS: R_hp (odd legs on P: HPY below, THPP above; even legs on N) and R_fb
     for net_a, net_b, length, legs, leg_top in (("HPY", "THPP", 1020, 17, -10.0), ("HPZ", "THPN", 1020, 18, -10.0),
-                                                ("OUTP", "OUTPR", 11850, 120, -20.0),
-                                                ("OUTN", "OUTNR", 11850, 120, -20.0)):
+                                                ("OUTP", "OUTPR", 6000, 120, -20.0),
+                                                ("OUTN", "OUTNR", 6000, 120, -20.0)):
         pitch = 0.35 + 0.6
         leg = (length - (legs - 1) * pitch) / legs
         y0 = leg_top - leg
