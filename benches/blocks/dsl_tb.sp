@@ -8,9 +8,9 @@
 * cap_mim_m3_1 22x22 um (about 1 pF) into a virtual-ground stand-in: 11 pF to ground and 1 MOhm to 0.4 V.
 * The integrating nodes start at vdd/2 +- 0.25 V (.ic); each run below begins as stated.
 *
-* Run A (clock on, 1.2 ms): 0-0.1 ms RST=1 FAST=1 vd=-1.6 V  -> (c) |XP-XN| held
-*                           0.1-0.6 ms RST=0 FAST=1 vd=-1.6 V -> (b) slew of VDP and VDN
-*                           0.6-1.2 ms FAST=1 vd=-10 mV        -> (b) gm/C in FAST from d(XP-XN)/dt
+* Run A (clock on, 0.3 ms): 0-0.1 ms RST=1 FAST=1 vd=-1.6 V  -> (c) |XP-XN| held
+*                           0.1-0.3 ms RST=0 FAST=1 vd=-1.6 V -> (b) slew of VDP and VDN, 0.12-0.22 ms
+* Run D (clock on, 0.6 ms): FAST=1 vd=-10 mV                  -> (b) gm/C in FAST from d(XP-XN)/dt
 * Run B (clock off, 10 ms): 0-0.1 ms RST=1, then slow, vd=-20 mV -> (a) gm/C slow from d(XP-XN)/dt
 * Run C (clock on, 1.5 ms): slow, vd=0, starting from XP-XN = 0.5 V -> (d) VDP-VDN held while chopping,
 *                           its drift, the buffer's peak current; (e) mean current of the block
@@ -69,32 +69,42 @@ CGN gn 0 11p
 RGP gp vg 1meg
 RGN gn vg 1meg
 
+* ngspice's default gmin (1e-12 S across every junction) is pA at these nodes: lowered
+.options gmin=1e-15
 .ic v(xd.xp)={vdd/2+0.25} v(xd.xn)={vdd/2-0.25}
 .save v(vdp) v(vdn) v(xd.xp) v(xd.xn) i(VDDD) v(outp) v(outn) i(VCLK)
 .control
 set num_threads=1
 echo "---- dsl figures (schematic) ----"
-* ================= Run A: clock on =================
-alter @VVD[pwl] = [ 0 -1.6 0.6m -1.6 0.601m -0.01 1.2m -0.01 ]
-alter @VF[pwl] = [ 0 $&vh 1.2m $&vh ]
-alter @VR[pwl] = [ 0 $&vh 0.1m $&vh 0.1001m 0 1.2m 0 ]
-tran 100n 1.2m
+* ================= Run A: clock on, RST then FAST slew =================
+alter @VVD[pwl] = [ 0 -1.6 0.3m -1.6 ]
+alter @VF[pwl] = [ 0 $&vh 0.3m $&vh ]
+alter @VR[pwl] = [ 0 $&vh 0.1m $&vh 0.1001m 0 0.3m 0 ]
+tran 100n 0.3m
 let xd = v(xd.xp) - v(xd.xn)
 meas tran xd_rst find xd at=0.099m
-meas tran vdp_1 find v(vdp) at=0.2m
-meas tran vdp_2 find v(vdp) at=0.5m
-meas tran vdn_1 find v(vdn) at=0.2m
-meas tran vdn_2 find v(vdn) at=0.5m
-meas tran xf_1 avg xd from=0.7m to=0.8m
-meas tran xf_2 avg xd from=1.1m to=1.2m
-meas tran ifast avg i(VDDD) from=0.7m to=1.2m
-let slewp = (vdp_2 - vdp_1)/0.3m
-let slewn = (vdn_2 - vdn_1)/0.3m
-let gmc_fast = ((xf_2 - xf_1)/0.4m)/0.01
+meas tran vdp_1 find v(vdp) at=0.12m
+meas tran vdp_2 find v(vdp) at=0.22m
+meas tran vdn_1 find v(vdn) at=0.12m
+meas tran vdn_2 find v(vdn) at=0.22m
+let slewp = (vdp_2 - vdp_1)/0.1m
+let slewn = (vdn_2 - vdn_1)/0.1m
 echo "(c) RST: XP-XN at 0.099 ms (V):"
 print xd_rst
-echo "(b) FAST: slew of VDP, VDN (V/s) at vd = -1.6 V; gm/C (1/s) from vd = -10 mV:"
-print slewp slewn gmc_fast
+echo "(b) FAST: slew of VDP, VDN (V/s) at vd = -1.6 V, 0.12-0.22 ms:"
+print slewp slewn
+destroy all
+* ================= Run D: clock on, FAST small signal =================
+alter @VVD[pwl] = [ 0 -0.01 0.6m -0.01 ]
+alter @VR[pwl] = [ 0 0 0.6m 0 ]
+tran 100n 0.6m
+let xd = v(xd.xp) - v(xd.xn)
+meas tran xf_1 avg xd from=0.1m to=0.2m
+meas tran xf_2 avg xd from=0.5m to=0.6m
+meas tran ifast avg i(VDDD) from=0.1m to=0.6m
+let gmc_fast = ((xf_2 - xf_1)/0.4m)/0.01
+echo "(b) FAST: gm/C (1/s) from vd = -10 mV:"
+print gmc_fast
 echo "(e) mean IDD of the dsl in FAST (A):"
 print -ifast
 destroy all
