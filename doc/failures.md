@@ -107,3 +107,14 @@ comes late and each edge leaves an area of about 2 vout (t_fb - t_in) at OUT, a 
 4 (t_fb - t_in)/T (+2.8 % for 0.7 us at T = 100 us). The two runs put the equal-delay point near
 6.3 MOhm on the schematic. Fix: R_fb sized for equal delays with the blocks and the extraction of
 the final circuit (doc/attempts/function.md).
+
+## 13. The redesigned DSL left hundreds of mV at OUT in the whole circuit
+Seen: `signoff sim signoff/commuta.toml chain --corner C --at voff=0.05 --at sig_deg=0` in copies of
+commit 8d6f945 with the redesigned DSL (commit f3e6173): out_dc -349 mV at tt and +56 mV at ff_hot
+with the first-cut RRL; +353 mV at tt and -440 mV at ff_hot with the new RRL; with a common-mode preset
+of the integrators during RST added, -465 mV at tt and -1066 mV at ff_hot. Its block benches had met
+drift, mode step, noise and slew. Cause: not found in the time available; the FAST path, which sees
+OUT through a 10 MOhm / 5 pF filter and a dead-zone booster, did not bring the servo to the offset
+before FAST fell in the whole circuit. Fix: the shipped DSL keeps the first cut's integrator with the
+redesign's large buffers (out_dc -19 mV at tt, +59 mV at ff_hot with the new RRL); the redesign's
+integrator stays in the history, and the rows it met (noise at ff_hot, drift, mode step) are pending.

@@ -1,5 +1,16 @@
 # dsl — DC servo loop integrator and buffers (schematic)
 
+**What is shipped.** `cells/dsl.spice` is the first cut's integrator (current-divided gm-C on 135 pF a
+side, four-input CM pair, FAST by switching tail and dump units, a FAST slew booster) with the large
+buffers described below. The redesign that the rest of this note describes (an always-on slow
+integrator, a separate FAST integrator switched make-before-break, a T-switch reset, a resistive CM
+sense) met its drift, mode-step, noise and slew targets in these block benches, but in the whole
+circuit it left 350-620 mV of DC at OUT after FAST at tt and up to 1.07 V at ff_hot
+(doc/failures.md 13), while the first cut's integrator with the new buffers left 19 mV and 59 mV.
+The redesign is commit f3e6173; the block benches `benches/blocks/dsl_*.sp` were written for it and
+name some of its nodes. What the shipped cell misses (noise at ff_hot, drift, mode step) stands in
+`signoff/pending`.
+
 `cells/dsl.spice`, `.subckt dsl OUTP OUTN VDP VDN FAST RST NBIAS PD VDD VSS`
 
 The DSL integrates the amplifier's differential output, d(XP−XN)/dt = −(gm/C)·(OUTP−OUTN), on about
