@@ -32,7 +32,7 @@ XMSR NS NS SR0 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58
 XRSR1 SR0 SR1 VSS sky130_fd_pr__res_high_po w=2.85 l=696
 XRSR2 SR1 SR2 VSS sky130_fd_pr__res_high_po w=2.85 l=696
 XRSR3 SR2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=696
-XMSF NS PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1.9 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSF NS PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1.85 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSPD NS PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CMFB1 PART OF THE SINKS

@@ -1,27 +1,17 @@
-* rrl: Commuta's ripple-reduction loop (after Fan, Makinwa and Huijsing). CHsns demodulates the
-* 10 kHz ripple at OUT (Gm1's offset, chopped by CHout) to DC; a gm-C integrator stores it; Gm3, an
-* NMOS pair, takes the matching DC current out of Gm1's fold nodes FP/FN, before CHout, so that the
-* offset current never reaches the output.
-* Loop: ripple per unit of fold-node current R_x = (Ctot/Cfb)/gm1, about 1.2 MOhm; Gm3 about 4 uS;
-* the loop's time constant tau = C_i/(gm_i * k_sf * Gm3 * R_x) is about 1 ms slow, about 0.2 ms in FAST
-* (the integrator's tail is five times larger). The integrator's gm is some nS, so its tail carries
-* about 0.6 nA (3 nA in FAST), made by two mirror steps from NBIAS.
-* RST closes a switch from the integrator's output to its reference (the loop is held at zero).
-* Ports: OUTP OUTN FP FN P1 P1B P2 P2B FAST RST NBIAS PD VDD VSS
+* rrl: ripple-reduction loop of Commuta
 .subckt rrl OUTP OUTN FP FN P1 P1B P2 P2B FAST RST NBIAS PD VDD VSS
-* ---- logic complements (full-swing inputs from the top level's inverters)
+* LOGIC COMPLEMENTS
 XIP0 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN0 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIP1 RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN1 RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- sense chopper: OUT demodulated into the integrator's gates SP/SN (P1 straight)
+* SENSE CHOPPER
 XCH OUTP OUTN SP SN P1 P1B P2 P2B VDD VSS chop_tg
 
-* ---- nA reference: 1/24 of a unit from NBIAS (W=0.42, L=20 as four L=5 in series: at ss and -40 C the
-* models' 8-20 um bin stopped the transient) into a wide NMOS
-* diode (W/L = 20) in weak
-* inversion; devices of W/L = 0.3 on its gate then carry about 1/66 of that (about 0.6 nA)
+* NA REFERENCE
+* 42 nA from NBIAS (W/L = 0.42/20 against the unit's 2/4; four L=5 in series: the nfet 8-20 um bin
+* stopped the transient at ss and -40 C) into a W/L = 20 NMOS diode in weak inversion
 XMR1A NA NBIAS NR1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMR1B NR1 NBIAS NR2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMR1C NR2 NBIAS NR3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -29,40 +19,101 @@ XMR1D NR3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.12
 XMR2 NA NA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR2PD NA PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMR3 NW NA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR4 NW NW VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMR4 NW NW VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XMR4PD NW PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- integrator: NMOS pair (weak inversion, W=4 L=2) with a PMOS mirror load, output INT on C_i
-XMI1 IA SP CI VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMI2 INT SN CI VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMI3 IA IA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI4 INT IA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* slow tail (W/L = 0.3, about 0.6 nA) and the FAST tail (4 x, switched in by FAST)
-XMI5 CI NW VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMI6 CF NW VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XMI7 CI FAST CF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* C_i = 40 pF of NMOS gate capacitance (W=600 L=8 in 30 fingers, 4800 um^2; inverted at INT near 1 V)
-XCI VSS INT VSS VSS sky130_fd_pr__nfet_01v8 W=600 L=8 nf=30 ad=174 as=174 pd=1217.4 ps=1217.4
-* reference IR: a replica of the mirror's diode at the same current density but 100 times wider and
-* carrying 100 times the current (W=200 L=4 at about 60 nA from NBIAS, W=0.42 L=14): the same Vsg as
-* the mirror, with an impedance of about 0.5 MOhm, so RST can pull INT onto it without moving it (a
-* replica at 0.6 nA was dragged 0.24 V by INT during RST and released the loop with Gm3 at its limit)
-XMI8 IR IR VDD VDD sky130_fd_pr__pfet_01v8 W=200 L=4 nf=10 ad=58 as=58 pd=405.8 ps=405.8
-XMI9 IR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* RST: transmission gate INT-IR holds the integrator at its reference
-XMRS1 INT RST IR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRS2 INT RSTB IR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* INTEGRATOR
+* Each input device is a self-cascode: a long W/L = 1 device (five W=20 L=4 in series, 400 um^2, sigma
+* 0.24 mV for the pair) under a W/L = 50 device on the same gate, which holds the long one about 4 Ut
+* into saturation. A single nfet_01v8 gives gm/gds of only 150-240 in weak inversion.
+XMI1A IA SP IA2 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+XMI1B IA2 SP IA3 VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMI1C IA3 SP IA4 VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMI1D IA4 SP IA5 VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMI1E IA5 SP IA6 VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMI1F IA6 SP CI VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMI2A INT SN IB2 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=5 ad=14.5 as=14.5 pd=102.9 ps=102.9
+XMI2B IB2 SN IB3 VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMI2C IB3 SN IB4 VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMI2D IB4 SN IB5 VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMI2E IB5 SN IB6 VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMI2F IB6 SN CI VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* mirror: the same self-cascode in PMOS, a W/L = 0.625 device (ten W=25 L=4 in series, 1000 um^2,
+* sigma 0.26 mV at the input: its gm equals the pair's) under a W/L = 32 device
+XMI3A IA IA IM2 VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMI3B IM2 IA IM3 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI3C IM3 IA IM4 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI3D IM4 IA IM5 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI3E IM5 IA IM6 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI3F IM6 IA IM7 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI3G IM7 IA IM8 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI3H IM8 IA IM9 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI3I IM9 IA IM10 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI3J IM10 IA IM11 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI3K IM11 IA VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI4A INT IA IN2 VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMI4B IN2 IA IN3 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI4C IN3 IA IN4 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI4D IN4 IA IN5 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI4E IN5 IA IN6 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI4F IN6 IA IN7 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI4G IN7 IA IN8 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI4H IN8 IA IN9 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI4I IN9 IA IN10 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI4J IN10 IA IN11 VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+XMI4K IN11 IA VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+* tail W/L = 2.4, about 4 nA. One speed in every mode (tau about 0.2 ms): FAST is not used. Switching
+* the tail moved the mirror's gate (C about 5 pF) by n Ut ln(ratio), and the charge that took came out
+* of C_i as a 12 nA step of the correction when FAST fell.
+XMI5 CI NW VSS VSS sky130_fd_pr__nfet_01v8 W=4.8 L=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* C_i = 20 pF of NMOS gate capacitance (W=300 L=8 in 15 fingers; inverted with INT above 0.8 V)
+* behind R_z = 0.68 MOhm (high_po). OUT's signal reaches the integrator at 10 kHz +- f, and whatever
+* lags there beyond the integrator's -90 degrees (the mirror's pole, the main loop's response at FP)
+* comes back in phase: without R_z the gain read 0.22 dB high at tt. The zero at 12 kHz puts back
+* about 40 degrees at 10 kHz and lies far above the loop's crossover (about 1 kHz)
+XRZ INT INTC VSS sky130_fd_pr__res_high_po w=0.35 l=730
+XCI VSS INTC VSS VSS sky130_fd_pr__nfet_01v8 W=300 L=8 nf=15 ad=87 as=87 pd=610.2 ps=610.2
 
-* ---- level shift: wide NMOS followers (W/L = 20 at 0.1 uA each, W=0.42 L=8 on NBIAS: weak inversion)
-* bring INT and IR down by about 0.4 V to Gm3's gates, so Gm3's tail keeps about 0.15 V
-XMS1 VDD INT GA VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMS2 VDD IR GB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMS3 GA NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMS4 GB NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* REFERENCE AND RESET
+* IR = VDD - 0.7 V: 0.75 uA in 0.93 MOhm of high_po. A fixed drop keeps IR inside both the
+* integrator's range and Gm3's at every corner (a PMOS diode spreads 0.3 V between ss and ff).
+* (R + R_z) C_i = 33 us, so IR and C_i settle from VDD (power-down) in 7 time constants before RST
+* falls.
+XRIR VDD IR VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XMI9 IR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* RST gates INT-IR and IA-IR. IA would otherwise start from VDD after power-down and slew down on
+* the pair's nA for 0.5 ms, while the mirror gave INT nothing (INT ran the wrong way at ff_hot); held
+* at IR it starts within 0.15 V of its level. At ss_cold IR sits near 0.87 V, where the nfet is off
+* and a W=0.42 pfet was too weak to hold INT against the integrator's nA: the pfets are W=4
+XMRS1 INT RST IR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS2 INT RSTB IR VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS3 IA RST IR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS4 IA RSTB IR VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- Gm3: NMOS pair (W=20 L=1, deep weak inversion, Vgs about 0.35 V) with a 0.3 uA tail (W=0.6 L=4 on NBIAS),
-* drains on Gm1's fold nodes: differential output about +-0.15 uA, enough for 3 sigma of Gm1's offset
-XMG1 FP GA CG VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMG2 FN GB CG VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMG3 CG NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* LEVEL SHIFT
+* NMOS followers (52 nA each, W/L 0.42/16 sinks) bring INT and IR down to Gm3's gates
+XMS1 VDD INT GA VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XMS2 VDD IR GB VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XMS3A GA NBIAS GA1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS3B GA1 NBIAS GA2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS3C GA2 NBIAS GA3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS3D GA3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS4A GB NBIAS GB1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS4B GB1 NBIAS GB2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS4C GB2 NBIAS GB3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS4D GB3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* GM3
+* PMOS pair in weak inversion sourcing into FP/FN, so its drains may sit anywhere below about 1 V.
+* INT up -> GA up -> less current into FP
+XMG1 FP GA CG VDD sky130_fd_pr__pfet_01v8 W=100 L=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+XMG2 FN GB CG VDD sky130_fd_pr__pfet_01v8 W=100 L=1 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+* tail about 0.33 uA, four times the diode PT: range +-0.33 uA, above 3 sigma of Gm1's offset current
+XMG3 CG PT VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMG4 PT PT VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG4PD PT PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG5A PT NBIAS PT1 VSS sky130_fd_pr__nfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMG5B PT1 NBIAS PT2 VSS sky130_fd_pr__nfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMG5C PT2 NBIAS PT3 VSS sky130_fd_pr__nfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMG5D PT3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 .ends rrl

@@ -666,7 +666,7 @@ GM1 = [
     ("n", "FP", "NS", "SP", "VSS", 48, 16, 12),                 # XMS1
     ("n", "FN", "NS", "SN", "VSS", 48, 16, 12),                 # XMS2
     ("n", "NS", "NS", "SR0", "VSS", 4, 16),                     # XMSR
-    ("p", "NS", "PB", "VDD", "VDD", 4, 1.9),                    # XMSF
+    ("p", "NS", "PB", "VDD", "VDD", 4, 1.85),                   # XMSF
     ("n", "NS", "PD", "VSS", "VSS", 0.5, 0.15),                 # XMSPD
     ("n", "FP", "NCM", "SQP", "VSS", 8, 16, 2),                 # XMS3
     ("n", "FN", "NCM", "SQN", "VSS", 8, 16, 2),                 # XMS4

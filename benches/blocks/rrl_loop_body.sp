@@ -1,0 +1,88 @@
+* rrl loop body (included by rrl_loop_CORNER.sp): the RRL closed around a stand-in of Gm1 + CHout +
+* Gm2 + the main loop. The stand-in turns the offset current ios plus Gm3's differential current into
+* FP/FN into a chopped OUT, R_x (ios + i_gm3) chop(t), through the main loop's first-order response
+* (4 us, a 40 kHz crossover), as the whole circuit does to first order.
+* Timeline as the sequencer's: PD falls at 0.1 ms, RST at 0.325 ms, FAST at 1.625 ms. ios steps from 0
+* to {ios} at 0.1 ms (the offset present from power-up) and by a further {ios}/4 at 2.2 ms (a step in
+* slow mode). OUT carries {vdc} of DSL DC besides. FAST toggles as in the circuit; the block does not
+* use it. The residual ios + i_gm3 is read through a 30 us low-pass (RRES, CRES), which removes the
+* 10 kHz part that R_z passes to Gm3 and keeps the loop's own response.
+.include ../../cells/rrl.spice
+.include ../../cells/chop_tg.spice
+.include ../../cells/clkgen.spice
+.include ../../cells/bias.spice
+
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+IB vddb ib 1u
+XB ib pd nb pb vcmi vcmo vddb 0 bias
+
+* CLK 10 kHz with 5 ns edges through 100 Ohm into the real clock generator
+VCLK clks 0 PULSE(0 {vdd} 25u 5n 5n {50u-5n} 100u)
+RCLK clks clk 100
+XCG clk pd p1 p1b p2 p2b vdd 0 clkgen
+
+* logic: PD, RST, FAST through 1 kOhm with 5 ns edges
+VPD pds 0 PWL(0 {vdd} 0.1m {vdd} {0.1m+5n} 0)
+VRST rsts 0 PWL(0 {vdd} 0.325m {vdd} {0.325m+5n} 0)
+VFAST fasts 0 PWL(0 {vdd} 1.625m {vdd} {1.625m+5n} 0)
+RPD pds pd 1k
+RRST rsts rst 1k
+RFAST fasts fast 1k
+
+* Gm1's fold nodes held at {vfold}; Gm3's current into each read in VFP/VFN
+VFP fp 0 {vfold}
+VFN fn 0 {vfold}
+
+* stand-in: chopped fold-node current into R_x with the main loop's 4 us
+VIOS iosv 0 PWL(0 0 0.1m 0 {0.1m+1u} {ios} 2.2m {ios} {2.2m+1u} {1.25*ios})
+BX 0 x I = (v(iosv) + i(VFP) - i(VFN)) * (v(p1) - v(p2)) / {vdd}
+RX x 0 {rx}
+CX x 0 {4u/rx}
+VCM cm 0 {vdd/2}
+EOP op cm x 0 0.5
+EON on cm x 0 -0.5
+VDCP opd op {vdc/2}
+VDCN ond on {-vdc/2}
+ROP opd outp 500
+RON ond outn 500
+CLP outp 0 5p
+CLN outn 0 5p
+
+* residual, low-passed: v(resf) = ios + i_gm3 in A, through 30 us
+BRES 0 resf I = v(iosv) + i(VFP) - i(VFN)
+RRES resf 0 1
+CRES resf 0 30u
+
+XR outp outn fp fn p1 p1b p2 p2b fast rst nb pd vdd 0 rrl
+
+.control
+set num_threads=1
+tran 0.2u 3.2m 0 0.5u
+meas tran ios_val find v(iosv) at=1m
+let irel = v(resf) / ios_val
+echo "---- rrl loop figures (schematic) ----"
+meas tran ir_pre find v(xr.ir) at=0.32m
+meas tran ir_end find v(xr.ir) at=0.6m
+meas tran int_rel find v(xr.int) at=0.33m
+meas tran r_rel avg irel from=0.33m to=0.34m
+meas tran t_rel_e when irel=0.3679 fall=1 td=0.33m
+meas tran r_min min irel from=0.33m to=2.2m
+meas tran r_w avg irel from=2.1m to=2.2m
+meas tran t_step_e when irel=0.092 fall=1 td=2.2m
+meas tran s_min min irel from=2.2m to=3.2m
+meas tran s_end avg irel from=3.1m to=3.2m
+let ir_settle_mv = 1000*(ir_end - ir_pre)
+let step_mv = 1000*(int_rel - ir_pre)
+let tau_release_ms = (t_rel_e - 0.325e-3)*1000
+let tau_step_ms = (t_step_e - 2.2e-3)*1000
+let undershoot_release_pct = -100*r_min
+let undershoot_step_pct = -100*(s_min - s_end)/0.25
+echo "IR from RST fall to 0.6 ms (mV), INT-IR just after the release (mV):"
+print ir_settle_mv step_mv
+echo "release with the offset current ios: residual/ios at the release, 1/e time (ms),"
+echo "undershoot (% of ios), residual/ios at 2.1-2.2 ms (the window opens at 2.1 ms):"
+print r_rel tau_release_ms undershoot_release_pct r_w
+echo "step of ios/4 at 2.2 ms: 1/e time (ms), undershoot (% of the step), residual/ios at 3.1-3.2 ms:"
+print tau_step_ms undershoot_step_pct s_end
+.endc

@@ -1,0 +1,132 @@
+# rrl — ripple-reduction loop (schematic)
+
+`cells/rrl.spice`, `.subckt rrl OUTP OUTN FP FN P1 P1B P2 P2B FAST RST NBIAS PD VDD VSS`
+
+## What it does
+
+CHout leaves Gm1's offset current at OUT as a 10 kHz square wave of amplitude R_x·I_os, with
+R_x = (Ctot/Cfb)/gm1 ≈ 1.3 MΩ. CHsns demodulates OUT back to DC, a gm-C integrator stores it on C_i,
+and Gm3 feeds the matching current into Gm1's fold nodes FP/FN, before CHout. The loop settles where
+the demodulated OUT equals the integrator's own input offset, so the ripple left at OUT is
+(4/π)·(Vos_rrl + V_int/A_i). The integrator is therefore large and has a high DC gain.
+
+| port | use |
+|---|---|
+| OUTP, OUTN | the amplifier's output, sensed through CHsns (gates only, no DC load) |
+| FP, FN | Gm1's fold nodes; Gm3 sources about 0.16 µA into each, ±0.3 µA differential |
+| P1, P1B, P2, P2B | chopper phases, as for every other chopper |
+| RST | holds INT and the mirror node IA on the reference IR |
+| FAST | not used (see below) |
+| NBIAS | the bias block's 1 µA NMOS gate |
+| PD | power-down; NBIAS is also pulled low by the bias block |
+
+## How, sizes and why
+
+- **Integrator.** NMOS pair with a PMOS mirror, single-ended output INT on C_i = 20 pF of NMOS gate
+  capacitance. Each input device is a self-cascode: a long W/L = 1 device (five W=20 L=4 in series,
+  400 µm²) under a W/L = 50 device on the same gate, which holds the long one about 4 Ut into
+  saturation. The mirror is the same structure in PMOS (ten W=25 L=4 in series, 1000 µm², under
+  W=32 L=1). Both work in weak inversion at about 2 nA a side, so the mirror's gm equals the pair's
+  and its mismatch counts fully at the input. A plain nfet_01v8 reaches gm/gds of only 150–240 in
+  weak inversion at any length; the self-cascodes give a DC gain of about 3000.
+- **R_z.** C_i sits behind 0.68 MΩ of high_po. OUT's signal reaches the integrator at 10 kHz ± f, and
+  any lag there beyond the integrator's −90° (the mirror's pole, the main loop's response at FP)
+  comes back to OUT in phase: the gain read 0.22 dB high at tt without R_z. Its zero at 12 kHz puts
+  back about 40° at 10 kHz and lies far above the loop's crossover (about 1 kHz).
+- **Tail.** About 4 nA from a 42 nA reference (NBIAS through W/L = 0.42/20) and a W/L = 20 diode.
+- **One speed.** The loop runs at the same rate in every mode (step τ 0.18–0.28 ms). Switching the
+  integrator's tail for FAST moved the mirror's gate, about 5 pF, by n·Ut·ln(ratio), and that charge
+  came out of C_i: the correction stepped by 12 nA when FAST fell. C_i and Gm3 are not switched
+  either, so nothing in the block steps when FAST changes.
+- **Reference and reset.** IR = VDD − 0.7 V, from 0.75 µA in 0.93 MΩ of high_po. A fixed drop keeps IR
+  inside the integrator's output range and inside Gm3's input range at every corner; a PMOS diode
+  spreads 0.3 V between ss and ff and left IR outside at ss_cold. (R + R_z)·C_i = 33 µs, so IR and
+  C_i settle in 7 time constants between PD release and the fall of RST. RST closes two transmission gates,
+  INT–IR and IA–IR, so that the mirror's gate also starts near its level (a floating IA came down
+  from VDD on the pair's nA for 0.5 ms, and INT first ran the wrong way at ff_hot). The pfets of the gates are W=4: at ss_cold IR
+  sits near 0.87 V, where the nfet is off.
+- **Level shift and Gm3.** NMOS followers (52 nA, W/L 40/1) bring INT and IR down to the gates of
+  Gm3, a PMOS pair (W=100 L=1, weak inversion) on its own PMOS tail of about 0.3 µA, four times a
+  diode fed from NBIAS. Gm3 sources into FP/FN, so its drains may sit anywhere from 0 to about 1 V;
+  the tail keeps 0.39–0.40 V of Vsd with the fold nodes at 0.35 and 0.6 V at every corner.
+  INT up raises GA and takes current out of FP; OUTP−OUTN rises with current into FP (Gm2 inverts
+  O1P to OUTN), so the loop is negative.
+- **Power-down.** Every branch hangs from NBIAS or from a PMOS diode that PD pulls to VDD; IR and INT
+  sit at VDD through the resistor with no current.
+
+## Figures (schematic)
+
+Block benches in `benches/blocks/`. Run them from a scratch folder (ngspice writes bsim4v5.out into
+the working folder; the decks find their includes beside themselves), with a `.spiceinit` holding
+`set ngbehavior=hsa` as signoff writes it; without it the kit's models stop on a negative Pclm under
+mismatch: `cd build/NAME && SPICE_USERINIT_DIR=DIR ngspice -b ../../benches/blocks/DECK`.
+
+- `rrl_dc_tt.sp`, `rrl_dc_ss_cold.sp`, `rrl_dc_ff_hot.sp` (body `rrl_dc_body.sp`): operating point,
+  the integrator's transfer in a DC sweep of the demodulated input (choppers held in P1, loop open,
+  FP/FN held at 0.45 V), Gm3's range, the fold nodes at 0.35 and 0.6 V, power-down current.
+- `rrl_dc_mc.sp`: the same on tt_mm, one seed per run (`.option seed=N`, edited per run).
+- `rrl_loop_tt.sp`, `rrl_loop_ss_cold.sp`, `rrl_loop_ff_hot.sp` (body `rrl_loop_body.sp`): the RRL
+  closed around a stand-in of Gm1, CHout, Gm2 and the main loop (R_x = 1.28 MΩ, 4 µs), with the real
+  bias block and clkgen. PD falls at 0.1 ms, RST at 0.325 ms, FAST at 1.625 ms. An offset current of
+  100 nA is present from PD release; a further 25 nA step at 2.2 ms gives the small-signal step.
+  OUT carries 50 mV of DSL DC besides.
+
+Block benches, schematic (`rrl_dc_C.sp` and `rrl_loop_C.sp` for each corner C). FP/FN at 0.45 V unless noted.
+
+| figure | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|
+| block current, active (µA) | 1.29 | 1.21 | 1.37 | 1.5 |
+| block current, power-down (nA) | 0.065 | 0.053 | 0.54 | leakage only |
+| integrator tail (nA) | 4.1 | 2.9 | 5.3 | |
+| integrator DC gain at INT = IR | 2990 | 2810 | 3220 | ≥ 100 |
+| integrator input where INT = IR, no mismatch (µV) | 27 | 77 | 3.5 | |
+| INT range in the sweep (V) | 0.51–1.72 | 0.35–1.55 | 0.67–1.82 | contains IR |
+| IR (V) / IA (V) at balance | 1.071 / 0.992 | 0.866 / 0.666 | 1.296 / 1.285 | |
+| Gm3 tail (µA), Vsd (V) with FP/FN at 0.35 V | 0.314, 0.385 | 0.292, 0.383 | 0.335, 0.394 | saturated |
+| Gm3 tail Vsd (V) / pair Vsd (V) with FP/FN at 0.6 V | 0.385 / 0.815 | 0.383 / 0.637 | 0.393 / 0.987 | |
+| k·Gm3 at INT = IR (µS) | 2.69 | 2.52 | 2.82 | |
+| IR's move after RST falls (mV) | 2.6 | 0.8 | 0.5 | settled |
+| INT − IR just after RST falls (mV) | 0.07 | 2.0 | 1.5 | |
+| release, 100 nA offset: 1/e time (ms) | 0.34 | 0.59 | 0.19 | |
+| release: undershoot (% of the offset) | 2.8 | 2.2 | 3.3 | |
+| residual / offset at 2.1–2.2 ms | 4.1e-4 | 4.4e-4 | 1.6e-4 | converged |
+| small step (25 nA) in slow mode: τ (ms) | 0.20 | 0.28 | 0.18 | ≤ 0.3 FAST, ≤ 1 slow |
+| small step: undershoot (% of the step) | 8.1 | 5.6 | 10.2 | one, no ringing |
+
+Mismatch (`rrl_dc_mc.sp`, tt_mm, one run per seed): integrator input offset σ = 0.26 mV over seeds
+101–120 (range −0.29 to +0.47 mV, DC gain 2880 or more); σ = 0.30 mV over seeds 1–40 on the netlist
+before R_z was added (the same devices, other draws). So 3σ ≈ 0.9 mV, and with V_int/A_i ≤ 0.3 V / 2800
+≈ 0.1 mV, (4/π)·(Vos_rrl + V_int/A_i) ≈ 1.3 mV at 3σ against 1.5 mV.
+
+The INT − IR step after RST is the integrator's current through R_z, not a charge on C_i. The release's
+1/e time includes the integrator's slewing (100 nA of offset puts 128 mV on its input); at ss_cold
+50 mV of DSL DC on OUT compresses the weak-inversion pair as well.
+
+Whole circuit, in a private tree at HEAD 30711e7 with this cell (signoff, schematic, five fixed-seed
+samples, voff = 0.05): `signoff sim signoff/commuta.toml quiet --corner C --samples 5 -j 2`.
+
+| quiet.ripple_mvpk (mV), samples 1–5 | worst | row |
+|---|---|---|
+| tt: 3.52, 0.48, 1.19, 0.70, 0.04 | 3.52 | ≤ 5, met |
+| ff_hot: 0.17, 0.63, 0.55, 1.22, 1.32 | 1.32 | ≤ 5, met |
+| ss_cold: 71, 7.9, 369, 8.9, 175 | 369 | ≤ 5, missed (see below) |
+
+`signoff sim signoff/commuta.toml chain --corner C --at voff=0.05 --at sig_deg=0 -j 1` (nominal):
+gain 40.455 dB at tt (40.443 dB with the previous RRL, 40.661 dB with this one before R_z), 40.405 dB
+at ss_cold, 40.191 dB at ff_hot; chain.ripple_mvpk 0.68, 2.42 and 1.18 mV. At tt with sig_deg = 90:
+40.48 dB (voff = −0.05) and 40.54 dB (voff = +0.05, above the 40.5 limit).
+
+## Not done yet
+
+- ss_cold: the ripple row fails because OUT carries 0.05–0.8 V of DC there (quiet.vos_uv 0.5–8.2 mV
+  at the input): the DSL slews at about 0.35 V/ms and stops near −0.42 V of the −0.5 V it needs at
+  voff = 50 mV, and OUT sits on the rail until about 1.3 ms. The demodulated DC then switches the
+  weak-inversion pair hard every half period, so the loop barely moves (the block bench converges
+  with 100 mV of DC and not with 150 mV at ss_cold), and while OUT is on the rail the integrator
+  drifts (0.14 V in 1 ms in sample 3), because the mirror's gate follows the switching unevenly.
+  A sense capacitor ahead of CHsns with a switched
+  capacitor to a reference would keep OUT's DC off the integrator; it is not built.
+- The gain's correction by R_z is set at tt, 0°, +50 mV; at 90°, +50 mV the gain reads 40.54 dB. On a
+  later HEAD the same case read 40.023 dB with Gm3 off and 40.114 dB with R_z = 1.0 MΩ (l=1070), so
+  R_z near 1 MΩ would cancel more; that value has not been run through quiet or the loop bench.
+- Loop stability is shown by the step response of the block bench; no .ac with the loop broken.
