@@ -118,3 +118,12 @@ OUT through a 10 MOhm / 5 pF filter and a dead-zone booster, did not bring the s
 before FAST fell in the whole circuit. Fix: the shipped DSL keeps the first cut's integrator with the
 redesign's large buffers (out_dc -19 mV at tt, +59 mV at ff_hot with the new RRL); the redesign's
 integrator stays in the history, and the rows it met (noise at ff_hot, drift, mode step) are pending.
+
+## 14. RRL redesign, block benches (rrl_dc_*, rrl_loop_*)
+- Integrator gain 124 with a plain nfet pair (weak-inversion gm/gds 150-240 at any length): self-cascoded pair and mirror, gain about 3000.
+- IR from a PMOS diode sat outside the input range at ss_cold (0.3 V spread between ss and ff): IR = VDD - 0.7 V from a resistor drop.
+- A 12 nA correction step when FAST fell (the tail switch moved the mirror's 5 pF gate): one speed in every mode; FAST is not used by the RRL.
+- The RST gate too weak at ss_cold (INT 45 mV above IR at release): pfet W=4, nfet W=1; at ff_hot IA started at VDD after power-down: RST ties IA to IR too.
+- The RRL raised the gain to 40.66 dB at tt (lags at 10 kHz beyond the integrator's -90 deg return the signal in phase): R_z = 0.68 MOhm in series with C_i, 40.455 dB.
+- Step undershoot 23 % at tau 0.16 ms: tail W=4.8, tau 0.2 ms, 8 %.
+- Block decks run by hand must use ngspice's hsa mode (`-D ngbehavior=hsa`), as signoff does; the default mode gave 11 % more current in single-finger devices and stopped on BSIM4 "Pclm is not positive".
