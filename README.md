@@ -8,9 +8,11 @@ settled 2 ms after power-down is released. The specification and the plan are th
 specification (Commuta specification) and its architecture (Commuta architecture: blocks, ports and
 budgets); this repository holds the circuits, benches, logic, measurements and sign-off configuration.
 
-State: **first cut** (issue 2). Every block is a hand-written transistor schematic that works at the
-typical corner; nothing is tuned for the corners yet, the core is not drawn, and the model is not
-built. What is not met or not built stands in `signoff/pending`.
+State: **corners under way** (issue 6). Every block is a hand-written transistor schematic; the core
+(capacitor array, choppers, chopper gate, gate bias, Gm1, R_fb, R_hp) is drawn by `layout/core.py`,
+DRC clean and LVS matched (`signoff/core.toml`, SIGNOFF PASS). The whole-circuit benches simulate the
+drawn capacitor array, chopper quad, chopper gate and gate bias extracted; Gm1 and the core's wiring
+are still simulated from the schematic. What is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -45,44 +47,41 @@ The sequencer is `rtl/commuta_seq.sv` (doc/seq.md); the measurements are the Pyt
 
 ## Results
 
-The table is filled from `signoff run` (spec/table.md); every figure here comes from the schematic
-(no layout exists yet) and from the run named under it.
-
-Run: `.ci/run` on a clean clone of commit 3bf4730 (that is `signoff run signoff/commuta.toml`),
-2026-12-23, and again on commit 0874303 with an identical table (sign-off 599 s); verdict SIGNOFF OPEN (everything that failed is in `signoff/pending`). Whole CI run
-about 10 minutes on 8 cores, of which the sign-off 575 s; one chain run at tt took about 2.5 minutes
-inside it (eight runs sharing the cores) and 68 s alone. Every figure below is from the schematic.
-The table is signoff's spec/table.md of that run:
+Run: `.ci/run` on a clean clone of commit 0759de2 (2026-12-23): 160 tests passed; `signoff run
+signoff/commuta.toml` ended SIGNOFF OPEN (everything that failed is in `signoff/pending`) and
+`signoff run signoff/core.toml` SIGNOFF PASS; sign-off wall time 599 s. The table is signoff's
+spec/table.md of that run. "On the schematic" is signoff's label: those runs simulate the drawn
+capacitor array, chopper quad, chopper gate and gate bias from their extraction and the rest from
+the schematic. Noise is a .noise estimate folded by the noise bench.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit amplifies at typical (gain, +50 mV offset) | at least 39.5, at most 40.5 | 40.307 | dB | tt sig_deg=0 voff=0.05 | 40.307 | 40.307 | met on the schematic |
-| Whole circuit amplifies at every corner (gain, +50 mV offset) | at least 39.5, at most 40.5 | 43.514 | dB | ff_hot sig_deg=0 voff=0.05 | 40.307 | 43.514 | missed on the schematic |
-| Gain, 200 Hz 1 mVpp, electrode offset -50 and +50 mV | at least 39.5, at most 40.5 | 36.231 | dB | ff_hot sig_deg=0 voff=-0.05 | 36.231 | 43.514 | missed on the schematic |
-| Input noise 0.5-100 Hz, source included (.noise folded by the model) | at most 1 | 2.3428 | uVrms | ff_hot | 1.4363 | 2.3428 | missed on the schematic |
-| 10 kHz component of the differential output, no trim, mismatch | at most 5 | 421.46 | mV | ff_hot voff=0.05 sample 1 | 16.408 | 421.46 | missed on the schematic |
-| Tracking error from 2 ms after power-down release, DC included, share of output peak; tone at 0 and 90 degrees | at most 1 | 1087.7 | % | ff_hot sig_deg=0 voff=-0.05 | 31.273 | 1087.7 | missed on the schematic |
-| 10 kHz component of the output in the wake-up runs | at most 5 | 272.27 | mV | ff_hot sig_deg=0 voff=-0.05 | 0.9924 | 272.27 | missed on the schematic |
-| Active supply current, bench bias included | at most 40 | 31.712 | uA | tt sig_deg=0 voff=0.05 | 31.712 | 31.712 | met on the schematic |
-| Power-down supply current, bench bias excluded | at most 0.5 | 0.021529 | uA | ff_hot | 0.021529 | 0.021529 | met on the schematic |
-| Differential input impedance at 100 Hz, from the input current | at least 4 | 4.229 | MOhm | ss_cold | 4.229 | 5.3886 | met on the schematic |
-| Input noise 0.5-100 Hz, stretch | at most 0.8 | 2.3428 | uVrms | ff_hot | 1.4363 | 2.3428 | missed on the schematic (stretch) |
-| Residual input offset, no trim, mismatch, stretch | at most 10 | 3792 | uV | ff_hot voff=0.05 sample 1 | 29.321 | 3792 | missed on the schematic (stretch) |
-| Phase margin of the differential loop Gm1-Gm2-Cfb | at least 45 |  | deg |  |  |  | not measured |
-| Phase margin of the worst common-mode feedback loop | at least 45 |  | deg |  |  |  | not measured |
+| Whole circuit amplifies at typical (gain, +50 mV offset) | at least 39.5, at most 40.5 | 40.018 | dB | tt sig_deg=0 voff=0.05 | 40.018 | 40.018 | met on the schematic |
+| Whole circuit amplifies at every corner (gain, +50 mV offset) | at least 39.5, at most 40.5 | 39.859 | dB | ff_hot sig_deg=0 voff=0.05 | 39.859 | 40.018 | met on the schematic |
+| Gain, 200 Hz 1 mVpp, electrode offset -50 and +50 mV | at least 39.5, at most 40.5 | 40.262 | dB | ff_hot sig_deg=0 voff=-0.05 | 39.859 | 40.262 | met on the schematic |
+| Input noise 0.5-100 Hz, source included (.noise folded by the model) | at most 1 | 1.8544 | uVrms | ff_hot | 0.64166 | 1.8544 | missed on the schematic |
+| 10 kHz component of the differential output, no trim, mismatch | at most 5 | 11.707 | mV | ss_cold voff=0.05 sample 2 | 0.2164 | 11.707 | missed on the schematic |
+| Tracking error from 2 ms after power-down release, DC included, share of output peak; tone at 0 and 90 degrees | at most 1 | 394.25 | % | ff_hot sig_deg=0 voff=-0.05 | 10.802 | 394.25 | missed on the schematic |
+| 10 kHz component of the output in the wake-up runs | at most 5 | 1.943 | mV | ff_hot sig_deg=90 voff=0.05 | 0.1193 | 1.943 | met on the schematic |
+| Active supply current, bench bias included | at most 40 | 35.925 | uA | tt sig_deg=0 voff=0.05 | 35.925 | 35.925 | met on the schematic |
+| Power-down supply current, bench bias excluded | at most 0.5 | 0.024672 | uA | ff_hot | 0.024672 | 0.024672 | met on the schematic |
+| Differential input impedance at 100 Hz, from the input current | at least 4 | 3.9906 | MOhm | ss_cold | 3.9906 | 5.4076 | missed on the schematic |
+| Input noise 0.5-100 Hz, stretch | at most 0.8 | 1.8544 | uVrms | ff_hot | 0.64166 | 1.8544 | missed on the schematic (stretch) |
+| Residual input offset, no trim, mismatch, stretch | at most 10 | 1196.5 | uV | ss_cold voff=0.05 sample 2 | 54.715 | 1196.5 | missed on the schematic (stretch) |
+| Phase margin of the differential loop Gm1-Gm2-Cfb | at least 45 | 69.623 | deg | ss_cold | 69.623 | 71.415 | met on the schematic |
+| Phase margin of the worst common-mode feedback loop | at least 45 | 54.641 | deg | ff_hot | 54.641 | 71.245 | met on the schematic |
 | Model wake-up time against the transistors | at most 20 |  | % |  |  |  | not measured |
 | Sequencer self-checking bench against its reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer through the stock OpenROAD flow: route and DRC violations | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| DC left on Gm1's gates after the reset releases them (second review case 1: trapped electrode offset) | at most 2 | 0.017371 | mV | tt sig_deg=0 voff=0.05 | 0.008757 | 0.017371 | met on the schematic |
-| Chopper-edge spike on Gm1's gates within its linear range of 20 mV (design-review R4, second review case 5) | at most 20 | 5.4111 | mV | tt sig_deg=0 voff=0.05 | 5.3479 | 5.4111 | met on the schematic |
+| DC left on Gm1's gates after the reset releases them (second review case 1: trapped electrode offset) | at most 2 | 0.0014383 | mV | tt sig_deg=0 voff=-0.05 | 0.00076236 | 0.0014383 | met on the schematic |
+| Chopper-edge spike on Gm1's gates within its linear range of 20 mV (design-review R4, second review case 5) | at most 20 | 3.8029 | mV | tt sig_deg=0 voff=-0.05 | 3.7671 | 3.8029 | met on the schematic |
+| DSL slow-mode drift of VDP-VDN over 6 ms, integrators at +-0.25 V a side (design-review R7, R14; second review case 2) | at most 0.5 | 6115.5 | uV | ff_hot | 6115.5 | 6115.5 | missed on the schematic |
+| DSL FAST-to-slow step at OUT (design-review R14) | at most 1 | 1.3503 | mV | ss_cold | 0.070679 | 1.3503 | missed on the schematic |
 
-ss_cold's gain figures are 39.97-40.90 dB and ff_hot's 36.2-43.5 dB (values.csv of the same run); at
-ff_hot the RRL is out of range. The first-cut state of each row and the reasons are in
-`signoff/pending`; the attempts at missed rows in doc/attempts/; the datasheet in doc/datasheet.md.
-
+The core's own row: Cin/Cfb of the drawn array, extracted, 99.67-99.75 (cap_ratio, limits 98.8-101.2).
 
 ## Tools and set-up
 
