@@ -12,3 +12,8 @@ PWL sources of the same timing (scratch decks, not committed).
    mismatch samples (`signoff sim ... quiet --corner tt --samples 2`): 13-31 mV, the RRL still
    recovering from the wake-up within the 1 ms window. ff_hot: 160-550 mV (the gates carry about
    1 mV of DC there; see function.md).
+3. New RRL (self-cascoded integrator, gain about 3000, PMOS Gm3, settled reference), `.ci/run` on a
+   clean clone of commit 0759de2, five samples: at most about 1.3 mV at tt and ff_hot; 11.7 mV at
+   ss_cold, where the DSL slews too slowly and OUT carries up to 0.8 V of DC, compressing the RRL's
+   integrator (helper's quiet runs: 7.9-369 mV at ss_cold). Not yet attempted: a sense capacitor
+   ahead of CHsns, a faster DSL slew at ss_cold.
