@@ -2,7 +2,7 @@
 * and zin.sp). The supply {vdd}; the 1 uA bias into IBIAS (fed from the same VDD source, so idd counts
 * it); the 10 kHz clock with 5 ns edges through 100 Ohm, rising at 25 us + k 100 us; power-down
 * released at t_pd = 0.1 ms with a 5 ns edge through 100 Ohm; the sequencer commuta_seq in Icarus
-* through d_cosim (n_rst = 2, n_fast = 15), its outputs bridged with 5 ns edges through 1 kOhm into the
+* through d_cosim (n_rst = 3, n_fast = 15), its outputs bridged with 5 ns edges through 1 kOhm into the
 * IP's RST and FAST pins; 5 pF on each output (the next stage); the DUT, instance xdut.
 .param tpd=0.1m
 VDD vdd 0 {vdd}
@@ -15,8 +15,8 @@ RPD pd_s pd 100
 .model seq_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/commuta_seq_cosim.vvp"]
 .model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n)
-* straps: n_fast = 15 = 001111, n_rst = 2 = 0010
-aseq_cfg [0 0 vdd vdd vdd vdd 0 0 vdd 0] [seq_nf5 seq_nf4 seq_nf3 seq_nf2 seq_nf1 seq_nf0
+* straps: n_fast = 15 = 001111, n_rst = 3 = 0011
+aseq_cfg [0 0 vdd vdd vdd vdd 0 0 vdd vdd] [seq_nf5 seq_nf4 seq_nf3 seq_nf2 seq_nf1 seq_nf0
 + seq_nr3 seq_nr2 seq_nr1 seq_nr0] seq_adc
 aseq_in [pd clk] [seq_pd seq_clk] seq_adc
 aseq [seq_nf5 seq_nf4 seq_nf3 seq_nf2 seq_nf1 seq_nf0 seq_nr3 seq_nr2 seq_nr1 seq_nr0

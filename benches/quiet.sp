@@ -16,7 +16,37 @@ option numdgt=8
 tran 0.5u 3.1m 0 0.5u
 * the integral on the simulator's own time points keeps every charge packet on the uniform grid
 let vo_i = integ(v(outp) - v(outn))
-linearize vo_i
+* wake-up timing (meas.wake): the sequencer's outputs, OUT, the levels that RST holds nodes on (r_)
+* and every diode-connected bias node (b_)
+let rst = v(rst)
+let fast = v(fast)
+let b_nbias = v(xdut.nbias)
+let b_pbias = v(xdut.pbias)
+let r_vcmi = v(xdut.vcmi)
+let b_vcmo = v(xdut.vcmo)
+let b_gm1_pb = v(xdut.xcore.xgm1.pb)
+let b_gm1_pt = v(xdut.xcore.xgm1.pt)
+let b_gm1_ns = v(xdut.xcore.xgm1.ns)
+let b_gm1_ncm = v(xdut.xcore.xgm1.ncm)
+let b_gm1_vcp = v(xdut.xcore.xgm1.vcp)
+let b_gm1_vcn = v(xdut.xcore.xgm1.vcn)
+let b_gm1_vref1 = v(xdut.xcore.xgm1.vref1)
+let b_gm2_vcm2 = v(xdut.xgm2.vcm2)
+let b_rrl_na = v(xdut.xrrl.na)
+let b_rrl_nw = v(xdut.xrrl.nw)
+let b_rrl_pt = v(xdut.xrrl.pt)
+let r_rrl_ir = v(xdut.xrrl.ir)
+let b_dsl_vbn = v(xdut.xdsl.vbn)
+let b_dsl_vbp = v(xdut.xdsl.vbp)
+let b_dsl_vcn = v(xdut.xdsl.vcn)
+let b_dsl_vcp = v(xdut.xdsl.vcp)
+let b_dsl_vcml = v(xdut.xdsl.vcml)
+linearize vo_i rst fast b_nbias b_pbias r_vcmi b_vcmo b_gm1_pb b_gm1_pt b_gm1_ns b_gm1_ncm b_gm1_vcp
++ b_gm1_vcn b_gm1_vref1 b_gm2_vcm2 b_rrl_na b_rrl_nw b_rrl_pt r_rrl_ir b_dsl_vbn b_dsl_vbp b_dsl_vcn
++ b_dsl_vcp b_dsl_vcml
 let vout = deriv(vo_i)
 wrdata quiet.txt vout
+wrdata quiet_wake.txt rst fast vout b_nbias b_pbias r_vcmi b_vcmo b_gm1_pb b_gm1_pt b_gm1_ns
++ b_gm1_ncm b_gm1_vcp b_gm1_vcn b_gm1_vref1 b_gm2_vcm2 b_rrl_na b_rrl_nw b_rrl_pt r_rrl_ir b_dsl_vbn
++ b_dsl_vbp b_dsl_vcn b_dsl_vcp b_dsl_vcml
 .endc

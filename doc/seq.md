@@ -98,6 +98,34 @@ Traps met with this bridge (ngspice 45, Icarus 13):
 - An adc_bridge with in_low < in_high gives X on clk for part of each edge; Verilog counts
   0→x and x→1 each as a rising edge. Keep the thresholds equal.
 
+## Straps of Commuta: n_rst = 3, n_fast = 15
+
+The whole-circuit benches strap the sequencer as the product is meant to be strapped
+(benches/bench_fixture.inc). The quiet bench writes the wake-up waveforms that meas.wake reads: RST
+must outlast the levels that it holds nodes on (VCMI for Gm1's gates, IR for the RRL's integrator),
+and FAST must outlast the loops' settling. Both are project rows (rst_after_bias, fast_after_loops),
+with bias_start showing that every diode-connected bias node leaves its power-down level.
+
+Hand runs, schematic: `signoff sim signoff/commuta.toml quiet --corner C --samples 0 --at voff=0.05`
+on a copy of commit 4245056 with the quiet deck and meas.wake of this change (the reset levels were
+then named b_vcmi and b_rrl_ir in the file and renamed for meas.wake):
+
+| n_rst | corner | slowest reset level | settled (us after PD) | RST falls | margin (us) |
+|---|---|---|---|---|---|
+| 2 | ss_cold | IR | 193 | 225 | 32 |
+| 2 | ff_hot | IR | 164 | 225 | 61 |
+| 3 | ss_cold | IR | 224 | 325 | 102 |
+| 3 | tt | IR | 188 | 325 | 137 |
+
+IR settles later with n_rst = 3 at ss_cold because it is loaded by INT and IA while RST holds them,
+and still creeps by tenths of a mV per 20 us. n_rst = 3 gives about 100 us of margin at ss_cold.
+It shortens the time from RST's fall to the window from 1.775 ms to 1.675 ms.
+
+n_fast stays 15 (FAST falls 475 us before the window). With the shipped DSL, no n_fast meets
+fast_after_loops: while FAST is high, OUT carries 33-42 mV of 10 kHz ripple at tt and 30-130 mV at
+ss_cold, and at ff_hot its DC creeps by about 2 mV per 100 us. The ripple falls below 5 mV within
+about 300 us after FAST falls, which is inside the 475 us left before the window.
+
 ## Benches and how to run
 
 | command | what it does | figures |
