@@ -120,25 +120,25 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
        500 kHz is folded
      - tests/test_meas_fold.py (the 1000 µm² pair of the chopper chapter, section 9.1),
        tests/test_noise_bench.py; noise at every corner
-     - closed at tt in hand runs; corners in the run of the README0
+     - closed at tt in hand runs; corners in the run of the README
    * - R11
      - the DSL buffers' flicker noise reaches the input unshaped (0.95 µVrms)
      - high
      - large PMOS input devices in the buffers
      - noise (vn_dsl) at every corner; buffer .noise block bench at 85 C
-     - closed at tt in hand runs; corners in the run of the README1
+     - closed at tt in hand runs; corners in the run of the README
    * - R12
      - the RRL's own offset leaves 13 mV of ripple at 3σ and the loop is slow
      - high
      - integrator sized for σVos ≤ 0.4 mV with a gain ≥ 100; Gm3's tail on its own source
      - quiet, five samples at every corner; rrl block benches
-     - closed at tt in hand runs; corners in the run of the README2
+     - closed at tt in hand runs; corners in the run of the README
    * - R13
      - at ff_hot the RRL is released on an unsettled reference: 555 mV of ripple at 0.6 ms
      - high
      - a reference settled before RST falls
      - chain and quiet at ff_hot; rrl release bench
-     - closed at tt in hand runs; corners in the run of the README3
+     - closed at tt in hand runs; corners in the run of the README
    * - R14
      - the DSL leaks (5.8 mV over 6 ms), steps at the mode switch (−210 mV) and follows the higher
        output in its CM sense
@@ -146,7 +146,7 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - T-switches, make-before-break of the FAST branches, a resistive CM average into a
        two-input pair
      - dsl bench (dsl_drift, dsl_mode_step); quiet
-     - closed at tt in hand runs; corners in the run of the README4
+     - closed at tt in hand runs; corners in the run of the README
    * - R15
      - gate_spike read on a 0.5 µs grid (5.4 against 17.8 mV); the gain fit had no ramp term
      - medium
@@ -159,13 +159,13 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - medium
      - out_glitch_mv printed from chain (largest excursion of OUT from its period mean)
      - tests/test_meas_chain.py (a known glitch in both orders); chain
-     - closed at tt in hand runs; corners in the run of the README6
+     - closed at tt in hand runs; corners in the run of the README
    * - R17
      - CMFB1's and CMFB2's tails in triode at every corner
      - medium
      - lower Vgs in the CMFB pairs, VCP re-centred, every device checked at the crossings
      - gm1 margin block bench; stab_cm
-     - closed at tt in hand runs; corners in the run of the README7
+     - closed at tt in hand runs; corners in the run of the README
    * - R18
      - settle cannot reach 1 % (the R3 bound, 44 % of the peak at the worst phase)
      - high
