@@ -104,15 +104,55 @@ SPECIAL = {                                 # (row, column): what the unit is, i
     (6, 5): "FB", (6, 6): "HP", (6, 7): "HP", (6, 8): "HP", (6, 9): "HP", (6, 10): "HP",
     (5, 5): "HP", (5, 6): "HP", (5, 7): "HP", (5, 8): "HP", (5, 9): "HP", (5, 10): "D",
 }
-# The top-plate met4 band is narrow: Magic counts met4 over the bottom plate as a capacitance in
-# parallel with the MIM even where the top plate lies between them (about 2 fF a unit with this
-# band, 4.5 fF with a full-height one). The Chp and Cfb lines cross rows of both sides, so the units
-# under them get full-height met4, which the lines face instead of the other side's gate node; the
-# lone Cfb unit gets it too, which matches its extracted share to a Cin unit's (differential
-# Cin/Cfb 99.7 extracted, 102.5 without).
-M4_LOW, M4_HIGH = UNIT / 2 - 0.8, UNIT / 2 + 0.8
-SHIELDED_COLUMNS = (5, 7, 8, 10)
+# Magic counts met4 over the bottom plate as a capacitance in parallel with the MIM even where the
+# top plate lies between them, so every met4 on a top plate is kept small: a 0.5 um band over the
+# row, 1.6 um pads only under via4 stacks. A band lies off the unit's centre, towards the row's
+# neighbour of the same side (or the dummy row), so that the two sides' bands face each other
+# across 6.9 um more. The Chp and Cfb lines get met4 under them (SHIELD_W wide) where they cross a
+# unit, which they face instead of the gate node below; the Cfb unit is drawn exactly as a Cin unit
+# under a line (differential Cin/Cfb 99.9 extracted). The Cin top plate of a side then carries
+# 63 fF besides Cin, 174 fF of met4 over its bottom plates (111 and 289 with centred 1.6 um bands,
+# full-height met4 in the line columns and TIN buses over both sides' rows).
+BAND_H, PAD_H = 0.5, 1.6                    # met4 band over a row, pad under a via4 stack
+BAND_SHIFT = 2.0
+LINES = {("P", "HP"): ("THPP", 7, (7, 8)), ("P", "FB"): ("TFBP", 10, (7,)),   # net, column, rows reached
+         ("N", "HP"): ("THPN", 8, (5, 6)), ("N", "FB"): ("TFBN", 5, (6,))}
 BUS_X = {"GP": -12.0, "GN": -14.5, "VSS": -17.0}   # met2 bottom-plate buses, 1.2 um wide
+
+
+SHIELD_W = 3.2                              # a line (0.4 to 2.4 um in the unit) and 0.8 um
+
+
+def under_line(row, column):
+    """Whether a Chp or Cfb line (P up to the top edge, N down to the bottom edge) runs over the unit."""
+    for (side, _), (_, line_column, line_rows) in LINES.items():
+        if column == line_column and (row <= max(line_rows) if side == "P" else row >= min(line_rows)):
+            return True
+    return False
+
+
+def band_centre(row):
+    """A row's met4 band lies off the unit's centre, towards its neighbour of the same side (or the
+    dummy row), so that the bands of the two sides face each other across 2 BAND_SHIFT more."""
+    sides = "D" + ROW_SIDES + "D"
+    if not 0 <= row < len(ROW_SIDES):
+        return UNIT / 2
+    up, down = sides[row], sides[row + 2]
+    if up in (ROW_SIDES[row], "D"):
+        return UNIT / 2 + BAND_SHIFT
+    if down in (ROW_SIDES[row], "D"):
+        return UNIT / 2 - BAND_SHIFT
+    return UNIT / 2
+
+
+def band(row):
+    centre = band_centre(row)
+    return centre - BAND_H / 2, centre + BAND_H / 2
+
+
+def pad(row):
+    centre = band_centre(row)
+    return centre - PAD_H / 2, centre + PAD_H / 2
 
 
 def x_of(column):
@@ -123,25 +163,65 @@ def y_of(row):
     return -row * PITCH
 
 
-def unit_with_cuts(cell, x, y):
+def unit_with_cuts(cell, x, row):
     """capm and its via3 array (the top-plate contact)."""
+    y = y_of(row)
+    lo, hi = band(row)
     cell.box(CAPM, x, y, x + UNIT, y + UNIT)
-    cell.cuts(VIA3, x, y + M4_LOW, x + UNIT, y + M4_HIGH, 0.2, 0.6, 0.3)
+    cell.cuts(VIA3, x, y + lo, x + UNIT, y + hi, 0.2, 0.6, 0.3)
 
 
-def shorted_dummy(cell, x, y, outer_left):
+def shorted_dummy(cell, x, row, outer_left):
     """A dummy whose top plate is tied to its own bottom plate: via3 on the met3 beside the capm."""
-    unit_with_cuts(cell, x, y)
+    unit_with_cuts(cell, x, row)
+    y = y_of(row)
+    lo, hi = band(row)
     gx = x - 1.0 if outer_left else x + UNIT
-    cell.box(MET4, min(gx, x), y + M4_LOW, max(gx + 1.0, x + UNIT), y + M4_HIGH)
-    cell.cuts(VIA3, gx + 0.3, y + M4_LOW, gx + 0.7, y + M4_HIGH, 0.2, 0.2, 0.1)
+    cell.box(MET4, min(gx, x), y + lo, max(gx + 1.0, x + UNIT), y + hi)
+    cell.cuts(VIA3, gx + 0.3, y + lo, gx + 0.7, y + hi, 0.2, 0.2, 0.1)
 
 
 def via4_stack(cell, x1, y1, x2, y2):
-    """via4 cuts (0.8 um) in the overlap box of a met4 band and a met5 line. Magic does not stack a
-    MiM contact (via3 on capm) under a via4, so no via3 is placed under this box."""
+    """via4 cuts (0.8 um) in a met4 pad under a met5 line. Magic does not stack a MiM contact
+    (via3 on capm) under a via4, so no via3 is placed under this box."""
+    cell.box(MET4, x1, y1, x2, y2)
     cell.cuts(VIA4, x1, y1, x2, y2, 0.8, 0.8, 0.31)
     cell.keepout.setdefault(VIA3, []).append((x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1))
+
+
+# Each side's top plates leave the array on their own met5 bus outside it (P left, N right), over
+# no unit and no gate node of the other side: buses at columns 0 and 15 across all rows coupled
+# 44 fF from TINP to TINN. A row reaches its bus by a met5 stub at its edge column; the far
+# segments of the rows split by Chp and Cfb join the nearest whole row of their side by a met5
+# jumper at the far column, which crosses two rows of the other side.
+TIN_STACK = {"P": (0.4, 2.4), "N": (4.4, 6.4)}      # x offsets of a side's via4 stacks in a unit
+TIN_EDGE = {"P": 0, "N": COLUMNS - 1}
+TIN_FAR = {"P": COLUMNS - 1, "N": 0}
+TIN_JUMP = {"P": 4, "N": 9}                          # the whole rows that the jumpers reach
+
+
+def tin_bus_x(side):
+    if side == "P":
+        x2 = BUS_X["VSS"] - 0.8 - 3.6
+        return x2 - 1.6, x2
+    x1 = x_of(COLUMNS) + UNIT + 1.2 + 3.6
+    return x1, x1 + 1.6
+
+
+def tin_stacks(cell, side, row, first, last):
+    """via4 stacks of one Cin segment (columns first to last): a stub to the bus from the edge
+    column, a stack on the jumper at the far column."""
+    y = y_of(row)
+    lo, hi = TIN_STACK[side]
+    p1, p2 = pad(row)
+    edge, far = TIN_EDGE[side], TIN_FAR[side]
+    if first <= edge <= last:
+        via4_stack(cell, x_of(edge) + lo, y + p1, x_of(edge) + hi, y + p2)
+        bx1, bx2 = tin_bus_x(side)
+        x1, x2 = (bx1, x_of(edge) + hi) if side == "P" else (x_of(edge) + lo, bx2)
+        cell.box(MET5, x1, y + p1, x2, y + p2)
+    if first <= far <= last and (row == TIN_JUMP[side] or not first <= edge <= last):
+        via4_stack(cell, x_of(far) + lo, y + p1, x_of(far) + hi, y + p2)
 
 
 def capbank(layout):
@@ -177,18 +257,19 @@ def draw_capbank(cell):
     # dummy rows: every unit shorted, one met4 band over the row
     for row in (-1, len(ROW_SIDES)):
         y = y_of(row)
-        cell.box(MET4, x_of(-1) - 1.0, y + M4_LOW, right - 0.2, y + M4_HIGH)
+        lo, hi = band(row)
+        cell.box(MET4, x_of(-1) - 1.0, y + lo, right - 0.2, y + hi)
         for column in range(-1, COLUMNS + 1):
-            unit_with_cuts(cell, x_of(column), y)
+            unit_with_cuts(cell, x_of(column), row)
             gx = x_of(column) + UNIT
-            cell.cuts(VIA3, gx + 0.3, y + M4_LOW, gx + 0.7, y + M4_HIGH, 0.2, 0.2, 0.1)
+            cell.cuts(VIA3, gx + 0.3, y + lo, gx + 0.7, y + hi, 0.2, 0.2, 0.1)
 
     # active rows
-    buses = {"P": {"TIN": (0.4, 2.4)}, "N": {"TIN": (4.4, 6.4)}}
     for row, side in enumerate(ROW_SIDES):
         y = y_of(row)
-        shorted_dummy(cell, x_of(-1), y, outer_left=True)
-        shorted_dummy(cell, x_of(COLUMNS), y, outer_left=False)
+        lo, hi = band(row)
+        shorted_dummy(cell, x_of(-1), row, outer_left=True)
+        shorted_dummy(cell, x_of(COLUMNS), row, outer_left=False)
         kinds = [SPECIAL.get((row, column), "IN") for column in range(COLUMNS)]
         column = 0
         while column < COLUMNS:                     # met4 segments of equal kind
@@ -197,50 +278,52 @@ def draw_capbank(cell):
                 end += 1
             kind = kinds[column]
             if kind == "D":
-                shorted_dummy(cell, x_of(column), y, outer_left=True)
-                if column in SHIELDED_COLUMNS:
-                    cell.box(MET4, x_of(column), y, x_of(column) + UNIT, y + UNIT)
+                shorted_dummy(cell, x_of(column), row, outer_left=True)
+                if under_line(row, column):
+                    cell.box(MET4, x_of(column), y, x_of(column) + SHIELD_W, y + UNIT)
             else:
                 for c in range(column, end + 1):
-                    unit_with_cuts(cell, x_of(c), y)
-                    if c in SHIELDED_COLUMNS or kind == "FB":
-                        cell.box(MET4, x_of(c), y, x_of(c) + UNIT, y + UNIT)
-                cell.box(MET4, x_of(column), y + M4_LOW, x_of(end) + UNIT, y + M4_HIGH)
-                if kind == "IN":                     # onto the side's TIN buses at columns 0 and 15
-                    lo, hi = buses[side]["TIN"]
-                    for c in (0, COLUMNS - 1):
-                        if column <= c <= end:
-                            via4_stack(cell, x_of(c) + lo, y + M4_LOW, x_of(c) + hi, y + M4_HIGH)
+                    unit_with_cuts(cell, x_of(c), row)
+                    if under_line(row, c):
+                        cell.box(MET4, x_of(c), y, x_of(c) + SHIELD_W, y + UNIT)
+                cell.box(MET4, x_of(column), y + lo, x_of(end) + UNIT, y + hi)
+                if kind == "IN":
+                    tin_stacks(cell, side, row, column, end)
             column = end + 1
 
-    # TIN buses (met5), joined above (P) or below (N) the array by a met4 bar
-    join = {"P": top_y + 2.0, "N": bottom_y - 2.0 - 2.0}
+    # TIN buses (met5) outside the array: P at the left, N at the right
     for side, net in (("P", "TINP"), ("N", "TINN")):
-        lo, hi = buses[side]["TIN"]
-        jy = join[side]
-        cell.box(MET4, x_of(0) + lo - 0.2, jy, x_of(COLUMNS - 1) + hi + 0.2, jy + 2.0)
-        for c in (0, COLUMNS - 1):
-            y1 = min(jy, y_of(len(ROW_SIDES) - 1))
-            y2 = max(jy + 2.0, y_of(0) + UNIT)
-            cell.box(MET5, x_of(c) + lo, y1, x_of(c) + hi, y2)
-            via4_stack(cell, x_of(c) + lo, jy, x_of(c) + hi, jy + 2.0)
-        mid = x_of(COLUMNS // 2) + 2.0 if side == "P" else x_of(COLUMNS // 2 - 2)
-        cell.port(MET4, net, mid, jy + 0.5, mid + 1.0, jy + 1.5)
-
-    # Chp and Cfb lines (met5): P side up to the top edge, N side down to the bottom edge
-    lines = {("P", "HP"): ("THPP", 7, (7, 8)), ("P", "FB"): ("TFBP", 10, (7,)),
-             ("N", "HP"): ("THPN", 8, (5, 6)), ("N", "FB"): ("TFBN", 5, (6,))}
-    for (side, kind), (net, column, line_rows) in lines.items():
-        x1, x2 = x_of(column) + 0.4, x_of(column) + 2.4
+        x1, x2 = tin_bus_x(side)
+        rows = [r for r, s in enumerate(ROW_SIDES) if s == side]
         if side == "P":
-            y1, y2 = y_of(max(line_rows)) + M4_LOW, top_y + 8.0
+            y1, y2 = y_of(max(rows)) + pad(max(rows))[0], top_y + 2.0
             pin = (y2 - 1.6, y2)
         else:
-            y1, y2 = bottom_y - 10.0, y_of(min(line_rows)) + M4_HIGH
+            y1, y2 = bottom_y - 2.0, y_of(min(rows)) + pad(min(rows))[1]
+            pin = (y1, y1 + 1.6)
+        cell.box(MET5, x1, y1, x2, y2)
+        cell.port(MET5, net, x1, pin[0], x2, pin[1])
+
+    # jumpers: the far segments of the split rows join a whole row at the far column
+    for side, target in TIN_JUMP.items():
+        far, (lo, hi) = TIN_FAR[side], TIN_STACK[side]
+        rows = [target] + [r for r, s in enumerate(ROW_SIDES) if s == side and r != target
+                           and any(SPECIAL.get((r, c)) for c in range(COLUMNS))]
+        cell.box(MET5, x_of(far) + lo, y_of(max(rows)) + pad(max(rows))[0], x_of(far) + hi,
+                 y_of(min(rows)) + pad(min(rows))[1])
+
+    # Chp and Cfb lines (met5): P side up to the top edge, N side down to the bottom edge
+    for (side, kind), (net, column, line_rows) in LINES.items():
+        x1, x2 = x_of(column) + 0.4, x_of(column) + 2.4
+        if side == "P":
+            y1, y2 = y_of(max(line_rows)) + pad(max(line_rows))[0], top_y + 8.0
+            pin = (y2 - 1.6, y2)
+        else:
+            y1, y2 = bottom_y - 10.0, y_of(min(line_rows)) + pad(min(line_rows))[1]
             pin = (y1, y1 + 1.6)
         cell.box(MET5, x1, y1, x2, y2)
         for row in line_rows:
-            via4_stack(cell, x1, y_of(row) + M4_LOW, x2, y_of(row) + M4_HIGH)
+            via4_stack(cell, x1, y_of(row) + pad(row)[0], x2, y_of(row) + pad(row)[1])
         cell.port(MET5, net, x1, pin[0], x2, pin[1])
 
 
@@ -466,6 +549,9 @@ def pair_fingers(a, b, nf):
     return [dummy] + [(d[0], d[1], d[2], d[3], d[4], w, l, False) for d in order] + [dummy]
 
 
+RAIL_LEFT = -4.0 - 0.7 * 8
+
+
 def rail_cell(layout, name, devices, ports, mims=(), resistors=(), order=None):
     """devices: MOSFETs (see fingers) or ("pair", device, device, nf) in placing order; mims:
     (top, bottom); resistors: (a, b, w, l); order: band name ("nsd", "ngate", "pgate", "psd") to
@@ -582,7 +668,7 @@ def rail_cell(layout, name, devices, ports, mims=(), resistors=(), order=None):
         right = mim_x
 
     # rails
-    left = -4.0 - 0.7 * 8
+    left = RAIL_LEFT
     for table in (low, ngate, pgate, high, res_band):
         for net, (y1, y2) in table.items():
             cell.box(MET2, left, y1, right, y2)
@@ -655,67 +741,83 @@ INBIAS_HALF = [      # the GP side; the GN side is its mirror image
 INBIAS_SHARED = ("RST", "VCMI", "VDD", "VSS")
 
 
+# Three tiers, each an NMOS row under a PMOS row on rails of its own (top tier first). The pair is
+# split between the top two tiers, A B B A over B A A B, with a dummy at each row end; each fold
+# sink has half its fingers in each of the two tiers, in mirrored order. Nets in several tiers
+# are joined by met3 columns at the left, those of GP and GN between VDD and TAIL columns.
 GM1 = [
-    ("p", "PDB", "PD", "VDD", "VDD", 1, 0.25),                  # XIP0
-    ("n", "PDB", "PD", "VSS", "VSS", 0.5, 0.15),                # XIN0
-    ("n", "PB", "NBIAS", "VSS", "VSS", 2, 4),                   # XMB1
-    ("p", "PB", "PB", "VDD", "VDD", 8, 2, 2),                   # XMB2
-    ("p", "PB", "PDB", "VDD", "VDD", 1, 0.25),                  # XMB2PD
-    ("p", "TAIL", "PB", "VDD", "VDD", 96, 2, 24),               # XMT
-    ("pair", ("p", "FP", "GP", "TAIL", "VDD", 900, 1.25), ("p", "FN", "GN", "TAIL", "VDD", 900, 1.25), 90),
-    ("n", "FP", "NS", "SP", "VSS", 48, 16, 12),                 # XMS1
-    ("n", "FN", "NS", "SN", "VSS", 48, 16, 12),                 # XMS2
-    ("n", "NS", "NS", "SR0", "VSS", 4, 16),                     # XMSR
-    ("p", "NS", "PB", "VDD", "VDD", 4, 1.85),                   # XMSF
-    ("n", "NS", "PD", "VSS", "VSS", 0.5, 0.15),                 # XMSPD
-    ("n", "FP", "NCM", "SQP", "VSS", 8, 16, 2),                 # XMS3
-    ("n", "FN", "NCM", "SQN", "VSS", 8, 16, 2),                 # XMS4
-    ("n", "NCM", "NCM", "SQC", "VSS", 4, 16),                   # XMSC
-    ("n", "NCM", "PD", "VSS", "VSS", 0.5, 0.15),                # XMSCPD
-    ("n", "FP", "P1", "XP", "VSS", 2, 0.15),                    # XC1
-    ("n", "FN", "P1", "XN", "VSS", 2, 0.15),                    # XC2
-    ("n", "FP", "P2", "XN", "VSS", 2, 0.15),                    # XC3
-    ("n", "FN", "P2", "XP", "VSS", 2, 0.15),                    # XC4
-    ("n", "O1P", "VCN", "XP", "VSS", 64, 8, 8),                 # XMC1
-    ("n", "O1N", "VCN", "XN", "VSS", 64, 8, 8),                 # XMC2
-    ("n", "PT", "NBIAS", "VSS", "VSS", 1, 4),                   # XMB9
-    ("p", "PT", "PT", "TR0", "VDD", 4, 8),                      # XMB10
-    ("p", "PT", "PDB", "VDD", "VDD", 1, 0.25),                  # XMB10PD
-    ("p", "YP", "PT", "TP", "VDD", 16, 8, 4),                   # XMU1
-    ("p", "YN", "PT", "TN", "VDD", 16, 8, 4),                   # XMU2
-    ("p", "YP", "P1B", "ZP", "VDD", 2, 0.25),                   # XD1
-    ("p", "YN", "P1B", "ZN", "VDD", 2, 0.25),                   # XD2
-    ("p", "YP", "P2B", "ZN", "VDD", 2, 0.25),                   # XD3
-    ("p", "YN", "P2B", "ZP", "VDD", 2, 0.25),                   # XD4
-    ("p", "O1P", "VCP", "ZP", "VDD", 16, 1, 4, "lvt"),          # XMD1
-    ("p", "O1N", "VCP", "ZN", "VDD", 16, 1, 4, "lvt"),          # XMD2
-    ("p", "VCN", "PB", "VDD", "VDD", 4, 2),                     # XMB4
-    ("n", "VCN", "VCN", "VCNR", "VSS", 0.42, 7),                # XMB3
-    ("n", "VCN", "PD", "VSS", "VSS", 0.5, 0.15),                # XMB4PD
-    ("p", "VCP", "VCP", "VCPR", "VDD", 4, 1, 1, "lvt"),         # XMB5
-    ("n", "VCP", "NBIAS", "VSS", "VSS", 1, 4),                  # XMB6
-    ("n", "VREF1", "VREF1", "VSS", "VSS", 1, 1),                # XMB7
-    ("p", "VREF1", "PB", "VDD", "VDD", 8, 2, 2),                # XMB8
-    ("n", "PCM", "O1P", "CF1", "VSS", 8, 2, 2, "lvt"),          # XMF1
-    ("n", "PCX", "VREF1", "CF1", "VSS", 8, 2, 2, "lvt"),        # XMF2
-    ("n", "PCM", "O1N", "CF2", "VSS", 8, 2, 2, "lvt"),          # XMF3
-    ("n", "PCX", "VREF1", "CF2", "VSS", 8, 2, 2, "lvt"),        # XMF4
-    ("n", "CF1", "NBIAS", "VSS", "VSS", 1, 4),                  # XMF5
-    ("n", "CF2", "NBIAS", "VSS", "VSS", 1, 4),                  # XMF6
-    ("p", "PCM", "PCM", "VDD", "VDD", 8, 2, 2),                 # XMF7
-    ("p", "PCM", "PDB", "VDD", "VDD", 1, 0.25),                 # XMF7PD
-    ("p", "PCX", "PCX", "VDD", "VDD", 8, 2, 2),                 # XMF9
-    ("p", "NCM", "PCM", "VDD", "VDD", 12, 2, 3),                # XMF8
+    [   # pair, first half of the fold sinks
+        ("pair", ("p", "FP", "GP", "TAIL", "VDD", 450, 1.25), ("p", "FN", "GN", "TAIL", "VDD", 450, 1.25), 45),
+        ("n", "FP", "NS", "SP", "VSS", 24, 16, 6),              # XMS1, 6 of 12 fingers
+        ("n", "FN", "NS", "SN", "VSS", 24, 16, 6),              # XMS2
+        ("n", "FP", "NCM", "SQP", "VSS", 4, 16),                # XMS3, 1 of 2
+        ("n", "FN", "NCM", "SQN", "VSS", 4, 16),                # XMS4
+    ],
+    [   # pair, second half of the fold sinks
+        ("pair", ("p", "FN", "GN", "TAIL", "VDD", 450, 1.25), ("p", "FP", "GP", "TAIL", "VDD", 450, 1.25), 45),
+        ("n", "FN", "NCM", "SQN", "VSS", 4, 16),                # XMS4, 1 of 2
+        ("n", "FP", "NCM", "SQP", "VSS", 4, 16),                # XMS3
+        ("n", "FN", "NS", "SN", "VSS", 24, 16, 6),              # XMS2, 6 of 12 fingers
+        ("n", "FP", "NS", "SP", "VSS", 24, 16, 6),              # XMS1
+    ],
+    [   # tail, references, cascodes, output chopper, CMFB1
+        ("p", "PDB", "PD", "VDD", "VDD", 1, 0.25),              # XIP0
+        ("n", "PDB", "PD", "VSS", "VSS", 0.5, 0.15),            # XIN0
+        ("n", "PB", "NBIAS", "VSS", "VSS", 2, 4),               # XMB1
+        ("p", "PB", "PB", "VDD", "VDD", 8, 2, 2),               # XMB2
+        ("p", "PB", "PDB", "VDD", "VDD", 1, 0.25),              # XMB2PD
+        ("p", "TAIL", "PB", "VDD", "VDD", 96, 2, 24),           # XMT
+        ("n", "NS", "NS", "SR0", "VSS", 4, 16),                 # XMSR
+        ("p", "NS", "PB", "VDD", "VDD", 4, 1.85),               # XMSF
+        ("n", "NS", "PD", "VSS", "VSS", 0.5, 0.15),             # XMSPD
+        ("n", "NCM", "NCM", "SQC", "VSS", 4, 16),               # XMSC
+        ("n", "NCM", "PD", "VSS", "VSS", 0.5, 0.15),            # XMSCPD
+        ("n", "FP", "P1", "XP", "VSS", 2, 0.15),                # XC1
+        ("n", "FN", "P1", "XN", "VSS", 2, 0.15),                # XC2
+        ("n", "FP", "P2", "XN", "VSS", 2, 0.15),                # XC3
+        ("n", "FN", "P2", "XP", "VSS", 2, 0.15),                # XC4
+        ("n", "O1P", "VCN", "XP", "VSS", 64, 8, 8),             # XMC1
+        ("n", "O1N", "VCN", "XN", "VSS", 64, 8, 8),             # XMC2
+        ("n", "PT", "NBIAS", "VSS", "VSS", 1, 4),               # XMB9
+        ("p", "PT", "PT", "TR0", "VDD", 4, 8),                  # XMB10
+        ("p", "PT", "PDB", "VDD", "VDD", 1, 0.25),              # XMB10PD
+        ("p", "YP", "PT", "TP", "VDD", 16, 8, 4),               # XMU1
+        ("p", "YN", "PT", "TN", "VDD", 16, 8, 4),               # XMU2
+        ("p", "YP", "P1B", "ZP", "VDD", 2, 0.25),               # XD1
+        ("p", "YN", "P1B", "ZN", "VDD", 2, 0.25),               # XD2
+        ("p", "YP", "P2B", "ZN", "VDD", 2, 0.25),               # XD3
+        ("p", "YN", "P2B", "ZP", "VDD", 2, 0.25),               # XD4
+        ("p", "O1P", "VCP", "ZP", "VDD", 16, 1, 4, "lvt"),      # XMD1
+        ("p", "O1N", "VCP", "ZN", "VDD", 16, 1, 4, "lvt"),      # XMD2
+        ("p", "VCN", "PB", "VDD", "VDD", 4, 2),                 # XMB4
+        ("n", "VCN", "VCN", "VCNR", "VSS", 0.42, 7),            # XMB3
+        ("n", "VCN", "PD", "VSS", "VSS", 0.5, 0.15),            # XMB4PD
+        ("p", "VCP", "VCP", "VCPR", "VDD", 4, 1, 1, "lvt"),     # XMB5
+        ("n", "VCP", "NBIAS", "VSS", "VSS", 1, 4),              # XMB6
+        ("n", "VREF1", "VREF1", "VSS", "VSS", 1, 1),            # XMB7
+        ("p", "VREF1", "PB", "VDD", "VDD", 8, 2, 2),            # XMB8
+        ("n", "PCM", "O1P", "CF1", "VSS", 8, 2, 2, "lvt"),      # XMF1
+        ("n", "PCX", "VREF1", "CF1", "VSS", 8, 2, 2, "lvt"),    # XMF2
+        ("n", "PCM", "O1N", "CF2", "VSS", 8, 2, 2, "lvt"),      # XMF3
+        ("n", "PCX", "VREF1", "CF2", "VSS", 8, 2, 2, "lvt"),    # XMF4
+        ("n", "CF1", "NBIAS", "VSS", "VSS", 1, 4),              # XMF5
+        ("n", "CF2", "NBIAS", "VSS", "VSS", 1, 4),              # XMF6
+        ("p", "PCM", "PCM", "VDD", "VDD", 8, 2, 2),             # XMF7
+        ("p", "PCM", "PDB", "VDD", "VDD", 1, 0.25),             # XMF7PD
+        ("p", "PCX", "PCX", "VDD", "VDD", 8, 2, 2),             # XMF9
+        ("p", "NCM", "PCM", "VDD", "VDD", 12, 2, 3),            # XMF8
+    ],
 ]
 GM1_RESISTORS = [
-    ("SP", "VSS", 2.85, 174), ("SN", "VSS", 2.85, 174),                       # XRS1, XRS2
-    ("SR0", "SR1", 2.85, 696), ("SR1", "SR2", 2.85, 696), ("SR2", "VSS", 2.85, 696),   # XRSR1-3
-    ("SQP", "VSS", 1.41, 260), ("SQN", "VSS", 1.41, 260),                     # XRS3, XRS4
-    ("SQC", "VSS", 1.41, 520),                                                # XRSC
-    ("VDD", "TR1", 1.41, 216), ("TR1", "TR2", 1.41, 216), ("TR2", "TR3", 1.41, 216),
-    ("TR3", "TR0", 1.41, 216),                                                # XRT1-4
-    ("VDD", "TP", 1.41, 216), ("VDD", "TN", 1.41, 216),                       # XRU1, XRU2
-    ("VCNR", "VSS", 0.35, 370), ("VDD", "VCPR", 0.35, 950),                   # XRB3, XRB5
+    [],
+    [("SP", "VSS", 2.85, 174), ("SN", "VSS", 2.85, 174),                           # XRS1, XRS2
+     ("SR0", "SR1", 2.85, 696), ("SR1", "SR2", 2.85, 696), ("SR2", "VSS", 2.85, 696)],   # XRSR1-3
+    [("SQP", "VSS", 1.41, 260), ("SQN", "VSS", 1.41, 260),                         # XRS3, XRS4
+     ("SQC", "VSS", 1.41, 520),                                                    # XRSC
+     ("VDD", "TR1", 1.41, 216), ("TR1", "TR2", 1.41, 216), ("TR2", "TR3", 1.41, 216),
+     ("TR3", "TR0", 1.41, 216),                                                    # XRT1-4
+     ("VDD", "TP", 1.41, 216), ("VDD", "TN", 1.41, 216),                           # XRU1, XRU2
+     ("VCNR", "VSS", 0.35, 370), ("VDD", "VCPR", 0.35, 950)],                      # XRB3, XRB5
 ]
 # Each side's sensitive nets have quiet neighbours, mirrored; the gates sit at the top of their
 # band, next to the pair, so that no clock line runs beside them.
@@ -724,13 +826,65 @@ GM1_ORDER = {
     "psd": ["PB", "TP", "YP", "ZP", "O1P", "FP", "TAIL", "FN", "O1N", "ZN", "YN", "TN"],
     "ngate": ["P1", "P2", "PD", "NBIAS", "NS", "NCM", "VCN", "VREF1", "O1P", "O1N"],
     "pgate": ["PDB", "P1B", "P2B", "PT", "PCM", "PCX", "PB", "GP", "GN", "VCP"],
+    "tiers": ["VDD", "GP", "TAIL", "GN", "VDD", "VSS", "FP", "NS", "FN", "VSS"],
 }
+GM1_PORTS = ["GP", "GN", "O1P", "O1N", "FP", "FN", "P1", "P1B", "P2", "P2B", "NBIAS", "PD", "VDD", "VSS"]
 
 
 def gm1(layout):
-    return rail_cell(layout, "gm1", GM1, ["GP", "GN", "O1P", "O1N", "FP", "FN", "P1", "P1B", "P2", "P2B",
-                                         "NBIAS", "PD", "VDD", "VSS"],
-                     resistors=GM1_RESISTORS, order=GM1_ORDER)
+    return tiered_cell(layout, "gm1", GM1, GM1_RESISTORS, GM1_PORTS, GM1_ORDER)
+
+
+def tiered_cell(layout, name, tiers, resistors, ports, order, gap=2.0):
+    """rail_cell tiers stacked downwards; a net in several tiers is joined by a met3 column left of
+    the tiers' rails, in order["tiers"] first (a net may be listed twice), then by first use."""
+    global LABELS
+    cell = Cell(layout, name)
+    parts, y = [], 0.0
+    labels, LABELS = LABELS, False
+    try:
+        for k, (devices, tier_resistors) in enumerate(zip(tiers, resistors)):
+            nets = {"VDD", "VSS"} | {n for r in tier_resistors for n in r[:2]} | \
+                {n for d in devices for m in (d[1:3] if d[0] == "pair" else (d,)) for n in m[1:5]}
+            part = rail_cell(db.Layout(), f"tier{k}", devices, [n for n in ports if n in nets],
+                             resistors=tier_resistors, order=order)
+            box = part.cell.dbbox()
+            if parts:
+                y = parts[-1][1] + parts[-1][0].cell.dbbox().bottom - gap - box.top
+            parts.append((part, y))
+    finally:
+        LABELS = labels
+    for part, dy in parts:
+        trans = db.DCplxTrans(db.DVector(0.0, dy))
+        for index in part.layout.layer_indexes():
+            info = part.layout.get_info(index)
+            target = layout.layer(info.layer, info.datatype)
+            for shape in part.cell.shapes(index).each():
+                if shape.is_box():
+                    cell.cell.shapes(target).insert(shape.dbox.transformed(trans))
+
+    # joins between tiers
+    left = RAIL_LEFT
+    shared = [n for n in dict.fromkeys(n for part, _ in parts for n in part.rails)
+              if sum(n in part.rails for part, _ in parts) > 1]
+    columns = [n for n in order.get("tiers", ()) if n in shared] + \
+        [n for n in shared if n not in order.get("tiers", ())]
+    for j, net in enumerate(columns):
+        x = left - 0.8 - 0.7 * j
+        ys = [(part.rails[net][0][0] + dy, part.rails[net][0][1] + dy) for part, dy in parts if net in part.rails]
+        cell.box(MET3, x, min(y1 for y1, _ in ys) - 0.05, x + 0.4, max(y2 for _, y2 in ys) + 0.05)
+        for y1, y2 in ys:
+            cell.box(MET2, x - 0.05, y1, left + 0.1, y2)
+            cell.box(VIA2, x + 0.1, (y1 + y2) / 2 - 0.1, x + 0.3, (y1 + y2) / 2 + 0.1)
+
+    # ports on the first tier that has the net; pins on every tier
+    cell.pins = {}
+    for net in ports:
+        part, dy = next((p, d) for p, d in parts if net in p.rails)
+        y1, y2 = part.rails[net][0]
+        cell.port(MET2, net, part.right - 0.6, y1 + dy, part.right, y2 + dy)
+        cell.pins[net] = [(x1, x2, y1 + dy, y2 + dy) for p, dy in parts for x1, x2, y1, y2 in p.pins.get(net, ())]
+    return cell
 
 
 def chopgate(layout):
@@ -779,7 +933,7 @@ def inbias(layout):
 # its track by a met3 drop from its met2 rail. The Cin, Cfb and Chp top plates of each side leave
 # the array on the side that the array's routing gives them (P above, N below).
 TRACK_H, TRACK_PITCH = 1.4, 2.0
-TOP_TRACKS = ["TINP", "TFBP", "THPP"]
+TOP_TRACKS = ["TFBP", "THPP", "TINP"]         # TINP outermost: no line crosses it
 # the gate nodes run between the two supplies' tracks, the chopped top plates and clocks further out
 BOTTOM_TRACKS = ["TINN", "TFBN", "THPN", "VSS", "GP", "GN", "VDD", "INP", "INN", "OUTP", "OUTN",
                  "OUTPR", "OUTNR", "VDP", "VDN", "HPY", "HPZ", "P1", "P1B", "P2", "P2B", "P1R",
@@ -850,13 +1004,15 @@ def core(layout):
         cell.box(VIA2, bx + 0.5, ty + 0.6, bx + 0.7, ty + 0.8)
         cell.box(VIA3, bx + 0.5, ty + 0.6, bx + 0.7, ty + 0.8)
         reach.setdefault(net, []).append(bx + 0.6)
-    cell.box(MET4, 100.0, top_y + 3.0, 101.0, track_y["TINP"] + TRACK_H)          # TINP bar up
-    reach.setdefault("TINP", []).append(100.5)
-    bar_n = bottom_y - 4.0
-    cell.box(VIA3, 60.4, bar_n + 0.9, 60.6, bar_n + 1.1)                          # TINN bar down
-    cell.box(MET3, 60.2, track_y["TINN"], 60.8, bar_n + 1.3)
-    cell.box(VIA3, 60.4, track_y["TINN"] + 0.6, 60.6, track_y["TINN"] + 0.8)
-    reach.setdefault("TINN", []).append(60.5)
+    for side, net in (("P", "TINP"), ("N", "TINN")):                       # TIN buses to their tracks
+        x1, x2 = tin_bus_x(side)
+        ty = track_y[net]
+        if side == "P":
+            cell.box(MET5, x1, top_y, x2, ty + TRACK_H + 0.1)
+        else:
+            cell.box(MET5, x1, ty - 0.1, x2, bottom_y)
+        cell.box(VIA4, x1 + 0.4, ty + 0.3, x1 + 1.2, ty + 1.1)
+        reach.setdefault(net, []).append(x1 + 0.8)
     for net, column, up in (("THPP", 7, True), ("TFBP", 10, True), ("THPN", 8, False), ("TFBN", 5, False)):
         x1, x2 = x_of(column) + 0.4, x_of(column) + 2.4
         ty = track_y[net]
@@ -882,8 +1038,8 @@ def core(layout):
 
     # POLY RESISTORS: R_hp (odd legs on P: HPY below, THPP above; even legs on N) and R_fb
     for net_a, net_b, length, legs, leg_top in (("HPY", "THPP", 1020, 17, -10.0), ("HPZ", "THPN", 1020, 18, -10.0),
-                                                ("OUTP", "OUTPR", 6000, 120, -20.0),
-                                                ("OUTN", "OUTNR", 6000, 120, -20.0)):
+                                                ("OUTP", "OUTPR", 6000, 58, -20.0),
+                                                ("OUTN", "OUTNR", 6000, 58, -20.0)):
         pitch = 0.35 + 0.6
         leg = (length - (legs - 1) * pitch) / legs
         y0 = leg_top - leg
