@@ -828,14 +828,24 @@ GM1_ORDER = {
     "pgate": ["PDB", "P1B", "P2B", "PT", "PCM", "PCX", "PB", "GP", "GN", "VCP"],
     "tiers": ["VDD", "GP", "TAIL", "GN", "VDD", "VSS", "FP", "NS", "FN", "VSS"],
 }
+GM1_MIRRORED = (False, True, False)         # tiers whose rails take the other side's order
 GM1_PORTS = ["GP", "GN", "O1P", "O1N", "FP", "FN", "P1", "P1B", "P2", "P2B", "NBIAS", "PD", "VDD", "VSS"]
 
 
 def gm1(layout):
-    return tiered_cell(layout, "gm1", GM1, GM1_RESISTORS, GM1_PORTS, GM1_ORDER)
+    return tiered_cell(layout, "gm1", GM1, GM1_RESISTORS, GM1_PORTS, GM1_ORDER, GM1_MIRRORED)
 
 
-def tiered_cell(layout, name, tiers, resistors, ports, order, gap=2.0):
+def mirrored_order(order):
+    """The rail order with the two sides' nets exchanged (GP and GN, FP and FN, ...)."""
+    swap = {}
+    for a, b in (("GP", "GN"), ("FP", "FN"), ("SP", "SN"), ("SQP", "SQN"), ("O1P", "O1N"), ("XP", "XN"),
+                 ("YP", "YN"), ("ZP", "ZN"), ("TP", "TN")):
+        swap[a], swap[b] = b, a
+    return {band: [swap.get(n, n) for n in nets] for band, nets in order.items()}
+
+
+def tiered_cell(layout, name, tiers, resistors, ports, order, mirrored, gap=2.0):
     """rail_cell tiers stacked downwards; a net in several tiers is joined by a met3 column left of
     the tiers' rails, in order["tiers"] first (a net may be listed twice), then by first use."""
     global LABELS
@@ -847,7 +857,7 @@ def tiered_cell(layout, name, tiers, resistors, ports, order, gap=2.0):
             nets = {"VDD", "VSS"} | {n for r in tier_resistors for n in r[:2]} | \
                 {n for d in devices for m in (d[1:3] if d[0] == "pair" else (d,)) for n in m[1:5]}
             part = rail_cell(db.Layout(), f"tier{k}", devices, [n for n in ports if n in nets],
-                             resistors=tier_resistors, order=order)
+                             resistors=tier_resistors, order=mirrored_order(order) if mirrored[k] else order)
             box = part.cell.dbbox()
             if parts:
                 y = parts[-1][1] + parts[-1][0].cell.dbbox().bottom - gap - box.top
@@ -1036,10 +1046,8 @@ def core(layout):
         drops(part, x, LEAF_Y, pins)
         x += box.right + ROW_GAP
 
-    # POLY RESISTORS: R_hp (odd legs on P: HPY below, THPP above; even legs on N) and R_fb
-    for net_a, net_b, length, legs, leg_top in (("HPY", "THPP", 1020, 17, -10.0), ("HPZ", "THPN", 1020, 18, -10.0),
-                                                ("OUTP", "OUTPR", 6000, 58, -20.0),
-                                                ("OUTN", "OUTNR", 6000, 58, -20.0)):
+    def poly_resistor(net_a, net_b, length, legs, leg_top, x):
+        """A folded resistor whose legs hang from leg_top, its heads' rails joined to their tracks."""
         pitch = 0.35 + 0.6
         leg = (length - (legs - 1) * pitch) / legs
         y0 = leg_top - leg
@@ -1050,7 +1058,12 @@ def core(layout):
         for net, strap, rail in ((net_a, straps[0], below), (net_b, straps[1], rail_b)):
             cell.box(MET2, strap - 0.3, rail[0], strap + 0.9, rail[1])
             via_stack(strap + 0.5, (rail[0] + rail[1]) / 2, net, MET2)
-        x = x_end + 2.0
+        return x_end + 2.0
+
+    # R_HP in the row: odd legs on P (HPY below, THPP above), even legs on N
+    for net_a, net_b, legs in (("HPY", "THPP", 17), ("HPZ", "THPN", 18)):
+        x = poly_resistor(net_a, net_b, 1020, legs, -10.0, x)
+    row_end = x
 
     # GM1 below the channel
     gm1_box = parts["gm1"].cell.dbbox()
@@ -1059,8 +1072,13 @@ def core(layout):
     own = parts["gm1"].pins
     drops("gm1", 0.0, gy, {pin: pin for pin in own if pin in track_y})
 
+    # R_FB beside Gm1, its heads at the bottom; the drops to the channel cross its legs
+    x = gm1_box.right + 6.0
+    for net_a, net_b in (("OUTP", "OUTPR"), ("OUTN", "OUTNR")):
+        x = poly_resistor(net_a, net_b, 6000, 30, GM1_TOP - 1.0, x)
+
     # TRACKS and ports
-    right = x + 5.0
+    right = max(row_end, x) + 5.0
     for net, xs in reach.items():
         ty = track_y[net]
         x1 = min(xs) - 1.0
