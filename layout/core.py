@@ -198,13 +198,17 @@ TIN_STACK = {"P": (0.4, 2.4), "N": (4.4, 6.4)}      # x offsets of a side's via4
 TIN_EDGE = {"P": 0, "N": COLUMNS - 1}
 TIN_FAR = {"P": COLUMNS - 1, "N": 0}
 TIN_JUMP = {"P": 4, "N": 9}                          # the whole rows that the jumpers reach
+# The strips reach 8 um past the right dummies, so that an N stub runs over as much of its own
+# gate node as a P stub, which crosses the bottom-plate buses at the left (4.8 fF more on GP
+# than on GN without)
+STRIP_RIGHT = 8.0
 
 
 def tin_bus_x(side):
     if side == "P":
         x2 = BUS_X["VSS"] - 0.8 - 3.6
         return x2 - 1.6, x2
-    x1 = x_of(COLUMNS) + UNIT + 1.2 + 3.6
+    x1 = x_of(COLUMNS) + UNIT + 1.2 + STRIP_RIGHT + 3.6
     return x1, x1 + 1.6
 
 
@@ -250,7 +254,7 @@ def draw_capbank(cell):
         + [(len(ROW_SIDES), "VSS")]
     for row, net in rows:
         y = y_of(row)
-        cell.box(MET3, strip_left, y - 0.14, right, y + UNIT + 0.14)
+        cell.box(MET3, strip_left, y - 0.14, right + STRIP_RIGHT, y + UNIT + 0.14)
         bx = BUS_X[net]
         cell.cuts(VIA2, bx, y + 1.0, bx + 1.2, y + UNIT - 1.0, 0.2, 0.2, 0.1)
 
