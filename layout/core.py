@@ -111,16 +111,14 @@ SPECIAL = {                                 # (row, column): what the unit is, i
 # across 6.9 um more. The Chp and Cfb lines get met4 under them (SHIELD_W wide) where they cross a
 # unit, which they face instead of the gate node below; the Cfb unit is drawn exactly as a Cin unit
 # under a line (differential Cin/Cfb 99.9 extracted). The Cin top plate of a side then carries
-# 63 fF besides Cin, 174 fF of met4 over its bottom plates (111 and 289 with centred 1.6 um bands,
+# 63 fF besides Cin and 180 fF of met4 over its bottom plates (111 and 289 with centred 1.6 um bands,
 # full-height met4 in the line columns and TIN buses over both sides' rows).
 BAND_H, PAD_H = 0.5, 1.6                    # met4 band over a row, pad under a via4 stack
 BAND_SHIFT = 2.0
+SHIELD_W = 3.2                              # a line (0.4 to 2.4 um in the unit) and 0.8 um
 LINES = {("P", "HP"): ("THPP", 7, (7, 8)), ("P", "FB"): ("TFBP", 10, (7,)),   # net, column, rows reached
          ("N", "HP"): ("THPN", 8, (5, 6)), ("N", "FB"): ("TFBN", 5, (6,))}
 BUS_X = {"GP": -12.0, "GN": -14.5, "VSS": -17.0}   # met2 bottom-plate buses, 1.2 um wide
-
-
-SHIELD_W = 3.2                              # a line (0.4 to 2.4 um in the unit) and 0.8 um
 
 
 def under_line(row, column):
@@ -132,8 +130,7 @@ def under_line(row, column):
 
 
 def band_centre(row):
-    """A row's met4 band lies off the unit's centre, towards its neighbour of the same side (or the
-    dummy row), so that the bands of the two sides face each other across 2 BAND_SHIFT more."""
+    """Height of a row's band in its units: off the centre towards the neighbour of the same side."""
     sides = "D" + ROW_SIDES + "D"
     if not 0 <= row < len(ROW_SIDES):
         return UNIT / 2
@@ -941,8 +938,8 @@ def inbias(layout):
 
 # ---------------------------------------------------------------------------------------------
 # CORE
-# The capacitor array at the left; the choppers, the chopper gate, the gate bias and the poly
-# resistors in a row to its right; Gm1 below. Nets run on met4 tracks in two channels: above the
+# The capacitor array at the left; the choppers, the chopper gate, the gate bias and R_hp in a row
+# to its right; Gm1 below, with R_fb beside it. Nets run on met4 tracks in two channels: above the
 # array (the P side's top plates) and between the row and Gm1 (everything else); each pin reaches
 # its track by a met3 drop from its met2 rail. The Cin, Cfb and Chp top plates of each side leave
 # the array on the side that the array's routing gives them (P above, N below).

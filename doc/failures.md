@@ -127,3 +127,21 @@ integrator stays in the history, and the rows it met (noise at ff_hot, drift, mo
 - The RRL raised the gain to 40.66 dB at tt (lags at 10 kHz beyond the integrator's -90 deg return the signal in phase): R_z = 0.68 MOhm in series with C_i, 40.455 dB.
 - Step undershoot 23 % at tau 0.16 ms: tail W=4.8, tau 0.2 ms, 8 %.
 - Block decks run by hand must use ngspice's hsa mode (`-D ngbehavior=hsa`), as signoff does; the default mode gave 11 % more current in single-finger devices and stopped on BSIM4 "Pclm is not positive".
+
+## 15. Input impedance 3.99 MOhm at ss_cold with the drawn array extracted
+Seen: `.ci/run` at commit 476fdd1: zin 3.99 MOhm at ss_cold (4.23 on the schematic); the capbank
+bench printed tin_par_ff 111 fF against the 100 fF budget. The extraction put 44 fF between TINP and
+TINN, 25 fF to the substrate and 11 fF onto the other side's gate node, and 289 fF of met4 over the
+bottom plates in parallel with Cin. Causes: the TIN buses ran on met5 at columns 0 and 15 over
+every row of both sides, beside the other side's bus; the met4 bands sat at the units' centres,
+1.6 um high, so the two sides' bands faced each other across every P/N row boundary; full-height
+met4 covered whole columns, also where no line ran. Fix: each side's bus outside the array (P at the
+left, N at the right), reached by a met5 stub from each row, with one jumper a side for the rows
+that Chp and Cfb split; 0.5 um bands moved towards the neighbour of the same side; met4 shields only
+under the lines and only under the line's width; the Cfb unit drawn as a Cin unit under a line.
+tin_par_ff 62.8 fF, Cin/Cfb 99.91-99.94, zin 4.10 MOhm at ss_cold (doc/attempts/zin.md).
+
+## 16. The TIN buses' via4 at the core's tracks lacked met5 enclosure
+Seen: `signoff run signoff/core.toml --only drc,lvs`: m5.3 (KLayout) and met5.3-via4.4 (Magic) at
+both tracks. Cause: the buses ended at the track's edge, 0.3 um past the via4 (0.31 needed). Fix:
+the buses run 0.1 um past the track, as the Chp and Cfb lines do.

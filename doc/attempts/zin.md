@@ -6,3 +6,14 @@
    array's Cin top plate carries 111 fF besides Cin (budget 100 fF); its met5 buses over the other
    side's rows and the chopper quad's rails add to it. Not yet attempted: shorter TIN buses (one side
    each), a narrower band under the buses. The row stays pending.
+3. The array's top-plate wiring redrawn (doc/failures.md 15): each side's TIN bus outside the
+   array (P left, N right) with a met5 stub from every row and one jumper a side for the rows split
+   by Chp and Cfb; 0.5 um met4 bands moved towards the neighbour of the same side; met4 shields only
+   under the Chp and Cfb lines; the Cfb unit drawn as a Cin unit under a line. Capbank bench,
+   extracted (`signoff sim signoff/core.toml capbank --corner tt,ss_cold,ff_hot`): tin_par_ff 62.8 fF
+   (111 before), met4 over the bottom plates 180 fF a side (289), Cin/Cfb 99.9. Whole circuit with
+   the drawn array, chopper quad, chopper gate and gate bias extracted
+   (`signoff sim signoff/commuta.toml zin --corner C -j 1`): 4.10 MOhm at ss_cold (commit 9726293;
+   4.099 at commit 9e76024), 4.77 at tt and 5.60 at ff_hot (commit b871d61, the same array but for
+   GP and GN balanced to 0.1 fF in 9726293). Met at the three corners; Gm1 and the core's wiring
+   are still simulated from the schematic.

@@ -90,3 +90,21 @@ top sources are folded, the cascodes unfolded.
 
 The totals were taken with the other blocks as committed (bbaff52). The DSL buffers and the source
 resistors dominate them.
+
+## Layout
+
+Gm1 is drawn by `layout/core.py` (tables GM1, GM1_RESISTORS and GM1_ORDER, kept in step with
+`cells/gm1.spice` by hand) in three tiers 283-294 µm wide, each an NMOS row under a PMOS row on its
+own met2 rails. The cell is 305 × 207 µm (63,300 µm²); the single row it replaces was about 790 × 60 µm.
+
+| tier | PMOS row | NMOS row | poly |
+|---|---|---|---|
+| top | pair, 45 + 45 fingers, A B B A, dummies at both ends | XMS1, XMS2 (6 of 12 fingers each), XMS3, XMS4 (1 of 2 each) | none |
+| middle | pair, B A A B | the same sinks in mirrored order | XRS1, XRS2, XRSR1-3 |
+| bottom | tail, references, top sources, PMOS cascodes, CHout PMOS half, CMFB1 loads | cascodes, CHout NMOS half, replicas, CMFB1 pairs | the other resistors |
+
+The pair is a common-centroid array in x and y. The middle tier takes the rail order with the P and
+N nets exchanged, so FP and FN (GP and GN) see the same neighbours over the two tiers. Nets used in
+several tiers are joined by met3 columns at the left. The GP and GN columns each sit between a VDD
+column and the TAIL column. In the core, R_fb (30 legs a side) is placed beside Gm1 below the
+routing channel. DRC and LVS pass in `signoff run signoff/core.toml` (see the README for the run).
