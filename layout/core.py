@@ -823,7 +823,7 @@ GM1_RESISTORS = [
 # Each side's sensitive nets have quiet neighbours, mirrored; the gates sit at the top of their
 # band, next to the pair, so that no clock line runs beside them.
 GM1_ORDER = {
-    "nsd": ["PB", "NS", "SP", "FP", "XP", "O1P", "O1N", "XN", "FN", "SN", "NCM"],
+    "nsd": ["PB", "NS", "SP", "FP", "XP", "O1P", "O1N", "XN", "SQP", "SQN", "FN", "SN", "NCM"],
     "psd": ["PB", "TP", "YP", "ZP", "O1P", "FP", "TAIL", "FN", "O1N", "ZN", "YN", "TN"],
     "ngate": ["P1", "P2", "PD", "NBIAS", "NS", "NCM", "VCN", "VREF1", "O1P", "O1N"],
     "pgate": ["PDB", "P1B", "P2B", "PT", "PCM", "PCX", "PB", "GP", "GN", "VCP"],
@@ -949,6 +949,9 @@ TOP_TRACKS = ["TFBP", "THPP", "TINP"]         # TINP outermost: no line crosses 
 BOTTOM_TRACKS = ["TINN", "TFBN", "THPN", "VSS", "GP", "GN", "VDD", "INP", "INN", "OUTP", "OUTN",
                  "OUTPR", "OUTNR", "VDP", "VDN", "HPY", "HPZ", "P1", "P1B", "P2", "P2B", "P1R",
                  "P1RB", "P2R", "P2RB", "RST", "VCMI", "NBIAS", "PD", "O1P", "O1N", "FP", "FN"]
+# extra space before a track: TINP and THPP run side by side over 100 um, and GP beside GN coupled
+# them by 105 fF across the core's channel
+TRACK_SPACE = {"TINP": 2.0, "GN": 2.0}
 CORE_PORTS = ["INP", "INN", "OUTP", "OUTN", "O1P", "O1N", "FP", "FN", "VDP", "VDN", "VCMI", "P1",
               "P1B", "P2", "P2B", "RST", "NBIAS", "PD", "VDD", "VSS"]
 LEAVES = [   # instance, cell, {cell pin: core net}
@@ -974,8 +977,12 @@ def core(layout):
     finally:
         LABELS = True
     cell = Cell(layout, "core")
-    track_y = {net: 28.0 + k * 2.4 for k, net in enumerate(TOP_TRACKS)}
-    track_y.update({net: -136.4 - k * TRACK_PITCH for k, net in enumerate(BOTTOM_TRACKS)})
+    track_y = {}
+    for tracks, y, step in ((TOP_TRACKS, 28.0, 2.4), (BOTTOM_TRACKS, -136.4, -TRACK_PITCH)):
+        for net in tracks:
+            y += TRACK_SPACE.get(net, 0.0) * (1 if step > 0 else -1)
+            track_y[net] = y
+            y += step
     reach = {}                                     # net: [x of every connection]
 
     def place(part, x, y):
