@@ -139,7 +139,7 @@ met4 covered whole columns, also where no line ran. Fix: each side's bus outside
 left, N at the right), reached by a met5 stub from each row, with one jumper a side for the rows
 that Chp and Cfb split; 0.5 um bands moved towards the neighbour of the same side; met4 shields only
 under the lines and only under the line's width; the Cfb unit drawn as a Cin unit under a line.
-tin_par_ff 62.8 fF, Cin/Cfb 99.91-99.94, zin 4.10 MOhm at ss_cold (doc/attempts/zin.md).
+tin_par_ff 62.8 fF, Cin/Cfb 99.93-99.95, zin 4.10 MOhm at ss_cold (doc/attempts/zin.md).
 
 ## 16. The TIN buses' via4 at the core's tracks lacked met5 enclosure
 Seen: `signoff run signoff/core.toml --only drc,lvs`: m5.3 (KLayout) and met5.3-via4.4 (Magic) at

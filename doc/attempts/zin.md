@@ -13,7 +13,8 @@
    extracted (`signoff sim signoff/core.toml capbank --corner tt,ss_cold,ff_hot`): tin_par_ff 62.8 fF
    (111 before), met4 over the bottom plates 180 fF a side (289), Cin/Cfb 99.9. Whole circuit with
    the drawn array, chopper quad, chopper gate and gate bias extracted
-   (`signoff sim signoff/commuta.toml zin --corner C -j 1`): 4.10 MOhm at ss_cold (commit 9726293;
-   4.099 at commit 9e76024), 4.77 at tt and 5.60 at ff_hot (commit b871d61, the same array but for
-   GP and GN balanced to 0.1 fF in 9726293). Met at the three corners; Gm1 and the core's wiring
+   (`signoff sim signoff/commuta.toml zin --corner C -j 1`): 4.10 MOhm at ss_cold (commit 9726293),
+   4.77 at tt (commit 9195e5d) and 5.60 at ff_hot (commit 954fb00); the four simulated cells
+   extract to the same netlists at all three commits. A trial merge of commit 954fb00 with main at
+   6e99c86 (n_rst = 3) read 4.10 at ss_cold. Met at the three corners; Gm1 and the core's wiring
    are still simulated from the schematic.
