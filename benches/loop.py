@@ -3,10 +3,10 @@
 
 The loops are broken by a probe (meas.loop): the differential loop between Gm2's outputs and OUT,
 CMFB2 between OUT and the gates that sense it, CMFB1 between O1P/O1N and the gates that sense them.
-The probed netlists are made here from the cells that signoff supplies ($SIGNOFF_NETLIST) and from
-cells/core.spice and cells/commuta.spice: copies under new names in which only the probed nets
-are renamed, so they follow the cells as they change. A sensing gate or an instance that is not
-found stops the bench.
+The probed netlists are made here from the cells that signoff supplies ($SIGNOFF_NETLIST, the core
+among them, flat when it is extracted) and from cells/commuta.spice: copies under new names in which
+only the probed nets are renamed, so they follow the cells as they change. A sensing gate or an
+instance that is not found stops the bench.
 
 The differential loop's sweep starts at 300 Hz, the common-mode loops' at 0.1 Hz. Below a few
 hundred hertz the circuit with its choppers standing still is not the chopped circuit: the gates'
@@ -40,7 +40,6 @@ SENSED = {"gm1": ("O1P", "O1N"), "gm2": ("OUTP", "OUTN")}
 DECK = """* loop: {mode}, choppers held in phase {phase}
 .include "{header}"
 .include "{netlist}"
-.include "{root}/cells/core.spice"
 {cells}
 VDD vdd 0 {{vdd}}
 IBIAS vdd ibias 1u
@@ -124,20 +123,28 @@ def rename(line, nets):
 
 
 def sensing_copy(text, cell, sensed):
-    """cell as <cell>_loop with the gates on the sensed nets moved to two new ports <net>S."""
+    """cell as <cell>_loop with the gates on the sensed nets moved to two new ports <net>S. Every
+    MOSFET whose gate is on a sensed net is moved (in a flat extraction, each finger of the pair)."""
     ports, body = subckt(text, cell)
-    moved = 0
+    wanted = {net.upper(): net for net in sensed}
+    moved = {net: 0 for net in sensed}
     new_body = []
     for line in body:
         tokens = line.split()
         if tokens[0][0].upper() == "X" and len(tokens) > 5 and "fet" in tokens[5].lower() \
-                and tokens[2] in sensed:
-            tokens[2] += "S"
-            moved += 1
+                and tokens[2].upper() in wanted:
+            net = wanted[tokens[2].upper()]
+            tokens[2] = net + "S"
+            moved[net] += 1
         new_body.append(" ".join(tokens))
-    if moved < 2:
-        raise MeasError(f"{cell}: found {moved} MOSFET gates on {'/'.join(sensed)}, need the sensing pair")
+    if min(moved.values()) < 1 or len(set(moved.values())) > 1:
+        raise MeasError(f"{cell}: MOSFET gates found on {', '.join(f'{n} {k}' for n, k in moved.items())}; "
+                        "the sensing pair needs as many on each side, at least one")
     return write_subckt(f"{cell}_loop", ports + [n + "S" for n in sensed], new_body)
+
+
+def holds(body, model):
+    return any(line.split()[-1].lower() == model for line in body if line[0].upper() == "X")
 
 
 def instance(body, model, where):
@@ -147,8 +154,10 @@ def instance(body, model, where):
     raise MeasError(f"no instance of {model} in {where}")
 
 
-def probed_cells(netlist_text, core_text, commuta_text, mode):
-    """Netlist text of commuta_loop (ports of commuta + A_P A_N B_P B_N) and what it needs."""
+def probed_cells(netlist_text, commuta_text, mode):
+    """Netlist text of commuta_loop (ports of commuta + A_P A_N B_P B_N) and what it needs. The core
+    is the one in the netlist: with gm1 inside (schematic), CMFB1's gates are moved in a copy of
+    gm1; flat (extracted), in a copy of the core itself."""
     c_ports, c_body = subckt(commuta_text, "commuta")
     ports = c_ports + ["A_P", "A_N", "B_P", "B_N"]
     extra = []
@@ -163,12 +172,15 @@ def probed_cells(netlist_text, core_text, commuta_text, mode):
         tokens = c_body[i].split()
         c_body[i] = " ".join(tokens[:-1] + ["B_P", "B_N", "gm2_loop"])
     elif mode == "cmfb1":                  # CMFB1's sensing gates are B; O1P/O1N are A
-        extra.append(sensing_copy(netlist_text, "gm1", SENSED["gm1"]))
-        k_ports, k_body = subckt(core_text, "core")
-        i = instance(k_body, "gm1", "core")
-        tokens = k_body[i].split()
-        k_body[i] = " ".join(tokens[:-1] + ["O1PS", "O1NS", "gm1_loop"])
-        extra.append(write_subckt("core_loop", k_ports + ["O1PS", "O1NS"], k_body))
+        k_ports, k_body = subckt(netlist_text, "core")
+        if holds(k_body, "gm1"):
+            extra.append(sensing_copy(netlist_text, "gm1", SENSED["gm1"]))
+            i = instance(k_body, "gm1", "core")
+            tokens = k_body[i].split()
+            k_body[i] = " ".join(tokens[:-1] + ["O1PS", "O1NS", "gm1_loop"])
+            extra.append(write_subckt("core_loop", k_ports + ["O1PS", "O1NS"], k_body))
+        else:
+            extra.append(sensing_copy(netlist_text, "core", SENSED["gm1"]))
         i = instance(c_body, "core", "commuta")
         tokens = c_body[i].split()
         c_body[i] = " ".join(tokens[:-1] + ["B_P", "B_N", "core_loop"])
@@ -196,8 +208,7 @@ def read_ac(path, count):
 
 def run(folder, header, netlist, mode, phase):
     netlist_text = Path(netlist).read_text()
-    cells = probed_cells(netlist_text, (ROOT / "cells/core.spice").read_text(),
-                         (ROOT / "cells/commuta.spice").read_text(), mode)
+    cells = probed_cells(netlist_text, (ROOT / "cells/commuta.spice").read_text(), mode)
     missing = [f"{cell}.{node}" for cell, nodes in (("dsl", ("xp", "xn")), ("rrl", ("int", "ir")))
                for node in nodes
                if not re.search(rf"(?i)(^|\s){node}(\s|$)", "\n".join(subckt(netlist_text, cell)[1]))]

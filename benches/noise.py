@@ -17,6 +17,12 @@ same frequency; it is referred to the input with the in-band ratio of that trans
 (a constant for FP and YP, 1/f for the gate node, where a current integrates on the capacitors), then
 folded by meas.fold up to the sweep's end, with the harmonics beyond it summed from its level there.
 
+The frames name the schematic's devices. The core that signoff supplies is flat when it is extracted,
+so each of its devices is first given to the schematic devices of the same model and terminal nets
+(meas.netlist: fingers are summed, merged devices and resistor chains are shared by size, shorted
+dummies go to baseband). A core device that cannot be placed, or whose schematic devices lie in two
+frames, stops the bench; the schematic core places each device on itself.
+
 Bench-only operating-point aids, noiseless: 1e13 H from each Gm1 gate to VCMI (in the chopped circuit
 the gates' DC is set by the reset; the inductor holds it at DC and resonates with the gate node's
 13 pF near 0.014 Hz, below the sweep, where 10 GOhm put a 1.4 Hz high-pass into the signal's
@@ -41,6 +47,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from meas.fold import F1, F2, FCH, fold, vrms  # noqa: E402
 from meas.io import MeasError  # noqa: E402
+from meas.netlist import flat_net, flatten, place, subcircuits  # noqa: E402
 
 F_TOP = 1e6             # Hz, end of the sweeps (at least 500 kHz; whole decades from 0.1 Hz, so
                         # .noise and .ac step alike)
@@ -66,6 +73,7 @@ GM1_DEVICES = {
     "xip0": "base", "xin0": "base", "xmb2pd": "base", "xmb10pd": "base", "xmspd": "base",
     "xmb4pd": "base", "xmf7pd": "base",
 }
+CORE = "xdut.xcore."
 GM1 = "xdut.xcore.xgm1."
 GATE = "xdut.xcore.xinb."
 RRL = "xdut.xrrl."
@@ -74,13 +82,13 @@ DSL = ("xdut.xdsl.", "xdut.xcore.xrhp")
 SRC = re.compile(r"^(rsp|rsn)$")        # the bench's source resistors
 
 # nodes that the bench's aids and injections name: (subcircuit, node)
+# (Gm1's YP and YN are found by meas.netlist.flat_net, in the core as drawn or as a schematic)
 AID_NODES = [("core", "GP"), ("core", "GN"), ("commuta", "VCMI"), ("commuta", "FP"), ("commuta", "FN"),
-             ("gm1", "YP"), ("gm1", "YN"), ("dsl", "XP"), ("dsl", "XN"), ("rrl", "INT"), ("rrl", "IR")]
+             ("dsl", "XP"), ("dsl", "XN"), ("rrl", "INT"), ("rrl", "IR")]
 
 DECK = """* noise: Commuta, .noise with the choppers held in phase P1
 .include "{header}"
 .include "{netlist}"
-.include "{root}/cells/core.spice"
 .include "{root}/cells/commuta.spice"
 VDD vdd 0 {{vdd}}
 IBIAS vdd ibias 1u
@@ -102,7 +110,7 @@ RDSL xdut.xdsl.xp xdut.xdsl.xn 1T noisy=0
 RRRL xdut.xrrl.int xdut.xrrl.ir 1 noisy=0
 * injections for the entry transfers (no DC, no noise; AC set one at a time below)
 IFP xdut.fn xdut.fp DC 0 AC 0
-IYP xdut.xcore.xgm1.yn xdut.xcore.xgm1.yp DC 0 AC 0
+IYP xdut.xcore.{yn} xdut.xcore.{yp} DC 0 AC 0
 IGP xdut.xcore.gn xdut.xcore.gp DC 0 AC 0
 .control
 set filetype=ascii
@@ -162,17 +170,31 @@ def check_aid_nodes(netlist_text):
                         + ", ".join(missing))
 
 
+def core_placement(netlist_text):
+    """{device path in the simulated core: [(schematic device path, share)]}, from meas.netlist: the
+    core that signoff supplies (flat when extracted) against the schematic core of cells/."""
+    schematic = subcircuits("\n".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.spice"))))
+    simulated = subcircuits(netlist_text)
+    if "core" not in simulated:
+        raise MeasError("the netlist that signoff supplies has no subcircuit core")
+    return place(flatten(simulated, "core"), flatten(schematic, "core"), simulated["core"][0])
+
+
 def run_ngspice(folder):
+    """Runs the deck; returns the core's placement."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    text = "\n".join(Path(p).read_text() for p in (netlist, ROOT / "cells" / "core.spice",
-                                                     ROOT / "cells" / "commuta.spice"))
-    check_aid_nodes(text)
-    deck = DECK.format(header=header, netlist=netlist, root=ROOT, f_top=f"{F_TOP:g}")
+    netlist_text = Path(netlist).read_text()
+    check_aid_nodes(netlist_text + "\n" + (ROOT / "cells" / "commuta.spice").read_text())
+    cells = subcircuits(netlist_text)
+    yp, yn = (flat_net(cells, "core", "xgm1", node) for node in ("yp", "yn"))
+    placement = core_placement(netlist_text)
+    deck = DECK.format(header=header, netlist=netlist, root=ROOT, f_top=f"{F_TOP:g}", yp=yp, yn=yn)
     (folder / "noise.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "noise.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", done.stdout + done.stderr):
         raise MeasError(f"ngspice failed (exit {done.returncode}); see {folder}/noise.log")
+    return placement
 
 
 def read_raw(path):
@@ -216,6 +238,8 @@ def device_of(name):
 def frame_of(device):
     """(group, entry) of a device: group is gm1, gate, rrl, dsl, src or base; entry is fp, yp or gp
     for a folded device and None for a baseband one. Unknown gm1 devices fail."""
+    if device.startswith(CORE + "dummy."):      # shorted in the layout: no current, no signal
+        return "base", None
     if device.startswith(GM1):
         local = device[len(GM1):].split(".", 1)[0]
         if local not in GM1_DEVICES:
@@ -262,9 +286,31 @@ def referred(freq, onoise, h_entry, ratio, power):
     return (onoise / h_entry) ** 2 * ratio ** 2 / freq ** power
 
 
-def measure(vectors, entries):
+def on_schematic(out2, placement):
+    """The core's contributions renamed to its schematic devices by the placement (fingers summed,
+    merged devices and resistor chains shared by size). A core device that is not placed, or whose
+    schematic devices lie in different frames, fails."""
+    renamed = {}
+    for device, power2 in out2.items():
+        if not device.startswith(CORE):
+            renamed[device] = renamed.get(device, 0.0) + power2
+            continue
+        targets = placement.get(device[len(CORE):])
+        if not targets:
+            raise MeasError(f"{device}: a core device that the placement does not name")
+        frames = {frame_of(CORE + path) for path, _ in targets}
+        if len(frames) > 1:
+            raise MeasError(f"{device}: its schematic devices lie in different frames "
+                            + ", ".join(path for path, _ in targets))
+        for path, share in targets:
+            renamed[CORE + path] = renamed.get(CORE + path, 0.0) + share * power2
+    return renamed
+
+
+def measure(vectors, entries, placement=None):
     """[(name, value)] figures and [(device, uVrms)] shares from the noise vectors and the entry
-    transfers {entry: |H|} on the same frequencies."""
+    transfers {entry: |H|} on the same frequencies. With a placement (core_placement), the core's
+    devices are first renamed to the schematic's."""
     freq = vectors.get("frequency")
     if freq is None or "onoise_spectrum" not in vectors or "inoise_spectrum" not in vectors:
         raise MeasError("the noise plot lacks frequency, onoise_spectrum or inoise_spectrum")
@@ -285,6 +331,8 @@ def measure(vectors, entries):
         out2[device] = out2.get(device, 0.0) + vectors[name] ** 2
     if not np.allclose(sum(out2.values()), vectors["onoise_spectrum"] ** 2, rtol=0.02, atol=0):
         raise MeasError("the per-device contributions do not add up to the total output noise")
+    if placement is not None:
+        out2 = on_schematic(out2, placement)
     check_listed(out2)
 
     grid = np.geomspace(F1, F2, 400)
@@ -310,7 +358,7 @@ def measure(vectors, entries):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "noise"))
     folder.mkdir(parents=True, exist_ok=True)
-    run_ngspice(folder)
+    placement = run_ngspice(folder)
     vectors = read_raw(folder / "noise_raw.txt")
     entries = {}
     for entry in ("fp", "yp", "gp"):
@@ -318,7 +366,7 @@ def main():
         if freq.shape != vectors["frequency"].shape or not np.allclose(freq, vectors["frequency"], rtol=1e-6):
             raise MeasError(f"entry_{entry}.txt: its frequencies are not the noise sweep's")
         entries[entry] = magnitude
-    figures, shares = measure(vectors, entries)
+    figures, shares = measure(vectors, entries, placement)
     lines = [f"{device} {value:.4g} uVrms" for device, value in shares[:SHARES_SHOWN]]
     (folder / "noise_shares.txt").write_text("\n".join(f"{d} {v:.6g}" for d, v in shares) + "\n")
     print("largest device shares (uVrms, each in its frame):\n  " + "\n  ".join(lines), file=sys.stderr)

@@ -198,3 +198,48 @@ def test_measure_fails_when_parts_do_not_add_up():
     vectors["onoise_spectrum"] = 2 * vectors["onoise_spectrum"]
     with pytest.raises(MeasError, match="do not add up"):
         noise.measure(vectors, entries)
+
+
+def extracted(vectors):
+    """The circuit's vectors as an extracted core names them: xmp1 in two fingers x7 and x8, every
+    other core device under its own path; and the placement that names them back."""
+    vectors = dict(vectors)
+    own = vectors.pop(vector_name(noise.GM1 + "xmp1"))
+    for finger in ("x7", "x8"):
+        vectors[f"onoise.m.xdut.xcore.{finger}.msky130_fd_pr__pfet_01v8"] = own * np.sqrt(0.5)
+    placement = {"x7": [("xgm1.xmp1", 1.0)], "x8": [("xgm1.xmp1", 1.0)]}
+    for name in vectors:
+        if name.startswith("onoise") and noise.device_of(name).startswith(noise.CORE):
+            local = noise.device_of(name)[len(noise.CORE):]
+            placement.setdefault(local, [(local, 1.0)])
+    return vectors, placement
+
+
+def test_extracted_core_measures_as_the_schematic():
+    vectors, entries = circuit()
+    want = dict(noise.measure(vectors, entries)[0])
+    fingers, placement = extracted(vectors)
+    figures, shares = noise.measure(fingers, entries, placement)
+    assert dict(figures) == pytest.approx(want, rel=1e-9)
+    assert shares[1][0] == "xdut.xcore.xgm1.xmp1"
+
+
+def test_extracted_device_in_the_wrong_frame_moves_the_figure():
+    vectors, entries = circuit()
+    fingers, placement = extracted(vectors)
+    placement["x8"] = [("xchin.xmn1", 1.0)]           # half of the pair counted as a chopper switch
+    got = dict(noise.measure(fingers, entries, placement)[0])
+    gm1, base = 1e-12 * K_FP * np.sqrt(99.5), 10e-9 * np.sqrt(99.5)
+    assert got["vn_gm1"] == pytest.approx(1e6 * gm1 * np.sqrt(0.5), rel=1e-3)
+    assert got["vn_base"] == pytest.approx(1e6 * np.sqrt(base ** 2 + gm1 ** 2 / 2), rel=1e-3)
+
+
+def test_extracted_device_unplaced_or_across_frames_fails():
+    vectors, entries = circuit()
+    fingers, placement = extracted(vectors)
+    del placement["x8"]
+    with pytest.raises(MeasError, match=r"xdut\.xcore\.x8: a core device that the placement does not name"):
+        noise.measure(fingers, entries, placement)
+    placement["x8"] = [("xgm1.xmp1", 0.5), ("xgm1.xmc1", 0.5)]
+    with pytest.raises(MeasError, match="different frames"):
+        noise.measure(fingers, entries, placement)
