@@ -286,6 +286,16 @@ def referred(freq, onoise, h_entry, ratio, power):
     return (onoise / h_entry) ** 2 * ratio ** 2 / freq ** power
 
 
+def placed_as(local, placement):
+    """The placement of a core device, or of the project's device whose kit subcircuit holds it (a
+    fixed-width poly resistor wraps the kit's res_high_po as x0)."""
+    parts = local.split(".")
+    for count in range(len(parts), 0, -1):
+        if ".".join(parts[:count]) in placement:
+            return placement[".".join(parts[:count])]
+    return None
+
+
 def on_schematic(out2, placement):
     """The core's contributions renamed to its schematic devices by the placement (fingers summed,
     merged devices and resistor chains shared by size). A core device that is not placed, or whose
@@ -295,7 +305,7 @@ def on_schematic(out2, placement):
         if not device.startswith(CORE):
             renamed[device] = renamed.get(device, 0.0) + power2
             continue
-        targets = placement.get(device[len(CORE):])
+        targets = placed_as(device[len(CORE):], placement)
         if not targets:
             raise MeasError(f"{device}: a core device that the placement does not name")
         frames = {frame_of(CORE + path) for path, _ in targets}

@@ -205,13 +205,15 @@ def extracted(vectors):
     other core device under its own path; and the placement that names them back."""
     vectors = dict(vectors)
     own = vectors.pop(vector_name(noise.GM1 + "xmp1"))
-    for finger in ("x7", "x8"):
+    for finger in ("x7", "x8.x0"):                     # x8 as a device inside a kit subcircuit
         vectors[f"onoise.m.xdut.xcore.{finger}.msky130_fd_pr__pfet_01v8"] = own * np.sqrt(0.5)
     placement = {"x7": [("xgm1.xmp1", 1.0)], "x8": [("xgm1.xmp1", 1.0)]}
     for name in vectors:
-        if name.startswith("onoise") and noise.device_of(name).startswith(noise.CORE):
-            local = noise.device_of(name)[len(noise.CORE):]
-            placement.setdefault(local, [(local, 1.0)])
+        if not name.startswith("onoise") or not noise.device_of(name).startswith(noise.CORE):
+            continue
+        local = noise.device_of(name)[len(noise.CORE):]
+        if local.split(".")[0] not in placement:
+            placement[local] = [(local, 1.0)]
     return vectors, placement
 
 
@@ -238,7 +240,7 @@ def test_extracted_device_unplaced_or_across_frames_fails():
     vectors, entries = circuit()
     fingers, placement = extracted(vectors)
     del placement["x8"]
-    with pytest.raises(MeasError, match=r"xdut\.xcore\.x8: a core device that the placement does not name"):
+    with pytest.raises(MeasError, match=r"xdut\.xcore\.x8\.x0: a core device that the placement does not name"):
         noise.measure(fingers, entries, placement)
     placement["x8"] = [("xgm1.xmp1", 0.5), ("xgm1.xmc1", 0.5)]
     with pytest.raises(MeasError, match="different frames"):
