@@ -89,9 +89,8 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
    * - Case 3
      - ripple and impedance can pass without the extracted core
      - medium
-     - the capacitor array, the chopper quad, the chopper gate and the gate bias are drawn and every
-       whole-circuit bench simulates them extracted; Gm1, the poly resistors and the core's
-       assembly are not drawn yet
+     - the whole core (capacitor array, choppers, chopper gate, gate bias, Gm1, R_fb, R_hp) is
+       drawn, and every whole-circuit bench simulates its extraction
      - signoff/core.toml (DRC, LVS, cap_ratio); quiet and zin
      - partly
    * - Case 4

@@ -11,8 +11,9 @@ budgets); this repository holds the circuits, benches, logic, measurements and s
 State: **corners under way** (issue 6). Every block is a hand-written transistor schematic; the core
 (capacitor array, choppers, chopper gate, gate bias, Gm1, R_fb, R_hp) is drawn by `layout/core.py`,
 DRC clean and LVS matched (`signoff/core.toml`, SIGNOFF PASS). The whole-circuit benches simulate the
-drawn capacitor array, chopper quad, chopper gate and gate bias extracted; Gm1 and the core's wiring
-are still simulated from the schematic. What is not met or not built stands in `signoff/pending`.
+core from its extraction (one flat subcircuit, capacitance only); the noise bench places each extracted
+device on its schematic device (`meas/netlist.py`), and the loop bench probes CMFB1 at the extracted
+sensing gates. The other blocks are schematics. What is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 

@@ -127,3 +127,35 @@ integrator stays in the history, and the rows it met (noise at ff_hot, drift, mo
 - The RRL raised the gain to 40.66 dB at tt (lags at 10 kHz beyond the integrator's -90 deg return the signal in phase): R_z = 0.68 MOhm in series with C_i, 40.455 dB.
 - Step undershoot 23 % at tau 0.16 ms: tail W=4.8, tau 0.2 ms, 8 %.
 - Block decks run by hand must use ngspice's hsa mode (`-D ngbehavior=hsa`), as signoff does; the default mode gave 11 % more current in single-finger devices and stopped on BSIM4 "Pclm is not positive".
+
+## 15. The extracted core moved noise, offset, ripple and CMFB1's margin
+Seen: `signoff sim signoff/commuta.toml BENCH --corner tt -j 1` with the whole core extracted (commit
+3744337 plus the configuration of the next commit), against the same runs with only capbank,
+chop_tg, chopgate and inbias extracted (commit 4245056). These runs have no mismatch.
+
+| figure | drawn cells extracted | whole core extracted |
+|---|---|---|
+| noise.vn_uvrms | 0.809 uVrms | 1.868 uVrms |
+| loop.pm_cmfb1_deg | 56.4 deg | 38.5 deg |
+| loop.pm_cmfb2_deg | 66.0 deg | 54.6 deg |
+| chain.gate_dc_mv | 0.00076 mV | 0.750 mV |
+| chain.out_dc_signed_mv | -18.9 mV | +38.8 mV |
+| quiet.vos_uv | 261 uV | 862 uV |
+| quiet.ripple_mvpk, ss_cold | 0.43 mV | 9.20 mV |
+| zin.zin_mohm, ss_cold | 3.99 MOhm | 3.73 MOhm |
+
+Causes found:
+- Noise. In Gm1's gate band the rail beside GP is PB and the rail beside GN is VCP (87 fF each, from
+  layout/core.py's GM1_ORDER). The noise of NBIAS (xbias.xmn0), of the VCP reference (xgm1.xmb6)
+  and of PB therefore reaches the gates differentially. The bench still counts these devices in
+  baseband, so in the chopped circuit the figure overstates them. A hand run of the noise bench on
+  the same netlist with those two capacitors set to 1 aF read 0.820 uVrms.
+- CMFB1 and CMFB2. O1P and O1N carry 700 and 645 fF of wiring in the one-row Gm1, with 219 fF
+  between them.
+
+Not found: the cause of the DC and offset shift. GP couples 3.3 fF to P2B and GN 0.5 fF. A hand
+chain run with the GP side set to 0.52 fF read gate_dc 0.80 mV and out_dc +40.7 mV, so that
+coupling is not the cause.
+
+Fix: not made here. It belongs to the layout: give GP and GN the same neighbours (or a shield), and
+shorten O1P and O1N in the folded Gm1.
