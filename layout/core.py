@@ -928,11 +928,13 @@ def inbias(layout):
         y1, y2 = half.rails["GP" if net == "GN" else net][0]
         x = -gap - 1.2 if side < 0 else gap + 0.6
         cell.port(MET2, net, x, y1, x + 0.6, y2)
-    inner = half.right - 1.5 - 1.0                     # the half's usable length
-    cell.pins = {"GP": [(shift + 1.0, shift + half.right - 1.5, *r) for r in half.rails["GP"]],
-                 "GN": [(-shift - half.right + 1.5, -shift - 1.0, *r) for r in half.rails["GP"]]}
+    # the core drops GP and GN at the outer ends, mirror images, and the shared nets at the axis:
+    # with GP's drop beside RST's, GP took 6.8 fF more from RST than GN, and RST's fall left 0.75 mV
+    # on the gates (extracted core)
+    cell.pins = {"GP": [(shift + 1.0, shift + 1.8, *r) for r in half.rails["GP"]],
+                 "GN": [(-shift - 1.8, -shift - 1.0, *r) for r in half.rails["GP"]]}
     for net in INBIAS_SHARED:
-        cell.pins[net] = [(shift + 1.0, shift + 1.0 + inner, *r) for r in half.rails[net]]
+        cell.pins[net] = [(-1.6, 1.6, *r) for r in half.rails[net]]
     return cell
 
 
