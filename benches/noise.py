@@ -69,6 +69,7 @@ GM1_DEVICES = {
     **{f"xc{k}": "base" for k in range(1, 5)}, **{f"xd{k}": "base" for k in range(1, 5)},
     "xmb3": "base", "xmb4": "base", "xrb3": "base", "xrb5": "base", "xmb5": "base", "xmb6": "base",
     "xmb7": "base", "xmb8": "base", **{f"xmf{k}": "base" for k in range(1, 10)},
+    **{f"xrf{k}": "base" for k in range(1, 5)},
     "xmsc": "base", "xrsc": "base", "xmscpd": "base",
     "xip0": "base", "xin0": "base", "xmb2pd": "base", "xmb10pd": "base", "xmspd": "base",
     "xmb4pd": "base", "xmf7pd": "base",

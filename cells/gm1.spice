@@ -106,16 +106,22 @@ XMB7 VREF1 VREF1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd
 XMB8 VREF1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * O1P and O1N each against VREF1; lvt in weak inversion so the tails keep their Vds at ff_hot, where
 * O1P/O1N sit near 0.6 V (nfet_01v8 W=2 L=1 left them in triode at every corner)
-XMF1 PCM O1P CF1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMF2 PCX VREF1 CF1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMF3 PCM O1N CF2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMF4 PCX VREF1 CF2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMF1 PCM O1P CD1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMF2 PCX VREF1 CD2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMF3 PCM O1N CD3 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMF4 PCX VREF1 CD4 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* about 180 kOhm in each source: gm R near 2.7 cuts the CM loop's gain about 3.7 times, for the
+* extracted core's wiring at O1P/O1N, PCM and NCM (38.5 deg at tt without it)
+XRF1 CD1 CF1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRF2 CD2 CF1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRF3 CD3 CF2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XRF4 CD4 CF2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XMF5 CF1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF6 CF2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PCM carries the O1 side's 0.5 uA at balance, copied 1.5 times into NCM: a rising output CM sinks more
 * at FP/FN. PCX takes the VREF1 side, so both halves of each pair see the same Vds (into VDD they held
-* O1P/O1N about 20 mV above VREF1). The loop crosses near 270 kHz with 55 deg at tt; a cross-coupled
-* boost on PCM/PCX, which halved the offset to VREF1, left about 30 deg
+* O1P/O1N about 20 mV above VREF1). A cross-coupled boost on PCM/PCX, which halved the offset to
+* VREF1, left about 30 deg
 XMF7 PCM PCM VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMF7PD PCM PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF9 PCX PCX VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16

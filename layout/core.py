@@ -797,10 +797,10 @@ GM1 = [
         ("n", "VCP", "NBIAS", "VSS", "VSS", 1, 4),              # XMB6
         ("n", "VREF1", "VREF1", "VSS", "VSS", 1, 1),            # XMB7
         ("p", "VREF1", "PB", "VDD", "VDD", 8, 2, 2),            # XMB8
-        ("n", "PCM", "O1P", "CF1", "VSS", 8, 2, 2, "lvt"),      # XMF1
-        ("n", "PCX", "VREF1", "CF1", "VSS", 8, 2, 2, "lvt"),    # XMF2
-        ("n", "PCM", "O1N", "CF2", "VSS", 8, 2, 2, "lvt"),      # XMF3
-        ("n", "PCX", "VREF1", "CF2", "VSS", 8, 2, 2, "lvt"),    # XMF4
+        ("n", "PCM", "O1P", "CD1", "VSS", 8, 2, 2, "lvt"),      # XMF1
+        ("n", "PCX", "VREF1", "CD2", "VSS", 8, 2, 2, "lvt"),    # XMF2
+        ("n", "PCM", "O1N", "CD3", "VSS", 8, 2, 2, "lvt"),      # XMF3
+        ("n", "PCX", "VREF1", "CD4", "VSS", 8, 2, 2, "lvt"),    # XMF4
         ("n", "CF1", "NBIAS", "VSS", "VSS", 1, 4),              # XMF5
         ("n", "CF2", "NBIAS", "VSS", "VSS", 1, 4),              # XMF6
         ("p", "PCM", "PCM", "VDD", "VDD", 8, 2, 2),             # XMF7
@@ -818,7 +818,9 @@ GM1_RESISTORS = [
      ("VDD", "TR1", 1.41, 216), ("TR1", "TR2", 1.41, 216), ("TR2", "TR3", 1.41, 216),
      ("TR3", "TR0", 1.41, 216),                                                    # XRT1-4
      ("VDD", "TP", 1.41, 216), ("VDD", "TN", 1.41, 216),                           # XRU1, XRU2
-     ("VCNR", "VSS", 0.35, 370), ("VDD", "VCPR", 0.35, 950)],                      # XRB3, XRB5
+     ("VCNR", "VSS", 0.35, 370), ("VDD", "VCPR", 0.35, 950),                       # XRB3, XRB5
+     ("CD1", "CF1", 0.35, 200), ("CD2", "CF1", 0.35, 200),                         # XRF1, XRF2
+     ("CD3", "CF2", 0.35, 200), ("CD4", "CF2", 0.35, 200)],                        # XRF3, XRF4
 ]
 # Each side's sensitive nets have quiet neighbours, mirrored; the gates sit at the top of their
 # band, next to the pair, so that no clock line runs beside them.

@@ -175,5 +175,15 @@ Not found: the cause of the DC and offset shift. GP couples 3.3 fF to P2B and GN
 chain run with the GP side set to 0.52 fF read gate_dc 0.80 mV and out_dc +40.7 mV, so that
 coupling is not the cause.
 
-Fix: not made here. It belongs to the layout: give GP and GN the same neighbours (or a shield), and
-shorten O1P and O1N in the folded Gm1.
+Fixes, after the folded Gm1 of entries 15-16 (which alone brought noise back to 0.81 uVrms at tt):
+- Gate DC. The gate bias's GP drop ran beside the RST drop, so GP took 9.8 fF from RST against GN's
+  3.0 fF, and RST's fall left 0.75 mV on the gates. The core now drops GP and GN at the gate bias's
+  outer ends and its shared nets at the axis (2.9 against 3.0 fF): gate_dc 0.001 mV at tt
+  (`signoff sim signoff/commuta.toml chain --corner tt --at voff=0.05 --at sig_deg=0`, commit b3332f9,
+  extracted core). The quiet offset (844 uV) and ripple (3.3 mV at tt, no mismatch) did not move with
+  it; OUT's chopper-edge glitch rose from 164 to 275 mV with the extraction, and its 10 kHz content is
+  most of that ripple.
+- CMFB1. With the folded Gm1 the margin was 45.1 deg at tt and 43.0 deg at ff_hot (the wiring adds
+  230-360 fF at PCM and NCM, 640 fF at FP/FN). About 180 kOhm of poly in each CMFB1 pair source cuts
+  the loop's gain about 3.7 times: 61.5 / 77.6 / 62.4 deg at tt / ss_cold / ff_hot (`signoff sim
+  signoff/commuta.toml loop --corner tt,ff_hot,ss_cold`, extracted core).
