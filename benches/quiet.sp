@@ -17,20 +17,20 @@ tran 0.5u 3.1m 0 0.5u
 * the integral on the simulator's own time points keeps every charge packet on the uniform grid
 let vo_i = integ(v(outp) - v(outn))
 * wake-up timing (meas.wake): the sequencer's outputs, OUT, the levels that RST holds nodes on (r_)
-* and every diode-connected bias node (b_)
+* and every diode-connected bias node (b_); Gm1's nodes by their names in the core's flat extraction
 let rst = v(rst)
 let fast = v(fast)
 let b_nbias = v(xdut.nbias)
 let b_pbias = v(xdut.pbias)
 let r_vcmi = v(xdut.vcmi)
 let b_vcmo = v(xdut.vcmo)
-let b_gm1_pb = v(xdut.xcore.xgm1.pb)
-let b_gm1_pt = v(xdut.xcore.xgm1.pt)
-let b_gm1_ns = v(xdut.xcore.xgm1.ns)
-let b_gm1_ncm = v(xdut.xcore.xgm1.ncm)
-let b_gm1_vcp = v(xdut.xcore.xgm1.vcp)
-let b_gm1_vcn = v(xdut.xcore.xgm1.vcn)
-let b_gm1_vref1 = v(xdut.xcore.xgm1.vref1)
+let b_gm1_pb = v(xdut.xcore.xgm1_pb)
+let b_gm1_pt = v(xdut.xcore.xgm1_pt)
+let b_gm1_ns = v(xdut.xcore.xgm1_ns)
+let b_gm1_ncm = v(xdut.xcore.xgm1_ncm)
+let b_gm1_vcp = v(xdut.xcore.xgm1_vcp)
+let b_gm1_vcn = v(xdut.xcore.xgm1_vcn)
+let b_gm1_vref1 = v(xdut.xcore.xgm1_vref1)
 let b_gm2_vcm2 = v(xdut.xgm2.vcm2)
 let b_rrl_na = v(xdut.xrrl.na)
 let b_rrl_nw = v(xdut.xrrl.nw)

@@ -2,8 +2,10 @@
 
 Chopper-stabilised, capacitively coupled instrumentation amplifier with a ripple-reduction loop and a
 DC servo loop, on SKY130, for burst-mode biopotential sensing. Every figure on this page comes from
-the **schematic** (transistor-level, junction areas and estimated wire loads; no layout exists yet),
-simulated by ngspice under `signoff`; the run that made each is named with it. Noise figures are
+the **schematic** of the first circuit (transistor-level, junction areas and estimated wire loads),
+simulated by ngspice under `signoff`; the run that made each is named with it. The core has since
+been drawn and the whole-circuit benches now simulate its extraction; the README's table of results
+gives those figures, and this page is to be redone from them. Noise figures are
 estimates from .noise, folded over the chopper harmonics (ngspice has no periodic noise analysis).
 
 ## Interface
