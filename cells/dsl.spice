@@ -1,33 +1,8 @@
-* dsl: DC servo loop integrator with a unity-gain buffer on each side.
-*   d(VDP-VDN)/dt = -(gm/C)(OUTP-OUTN), C = 135 pF a side (MOS), gm/C = 0.31 /s slow, about 500 /s FAST.
-*   Integrating nodes XP/XN (the buffers' inputs); VDP/VDN are the buffered copies.
-*
-* Integrator: nfet input pair (MA on OUTP, MB on OUTN) in weak inversion, pfet diode loads of 20 units.
-* Each of XP/XN gets a sourcing copy and a sinking copy of opposite branches, 1 unit each (1/20):
-*   XP: source copy of I(MB), sink copy of I(MA)   -> falls when OUTP > OUTN (the inverting sign)
-*   XN: source copy of I(MA), sink copy of I(MB)
-* The copies do not feed XP/XN directly: each enters the source of a cascode splitter of 40 equal units,
-* one unit to the integrating node, 39 to a rail (dump). So in slow mode XP/XN get 1/40 of the copy.
-* FAST (high): the tail grows from 1 to 40 units and the 39 dump units are turned off (their gates go to the
-* rail), so the one unit passes the whole copy: 40 x 40 = 1600 times the slow gm, and nothing switches
-* on XP/XN itself.  gm per the transfer above = gm(MA) * (1/20) * (1/40 slow or 1 FAST).
-* Tail unit about 1 nA (42 nA into 40 units): slow gm/C = 0.35 /s, FAST 550 /s at tt (dsl_tb, schematic).
-* FAST slew of the main pair is limited to its copy current (about 0.05 V/ms); a FAST-only booster with a
-* dead zone of about 80 mV at OUT adds up to 50 nA a side beyond it (see the booster below).
-* Common mode of XP/XN: an nfet four-input pair compares (VDP+VDN)/2 with a local VDD/2 and adds equal
-* currents to both sourcing (I_L) and both sinking (I_R) splitter inputs, so it is divided alike.
-* RST: one transmission gate between XP and XN (its junctions sit on both nodes alike; its channel
-* charge splits evenly), the CM loop holds the common mode.
-* Leakage (design-review R7): XP and XN carry the same devices: one pfet and one nfet splitter unit, the
-* MOS capacitors, a buffer input gate and one side of the RST gate each.
-* Buffers: 5-transistor followers with large input devices (their flicker noise reaches the input through
-* Chp/Cin unshaped, design-review R11), tail 2 uA (R22); see the BUFFERS section.
-* PD high: NBIAS is cut from every gate here and the gates go to the rails; outputs float.
-* Every MOSFET carries ad/as = 0.29*W um^2, pd/ps = 2*(W+0.29) um per finger (times m for m>1).
+* dsl: DC servo loop, integrator of OUT with a buffer on each side
 
 .subckt dsl OUTP OUTN VDP VDN FAST RST NBIAS PD VDD VSS
 
-* ---- logic complements (minimum inverters) ----
+* LOGIC COMPLEMENTS
 XIF1 fastb FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIF2 fastb FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIR1 rstb RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -35,44 +10,91 @@ XIR2 rstb RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XIP1 pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIP2 pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- NBIAS gate switch: gn = NBIAS when awake, VSS in power-down ----
+* DELAYED FAST AND RST
+* Starved inverters into MOS caps, about 20 ns. The FAST branches are disconnected from XP/XN before
+* their tails turn off, and the tie switches close only after the series switches have opened.
+XDF1 fd1 fastb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDF2 fd1 fastb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDF3 VSS fd1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDF4 fdb fd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDF5 fdb fd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDF6 fd fdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDF7 fd fdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDR1 rd1 rstb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDR2 rd1 rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDR3 VSS rd1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDR4 rdb rd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDR5 rdb rd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDR6 rd rdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDR7 rd rdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* fon = FAST and fd (switches to XP/XN), fonb its complement
+XFA1 fonb FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFA2 fonb fd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFA3 fonb FAST fa3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFA4 fa3 fd VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFA5 fon fonb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFA6 fon fonb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ftie = neither FAST nor fd (tie switches), ftieb its complement
+XFN1 ftie FAST fn1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XFN2 fn1 fd VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XFN3 ftie FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFN4 ftie fd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFN5 ftieb ftie VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFN6 ftieb ftie VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ron = RST and rd, ronb; rtie = neither RST nor rd, rtieb
+XRA1 ronb RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRA2 ronb rd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRA3 ronb RST ra3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRA4 ra3 rd VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRA5 ron ronb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRA6 ron ronb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN1 rtie RST rn1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRN2 rn1 rd VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRN3 rtie RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN4 rtie rd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN5 rtieb rtie VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRN6 rtieb rtie VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* NBIAS GATE SWITCH
+* gn = NBIAS awake, VSS in power-down
 XGN1 NBIAS pdb gn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGN2 NBIAS PD gn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGN3 gn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- integrator reference: NBIAS (W=2 L=4 -> 1 uA) scaled by W/L 1/24 (W=0.42 L=20, the longest bin) -> about 42 nA (W=0.5 gave
-*      gm/C = 0.39 /s slow and 600 /s FAST at tt: 24 % high) ----
-* (four L=5 in series: at ss and -40 C the models' 8-20 um bin stopped the transient)
+* REFERENCE
+* NBIAS (W=2 L=4 at 1 uA) scaled to about 50 nA: four W=0.42 L=5 in series (an nfet in the 8-20 um
+* bin stopped the transient at ss_cold)
 XMNBA vbp gn nb1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNBB nb1 gn nb2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNBC nb2 gn nb3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNBD nb3 gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pfet diode of 40 units W=1 L=4: 1.25 nA a unit
+* pfet and nfet diodes of 40 units W=1 L=4: 1.25 nA a unit
 XPREF vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the same 50 nA into an nfet diode of 40 units: vbn, 1.25 nA a unit
 XPRN vbn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNREF vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* power-down: vbp to VDD, vbn to VSS, every copy off
 XPDU vbp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDD vbn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* splitter biases: 50 nA into long diodes (units' gates vcnu/vcpu, splitter inputs about 0.3 V from
+* their rail) and through 2 MOhm of poly, so the cascodes' gates vcn/vcp sit 0.1 V further in. The
+* units then stay saturated at a few pA: with both on one gate the cascodes' lower Vt (W=10 L=1
+* against W=0.42 L=8) left the units 24-37 mV of drain voltage.
+XPVC vcn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRVN vcn vcnu VSS sky130_fd_pr__res_high_po w=0.35 l=2150
+XNVC vcnu vcnu VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNVC2 vcp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRVP vcpu vcp VSS sky130_fd_pr__res_high_po w=0.35 l=2150
+XPVCP vcpu vcpu VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* ---- FAST gate switch: gf = vbn in FAST, VSS otherwise (the 39 extra tail units) ----
-XGF1 vbn FAST gf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGF2 vbn fastb gf VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGF3 gf fastb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ---- integrator pair: nfet (OUT's CM at VDD/2 leaves the tail 0.3 V at ss_cold; a pfet pair would need
-*      1.65 V there), tail 1 unit (slow) + 39 units (FAST) ----
+* SLOW INTEGRATOR (always on)
+* gm = gm(pair) / 20 (copies) / 32 (splitters): 1/40 gave f_HP = 0.40 Hz at tt
 XMT1 tl vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2 tl gf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=39 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pair W=10 L=4: weak inversion at 0.6-25 nA a side, 40 um^2 against offset
+* weak inversion at 0.6 nA a side
 XMA da OUTP tl VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMB db OUTN tl VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* pfet diode loads, 20 units W=1 L=4
 XPAD da da VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPBD db db VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1-unit copies (1/20). XP: sources I(MB) (XPB1), sinks I(MA) (XPA2 -> XNAD -> XNA1).
-*                       XN: sources I(MA) (XPA1), sinks I(MB) (XPB2 -> XNBD -> XNB1).
+* XP sources I(MB) and sinks I(MA), XN the opposite: XP falls when OUTP > OUTN
 XPB1 spp db VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA2 na da VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNAD na na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,24 +103,45 @@ XPA1 spn da VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 XPB2 nb db VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNBD nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNB1 snn nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* splitters: 1 unit to the integrating node (through a cascode), 31 to a rail
+XKPXP kpp vcpu spp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKPDP VSS vcpu spp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKNXP knp vcnu snp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKNDP VDD vcnu snp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKPXN kpn vcpu spn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKPDN VSS vcpu spn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKNXN knn vcnu snn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKNDN VDD vcnu snn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- common-mode loop: nfet four-input pair, tail 1 unit (slow) + 39 (FAST) ----
-*      I_L (gates VDP, VDN) rises with the outputs' CM: its copy is sunk from both nfet splitter inputs;
-*      I_R (gates on the local VDD/2, vcml) falls then: its copy is sourced into both pfet splitter inputs.
-XMCT1 tc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCT2 tc gf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=799 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC1 nl VDP tc VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC2 nl VDN tc VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC3 nr vcml tc VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC4 nr vcml tc VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* VDD/2 for the CM loop: two equal long pfet diodes, bulks on their sources, a few nA; PD opens it.
-* (OUT's own common mode served first, but during RST and wake-up OUT swings to the rails and one
-* of the two sensing devices turned off: the outputs' CM went to 1.38 V and drifted for milliseconds.)
+* cascodes of the units that feed XP/XN. Without them the units' drain dependence unbalanced XP and
+* XN by 0.35 pA at 0.5 V differential (2.6 uV/ms at ff_hot); L=0.15 cascodes leak more than the
+* unit's pA and collapse onto XP.
+XKPCP XP vcp kpp VDD sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XKNCP XP vcn knp VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XKPCN XN vcp kpn VDD sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XKNCN XN vcn knn VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* COMMON-MODE SENSE
+* Resistive average of VDP and VDN (a weak-inversion pair with one gate on each output follows the
+* higher one). 10 MOhm a side loads the buffers with 25 nA at 0.5 V differential: the follower's error
+* from that current moves with its tail current, so the tail's flicker noise reaches VDP-VDN in
+* proportion to it (5 MOhm gave 0.36 uVrms from the tail at ff_hot).
+XRCP VDP vcmd VSS sky130_fd_pr__res_high_po w=0.35 l=10800
+XRCN VDN vcmd VSS sky130_fd_pr__res_high_po w=0.35 l=10800
+* local VDD/2: two equal long pfet diodes, a few nA, opened in power-down
 XMV0 vt gn_pu VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMV1 vcml vcml vt vt sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV2 VSS VSS vcml vcml sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV3 gn_pu pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMV4 gn_pu pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SLOW COMMON-MODE LOOP
+* I_L (gate on the outputs' average) is sunk from both nfet splitter inputs, I_R (gate on VDD/2) is
+* sourced into both pfet splitter inputs, so the correction is divided like the signal
+* 4 units: the junction leakage of XP/XN at ff_hot (pA, common mode) exceeds what 1 unit corrects
+XMCT1 tc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC1 nl vcmd tc VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC3 nr vcml tc VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPLD nl nl VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPRD nr nr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPR1 spp nr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -108,44 +151,144 @@ XNCMD ncm ncm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 XNL1 snp ncm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNL2 snn ncm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- cascode biases: 5 nA (4 units) into small diodes (W=0.5 L=10) so the splitter inputs sit about
-*      0.35 V from their rail in slow mode and stay near 0.2 V when the one unit carries the FAST current ----
-XPVC vcn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNVC vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNVC2 vcp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPVCP vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* FAST INTEGRATOR (on only while fd is high)
+* A pair of its own drives fxp/fxn, which reach XP/XN only through the T-switches, so switching it
+* off leaves the slow path and the integrating nodes untouched. gm = gm(64-unit tail) / 20: 40 units
+* gave gm/C = 333 /s at tt against about 500.
+* The FAST pair sees OUT through 10 MOhm into 5 pF (50 us): OUT glitches by 130 mV at every chopper
+* edge, and unfiltered the pair's branches were mid-transient when FAST fell on a clock edge (XP-XN
+* froze 3.4 mV off, 34 mV at OUT). The FAST crossover (about 6000 rad/s) stays a third of the pole.
+XROFP OUTP ofp VSS sky130_fd_pr__res_high_po w=0.35 l=10800
+XROFN OUTN ofn VSS sky130_fd_pr__res_high_po w=0.35 l=10800
+XCOFP VSS ofp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCOFN VSS ofn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* gf = vbn while fd, VSS otherwise
+XGF1 vbn fd gf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGF2 vbn fdb gf VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGF3 gf fdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFT tf gf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFA fa ofp tf VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMFB fb ofn tf VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPFAD fa fa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFBD fb fb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFB1 fpu fb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFA2 nfa fa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNFAD nfa nfa VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNFA1 fpd nfa VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFA1 fnu fa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFB2 nfb fb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNFBD nfb nfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNFB1 fnd nfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- dump-gate switches: gcn = vcn slow / VSS FAST; gcp = vcp slow / VDD FAST ----
-XGC1 vcn fastb gcn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGC2 vcn FAST gcn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGC3 gcn FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGC4 vcp fastb gcp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGC5 vcp FAST gcp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGC6 gcp fastb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* FAST COMMON-MODE LOOP
+* 0.5 uA tail, copies 1/10 (25 nA a node). Every mirror is built of equal W=1 L=4 units (the kit's
+* narrow-width shift made a W=1 copy of a W=10 diode carry 1.45 times its share): with unequal
+* devices the sourced and sunk copies differed by 10-14 nA, the loop held the CM 12-15 mV high, and
+* the CM then crept back for milliseconds in slow mode (a CM drift turns differential through the
+* capacitors' C(V)).
+XMFCT tfc gn tfs VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFCS tfs fd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFC1 fl vcmd tfc VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFC3 fr vcml tfc VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPFLD fl fl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFRD fr fr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFR1 fpu fr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFR2 fnu fr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFL1 nfl fl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNFLD nfl nfl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNFL1 fpd nfl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNFL2 fnd nfl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- splitters: 1 unit (W=4 L=1) to the integrating node, 39 units to the rail ----
-XKPXP XP vcp spp VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKPDP VSS gcp spp VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=39 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKNXP XP vcn snp VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKNDP VDD gcn snp VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=39 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKPXN XN vcp spn VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKPDN VSS gcp spn VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=39 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKNXN XN vcn snn VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKNDN VDD gcn snn VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=39 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* FAST SLEW BOOSTER
+* A degenerated pair with a dead zone. Each branch carries Ib + vd/Rb (Ib = 200 nA, Rb = 12 MOhm between
+* the sources); each copy loses Ib + 15 nA to a sink, so only vd/Rb - 15 nA beyond |vd| = 0.18 V reaches
+* fxp/fxn, up to 125 nA at vd = 1.8 V (0.9 V/ms a side). Its slope is bounded (83 nS a node, 2.3 times
+* the FAST pair's), so the FAST loop stays linear past the dead zone. An undegenerated booster (slope
+* some uS) behind the 50 us filter made the FAST loop a relay with delay: OUT swung +-1.7 V at 8 kHz
+* for the whole FAST phase and pumped the integrators' common mode down (failure 13).
+* gfb = gn while fd, VSS otherwise
+XGB1 gn fd gfb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGB2 gn fdb gfb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGB3 gfb fdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* its own 10 us input filter (7 MOhm, 1.4 pF): the edge glitches stay inside the dead zone
+XROBP OUTP obp VSS sky130_fd_pr__res_high_po w=0.35 l=7560
+XROBN OUTN obn VSS sky130_fd_pr__res_high_po w=0.35 l=7560
+XCOBP VSS obp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCOBN VSS obn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* tails W=1 L=10 on NBIAS (W=2 L=4 at 1 uA): 200 nA each
+XQTA tqa gfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQTB tqb gfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQA qa obp tqa VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQB qb obn tqb VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRQ1 tqa tqm VSS sky130_fd_pr__res_high_po w=0.35 l=6480
+XRQ2 tqm tqb VSS sky130_fd_pr__res_high_po w=0.35 l=6480
+XQAD qa qa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQBD qb qb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQAC ra qa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQBC rb qb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dead-zone sinks: a copy of the tail plus 12 units of vbn (15 nA)
+XQAZ ra gfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQBZ rb gfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQAY ra gf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQBY rb gf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQAE ra ra VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQBE rb rb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQAS fpd ra VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQBS fnd rb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQAM ua ra VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQBM ub rb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQAU ua ua VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQBU ub ub VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQAO fnu ua VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQBO fpu ub VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- integrating capacitors, about 135 pF a side: nfet_01v8_lvt (S/D/B on VSS, W=20 L=8, 48 x 160 um^2; L=20 sat in the models' 8-20 um bin, which stopped
-*      the transient at ss and -40 C)
-*      in parallel with pfet_01v8_lvt (S/D/B on VDD, W=20 L=8 (its longest bin), 48 x 160 um^2). Low-Vt so
-*      that both are inverted at mid-rail and one of them over the whole CM +- 0.3 V range at 1.62 V, -40 C
-*      (pfet_01v8 needs 1.0 V of Vsg there). Gate current is off in these models (igcmod=0). ----
-XCNP VSS XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCPP VDD XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCNN VSS XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCPN VDD XN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 m=48 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* FAST OUTPUT CASCODES
+* Every FAST source and sink reaches fxp/fxn through a cascode. Without them the 0.5 V between the
+* outputs unbalanced the copies by 30 nA and XP-XN relaxed at 0.24 V/ms in FAST.
+XCFPP fxp vcp fpu VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCFPN fxp vcn fpd VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCFNP fxn vcp fnu VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCFNN fxn vcn fnd VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* ---- RST: one transmission gate XP-XN (nfet 0.42/0.5, pfet 0.42/0.5), even channel charge ----
-XRN XP RST XN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRP XP rstb XN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* T-SWITCHES OF THE FAST BRANCHES
+* fxp - XP, and fxp tied to VDP (the buffered copy of XP) while slow: the switch on XP then holds only
+* the buffer's offset and leaks nothing differential, and the idle FAST branches leak into VDP. The
+* pfets on XP/XN are low-Vt, which have no GIDL in these models (a pfet_01v8 gave 2 fA at ff_hot).
+XSP2N fxp fon XP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP2P fxp fonb XP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP3N fxp ftie VDP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP3P fxp ftieb VDP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN2N fxn fon XN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN2P fxn fonb XN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN3N fxn ftie VDN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN3P fxn ftieb VDN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* RST: T-SWITCH XP - rp - rn - XN
+* nfets W=2: three in series hold XP-XN within about 12 mV against the booster during RST. The pfets
+* on XP/XN are low-Vt W=0.42 (a pfet_01v8 W=2 there gave 3.7 fA of GIDL at ff_hot on the lower node).
+XRS1N XP ron rp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRS1P XP ronb rp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRS2N rp ron rn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRS2P rp ronb rn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRS3N rn ron XN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRS3P rn ronb XN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRTPN rp rtie VDP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRTPP rp rtieb VDP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRTNN rn rtie VDN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRTNP rn rtieb VDN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* INTEGRATING CAPACITORS
+* About 135 pF a side, W=20 L=8 units, 32 x 160 um^2 of each kind: nfet_01v8_lvt in inversion (S/D/B
+* on VSS), pfet_01v8_lvt in inversion (S/D/B on VDD) and pfet_01v8 in accumulation (S/D/B on VSS). The
+* inversion pair alone fell 13 % from 0.65 to 1.15 V at tt (near the pfet's threshold) while the
+* accumulation pfet rises 7 %; XP and XN sit 0.5 V apart, so the mix keeps a common-mode current from
+* turning differential. L=8 keeps the nfet out of the 8-20 um bin. Gate current is off in these models.
+XCNP VSS XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 m=32 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCPP VDD XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 m=32 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCAP VSS XP VSS VSS sky130_fd_pr__pfet_01v8 w=20 l=8 m=32 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCNN VSS XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 m=32 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCPN VDD XN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 m=32 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCAN VSS XN VSS VSS sky130_fd_pr__pfet_01v8 w=20 l=8 m=32 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * BUFFERS
 * 5-transistor followers, tail 2 uA from NBIAS. The pair's flicker noise reaches the input through
@@ -173,40 +316,5 @@ XB2N VDN VDN tbn VSS sky130_fd_pr__nfet_01v8_lvt w=800 l=4 nf=40 ad=232 as=232 p
 XBMN bmn bmn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XBON VDN bmn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCBN VDN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-
-
-* ---- FAST slew booster with a dead zone (FAST only): a second nfet pair (W=4 L=1, weak inversion)
-*      with a 0.5 uA tail; each branch current is copied 1:1 and 0.9 of the tail is taken off it
-*      (W=1.8 against the tail's W=2, both L=8 on NBIAS). Only the excess, once one branch carries more
-*      than 0.9 of the tail (|OUTP-OUTN| beyond about 80 mV), flows into an nfet diode and is mirrored
-*      onto the integrating nodes: up to 50 nA, 0.37 V/ms on 135 pF. Inside the dead zone the booster
-*      adds no gain, so the servo's small-signal corner stays the one of the main pair.
-*      Signs as the main pair: OUTP > OUTN sinks from XP and sources into XN.
-XQT tq gn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQTS tq2 FAST tq VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQA qa OUTP tq2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQB qb OUTN tq2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQAD qa qa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQBD qb qb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQAC ra qa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQBC rb qb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQAZ ra gn VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=8 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XQBZ rb gn VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=8 ad=0.522 as=0.522 pd=4.18 ps=4.18
-* the excess: nfet diodes (conduct only when the copy beats the dead-zone sink)
-XQAE ra ra VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQBE rb rb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sinks: excess of A from XP, excess of B from XN
-XQAS XP ra VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQBS XN rb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sources: excess of A into XN, excess of B into XP (through pfet mirrors)
-XQAM ua ra VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQBM ub rb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQAU ua ua VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQBU ub ub VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQAO XN ua VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQBO XP ub VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* slow mode: the source mirrors' gates held at VDD, so the low-Vt outputs leak nothing into XP/XN
-XQAP ua FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XQBP ub FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends dsl

@@ -113,11 +113,22 @@ Seen: `signoff sim signoff/commuta.toml chain --corner C --at voff=0.05 --at sig
 commit 8d6f945 with the redesigned DSL (commit f3e6173): out_dc -349 mV at tt and +56 mV at ff_hot
 with the first-cut RRL; +353 mV at tt and -440 mV at ff_hot with the new RRL; with a common-mode preset
 of the integrators during RST added, -465 mV at tt and -1066 mV at ff_hot. Its block benches had met
-drift, mode step, noise and slew. Cause: not found in the time available; the FAST path, which sees
-OUT through a 10 MOhm / 5 pF filter and a dead-zone booster, did not bring the servo to the offset
-before FAST fell in the whole circuit. Fix: the shipped DSL keeps the first cut's integrator with the
-redesign's large buffers (out_dc -19 mV at tt, +59 mV at ff_hot with the new RRL); the redesign's
-integrator stays in the history, and the rows it met (noise at ff_hot, drift, mode step) are pending.
+drift, mode step, noise and slew. The shipped DSL then went back to the first cut's integrator.
+
+Cause (found later, chain at tt, +50 mV, on commit 4245056 with the redesign's cell and the DSL's
+nodes written out): the FAST loop oscillated. The slew booster (a plain pair, a slope of some uS
+beyond its dead zone) saw OUT through the 10 MOhm / 5 pF filter, a 55 us lag, so with the booster
+the loop was a relay with delay. Through the whole FAST phase OUT swung +-1.7 V at about 8 kHz and
+XP-XN between -0.34 and -0.74 V. At each swing the booster sank more from one node than it sourced
+into the other, so the integrators' common mode fell from 0.87 V to 0.41 V, beyond what the 25 nA
+FAST CM loop could hold. When FAST fell, XP sat at 0.155 V, below the buffer's input range (VDP stayed
+at 0.19 V). The buffer was clipped, the slow loop could not move VDP, and OUT kept +353 mV.
+
+Fix: the booster is degenerated (12 MOhm between its sources, 200 nA tails) with a 15 nA dead zone
+and its own 10 us filter. Its slope is bounded at 83 nS a node, 2.3 times the FAST pair's, and it
+gives up to 125 nA a node (0.9 V/ms a side). The FAST loop then leaves the rail and settles with a
+0.8 % undershoot, the common mode stays at 0.8995 V, and out_dc is the tone term of design-review R3
+(chain at tt, +50 mV: -40.9 mV; ff_hot: -44.9 mV). The cell ships as the redesign with this booster.
 
 ## 14. RRL redesign, block benches (rrl_dc_*, rrl_loop_*)
 - Integrator gain 124 with a plain nfet pair (weak-inversion gm/gds 150-240 at any length): self-cascoded pair and mirror, gain about 3000.
