@@ -200,37 +200,49 @@ XNFL1 fpd nfl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 XNFL2 fnd nfl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FAST SLEW BOOSTER
-* A degenerated pair with a dead zone. Each branch carries Ib + vd/Rb (Ib = 200 nA, Rb = 12 MOhm between
-* the sources); each copy loses Ib + 15 nA to a sink, so only vd/Rb - 15 nA beyond |vd| = 0.18 V reaches
-* fxp/fxn, up to 125 nA at vd = 1.8 V (0.9 V/ms a side). Its slope is bounded (83 nS a node, 2.3 times
-* the FAST pair's), so the FAST loop stays linear past the dead zone. An undegenerated booster (slope
-* some uS) behind the 50 us filter made the FAST loop a relay with delay: OUT swung +-1.7 V at 8 kHz
-* for the whole FAST phase and pumped the integrators' common mode down (failure 13).
+* A degenerated pair with a dead zone. Each branch carries Ib + v/Rb (Ib about 250 nA, Rb = 6 MOhm
+* between the sources, v the pair's input, half of OUT's vd); each copy loses a copy of the tail plus
+* 20 nA, so only vd/12 MOhm - 20 nA beyond |vd| = 0.24 V reaches fxp/fxn, up to 113 nA a node at
+* vd = 1.6 V. Its slope is bounded (83 nS a node, 2.3 times the FAST pair's), so the FAST loop stays
+* linear past the dead zone. An undegenerated booster (slope some uS) behind the 50 us filter made the
+* FAST loop a relay with delay: OUT swung +-1.7 V at 8 kHz for the whole FAST phase and pumped the
+* integrators' common mode down (failure 13).
 * gfb = gn while fd, VSS otherwise
 XGB1 gn fd gfb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGB2 gn fdb gfb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGB3 gfb fdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* its own 10 us input filter (7 MOhm, 1.4 pF): the edge glitches stay inside the dead zone
+* input divider to VDD and filter: OUT's 0 to VDD maps to VDD/2 to VDD, so the lower input keeps its
+* tail saturated with OUT railed (with OUT direct, the low side's tail fell into triode at ss_cold and
+* the booster gave a quarter of its slew); 3.5 MOhm into 2.8 pF, 10 us, keeps the edge glitches
+* inside the dead zone
 XROBP OUTP obp VSS sky130_fd_pr__res_high_po w=0.35 l=7560
+XRUBP VDD obp VSS sky130_fd_pr__res_high_po w=0.35 l=7560
 XROBN OUTN obn VSS sky130_fd_pr__res_high_po w=0.35 l=7560
-XCOBP VSS obp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCOBN VSS obn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* tails W=1 L=10 on NBIAS (W=2 L=4 at 1 uA): 200 nA each
-XQTA tqa gfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQTB tqb gfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRUBN VDD obn VSS sky130_fd_pr__res_high_po w=0.35 l=7560
+XCOBP VSS obp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCOBN VSS obn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* tails: two W=1 L=4 in series on NBIAS (W=2 L=4 at 1 uA), about 250 nA; one W=1 L=10 sat in the
+* models' 8-20 um bin
+XQTA1 tqa gfb tqa2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQTA2 tqa2 gfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQTB1 tqb gfb tqb2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQTB2 tqb2 gfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQA qa obp tqa VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQB qb obn tqb VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRQ1 tqa tqm VSS sky130_fd_pr__res_high_po w=0.35 l=6480
-XRQ2 tqm tqb VSS sky130_fd_pr__res_high_po w=0.35 l=6480
-XQAD qa qa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQBD qb qb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQAC ra qa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQBC rb qb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dead-zone sinks: a copy of the tail plus 12 units of vbn (15 nA)
-XQAZ ra gfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQBZ rb gfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQAY ra gf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQBY rb gf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRQ1 tqa tqm VSS sky130_fd_pr__res_high_po w=0.35 l=3240
+XRQ2 tqm tqb VSS sky130_fd_pr__res_high_po w=0.35 l=3240
+* copies 32 um^2 each: their mismatch (about 2 %, 5 nA) must stay inside the 20 nA dead zone
+XQAD qa qa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQBD qb qb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQAC ra qa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQBC rb qb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* dead-zone sinks: a copy of the tail plus 16 units of vbn (20 nA)
+XQAZ1 ra gfb qaz VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQAZ2 qaz gfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQBZ1 rb gfb qbz VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQBZ2 qbz gfb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQAY ra gf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQBY rb gf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQAE ra ra VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQBE rb rb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQAS fpd ra VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

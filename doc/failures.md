@@ -124,11 +124,12 @@ into the other, so the integrators' common mode fell from 0.87 V to 0.41 V, beyo
 FAST CM loop could hold. When FAST fell, XP sat at 0.155 V, below the buffer's input range (VDP stayed
 at 0.19 V). The buffer was clipped, the slow loop could not move VDP, and OUT kept +353 mV.
 
-Fix: the booster is degenerated (12 MOhm between its sources, 200 nA tails) with a 15 nA dead zone
-and its own 10 us filter. Its slope is bounded at 83 nS a node, 2.3 times the FAST pair's, and it
-gives up to 125 nA a node (0.9 V/ms a side). The FAST loop then leaves the rail and settles with a
-0.8 % undershoot, the common mode stays at 0.8995 V, and out_dc is the tone term of design-review R3
-(chain at tt, +50 mV: -40.9 mV; ff_hot: -44.9 mV). The cell ships as the redesign with this booster.
+Fix: the booster is degenerated (6 MOhm between its sources, tails of about 250 nA, its input divided
+toward VDD so that its low side stays saturated with OUT railed) with a 20 nA dead zone and its own
+10 us filter. Its slope is bounded at 83 nS a node, 2.3 times the FAST pair's, and it gives up to
+113 nA a node. The FAST loop then leaves the rail and settles with an undershoot of about 15 mV, the
+common mode stays at VDD/2, and out_dc is the tone term of design-review R3 (chain at +50 mV: -45.2 mV
+at tt, -46.4 mV at ss_cold, -45.4 mV at ff_hot). The cell ships as the redesign with this booster.
 
 ## 14. RRL redesign, block benches (rrl_dc_*, rrl_loop_*)
 - Integrator gain 124 with a plain nfet pair (weak-inversion gm/gds 150-240 at any length): self-cascoded pair and mirror, gain about 3000.

@@ -10,3 +10,7 @@
    the first-cut DSL integrator's splitters and booster outputs dominate (vn_dsl 1.71).
 3. The DSL redesign (commit f3e6173) gave 0.81 / 0.74 / 0.91 uVrms with the other helpers' blocks
    (hand runs), but its whole-circuit settling failed (doc/failures.md 13), so it is not shipped.
+4. The redesign with a degenerated booster (this session, `signoff sim signoff/commuta.toml noise
+   --corner ff_hot -j 1`, commit 4245056 with the new cell): 0.907 uVrms (vn_gm1 0.339, vn_dsl 0.544,
+   vn_src 0.627, vn_rrl 0.118) with the booster fed from OUT directly, and 0.907 (vn_dsl 0.544) with
+   its input divider to VDD, which ships. Met at ff_hot; tt and ss_cold were not rerun on this cell.

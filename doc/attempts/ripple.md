@@ -17,3 +17,11 @@ PWL sources of the same timing (scratch decks, not committed).
    ss_cold, where the DSL slews too slowly and OUT carries up to 0.8 V of DC, compressing the RRL's
    integrator (helper's quiet runs: 7.9-369 mV at ss_cold). Not yet attempted: a sense capacitor
    ahead of CHsns, a faster DSL slew at ss_cold.
+4. DSL redesign with a degenerated booster (this session; `signoff sim signoff/commuta.toml quiet
+   --corner ss_cold --at voff=0.05 --samples 2 -j 1`, schematic with the drawn cells extracted). With
+   the booster fed from OUT directly (commit bbc9761): 172-229 mV, the low side's booster tail in
+   triode with OUT railed, so the DSL had not settled. With the booster's input divided toward VDD:
+   5.65-5.96 mV (vos 886-1058 uV). In these two samples OUT holds +88 and -101 mV through FAST, a
+   mismatch offset of the DSL's FAST path (doc/blocks/dsl.md), which the RRL then carries. Cutting the
+   FAST CM loop's copies to 6 nA gave 5.66-5.92 mV and a creeping common mode at ff_hot; not kept.
+   At tt with the first of these cells: 0.84-1.84 mV.

@@ -1,15 +1,10 @@
 # dsl — DC servo loop integrator and buffers (schematic)
 
-**What is shipped.** `cells/dsl.spice` is the first cut's integrator (current-divided gm-C on 135 pF a
-side, four-input CM pair, FAST by switching tail and dump units, a FAST slew booster) with the large
-buffers described below. The redesign that the rest of this note describes (an always-on slow
+**What is shipped.** `cells/dsl.spice` is the redesign of commit f3e6173 (an always-on slow
 integrator, a separate FAST integrator switched make-before-break, a T-switch reset, a resistive CM
-sense) met its drift, mode-step, noise and slew targets in these block benches, but in the whole
-circuit it left 350-620 mV of DC at OUT after FAST at tt and up to 1.07 V at ff_hot
-(doc/failures.md 13), while the first cut's integrator with the new buffers left 19 mV and 59 mV.
-The redesign is commit f3e6173; the block benches `benches/blocks/dsl_*.sp` were written for it and
-name some of its nodes. What the shipped cell misses (noise at ff_hot, drift, mode step) stands in
-`signoff/pending`.
+sense, large buffers) with a degenerated slew booster. The redesign's first booster made the FAST loop
+oscillate in the whole circuit (doc/failures.md 13). The booster described below keeps its slope
+bounded, and the whole circuit now settles at tt, ss_cold and ff_hot.
 
 `cells/dsl.spice`, `.subckt dsl OUTP OUTN VDP VDN FAST RST NBIAS PD VDD VSS`
 
@@ -64,11 +59,11 @@ a second, faster integrator and a slew booster. RST holds XP = XN. PD turns ever
 - **FAST integrator.** A second nfet pair (64-unit tail, 80 nA) with its own loads and 1/20 copies
   drives fxp/fxn. Every source and sink reaches fxp/fxn through a cascode, and fxp/fxn reach XP/XN
   through one switch each. While slow, fxp/fxn are tied to VDP/VDN.
-- **Input filter of the FAST branches.** The FAST pair and the booster see OUT through 10 MΩ of poly
-  into 5 pF (50 µs). OUT glitches by about 130 mV at every chopper edge. Without the filter the booster
-  rectified the glitches (OUT sat 22 mV off during FAST), and FAST fell on a clock edge while the FAST
-  branches were mid-transient, so XP−XN froze 3.4 mV off (34 mV at OUT, chain at tt, +50 mV). The slow
-  pair sees OUT directly.
+- **Input filter of the FAST branches.** The FAST pair sees OUT through 10 MΩ of poly into 5 pF
+  (50 µs). OUT glitches by about 130 mV at every chopper edge. Without the filter, FAST fell on a clock
+  edge while the FAST branches were mid-transient, so XP−XN froze 3.4 mV off (34 mV at OUT, chain at
+  tt, +50 mV). The FAST crossover (about 6000 rad/s) stays a third of the filter's pole. The slow pair
+  sees OUT directly; the booster has a shorter filter of its own.
 - **Make-before-break.** The slow integrator never switches. When FAST falls, the switches to XP/XN
   open at once, while the FAST tails and the ties follow about 20 ns later (fd, a starved inverter
   into a MOS capacitor). The FAST branches' current transient therefore stays off the integrating
@@ -77,89 +72,134 @@ a second, faster integrator and a slew booster. RST holds XP = XN. PD turns ever
   fxp/fxn. Every mirror of it is built of equal W=1 L=4 units. Unequal devices made the sourced and
   sunk copies differ by 10–14 nA (the kit's narrow-width shift), so the FAST loop held the CM 12–15 mV
   off and the CM then crept back for milliseconds in slow mode.
-- **Slew booster (FAST only).** A second pair with a 2.5 µA tail. Each branch is copied and 0.75 of
-  the tail is taken off it, so only the excess beyond a dead zone reaches fxp/fxn (up to 0.6 µA). Inside
-  the dead zone it adds no gain.
+- **Slew booster (FAST only).** A pair with two tails of about 250 nA (two W=1 L=4 in series each)
+  and 6 MΩ of poly between its sources. Its inputs come from OUT through a divider toward VDD (7 MΩ
+  and 7 MΩ, 2.8 pF), so OUT's 0 to VDD maps to VDD/2 to VDD and the lower side's tail stays saturated
+  with OUT railed. Each branch carries Ib ± vd/12 MΩ (vd at OUT). Each branch is copied, and a copy of
+  the tail plus 20 nA is taken off it, so only the excess beyond |vd| = 0.24 V reaches fxp/fxn (up to
+  113 nA a node at vd = 1.6 V, 0.8 V/ms a side). Its slope is 83 nS a node, 2.3 times the FAST pair's,
+  so the FAST loop stays linear past the dead zone. The filter (10 µs) keeps the edge glitches inside
+  the dead zone. The first booster (a plain pair, some µS of slope) behind the 50 µs filter made the
+  loop a relay with delay, which oscillated at about 8 kHz through the whole FAST phase (doc/failures.md
+  13). With OUT fed directly (commit bbc9761), the low side's tail fell into triode at ss_cold and two
+  mismatch samples had not settled when FAST fell (quiet 172–229 mV).
 - **RST.** XP − rp − rn − XN through three transmission gates (nfets W=2, pfets W=0.42 low-Vt); rp and
   rn are tied to VDP and VDN while RST is low. The gates open before the ties close.
 - **PD.** NBIAS is cut from every gate and the gates go to the rails; the outputs float.
 
 ## Figures (schematic)
 
-Block benches run by hand from benches/blocks (`ngspice -b DECK`), the corner set by the lines marked
-CORNER. The project bench benches/dsl.sp was run through signoff in a private tree:
-`signoff sim signoff/commuta.toml dsl --corner C --schematic -j 2 --out build/dsl_C`.
+The project bench benches/dsl.sp through signoff, on the cell of the commit that brings this note
+(the chopper quad and chopper gate simulated extracted, the DSL and the clock generator schematic):
+`signoff sim signoff/commuta.toml dsl --corner ff_hot -j 1`.
+
+| figure | ff_hot | row |
+|---|---|---|
+| drift of VDP−VDN over 6 ms, slow, ±0.25 V a side (µV) | 0.772 | ≤ 0.5 (missed) |
+| FAST-to-slow step at OUT, 10·Δ(XP−XN) (mV) | 0.078 | ≤ 1 |
+
+The drift figure moves by tenths of a µV with cells that are off in slow mode: 0.727 µV with the
+first booster, 0.417 with the booster of commit bbc9761 (on OUT directly), 0.772 with this cell, 0.775
+with its input divider opened in slow mode and 0.780 with the idle booster's nodes held at the rails.
+We suspect the measurement rather than a leakage: VDP−VDN dips by about 30 mV for about 1 µs at each
+chopper edge, so each 0.1 ms mean carries about 300 µV of dip area, and a 0.1 % change of the dip
+between the start and end windows moves the figure by 0.3 µV. This was not checked.
+
+The block-bench figures below are the redesign's (commit f3e6173, hand runs of benches/blocks with
+the first booster, the chopper quad schematic). The slow path, the buffers and the noise are unchanged
+since. The rows marked (first booster) were not rerun with the degenerated booster.
 
 | figure | bench | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|---|
-| drift of VDP−VDN over 6 ms, slow, ±0.25 V a side (µV) | dsl.sp (signoff) | 0.86 | 6.1 | 0.395 | ≤ 0.5 at ff_hot |
-| FAST-to-slow step at OUT, 10·Δ(XP−XN) (mV) | dsl.sp (signoff) | 0.086 | 0.21 | 0.086 | ≤ 1 |
 | buffer noise at VDP−VDN, 0.5–100 Hz (µVrms) | dsl_noise.sp | 1.08 | 0.93 | 1.22 | ≤ 1.5 at 85 C |
 | the same at tt, 85 C (µVrms) | dsl_noise.sp | 1.22 | | | ≤ 1.5 |
 | slow gm/C (1/s) | dsl_tb.sp run B | 0.324 | 0.329 | 0.341 | 0.314 |
 | f_HP = 10·gm/C/2π (Hz) | dsl_tb.sp run B | 0.52 | 0.52 | 0.54 | 0.5 |
 | FAST gm/C, vd = −10 mV (1/s) | dsl_tb.sp run D | 595 | 599 | 645 | ≈ 500 |
-| FAST slew of VDP / VDN at vd = −1.6 V (V/ms) | dsl_tb.sp run A | 3.1 / 4.4 | 2.8 / 3.3 | 3.5 / 4.9 | ≥ 2 |
-| XP−XN under RST, OUT railed, FAST on (mV) | dsl_tb.sp run A | 7.2 | 12.3 | 5.9 | small |
+| FAST slew of VDP / VDN at vd = −1.6 V (V/ms), first booster | dsl_tb.sp run A | 3.1 / 4.4 | 2.8 / 3.3 | 3.5 / 4.9 | ≥ 2 |
+| XP−XN under RST, OUT railed, FAST on (mV), first booster | dsl_tb.sp run A | 7.2 | 12.3 | 5.9 | small |
 | mean IDD, slow, chopping into the load (µA) | dsl_tb.sp run C | 4.40 | 4.82 | 4.22 | ≈ 5.5 |
-| mean IDD in FAST (µA) | dsl_tb.sp run D | 10.6 | 10.8 | 10.4 | — |
 | VDP−VDN dip at the chopper edges, 0.5 V held (mV) | dsl_tb.sp run C | 27 | 19 | 33 | — |
 | follower error at CM − 0.3 V / CM + 0.3 V (mV) | dsl_buf.sp | 3.6 / −1.0 | 1.9 / −2.9 | 5.3 / 0.5 | follows |
 | buffer overshoot, 10 mV input step (%) | dsl_buf.sp | 7.0 | 7.1 | 6.8 | no ringing |
-| FAST CM loop: undershoot after a 20 nA pulse (%) | dsl_cm.sp | 1.9 | none | 5.4 | no ringing |
+| FAST CM loop: undershoot after a 20 nA pulse (%), 25 nA copies | dsl_cm.sp | 1.9 | none | 5.4 | no ringing |
+
+The FAST slew with the degenerated booster is 0.8 V/ms a side by design (113 nA a node at vd = 1.6 V
+into 135 pF), below the plan's 2 V/ms. In the whole circuit it is enough: OUT leaves the rail at
+0.55 ms (tt), 0.45 ms (ff_hot) and 0.65 ms (ss_cold) and the servo has settled by 0.75–1.0 ms, well
+before FAST falls at 1.625 ms (chain_raw.txt of the chain runs below).
 
 The buffer step at ff 1.62 V 85 C (a crossing) gave 6.7 % overshoot and follows from CM − 0.3 V
 (4.2 mV error). The slow CM loop is a single pole of seconds on the integrating capacitors with the
-fast buffers inside it.
+fast buffers inside it. The slow servo is a single integrator at 0.5 Hz and has no stability question.
 
 The measurement lines of benches/dsl.sp are tested in tests/test_dsl_bench.py on stand-in waveforms
 with a known step and drift (both signs, a run that ends early, a missing node).
 
 The drift bench lowers ngspice's gmin to 1e-15 S. At the default 1e-12 S, gmin across every junction
 of XP/XN alone gave 3 pA of differential current and 148 µV of drift over 6 ms at tt. The
-whole-circuit benches run at the default gmin, so their DSL sees that artefact.
+whole-circuit benches run at the default gmin, so their DSL sees that artefact. A [spice] options
+line with gmin in the configuration was not tried.
 
 ## In the whole circuit (schematic)
 
-`signoff sim signoff/commuta.toml chain --corner C --schematic --at voff=V --at sig_deg=0 -j 2` in a
-private tree with this DSL and the rest of the circuit from the project's HEAD at the time of the run.
+`signoff sim signoff/commuta.toml chain --corner C --at voff=V --at sig_deg=0 -j 1`, on commit
+4245056 with this DSL (the drawn cells extracted, the rest schematic).
 
-| corner, voff | gain (dB) | out_dc (mV) | track_ac (%) | ripple (mV) | gate_spike (mV) | idd (µA) |
+| cell, corner, voff | gain (dB) | out_dc (mV) | track_ac (%) | ripple (mV) | gate_spike (mV) | idd (µA) |
 |---|---|---|---|---|---|---|
-| tt, +50 mV | 40.23 | −51.7 | 2.66 | 3.20 | 8.81 | 33.1 |
-| ss_cold, −50 mV | 40.24 | −50.0 | 1.12 | 0.32 | 6.36 | 31.7 |
-| ss_cold, +50 mV | 40.15 | −49.9 | 2.80 | 0.20 | 8.24 | 31.7 |
-| ff_hot, −50 mV | 40.44 | −1271 | 3.85 | 252 | 96.3 | 33.2 |
-| ff_hot, +50 mV | 40.74 | −1302 | 4.63 | 261 | 95.6 | 33.8 |
+| bbc9761 (booster on OUT), tt, +50 mV | 39.99 | -40.9 | 2.35 | 0.31 | 3.81 | 36.6 |
+| bbc9761 (booster on OUT), tt, −50 mV | 40.20 | -54.4 | 1.65 | 0.42 | 3.84 | 36.6 |
+| bbc9761 (booster on OUT), ss_cold, +50 mV | 39.94 | -45.8 | 2.47 | 0.19 | 3.29 | 37.2 |
+| bbc9761 (booster on OUT), ss_cold, −50 mV | 40.12 | -50.8 | 1.65 | 0.17 | 1.60 | 37.2 |
+| bbc9761 (booster on OUT), ff_hot, +50 mV | 40.01 | -44.9 | 2.91 | 0.19 | 2.80 | 36.7 |
+| bbc9761 (booster on OUT), ff_hot, −50 mV | 40.06 | -49.5 | 2.46 | 0.36 | 1.20 | 36.7 |
+| booster input divided (this cell in FAST), tt, +50 mV | 39.99 | -45.2 | 2.37 | 0.37 | 3.81 | 36.6 |
+| booster input divided (this cell in FAST), ss_cold, +50 mV | 39.94 | -46.4 | 2.19 | 0.20 | 3.17 | 37.2 |
+| booster input divided (this cell in FAST), ff_hot, +50 mV | 40.01 | -45.4 | 2.87 | 0.20 | 2.80 | 36.7 |
 
-At tt and ss_cold the DC left at OUT is the tone that FAST freezes (design-review R3, up to about
-49 mV at this phase). The DSL of the project's HEAD left −33 mV at tt, +50 mV, with a gate spike of
-7.4 mV.
+The FAST loop leaves the rail and settles with an undershoot of about 15 mV (0.8 % of the step) at
+tt and ff_hot. The DC left at OUT is the tone that FAST freezes (design-review R3: the tone's
+44–50 mV at OUT at this phase). The redesign with its first booster left +353 mV at tt, +50 mV
+(failure 13); the first cut's integrator (commit 9988c50) left −19 mV at tt and +59 mV at ff_hot.
 
-At ff_hot the whole circuit fails with every DSL tried. OUT swings rail to rail at 10 kHz through
-FAST (the RRL out of range, gate_dc 1.2–1.3 mV, a fault open before this block changed), and the DSL
-leaves OUT 1.3 V off when FAST falls. The HEAD's DSL left −205 mV (ripple 209 mV, gate spike 29 mV),
-this DSL with the old buffers −1360 mV, and this DSL without the FAST input filter −441 mV, all at
-+50 mV. A run with the DSL's nodes saved (ff_hot, +50 mV) shows the common mode of XP/XN at 1.79 V
-after the reset and still at 0.71 V when FAST falls (VDD/2 is 0.99 V). At 0.6 µA the booster's sink
-sits in triode behind the FAST nfet cascode, so the booster sources more than it sinks, beyond the
-25 nA that the FAST CM loop can correct. In the last FAST period OUT railed positive, the booster
-moved XP−XN by −124 mV, and FAST fell on that state. Taking the booster's outputs past the cascodes
-made the slew symmetric (6.8 and 7.1 V/ms at ff_hot) but railed OUT for the whole window, so that
-change is not kept.
+In the whole circuit the FAST integrator also integrates OUT's 10 kHz ripple and edge glitches, a
+triangle of about ±0.5 mV on XP−XN, and FAST falls on a clock edge at its peak. That leaves about 5 mV
+at OUT (probe of the chain at tt, +50 mV, with the DSL's nodes written), which the dsl bench, with a
+quiet OUT, does not see.
+
+Other benches on this cell:
+
+| bench, command | figure | row |
+|---|---|---|
+| `signoff sim signoff/commuta.toml noise --corner ff_hot -j 1` | 0.907 µVrms (vn_gm1 0.339, vn_dsl 0.544, vn_src 0.627) | ≤ 1.0 µVrms |
+| `signoff sim signoff/commuta.toml quiet --corner ss_cold --at voff=0.05 --samples 2 -j 1` | ripple 5.65–5.96 mV, vos 886–1058 µV | ripple ≤ 5 mV |
+| the same at ss_cold, commit bbc9761's booster on OUT directly | ripple 172–229 mV, vos 4218–5950 µV | |
+| the same at tt, commit bbc9761 | ripple 0.84–1.84 mV, vos 5.0–1315 µV | |
+
+Quiet at tt and ff_hot, and noise at tt and ss_cold, were not run on this cell.
 
 ## What does not work yet
 
-- **Drift at ss_cold and tt.** The rule binds at ff_hot (0.395 µV against 0.5 µV, little margin). At
-  ss_cold the drift is 6.1 µV: 3.3 µV with the clock stopped (the CM still settling after FAST, turned
-  differential by the capacitors' C(V), which differs most at ss_cold) and the rest from the chopper
-  edges coupling back through the buffers' large input devices.
+- **Offset of the FAST path under mismatch.** In quiet with mismatch at ss_cold, OUT sits at +88 mV
+  and −101 mV through FAST (two samples), settles there by 0.9 ms and keeps it when FAST falls. That
+  DC compresses the RRL (ripple 5.7–6.0 mV against 5). Cutting the FAST CM loop's copies from 25 to
+  6 nA did not move it (+88/−101 mV), and at ff_hot the slower CM loop left the common mode to creep
+  after FAST (chain at ff_hot, +50 mV: drift 7.9 mV/ms in the window, track_ac 44 %), so that change
+  is not kept. The likely source is the booster's dead zone: its
+  pfet copies and tail copies mismatch by about 9 nA (1σ, estimated from the kit's σVt) against a
+  20 nA margin, so a booster can stay on at zero input. Not yet tried: larger booster mirrors, or a
+  FAST pair with a wider linear range so that the dead zone can be widened.
+- **Drift at ff_hot.** 0.772 µV against 0.5 µV (above); 0.417 µV with commit bbc9761's booster,
+  which fails under mismatch at ss_cold (quiet 172–229 mV).
+- **Drift at ss_cold and tt.** At ss_cold the
+  redesign drifted 6.1 µV (its note): 3.3 µV with the clock stopped (the CM still settling after FAST,
+  turned differential by the capacitors' C(V)) and the rest from the chopper edges coupling back
+  through the buffers' large input devices. Not rerun on this cell.
 - **Integrator offset.** σVos ≤ 0.3 mV is not met and has not been simulated. The currents of the
   splitter units and copies are pA, and their mismatch (σVt of a W=0.42 L=8 unit ≈ 3 mV, about 9 % of
   current) maps to mV at OUT. Meeting 0.3 mV needs a different integrator (for example a chopped or
   auto-zeroed slow transconductor), not larger devices.
-- **ff_hot wake-up.** The booster's common-mode imbalance and the FAST CM loop's range (above) are
-  open. A larger FAST CM range was not tried: its copies' mismatch lands on fxp/fxn as a differential
-  current (about 26 mV at OUT during FAST with 25 nA copies, at 6 % mismatch).
+- **Slew.** 0.8 V/ms a side against the plan's 2 V/ms (above).
 - **Edge response.** The large buffer inputs slow the output (10 %–90 % rise 0.4–0.7 µs), and the
   VDP−VDN dip at each chopper edge is 19–33 mV.
