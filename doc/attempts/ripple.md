@@ -25,3 +25,4 @@ PWL sources of the same timing (scratch decks, not committed).
    mismatch offset of the DSL's FAST path (doc/blocks/dsl.md), which the RRL then carries. Cutting the
    FAST CM loop's copies to 6 nA gave 5.66-5.92 mV and a creeping common mode at ff_hot; not kept.
    At tt with the first of these cells: 0.84-1.84 mV.
+   The cell that ships, the same command at tt and ff_hot: 0.37-0.98 mV and 0.48-0.61 mV.

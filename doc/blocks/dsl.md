@@ -176,8 +176,10 @@ Other benches on this cell:
 | `signoff sim signoff/commuta.toml quiet --corner ss_cold --at voff=0.05 --samples 2 -j 1` | ripple 5.65–5.96 mV, vos 886–1058 µV | ripple ≤ 5 mV |
 | the same at ss_cold, commit bbc9761's booster on OUT directly | ripple 172–229 mV, vos 4218–5950 µV | |
 | the same at tt, commit bbc9761 | ripple 0.84–1.84 mV, vos 5.0–1315 µV | |
+| `signoff sim signoff/commuta.toml quiet --corner tt --at voff=0.05 --samples 2 -j 1` | ripple 0.37–0.98 mV, vos 760–839 µV | ripple ≤ 5 mV |
+| the same at ff_hot | ripple 0.48–0.61 mV, vos 621–763 µV | ripple ≤ 5 mV |
 
-Quiet at tt and ff_hot, and noise at tt and ss_cold, were not run on this cell.
+Noise at tt and ss_cold, and quiet at −50 mV, were not run on this cell.
 
 ## What does not work yet
 
