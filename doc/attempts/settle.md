@@ -26,3 +26,9 @@ named, schematic unless marked extracted.
    before the window) track_err 49.2 %, out_dc 22.0 mV, track_ac 5.8 %, ripple 0.32 mV. A later end
    of FAST leaves more of the tone frozen and gives the RRL less time after the mode switch, so
    n_fast stays 15.
+3. No mode step: the redesigned DSL with its degenerated booster (dsl bench: mode step 0.078 mV at
+   ff_hot), with the whole core extracted (`signoff sim signoff/commuta.toml chain --corner tt
+   --at voff=0.05 --at sig_deg=0`, commit 7d8e24e): track_err 91.6 %, out_dc 45.2 mV, track_ac
+   2.4 %. The step at the switch is gone, but the new FAST loop freezes more of the tone (R3) than
+   the first cut did, and that DC is what the row sees. The row stays pending with its best
+   figure, 10.8 % (`.ci/run` of commit 0759de2, ff_hot).
