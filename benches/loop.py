@@ -34,6 +34,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from meas.io import MeasError  # noqa: E402
 from meas.loop import loop_gain, phase_margin  # noqa: E402
+from meas.netlist import logical_lines  # noqa: E402
 
 SENSED = {"gm1": ("O1P", "O1N"), "gm2": ("OUTP", "OUTN")}
 
@@ -82,20 +83,6 @@ wrdata current.txt ix iy
 .endc
 .end
 """
-
-
-def logical_lines(text):
-    """SPICE lines with '+' continuations joined, comments dropped."""
-    out = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and out:
-            out[-1] += " " + stripped[1:].strip()
-        else:
-            out.append(stripped)
-    return out
 
 
 def subckt(text, name):

@@ -292,16 +292,19 @@ def draw_capbank(cell):
                     tin_stacks(cell, side, row, column, end)
             column = end + 1
 
+    def edge_span(side, rows, reach_up, reach_down):
+        """From a side's rows to past the array's edge (P up, N down): y1, y2 and the pin's span."""
+        if side == "P":
+            y1, y2 = y_of(max(rows)) + pad(max(rows))[0], top_y + reach_up
+            return y1, y2, (y2 - 1.6, y2)
+        y1, y2 = bottom_y - reach_down, y_of(min(rows)) + pad(min(rows))[1]
+        return y1, y2, (y1, y1 + 1.6)
+
     # TIN buses (met5) outside the array: P at the left, N at the right
     for side, net in (("P", "TINP"), ("N", "TINN")):
         x1, x2 = tin_bus_x(side)
         rows = [r for r, s in enumerate(ROW_SIDES) if s == side]
-        if side == "P":
-            y1, y2 = y_of(max(rows)) + pad(max(rows))[0], top_y + 2.0
-            pin = (y2 - 1.6, y2)
-        else:
-            y1, y2 = bottom_y - 2.0, y_of(min(rows)) + pad(min(rows))[1]
-            pin = (y1, y1 + 1.6)
+        y1, y2, pin = edge_span(side, rows, 2.0, 2.0)
         cell.box(MET5, x1, y1, x2, y2)
         cell.port(MET5, net, x1, pin[0], x2, pin[1])
 
@@ -316,12 +319,7 @@ def draw_capbank(cell):
     # Chp and Cfb lines (met5): P side up to the top edge, N side down to the bottom edge
     for (side, kind), (net, column, line_rows) in LINES.items():
         x1, x2 = x_of(column) + 0.4, x_of(column) + 2.4
-        if side == "P":
-            y1, y2 = y_of(max(line_rows)) + pad(max(line_rows))[0], top_y + 8.0
-            pin = (y2 - 1.6, y2)
-        else:
-            y1, y2 = bottom_y - 10.0, y_of(min(line_rows)) + pad(min(line_rows))[1]
-            pin = (y1, y1 + 1.6)
+        y1, y2, pin = edge_span(side, line_rows, 8.0, 10.0)
         cell.box(MET5, x1, y1, x2, y2)
         for row in line_rows:
             via4_stack(cell, x1, y_of(row) + pad(row)[0], x2, y_of(row) + pad(row)[1])
@@ -848,6 +846,17 @@ def mirrored_order(order):
     return {band: [swap.get(n, n) for n in nets] for band, nets in order.items()}
 
 
+def copy_boxes(part, cell, trans):
+    """Every box of a part drawn in its own layout, into cell under trans."""
+    layout = cell.cell.layout()
+    for index in part.layout.layer_indexes():
+        info = part.layout.get_info(index)
+        target = layout.layer(info.layer, info.datatype)
+        for shape in part.cell.shapes(index).each():
+            if shape.is_box():
+                cell.cell.shapes(target).insert(shape.dbox.transformed(trans))
+
+
 def tiered_cell(layout, name, tiers, resistors, ports, order, mirrored, gap=2.0):
     """rail_cell tiers stacked downwards; a net in several tiers is joined by a met3 column left of
     the tiers' rails, in order["tiers"] first (a net may be listed twice), then by first use."""
@@ -868,13 +877,7 @@ def tiered_cell(layout, name, tiers, resistors, ports, order, mirrored, gap=2.0)
     finally:
         LABELS = labels
     for part, dy in parts:
-        trans = db.DCplxTrans(db.DVector(0.0, dy))
-        for index in part.layout.layer_indexes():
-            info = part.layout.get_info(index)
-            target = layout.layer(info.layer, info.datatype)
-            for shape in part.cell.shapes(index).each():
-                if shape.is_box():
-                    cell.cell.shapes(target).insert(shape.dbox.transformed(trans))
+        copy_boxes(part, cell, db.DCplxTrans(db.DVector(0.0, dy)))
 
     # joins between tiers
     left = RAIL_LEFT
@@ -915,13 +918,7 @@ def inbias(layout):
     shift = -half.right - gap
     for mirror in (False, True):
         trans = db.DCplxTrans(1.0, 180.0, True, 0.0, 0.0) if mirror else db.DCplxTrans(1.0, 0.0, False, 0.0, 0.0)
-        trans = trans * db.DCplxTrans(db.DVector(shift, 0.0))
-        for index in half.layout.layer_indexes():
-            info = half.layout.get_info(index)
-            target = layout.layer(info.layer, info.datatype)
-            for shape in half.cell.shapes(index).each():
-                if shape.is_box():
-                    cell.cell.shapes(target).insert(shape.dbox.transformed(trans))
+        copy_boxes(half, cell, trans * db.DCplxTrans(db.DVector(shift, 0.0)))
     # shared rails bridge the axis; the ports sit on the outer ends
     for net in INBIAS_SHARED:
         for y1, y2 in half.rails[net]:
