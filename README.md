@@ -105,8 +105,9 @@ bash scripts/setup.sh && make test    # the tests
 
 - `cells/` one subcircuit a file; `benches/` decks, the noise command and the sequencer bench;
   `benches/blocks/` block benches used while designing (run by hand, with their own model lines).
-- `meas/` measurement code (chain, quiet, zin, noise folding) with tests in `tests/`.
+- `meas/` measurement code (chain, quiet, wake-up timing, zin, noise folding, netlist matching) with
+  tests in `tests/`.
 - `rtl/` the sequencer and its d_cosim wrapper; `tests/seq/` its benches and planted test bugs.
 - `signoff/` the configuration, the copy of the locked limits, and `pending`.
 - `doc/` datasheet, review table (doc/design_review.rst), design failures (doc/failures.md), attempts at
-  missed rows (doc/attempts/).
+  missed rows (doc/attempts/), the crossings (doc/crossings.md), the sequencer and its straps (doc/seq.md).
