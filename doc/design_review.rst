@@ -54,26 +54,30 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - Cin = 100 units; the top plates face the input; the drawn array's top-plate parasitic is
        printed (tin_par_ff)
      - zin at every corner (extracted array); capbank bench
-     - partly: zin met at tt (4.44 MOhm with the drawn cells extracted); top-plate parasitic 111 fF against a 100 fF budget
+     - closed: top-plate parasitic 63 fF (doc/attempts/zin.md, attempt 3); zin 4.05 MOhm at ss_cold with the whole core
+       extracted (hand run, commit 7d8e24e)
    * - R6
      - reset opens the main loop while the integrators run fast; OUT rails and the DSL slews
      - high
      - RST holds both integrators; FAST slew ≥ 2 V/ms; n_fast chosen from the ss_cold run
      - chain at ss_cold
-     - partly: n_rst and n_fast not re-chosen (pending seq_timing)
+     - partly: n_rst = 3 from the reset levels' settling at ss_cold (row rst_after_bias, doc/seq.md); no n_fast
+       meets fast_after_loops (pending)
    * - R7
      - leakage drives the slow DSL at ff_hot: 0.5 mV of OUT drift over the window
      - high
      - common-mode leakage on the integrating nodes (T-switches, mirrored diffusions), C ≈ 135 pF
      - dsl bench, project row dsl_drift
-     - open: the shipped DSL drifts at ff_hot (dsl_drift pending); the redesign met it (f3e6173)
+     - closed at ff_hot in hand runs: the redesigned DSL drifts 0.23 uV (commit 7d8e24e); 2.9-6.1 uV at the
+       crossings (pending crossings_dsl_drift)
    * - R8
      - the DSL's kT/C noise is 0.33 µVrms at 30 pF; folding the whole .noise result folds baseband
        sources
      - high
      - C ≈ 135 pF a side; frames device by device (R10)
      - noise at every corner (vn_dsl)
-     - partly: C is 135 pF; noise met at tt (0.81 uVrms), missed at ff_hot (1.85)
+     - closed in hand runs: 0.81 / 0.74 / 0.91 uVrms at tt / ss_cold / ff_hot with the core extracted and the
+       redesigned DSL (commit 7d8e24e)
    * - Case 1
      - the gate reset traps the electrode offset as a differential charge
      - high
@@ -85,14 +89,14 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - high
      - as R7
      - dsl bench, project row dsl_drift
-     - open (as R7)
+     - closed at ff_hot in hand runs (as R7)
    * - Case 3
      - ripple and impedance can pass without the extracted core
      - medium
      - the whole core (capacitor array, choppers, chopper gate, gate bias, Gm1, R_fb, R_hp) is
        drawn, and every whole-circuit bench simulates its extraction
      - signoff/core.toml (DRC, LVS, cap_ratio); quiet and zin
-     - partly
+     - closed: every whole-circuit bench simulates the extracted core (its misses are their own rows)
    * - Case 4
      - the source resistance reduces the gain (39.60 dB without R_fb)
      - high
@@ -208,7 +212,8 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - high
      - not found; the first cut's integrator is shipped with the new buffers (doc/failures.md 13)
      - chain
-     - open (dsl_redesign)
+     - closed: the FAST loop oscillated through the booster and its 50 us filter; a degenerated booster
+       with its own 10 us filter (doc/failures.md 13); chain 39.94-40.20 dB at three corners
    * - F3
      - Cin/Cfb of the drawn array read 102.5 differentially; 0.4 mV of gate DC from the drawn gate
        bias
@@ -217,3 +222,23 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
        (doc/failures.md 9-11)
      - cap_ratio (99.7); chain gate_dc
      - closed
+   * - F4
+     - 0.75 mV of DC on the gates with the whole core extracted
+     - high
+     - the gate bias's GP drop ran beside RST's (9.8 against 3.0 fF); GP and GN now drop at its outer
+       ends and the shared nets at the axis (doc/failures.md 17)
+     - chain gate_dc (0.001 mV at tt, hand run, commit b3332f9)
+     - closed in hand runs
+   * - F5
+     - CMFB1's margin 43.0 deg at ff_hot with the whole core extracted
+     - high
+     - about 180 kOhm of poly in each CMFB1 pair source (doc/failures.md 17)
+     - stab_cm (61.5 / 77.6 / 62.4 deg at tt / ss_cold / ff_hot, hand run)
+     - closed in hand runs
+   * - F6
+     - with the whole core extracted, the chopper-edge glitch at OUT (289 mV at tt) puts 6.2 mV of
+       10 kHz into the wake-up runs and 9.7 mV into quiet at ss_cold
+     - high
+     - none yet; the cause in the drawn core is not found
+     - settle_ripple, ripple
+     - open (settle_ripple, ripple)
