@@ -13,7 +13,7 @@ class MeasError(Exception):
 
 
 def read_wrdata(path, columns, scale="time"):
-    """The scale and the named columns of a wrdata file (wr_singlescale, wr_vecnames).
+    """The scale and the named columns (None: all) of a wrdata file (wr_singlescale, wr_vecnames).
 
     Line 1 holds the names, the scale first; every further line holds one number per name.
     """
@@ -39,6 +39,8 @@ def read_wrdata(path, columns, scale="time"):
         raise MeasError(f"{path}: header only, no data rows")
     if data.shape[1] != len(header):
         raise MeasError(f"{path}: {data.shape[1]} numbers a row but {len(header)} names in the header")
+    if columns is None:                                  # every column the file holds
+        columns = header[1:]
     missing = [c for c in columns if c not in header]
     if missing:
         raise MeasError(f"{path}: missing column {', '.join(missing)} (has {' '.join(header)})")

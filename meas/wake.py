@@ -24,7 +24,7 @@ import sys
 import numpy as np
 
 from .chain import FCH, T_PD, T_SKIP
-from .io import MeasError, emit, parser, run_dir, samples_per, uniform_step
+from .io import MeasError, emit, parser, read_wrdata, run_dir, samples_per, uniform_step
 
 TOL_BIAS = 2e-3        # V, a reference's band around its level at RST's fall
 AVG_SPAN = 10e-6       # s, the references are averaged over this span (the chopper's kicks are shorter)
@@ -33,25 +33,6 @@ STUCK_V = 50e-3        # V, a reference that moved less than this from its power
 TOL_LOOP = 5e-3        # V, OUT's DC and 10 kHz component at FAST's end (the ripple row's 5 mV)
 RESET = "r_"           # column prefix of the reset levels
 BIAS = "b_"            # column prefix of the other bias nodes
-
-
-def read_columns(path):
-    """{name: column} of a wrdata file whose first column is time; fails on a garbled file."""
-    try:
-        with open(path) as fh:
-            header = fh.readline().split()
-            data = np.loadtxt(fh, ndmin=2)
-    except FileNotFoundError:
-        raise MeasError(f"{path}: no such file") from None
-    except ValueError as err:
-        raise MeasError(f"{path}: garbled data: {err}") from None
-    if not header or header[0] != "time":
-        raise MeasError(f"{path}: first column must be 'time' (a header line from wr_vecnames)")
-    if data.size == 0 or data.shape[1] != len(header):
-        raise MeasError(f"{path}: {data.shape[1] if data.size else 0} numbers a row, {len(header)} names")
-    if not np.all(np.isfinite(data)):
-        raise MeasError(f"{path}: NaN or inf in the data")
-    return {name: data[:, k] for k, name in enumerate(header)}
 
 
 def falling_edge(t, x, vdd, name, path):
@@ -138,7 +119,7 @@ def main(argv=None):
 
     def run(a):
         path = f"{run_dir(a)}/quiet_wake.txt"
-        return measure(read_columns(path), path)
+        return measure(read_wrdata(path, None), path)
     return emit("wake", run, args)
 
 
