@@ -199,3 +199,17 @@ Fixes, after the folded Gm1 of entries 15-16 (which alone brought noise back to 
   230-360 fF at PCM and NCM, 640 fF at FP/FN). About 180 kOhm of poly in each CMFB1 pair source cuts
   the loop's gain about 3.7 times: 61.5 / 77.6 / 62.4 deg at tt / ss_cold / ff_hot (`signoff sim
   signoff/commuta.toml loop --corner tt,ff_hot,ss_cold`, extracted core).
+
+## 18. The sequencer's flow stopped in its final report (STA-0562)
+Seen: `bash flow/seq_flow.sh`, first run (before commit 88e681a): every step through fill passed, then
+6_report stopped with STA-0562 in flow/corner_slack.tcl. Cause: this OpenROAD's report_worst_slack takes
+no -corner, so the worst slack can't be read one corner at a time with it. Fix: corner_slack.tcl runs
+report_checks -corner C -path_delay max and min for each corner, and flow/figures.py takes the worst
+slack line of each section.
+
+## 19. The stock power grid sets the sequencer's least core
+Seen: `SIGNOFF_DIR=build/flow_u70 bash flow/seq_flow.sh` with CORE_UTILIZATION = 70 (core 776 um²):
+floorplan stopped with PDN-0185, "Insufficient width (28.52 um) to add straps on layer met4". Cause:
+the platform's pdn.tcl puts met4 straps at a 27.14 um pitch and a 13.57 um offset, which a core under
+about 29 um wide can't hold. Fix: CORE_UTILIZATION = 55 (core 963 um², 31 um wide), with the stock grid
+kept.

@@ -162,4 +162,54 @@ Results of the runs made (Icarus 13, ngspice 45):
   t:$dlatch t:$_DLATCH*"`: no latch; 9 flops, every one with an asynchronous set or clear on pd
   (7 clear, 2 set), 52 generic gates (a generic synthesis, not the kit's flow).
 
-Not done yet: the stock OpenROAD flow on sky130hd (the `flow` bench).
+## Through the OpenROAD flow
+
+`flow/seq_flow.sh` runs the stock OpenROAD-flow-scripts ($FLOW_HOME) on `rtl/commuta_seq.sv` for
+sky130hd, from synthesis (Yosys with read_slang) through detailed route, fill, the final report and
+KLayout's DRC of the GDS. The flow's own files are not copied or changed. It runs in its work folder
+($SIGNOFF_DIR under signoff, else build/flow) with two threads, and writes nothing into the repository
+or $FLOW_HOME. The only run-time copy is the platform's DRC deck, set to one thread.
+
+| file | contents |
+|---|---|
+| flow/config.mk | design, corners, floorplan, hooks |
+| flow/seq.sdc | 100,000 ns clock, port budgets, 5% derate |
+| flow/post_cts.tcl | reads the SDC again once the tree is built, then repairs timing |
+| flow/corner_slack.tcl | worst setup and hold paths at each corner, on the extracted layout |
+| flow/figures.py | reads the reports and prints the three figures |
+
+Constraints and corners:
+
+- CORNERS = slow fast, with sky130_fd_sc_hd__ss_n40C_1v60 (nearest ss_cold) and
+  sky130_fd_sc_hd__ff_100C_1v95 (nearest ff_hot). Both corners are timed in one session on the
+  OpenRCX extraction of the routed layout (the platform's one set of rules for both corners).
+- set_timing_derate -early 0.95 and -late 1.05 on cells and nets; clock uncertainty 0.25 ns for setup,
+  0.1 ns for hold. HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN are 0.1 ns.
+- pd, n_rst and n_fast have input delays of 30,000 ns (max) and 0 (min), and rst, fast and ready output
+  delays of 30,000 ns and 0, driven by buf_2 and loaded with 20 fF. They count from the mean clock
+  arrival at the registers once the tree is built (/opt/signoff/sdc.tcl, `at_mean_arrival`), so the
+  flow repairs timing after the tree (SKIP_CTS_REPAIR_TIMING = 1, POST_CTS_TCL).
+- pd reaches the flops' asynchronous pins, so its budget is judged by recovery and removal checks,
+  which are in the setup and hold figures.
+
+The figures are printed as `violations`, `setup_slack_ns` and `hold_slack_ns`. violations adds the
+detailed router's DRC count and the antenna checker's violating nets (logs/.../5_2_route.json) to
+KLayout's DRC count on the final GDS (reports/.../6_drc_count.rpt). The slacks are the worst over both
+corners. The script exits non-zero and prints no figure when a step fails or a report is missing or
+unreadable (tests/test_flow_figures.py).
+
+Run at commit 88e681a, `signoff sim signoff/commuta.toml flow -j 1 --out build/flow_sim` (routed and
+extracted layout, about 80 s):
+
+| figure | value |
+|---|---|
+| violations | 0 (router 0 after 4 iterations, antennas 0, KLayout 0) |
+| setup_slack_ns | 69997.47 (slow corner, n_fast into the `fast` flop) |
+| hold_slack_ns | 0.134 (fast corner, n_fast into the `fast` flop) |
+| die | 36.7 x 36.7 um (1,347 um²), core 963 um² at CORE_UTILIZATION = 55 |
+| cells | 71 in the netlist, plus 13 taps and 51 fillers |
+
+The 71 cells are 9 flops, 43 gates and inverters, 4 clock buffers, 14 port buffers and one hold
+delay cell. With the fast corner's Liberty
+swapped for ff_n40C_1v95, the same layout and SDC gave a hold slack of 0.130 ns (an openroad session of
+our own, not the flow's figure).
