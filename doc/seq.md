@@ -154,6 +154,11 @@ Results of the runs made (Icarus 13, ngspice 45):
   and 17,593 cycles; 53 reset-test checks).
 - `bash tests/seq/test_bench_catches.sh`: off_by_one.patch caught with failures = 496;
   ready_not_cleared.patch caught with reset_x = 8.
+- tests/faults/seq_counter_wraps.patch, the [[fault]] on row seq_bench (the counter wraps instead
+  of saturating): `bash benches/seq.sh` on a patched scratch copy gave failures = 1460 and
+  reset_x = 0. `signoff run signoff/commuta.toml --only faults -j 1 --out build/faults_only` (commit
+  88e681a) printed seq_bench 1460 for the patched copy; its clean run of every specification row was
+  stopped by us before it ended, so that run has no verdict.
 - Demo at vdd = 1.8 V: t_rst_fall_ms = 0.325009, t_fast_fall_ms = 1.62501,
   t_ready_rise_ms = 1.72501 (errors against 0.325, 1.625, 1.725 ms: 8.7, 9.0, 7.0 ns, the
   bridges' delays and edges). At 1.62 V and 1.98 V the same times within 1.2 ns.
