@@ -171,9 +171,9 @@ Results of the runs made (Icarus 13, ngspice 45):
 
 `flow/seq_flow.sh` runs the stock OpenROAD-flow-scripts ($FLOW_HOME) on `rtl/commuta_seq.sv` for
 sky130hd, from synthesis (Yosys with read_slang) through detailed route, fill, the final report and
-KLayout's DRC of the GDS. The flow's own files are not copied or changed. It runs in its work folder
-($SIGNOFF_DIR under signoff, else build/flow) with two threads, and writes nothing into the repository
-or $FLOW_HOME. The only run-time copy is the platform's DRC deck, set to one thread.
+KLayout's DRC of the GDS. The flow's own files are read where they lie, and the one run-time copy is
+the platform's DRC deck, set to one thread. It runs in its work folder ($SIGNOFF_DIR under signoff,
+else build/flow) with two threads, and writes nothing into the repository or $FLOW_HOME.
 
 | file | contents |
 |---|---|
@@ -188,8 +188,9 @@ Constraints and corners:
 - CORNERS = slow fast, with sky130_fd_sc_hd__ss_n40C_1v60 (nearest ss_cold) and
   sky130_fd_sc_hd__ff_100C_1v95 (nearest ff_hot). Both corners are timed in one session on the
   OpenRCX extraction of the routed layout (the platform's one set of rules for both corners).
-- set_timing_derate -early 0.95 and -late 1.05 on cells and nets; clock uncertainty 0.25 ns for setup,
-  0.1 ns for hold. HOLD_SLACK_MARGIN and SETUP_SLACK_MARGIN are 0.1 ns.
+- set_timing_derate -early 0.95 and -late 1.05 on cells and nets.
+- Clock uncertainty is 0.25 ns for setup and 0.1 ns for hold. HOLD_SLACK_MARGIN and
+  SETUP_SLACK_MARGIN are 0.1 ns.
 - pd, n_rst and n_fast have input delays of 30,000 ns (max) and 0 (min), and rst, fast and ready output
   delays of 30,000 ns and 0, driven by buf_2 and loaded with 20 fF. They count from the mean clock
   arrival at the registers once the tree is built (/opt/signoff/sdc.tcl, `at_mean_arrival`), so the
@@ -215,6 +216,7 @@ extracted layout, about 80 s):
 | cells | 71 in the netlist, plus 13 taps and 51 fillers |
 
 The 71 cells are 9 flops, 43 gates and inverters, 4 clock buffers, 14 port buffers and one hold
-delay cell. With the fast corner's Liberty
-swapped for ff_n40C_1v95, the same layout and SDC gave a hold slack of 0.130 ns (an openroad session of
-our own, not the flow's figure).
+delay cell. The setup slack is large because the port budgets leave 70,000 ns of the period to the
+logic. With the fast corner's Liberty swapped for ff_n40C_1v95, the same layout and SDC gave a hold
+slack of 0.130 ns (an openroad session of our own on the build/flow_sim results, not a figure of the
+flow).
