@@ -82,6 +82,7 @@ def test_route_count_must_be_a_count(value):
 
 def test_klayout_count():
     assert figures.klayout_count((CASES / "drc_count_three.rpt").read_text()) == 3
+    assert figures.klayout_count((CASES / "drc_count_zero.rpt").read_text()) == 0
     with pytest.raises(ReportError):
         figures.klayout_count((CASES / "drc_count_garbled.rpt").read_text())
     with pytest.raises(ReportError):
