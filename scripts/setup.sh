@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 # preinstalled EDA tools: checked, not fetched
-for tool in ngspice iverilog vvp signoff make python3 magic netgen klayout; do
+for tool in ngspice iverilog vvp signoff make python3 magic netgen klayout openroad yosys; do
   command -v "$tool" >/dev/null || { echo "setup: missing tool $tool" >&2; exit 1; }
 done
 
