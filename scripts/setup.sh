@@ -7,6 +7,7 @@ cd "$(dirname "$0")/.."
 for tool in ngspice iverilog vvp signoff make python3 magic netgen klayout openroad yosys; do
   command -v "$tool" >/dev/null || { echo "setup: missing tool $tool" >&2; exit 1; }
 done
+[ -r "${FLOW_HOME:-}/Makefile" ] || { echo "setup: FLOW_HOME does not name OpenROAD-flow-scripts' flow folder" >&2; exit 1; }
 
 # Debian packages (patch applies the planted test bugs to copies); apt's own candidate version
 missing=()
