@@ -216,9 +216,9 @@ XGB3 gfb fdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * the booster gave a quarter of its slew); 3.5 MOhm into 2.8 pF, 10 us, keeps the edge glitches
 * inside the dead zone
 XROBP OUTP obp VSS sky130_fd_pr__res_high_po w=0.35 l=7560
-XRUBP VDD obp VSS sky130_fd_pr__res_high_po w=0.35 l=7560
+XRUBP obu obp VSS sky130_fd_pr__res_high_po w=0.35 l=7560
 XROBN OUTN obn VSS sky130_fd_pr__res_high_po w=0.35 l=7560
-XRUBN VDD obn VSS sky130_fd_pr__res_high_po w=0.35 l=7560
+XRUBN obu obn VSS sky130_fd_pr__res_high_po w=0.35 l=7560
 XCOBP VSS obp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCOBN VSS obn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * tails: two W=1 L=4 in series on NBIAS (W=2 L=4 at 1 uA), about 250 nA; one W=1 L=10 sat in the
@@ -328,5 +328,10 @@ XB2N VDN VDN tbn VSS sky130_fd_pr__nfet_01v8_lvt w=800 l=4 nf=40 ad=232 as=232 p
 XBMN bmn bmn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XBON VDN bmn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCBN VDN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* ---- POWER-DOWN CUT OF THE BOOSTER'S DIVIDERS
+* The dividers' upper ends return to VDD through this switch: in power-down OUT sits low and the
+* two 7 MOhm dividers drew 0.24 uA at tt. Some kOhm on, under 1 % of a divider's 3.5 MOhm.
+XPDOB obu PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends dsl

@@ -242,3 +242,19 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - none yet; the cause in the drawn core is not found
      - settle_ripple, ripple
      - open (settle_ripple, ripple)
+   * - F7
+     - power-down current 0.24 uA at tt and 0.20 uA at ss_cold, above the 0.015 uA at ff_hot where
+       the row is judged
+     - low
+     - the DSL booster's input dividers had no power-down switch; a PMOS switch that PD opens
+       (doc/failures.md 20)
+     - pd at tt, ss_cold and ff_hot (0.0010 / 0.0008 / 0.0144 uA, hand run)
+     - closed in hand runs
+   * - FL1
+     - planted logic fault tests/faults/seq_counter_wraps.patch: the cycle counter wraps at its 64th
+       edge, so RST and FAST rise again
+     - test
+     - a [[fault]] of signoff/commuta.toml that seq_bench must fail
+     - seq_bench (1460 failures with the patch, scratch copy, ``bash benches/seq.sh``)
+     - caught in the hand run
+

@@ -213,3 +213,14 @@ floorplan stopped with PDN-0185, "Insufficient width (28.52 um) to add straps on
 the platform's pdn.tcl puts met4 straps at a 27.14 um pitch and a 13.57 um offset, which a core under
 about 29 um wide can't hold. Fix: CORE_UTILIZATION = 55 (core 963 um², 31 um wide), with the stock grid
 kept.
+
+## 20. 0.24 uA in power-down at tt from the DSL booster's dividers
+Seen: `signoff sim signoff/commuta.toml pd --corner tt,ss_cold,ff_hot -j 2` (commit 6c38ecc, core
+extracted): 0.240 / 0.199 / 0.015 uA, the largest at tt, where leakage is smallest. The same bench in a
+scratch copy with a 0 V source in each block's supply put 0.2398 uA in the DSL and under 0.3 nA in
+every other block. Cause: the booster's input dividers (two 7 MOhm poly strings from VDD to OUTP and
+OUTN) have no power-down switch, and in power-down OUT sits near ground at tt and ss_cold (at ff_hot
+leakage pulls it up, so the row, judged there, did not see it). Fix: the dividers' upper ends return
+to VDD through a PMOS switch (XPDOB) that PD opens. Same bench after the fix: 0.0010 / 0.0008 / 0.0144
+uA. The dsl bench (0.226 uV drift and 0.078 mV mode step at ff_hot, 0.086 mV at tt) and quiet at
+ss_cold with no mismatch (ripple 9.71 mV, rst_margin 101 us) read as before.
