@@ -15,7 +15,7 @@ Each device is put in a frame by its place against CHout (architecture, "The mod
 A folded device's own spectrum is its output noise divided by the transfer of its entry node at the
 same frequency; it is referred to the input with the in-band ratio of that transfer to the signal's
 (a constant for FP and YP, 1/f for the gate node, where a current integrates on the capacitors), then
-folded by meas.fold up to the sweep's end, with the harmonics beyond it summed from its level there.
+folded by model.fold up to the sweep's end, with the harmonics beyond it summed from its level there.
 
 The frames name the schematic's devices. The core that signoff supplies is flat when it is extracted,
 so each of its devices is first given to the schematic devices of the same model and terminal nets
@@ -45,7 +45,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from meas.fold import F1, F2, FCH, fold, vrms  # noqa: E402
+from model.fold import F1, F2, FCH, fold, vrms  # noqa: E402
 from meas.io import MeasError  # noqa: E402
 from meas.netlist import flat_net, flatten, place, subcircuits  # noqa: E402
 

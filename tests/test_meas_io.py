@@ -126,9 +126,9 @@ def test_fold_garbled(tmp_path):
     path = tmp_path / "n.txt"
     f = np.geomspace(0.1, 1e6, 300)
     write_wrdata(path, {"frequency": f, "s_gm1": np.full_like(f, 1e-15)})
-    r = subprocess.run([sys.executable, "-m", "meas.fold", str(path)], cwd=ROOT,
+    r = subprocess.run([sys.executable, "-m", "model.fold", str(path)], cwd=ROOT,
                        capture_output=True, text=True, timeout=60)
     assert r.returncode != 0 and "missing column s_base" in r.stderr and r.stdout == ""
-    r = subprocess.run([sys.executable, "-m", "meas.fold", str(tmp_path / "absent.txt")], cwd=ROOT,
+    r = subprocess.run([sys.executable, "-m", "model.fold", str(tmp_path / "absent.txt")], cwd=ROOT,
                        capture_output=True, text=True, timeout=60)
     assert r.returncode != 0 and "no such file" in r.stderr and r.stdout == ""

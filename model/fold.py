@@ -13,7 +13,7 @@ frequencies reach is folded and the rest are summed in closed form from S_m at t
 frequency (its white level): sum_{k odd > K} 8/(pi^2 k^2) = 1 - (8/pi^2) sum_{k odd <= K} 1/k^2.
 Vrms is the square root of the PSD integrated over 0.5-100 Hz (trapezoid on a 400-point log grid).
 
-    python3 -m meas.fold FILE     FILE: wrdata columns frequency s_gm1 s_base (V^2/Hz, input referred)
+    python3 -m model.fold FILE     FILE: wrdata columns frequency s_gm1 s_base (V^2/Hz, input referred)
 prints vn_uvrms (total), vn_gm1 (folded Gm1 frame) and vn_base (baseband frame), in uVrms.
 Options: --fch, --kmax, --f1, --f2.
 """
@@ -22,7 +22,7 @@ import sys
 
 import numpy as np
 
-from .io import MeasError, emit, read_wrdata
+from meas.io import MeasError, emit, read_wrdata
 
 FCH = 10e3             # Hz, chopper clock
 F1, F2 = 0.5, 100.0    # Hz, the signal band
@@ -96,7 +96,7 @@ def measure(freq, s_gm1, s_base, fch=FCH, kmax=None, f1=F1, f2=F2):
 
 
 def main(argv=None):
-    p = argparse.ArgumentParser(prog="python3 -m meas.fold", description=__doc__.splitlines()[0])
+    p = argparse.ArgumentParser(prog="python3 -m model.fold", description=__doc__.splitlines()[0])
     p.add_argument("file", help="wrdata file: frequency s_gm1 s_base")
     p.add_argument("--fch", type=float, default=FCH, help="chopper clock, Hz")
     p.add_argument("--kmax", type=int, default=None,

@@ -1,4 +1,4 @@
-"""meas.fold: chopper folding and integrated noise against closed-form sums and a textbook case."""
+"""model.fold: chopper folding and integrated noise against closed-form sums and a textbook case."""
 import os
 import subprocess
 import sys
@@ -11,7 +11,7 @@ import pytest  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
-from meas import fold  # noqa: E402
+from model import fold  # noqa: E402
 from meas.io import MeasError, write_wrdata  # noqa: E402
 
 FCH, S0 = 10e3, (30e-9) ** 2
@@ -28,7 +28,7 @@ BOOK_FLOOR = 0.26       # uVrms, the pair's white noise alone
 
 
 def run_cli(*args):
-    return subprocess.run([sys.executable, "-m", "meas.fold", *map(str, args)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "model.fold", *map(str, args)], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
 
 
