@@ -318,10 +318,11 @@ def on_schematic(out2, placement):
     return renamed
 
 
-def measure(vectors, entries, placement=None):
+def measure(vectors, entries, placement=None, spectra=None):
     """[(name, value)] figures and [(device, uVrms)] shares from the noise vectors and the entry
     transfers {entry: |H|} on the same frequencies. With a placement (core_placement), the core's
-    devices are first renamed to the schematic's."""
+    devices are first renamed to the schematic's. A dict given as spectra receives the input-referred
+    PSDs on the band's grid: with the choppers standing still ("still") and folded ("folded")."""
     freq = vectors.get("frequency")
     if freq is None or "onoise_spectrum" not in vectors or "inoise_spectrum" not in vectors:
         raise MeasError("the noise plot lacks frequency, onoise_spectrum or inoise_spectrum")
@@ -359,6 +360,9 @@ def measure(vectors, entries, placement=None):
         groups[group] = groups[group] + psd
         shares.append((device, 1e6 * vrms(grid, np.maximum(psd, 1e-40))))
     total = sum(groups.values())
+    if spectra is not None:
+        spectra.update(frequency=grid, folded=total,
+                       still=np.interp(grid, freq, vectors["inoise_spectrum"] ** 2))
     figures = [("vn_uvrms", 1e6 * vrms(grid, total))]
     figures += [(f"vn_{g}", 1e6 * vrms(grid, np.maximum(groups[g], 1e-40)))
                 for g in ("gm1", "dsl", "src", "rrl", "gate", "base")]
@@ -377,7 +381,10 @@ def main():
         if freq.shape != vectors["frequency"].shape or not np.allclose(freq, vectors["frequency"], rtol=1e-6):
             raise MeasError(f"entry_{entry}.txt: its frequencies are not the noise sweep's")
         entries[entry] = magnitude
-    figures, shares = measure(vectors, entries, placement)
+    spectra = {}
+    figures, shares = measure(vectors, entries, placement, spectra)
+    np.savetxt(folder / "noise_spectra.txt", np.column_stack([spectra["frequency"], spectra["still"], spectra["folded"]]),
+               header="frequency_hz still_v2_per_hz folded_v2_per_hz (input referred)")
     lines = [f"{device} {value:.4g} uVrms" for device, value in shares[:SHARES_SHOWN]]
     (folder / "noise_shares.txt").write_text("\n".join(f"{d} {v:.6g}" for d, v in shares) + "\n")
     print("largest device shares (uVrms, each in its frame):\n  " + "\n  ".join(lines), file=sys.stderr)

@@ -245,3 +245,15 @@ def test_extracted_device_unplaced_or_across_frames_fails():
     placement["x8"] = [("xgm1.xmp1", 0.5), ("xgm1.xmc1", 0.5)]
     with pytest.raises(MeasError, match="different frames"):
         noise.measure(fingers, entries, placement)
+
+
+def test_measure_gives_spectra_still_and_folded():
+    vectors, entries = circuit()
+    spectra = {}
+    figures, _ = noise.measure(vectors, entries, spectra=spectra)
+    grid = spectra["frequency"]
+    assert grid[0] == pytest.approx(0.5) and grid[-1] == pytest.approx(100)
+    folded_uv = 1e6 * np.sqrt(np.trapezoid(spectra["folded"], grid))
+    assert folded_uv == pytest.approx(dict(figures)["vn_uvrms"], rel=1e-3)
+    still = np.interp(grid, vectors["frequency"], vectors["inoise_spectrum"] ** 2)
+    assert np.allclose(spectra["still"], still)
