@@ -26,7 +26,7 @@ def main(where, out):
     ax[0].plot(t * 1e3, 100 * vs * 1e3, lw=1, label="100 x tone")
     ax[0].set_ylabel("mV")
     ax[0].legend(loc="upper right", fontsize=8)
-    ax[0].set_title(f"Commuta wake-up, schematic, {files[0].parent.name}", fontsize=9)
+    ax[0].set_title(f"Commuta wake-up, {files[0].parent.name}", fontsize=9)
     n = max(1, int(round(1e-4 / (t[1] - t[0]))))
     box = np.convolve(vout - 100 * vs, np.ones(n) / n, mode="same")
     ax[1].plot(t * 1e3, box * 1e3, lw=1)
