@@ -946,13 +946,17 @@ def inbias(layout):
 # the array on the side that the array's routing gives them (P above, N below).
 TRACK_H, TRACK_PITCH = 1.4, 2.0
 TOP_TRACKS = ["TFBP", "THPP", "TINP"]         # TINP outermost: no line crosses it
-# the gate nodes run between the two supplies' tracks, the chopped top plates and clocks further out
+# the gate nodes run between the two supplies' tracks, the chopped top plates and clocks further out.
+# The clocks lie between PD and VCMI: with P1 beside HPZ (and not HPY) every P1 edge put 21 fF of
+# charge onto one Chp path, a 10 kHz glitch at OUT
 BOTTOM_TRACKS = ["TINN", "TFBN", "THPN", "VSS", "GP", "GN", "VDD", "INP", "INN", "OUTP", "OUTN",
-                 "OUTPR", "OUTNR", "VDP", "VDN", "HPY", "HPZ", "P1", "P1B", "P2", "P2B", "P1R",
-                 "P1RB", "P2R", "P2RB", "RST", "VCMI", "NBIAS", "PD", "O1P", "O1N", "FP", "FN"]
+                 "OUTPR", "OUTNR", "VDP", "VDN", "HPY", "HPZ", "PD", "P1", "P1B", "P2", "P2B", "P1R",
+                 "P1RB", "P2R", "P2RB", "RST", "VCMI", "NBIAS", "O1P", "O1N", "FP", "FN"]
+CLOCKS = ("P1", "P1B", "P2", "P2B", "P1R", "P1RB", "P2R", "P2RB", "RST")
+STATIC = ("VDD", "NBIAS", "VSS", "PD")                # in drop order, NBIAS between the supplies
 # extra space before a track: TINP and THPP run side by side over 100 um, and GP beside GN coupled
-# them by 105 fF across the core's channel
-TRACK_SPACE = {"TINP": 2.0, "GN": 2.0}
+# them by 105 fF across the core's channel; OUTP beside INN fed 7.8 fF of OUT's edges to one input
+TRACK_SPACE = {"TINP": 2.0, "GN": 2.0, "OUTP": 2.0}
 CORE_PORTS = ["INP", "INN", "OUTP", "OUTN", "O1P", "O1N", "FP", "FN", "VDP", "VDN", "VCMI", "P1",
               "P1B", "P2", "P2B", "RST", "NBIAS", "PD", "VDD", "VSS"]
 LEAVES = [   # instance, cell, {cell pin: core net}
@@ -998,6 +1002,14 @@ def core(layout):
         cell.box(MET3, x - 0.2, lo - 0.2, x + 0.2, hi + 0.2)
         cell.box(VIA3, x - 0.1, ty + TRACK_H / 2 - 0.1, x + 0.1, ty + TRACK_H / 2 + 0.1)
         reach.setdefault(net, []).append(x)
+
+    def quiet_between(nets):
+        """Pins in drop order: signals, then supplies and biases, then clocks. The drops run side by
+        side for up to 100 um; a chopper quad's Z drop beside P1R put 6.5 fF from P1R onto TINN and
+        TFBN (0.5 fF onto TINP and TFBP), and Gm1's O1N drop beside P1 11 fF."""
+        rank = {net: (2, 0) if net in CLOCKS else (1, STATIC.index(net)) if net in STATIC else (0, 0)
+                for net in nets.values()}
+        return dict(sorted(nets.items(), key=lambda item: rank[item[1]]))
 
     def drops(part, x0, y0, nets):
         """One drop for each of the part's pin nets, at distinct x along its rails."""
@@ -1052,7 +1064,8 @@ def core(layout):
         own = parts[part].pins
         for pin in own:
             pins.setdefault(pin, pin)
-        drops(part, x, LEAF_Y, pins)
+        # the gate bias places its own pins (GP and GN at its outer ends, the shared nets at its axis)
+        drops(part, x, LEAF_Y, pins if part == "inbias" else quiet_between(pins))
         x += box.right + ROW_GAP
 
     def poly_resistor(net_a, net_b, length, legs, leg_top, x):
@@ -1079,7 +1092,7 @@ def core(layout):
     gy = GM1_TOP - gm1_box.top
     place("gm1", 0.0, gy)
     own = parts["gm1"].pins
-    drops("gm1", 0.0, gy, {pin: pin for pin in own if pin in track_y})
+    drops("gm1", 0.0, gy, quiet_between({pin: pin for pin in own if pin in track_y}))
 
     # R_FB beside Gm1, its heads at the bottom; the drops to the channel cross its legs
     x = gm1_box.right + 6.0
