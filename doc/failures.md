@@ -199,3 +199,32 @@ Fixes, after the folded Gm1 of entries 15-16 (which alone brought noise back to 
   230-360 fF at PCM and NCM, 640 fF at FP/FN). About 180 kOhm of poly in each CMFB1 pair source cuts
   the loop's gain about 3.7 times: 61.5 / 77.6 / 62.4 deg at tt / ss_cold / ff_hot (`signoff sim
   signoff/commuta.toml loop --corner tt,ff_hot,ss_cold`, extracted core).
+
+## 18. The core's channel coupled the chopper drive into one side of the array and of Gm1's output
+Seen: `signoff sim signoff/commuta.toml chain --corner tt --at voff=0.05 --at sig_deg=0 -j 1` at
+commit 6c38ecc (whole core extracted): out_glitch 289 mV, with the two edges of a period unequal
+(230 and 280 mV), gate_spike 11.0 mV, ripple 6.2 mV. `signoff extract signoff/core.toml core` gave
+these couplings from the chopper drive, none of them matched on the other side:
+
+| from | to N side | to P side | where |
+|---|---|---|---|
+| P1 | HPZ 21.2 fF | HPY 0.8 fF | P1's track beside HPZ's |
+| P1 | O1N 11.3 fF | O1P 0.7 fF | Gm1's P1 drop beside its O1N drop, up through the pair's tiers |
+| P1R | TINN 6.5 fF | TINP 0.5 fF | CHin's P1R drop beside its Z drop |
+| P1R | TFBN 6.8 fF | TFBP 0.5 fF | CHfb's P1R drop beside its Z drop |
+
+Cause: each edge of P1 or P1R put a charge into one side only. The falling edge comes while that
+side's switches open and the rising edge while they close, so unequal parts of the two charges
+reach the gates. The two edges of a period then leave unequal glitches at OUT, and their difference
+is the 10 kHz component. A copy of the run
+with the extracted netlist edited (the four capacitances set to the P side's values, scratch run,
+same command otherwise) read ripple 0.92 mV, gate_spike 5.5 mV and out_glitch 214 mV.
+Fix: layout/core.py orders each part's drops as signals, then supplies and biases, then clocks, and
+the channel's clock tracks lie between PD and VCMI (OUTP also got 2 um more from INN, 7.8 to 2.9 fF).
+The four couplings are now 1.25 / 0.48 / 0.37 / 0.51 fF against 0.57 / 0.48 / 0.28 / 0.29 fF.
+Same chain run at commit 3543761 (extracted): ripple 0.32 mV, gate_spike 5.5 mV, out_glitch 224 mV.
+
+What remains of the glitch has the same sign at both edges (20 kHz, not read by the ripple rows).
+At voff = 0 it was 101 mV in the scratch run of the old netlist, so most of it follows the electrode
+offset. That points to the Cin and Chp charges reaching the gates at slightly different times.
+R_hp has not been retuned for the extracted wiring.

@@ -26,3 +26,14 @@ PWL sources of the same timing (scratch decks, not committed).
    FAST CM loop's copies to 6 nA gave 5.66-5.92 mV and a creeping common mode at ff_hot; not kept.
    At tt with the first of these cells: 0.84-1.84 mV.
    The cell that ships, the same command at tt and ff_hot: 0.37-0.98 mV and 0.48-0.61 mV.
+5. Chopper drive kept off one side of the extracted core (doc/failures.md 18). With the whole core
+   extracted (commit 6c38ecc) P1 and P1R coupled 6.5-21 fF into the N side's HPZ, O1N, TINN and TFBN
+   and under 1 fF into the P side's nets. Commit 3543761 reorders the channel's tracks and each
+   part's drops. `signoff sim signoff/commuta.toml quiet --corner ss_cold --at voff=0.05 --samples 0
+   -j 1` (extracted): ripple 0.58 mV (9.7 mV before), vos 14 uV, fast_margin 125 us. The same run
+   with `--samples 2`: 6.08 and 52.2 mV (vos 960 and 1102 uV). In the second sample the 10 kHz
+   component at OUT falls from 145 mV at 0.6 ms to 47 mV at 3 ms, with a time constant of about
+   2.5 ms (the RRL's own step is 0.18-0.28 ms). In the first it falls to 1.6 mV by the window's end.
+   So what is left under mismatch is the RRL's slow recovery from the wake-up in some draws (it
+   carries the mismatch ripple and the DSL's FAST offset of about 100 mV at OUT). The glitch is not
+   the cause. Not yet tried: the RRL at ss_cold under mismatch.
