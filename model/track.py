@@ -8,8 +8,11 @@ period (two half periods), stamped at the period's end, as chain's trailing boxc
     track_ac(t_s) = 100 max |vout_f - G vs_f - c| / (|G| A)    over the window [t_s, t_s + T_FIT]
 
 with G and c the least-squares gain and constant of vout_f on [vs_f, 1] in that window (the chain
-bench's track_ac, on a shorter window). T_FIT is half a tone period: long enough to tell the gain from
-the constant, short enough that the frozen DC's decay with the 0.5 Hz corner stays well inside 1 %.
+bench's track_ac, on a shorter window). T_FIT is a fifth of a tone period (72 degrees): long enough
+to tell the gain from the constant, short enough that a drift of OUT's DC stays inside 1 %. The DC
+that FAST leaves decays with the 0.5 Hz corner, and ngspice's default gmin leaks the DSL's
+integrating nodes; together OUT drifted by 0.7 mV/ms at tt, and a window of 2.5 ms read 1.13 %
+at the end of the run for that alone.
 The wake-up time is the first window start, from PD release, after which every window start has
 track_ac <= 1 %. It is decided only when the run holds at least T_STAY of window starts after it;
 otherwise (or when the last window still misses) the run fails.
@@ -20,7 +23,7 @@ from meas.io import MeasError
 
 FCH = 10e3             # Hz, chopper clock
 HALF = 0.5 / FCH       # s, one half period: the model's step
-T_FIT = 2.5e-3         # s, window of each track_ac (half a 200 Hz period)
+T_FIT = 1.0e-3         # s, window of each track_ac
 T_STAY = 1.0e-3        # s, window starts that must follow the wake-up time for it to count
 TOL_PCT = 1.0          # %, track_ac's bound
 TONE_AMP = 0.5e-3      # V, the bench's tone

@@ -54,13 +54,13 @@ def test_a_dc_alone_is_tracked():
 
 
 def test_a_late_or_missing_wake_up_fails():
-    stamps, vout_f, vs_f = run(6.0e-3)                  # the last windows still miss
+    stamps, vout_f, vs_f = run(6.5e-3)                  # the last windows still miss
     with pytest.raises(MeasError):
         track.wake_time(stamps, vout_f, vs_f, T_PD)
-    stamps, vout_f, vs_f = run(4.0e-3)                  # passes, but too few windows after it
+    stamps, vout_f, vs_f = run(5.5e-3)                  # passes, but too few windows after it
     with pytest.raises(MeasError):
         track.wake_time(stamps, vout_f, vs_f, T_PD)
-    stamps, vout_f, vs_f = run(1.0e-3, t_end=2.5e-3)    # no window fits
+    stamps, vout_f, vs_f = run(0.5e-3, t_end=1.0e-3)    # no window fits
     with pytest.raises(MeasError):
         track.wake_time(stamps, vout_f, vs_f, T_PD)
 
