@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all help test chain signoff layout crossings clean
+.PHONY: all help test chain signoff layout crossings model-records clean
 
 all: rtl layout
 
@@ -16,6 +16,7 @@ help:
 	@echo "make signoff  signoff run on every configuration in signoff/ (the last line is the verdict)"
 	@echo "make seq      the sequencer's self-checking Icarus bench and reset test"
 	@echo "make crossings  the short benches at the crossings of the specification's ranges (not in CI)"
+	@echo "make model-records  the model's gain against frequency and ripple over 100 mismatch draws (not in CI)"
 
 include rtl/rtl.mk
 
@@ -38,6 +39,12 @@ CROSSINGS := ss_cold,ff_hot_lowv,ss_passlow,ff_passhigh
 crossings: rtl layout
 	signoff sim benches/crossings.toml quiet --corner $(CROSSINGS) --samples 0 --at voff=0.05 --out build/crossings/quiet
 	signoff sim benches/crossings.toml loop pd --corner $(CROSSINGS) --out build/crossings/loop_pd
+
+MODEL_CORNER ?= tt
+model-records: rtl layout
+	signoff sim signoff/commuta.toml model_blocks --corner $(MODEL_CORNER) -j 1 --out build/records/$(MODEL_CORNER)
+	$(PYTHON) -m model.records build/records/$(MODEL_CORNER)/spec/model_blocks/$(MODEL_CORNER)/params.txt \
+	  | tee build/records/$(MODEL_CORNER)/records.txt
 
 clean:
 	rm -rf build spec

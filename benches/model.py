@@ -139,14 +139,14 @@ def wake_params(p):
 
 def predictions(p, wp, timing):
     """[(figure, value)] of the model from the block parameters."""
-    loop = p["loop_gain"]
+    loop = p["loop_gain"] * np.exp(1j * np.radians(p["loop_phase"]))
     ios = SIGMAS * p["sigma_vos1"] * p["gm1"] / 2       # into FP and out of FN, as rx's current
     vos_rrl = abs(p["vos_rrl"]) + SIGMAS * p["sigma_vos_rrl"]
     g = gain.gain(p["cin"], p["cfb"], loop)
     wake_ms, _, _ = wake.wake_model(wp, T_END, VOFF, timing=timing)
     return [
         ("gain_db", 20 * np.log10(g)),
-        ("loop_gain_db", 20 * np.log10(loop)),
+        ("loop_gain_db", 20 * np.log10(abs(loop))),
         ("ripple_mvpk", 1e3 * ripple.ripple(ios, p["rx"], p["gm3"], p["a_int"], p["i3_max"], vos_rrl)),
         ("ripple_nom_mvpk", 1e3 * ripple.ripple(0.0, p["rx"], p["gm3"], p["a_int"], p["i3_max"],
                                                 p["vos_rrl"])),

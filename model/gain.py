@@ -6,7 +6,10 @@ R_fb later or earlier than the input's through the source: with the input settli
 exp(-t/tau_in) and Cfb's charge as exp(-t/tau_fb), OUT's mean over a half period is short by
 2 (tau_in - tau_fb) / (T/2) of the step, so
 
-    G = (Cin/Cfb) T/(1 + T) (1 - 4 fch (tau_in - tau_fb)),  tau_in = (Rs + R_on) Cin,  tau_fb = R_fb Cfb
+    G = (Cin/Cfb) |T/(1 + T)| (1 - 4 fch (tau_in - tau_fb)),  tau_in = (Rs + R_on) Cin,  tau_fb = R_fb Cfb
+
+T is complex: below the crossover of a Miller-compensated loop it lags by about 90 degrees, and
+then |T/(1 + T)| = 1 - 1/(2 |T|^2) rather than 1 - 1/|T|.
 """
 import numpy as np
 
@@ -16,10 +19,10 @@ FCH = 10e3
 
 
 def gain(cin, cfb, loop_gain, tau_in=0.0, tau_fb=0.0, fch=FCH):
-    """Closed-loop gain (V/V); loop_gain is |T| at the signal's frequency."""
-    if cin <= 0 or cfb <= 0 or loop_gain <= 0:
-        raise MeasError(f"gain: Cin {cin:.4g}, Cfb {cfb:.4g} and the loop gain {loop_gain:.4g} must be positive")
-    return (cin / cfb) * loop_gain / (1.0 + loop_gain) * (1.0 - 4.0 * fch * (tau_in - tau_fb))
+    """Closed-loop gain (V/V); loop_gain is T (complex, or real for no phase) at the signal's frequency."""
+    if cin <= 0 or cfb <= 0 or not abs(loop_gain) > 0:
+        raise MeasError(f"gain: Cin {cin:.4g}, Cfb {cfb:.4g} and the loop gain {abs(loop_gain):.4g} must be positive")
+    return (cin / cfb) * abs(loop_gain / (1.0 + loop_gain)) * (1.0 - 4.0 * fch * (tau_in - tau_fb))
 
 
 def gain_db(*args, **kwargs):

@@ -438,7 +438,7 @@ def loop_gain_200(folder, header, netlist):
     loop = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(loop)
     freq, t = loop.run(Path(folder) / "loop", header, netlist, "dm", 1)
-    return loop_gain_at(freq, np.abs(t), 200.0)
+    return loop_gain_at(freq, np.abs(t), 200.0), float(np.degrees(np.angle(t[0])))
 
 
 def block_params(folder, header, netlist):
@@ -505,8 +505,9 @@ def block_params(folder, header, netlist):
     keep("k_rrl", r["k_rrl"], "1/s", "rrl .ac 100 Hz at INT = IR")
     keep("s_rrl", r["s_rrl"], "V/s", "rrl .tran, input +0.3 V")
 
-    loop = loop_gain_200(folder, header, netlist)
+    loop, phase = loop_gain_200(folder, header, netlist)
     keep("loop_gain", loop, "V/V", "loop bench's .ac of the differential loop, phase 1, at 300 Hz as 1/f")
+    keep("loop_phase", phase, "deg", "loop bench's .ac, the phase of T at its first point (300 Hz)")
 
     sigma_gm1, sigma_rrl, sigma_dsl = mismatch_sigmas()
     keep("sigma_vos1", sigma_gm1, "V", "kit Avt and gm1's pair area")

@@ -10,6 +10,8 @@ def test_gain_from_the_capacitors_and_the_loop_gain():
     assert gain.gain(10e-12, 0.1e-12, 1000.0) == pytest.approx(100 * 1000 / 1001)
     assert gain.gain_db(10e-12, 0.1e-12, 1e12) == pytest.approx(40.0, abs=1e-9)
     assert gain.gain(10e-12, 0.2e-12, 1e12) == pytest.approx(50.0)
+    # an integrator's loop gain lags by 90 degrees: |T/(1 + T)| = 100/sqrt(100^2 + 1)
+    assert gain.gain(10e-12, 0.1e-12, -100j) == pytest.approx(100 * 100 / np.sqrt(10001))
 
 
 def test_gain_timing_of_the_input_and_the_feedback():
@@ -48,3 +50,20 @@ def test_residual_offset_and_pair_sigma():
     assert ripple.pair_sigma(5.86e-3, [(900, 1.25)]) == pytest.approx(0.2471e-3, rel=1e-3)
     with pytest.raises(MeasError):
         ripple.residual_offset(1e-3, 0.0)
+
+
+def test_records_read_and_draw(tmp_path):
+    from model import records
+    path = tmp_path / "params.txt"
+    path.write_text("sigma_vos1 0.25e-3 V kit\nsigma_vos_rrl 0.35e-3 V kit\nvos_rrl 2e-5 V rrl .dc\n"
+                    "gm1 1e-4 S static\nrx 2.8e6 V/A static\ngm3 1.3e-6 S rrl\na_int 3000 V/V rrl\n"
+                    "i3_max 1.6e-7 A rrl\n")
+    p = records.read_params(path)
+    first = records.ripple_draws(p, 100, 1)
+    assert first == pytest.approx(records.ripple_draws(p, 100, 1))      # fixed seed
+    assert first.max() < 2e-3 and first.size == 100
+    p["i3_max"] = 1e-9                                                   # Gm3 with no range
+    assert records.ripple_draws(p, 100, 1).max() > 20e-3
+    path.write_text("rx two V/A static\n")
+    with pytest.raises(MeasError):
+        records.read_params(path)
