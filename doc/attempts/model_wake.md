@@ -1,0 +1,26 @@
+# Attempts at the row model_wake: the model's wake-up time within 20 % of the transistors'
+
+The bench is `signoff sim signoff/commuta.toml model --corner C -j 1` (block simulations, the model,
+and the chain bench's circuit with voff = 50 mV and the tone at 0 degrees, core extracted). The row
+is met at tt and ff_hot (3.08 % at both: model 1.575 ms, transistors 1.625 ms; commits 510cf0d and
+1076a07). At ss_cold the transistors' wake-up time is not decided, so the bench fails there.
+
+1. Windows of 2.5 ms (half a tone period), constant fitted, tt, commit 1076a07's transient
+   (post-processing of the same run): the transistors read 0.42 % from 1.725 ms but 1.13 % in the
+   last window, from OUT's drift of 0.68 mV/ms (the DC that FAST leaves decaying with the 0.5 Hz
+   corner, and the default gmin's leakage of the DSL's integrating nodes, pending gmin). Undecided.
+   The model at that point still let the tone's slope between half periods reach the RRL as a DC
+   and read 4.56 % at the end; the model now holds the baseband through each clock period and moves
+   Gm3's correction once a period (doc/model.md).
+2. Windows of 1 ms, constant fitted (the bench as committed), ss_cold, commit 510cf0d: the
+   transistors' track_ac is 0.49-0.95 % from 1.725 ms to 5.5 ms after PD release and 1.2-1.42 % in
+   the last windows (from 5.9 ms). OUT's ripple there moves from -7.2 to +4.2 mV within 2 ms (the RRL
+   not converged at ss_cold, pending rrl_ss_cold), and the one-period mean of a ripple that moves
+   leaves about 0.4 mV. The model reads 1.575 ms at ss_cold.
+3. The same ss_cold run with windows of 2.5 ms (post-processing only): 1.17 % in the last window,
+   undecided. With a ramp fitted beside the gain and the constant (as chain fits G), 2.5 ms windows:
+   at most 0.87 % from 1.725 ms to the run's end, so the transistors' wake-up time would read
+   1.625 ms (3.08 % from the model). This departs from track_ac's definition (a constant only),
+   so the bench does not use it.
+
+The row stays pending at ss_cold. What moves it is the RRL's convergence at ss_cold, not the model.
