@@ -5,13 +5,13 @@ and the chain bench's circuit with voff = 50 mV and the tone at 0 degrees, core 
 is met at tt and ff_hot (3.08 % at both: model 1.575 ms, transistors 1.625 ms; commits 510cf0d and
 1076a07). At ss_cold the transistors' wake-up time is not decided, so the bench fails there.
 
-1. Windows of 2.5 ms (half a tone period), constant fitted, tt, commit 1076a07's transient
-   (post-processing of the same run): the transistors read 0.42 % from 1.725 ms but 1.13 % in the
+1. Windows of 2.5 ms (half a tone period), constant fitted, tt, a hand run from the working tree
+   just before commit 510cf0d: the transistors read 0.42 % from 1.725 ms but 1.13 % in the
    last window, from OUT's drift of 0.68 mV/ms (the DC that FAST leaves decaying with the 0.5 Hz
    corner, and the default gmin's leakage of the DSL's integrating nodes, pending gmin). Undecided.
-   The model at that point still let the tone's slope between half periods reach the RRL as a DC
-   and read 4.56 % at the end; the model now holds the baseband through each clock period and moves
-   Gm3's correction once a period (doc/model.md).
+   In the run before it (commit f6fb65c) the model itself read 4.56 % at the end: it let the tone's
+   slope between half periods reach the RRL as a DC. The model now holds the baseband through each
+   clock period and moves Gm3's correction once a period (doc/model.md).
 2. Windows of 1 ms, constant fitted (the bench as committed), ss_cold, commit 510cf0d: the
    transistors' track_ac is 0.49-0.95 % from 1.725 ms to 5.5 ms after PD release and 1.2-1.42 % in
    the last windows (from 5.9 ms). OUT's ripple there moves from -7.2 to +4.2 mV within 2 ms (the RRL
