@@ -129,8 +129,8 @@ gain_db is at commit 1076a07 at tt; the ss_cold and ff_hot columns are from comm
 gain took T as real (39.948 dB at tt then). The chain bench reads 40.065 dB at tt on transistors;
 the model does not count the R_fb and source timing. The planted fault
 `tests/faults/rrl_gm3_tail_tenth.patch` (Gm3's tail a tenth) reads ripple_mvpk = 44.0 mV at tt
-(`signoff sim ... model_blocks --corner tt` on a patched copy of commit 510cf0d), so row model_ripple
-catches it.
+(`signoff sim ... model_blocks --corner tt` on a patched copy of commit 510cf0d) and 39.9 mV at
+ff_hot (the same on a patched copy of commit 1076a07), so row model_ripple catches it.
 
 ## Long records
 
