@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all help test chain signoff layout crossings model-records clean
+.PHONY: all help test chain signoff layout crossings model-records model-noise-record clean
 
 all: rtl layout
 
@@ -17,6 +17,7 @@ help:
 	@echo "make seq      the sequencer's self-checking Icarus bench and reset test"
 	@echo "make crossings  the short benches at the crossings of the specification's ranges (not in CI)"
 	@echo "make model-records  the model's gain against frequency and ripple over 100 mismatch draws (not in CI)"
+	@echo "make model-noise-record  a 1000 s input-noise record from the folded spectrum at ff_hot (not in CI)"
 
 include rtl/rtl.mk
 
@@ -44,7 +45,14 @@ MODEL_CORNER ?= tt
 model-records: rtl layout
 	signoff sim signoff/commuta.toml model_blocks --corner $(MODEL_CORNER) -j 1 --out build/records/$(MODEL_CORNER)
 	$(PYTHON) -m model.records build/records/$(MODEL_CORNER)/spec/model_blocks/$(MODEL_CORNER)/params.txt \
-	  | tee build/records/$(MODEL_CORNER)/records.txt
+	  --png build/records/$(MODEL_CORNER) | tee build/records/$(MODEL_CORNER)/records.txt
+
+# a long noise record from the folded spectrum of one noise run (the worst corner, ff_hot, by default)
+NOISE_CORNER ?= ff_hot
+model-noise-record: rtl layout
+	signoff sim signoff/commuta.toml noise --corner $(NOISE_CORNER) -j 1 --out build/records/noise_$(NOISE_CORNER)
+	$(PYTHON) -m model.noise_record build/records/noise_$(NOISE_CORNER)/spec/noise/$(NOISE_CORNER) \
+	  | tee build/records/noise_$(NOISE_CORNER)/record.txt
 
 clean:
 	rm -rf build spec

@@ -8,6 +8,7 @@ PARAMS is the params.txt that benches/model.py leaves in its run folder. Prints:
     200 Hz as an integrator (|T| ~ 1/f, its phase held);
   the ripple over fixed-seed draws of Gm1's and the RRL integrator's offsets from the kit's sigma
     (model.ripple), with the count over the ripple row's 5 mV.
+With --png DIR it also draws both for the datasheet (DIR/model_gain.png, DIR/model_ripple.png).
 """
 import argparse
 import sys
@@ -67,6 +68,7 @@ def main(argv=None):
     ap.add_argument("params")
     ap.add_argument("--draws", type=int, default=100)
     ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--png", help="folder for the two plots")
     args = ap.parse_args(argv)
     try:
         p = read_params(args.params)
@@ -82,7 +84,43 @@ def main(argv=None):
     print(f"\nripple over {args.draws} draws (model, seed {args.seed}): max {1e3 * values.max():.3f} mV, "
           f"median {1e3 * np.median(values):.3f} mV, mean {1e3 * values.mean():.3f} mV, "
           f"over 5 mV: {int(np.sum(values > RIPPLE_ROW))}")
+    if args.png:
+        plot(args.png, args.params, p, values, args.seed)
     return 0
+
+
+def plot(folder, source, p, values, seed):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from pathlib import Path
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    freqs = np.geomspace(0.05, 2000, 200)
+    f_hp, rows = gain_curve(p, freqs)
+    fig, ax = plt.subplots(figsize=(6, 3.4))
+    ax.semilogx(freqs, [g for _, g, _ in rows])
+    ax.axhspan(39.5, 40.5, color="g", alpha=0.1, label="gain row, 39.5-40.5 dB at 200 Hz")
+    ax.set_ylim(20, 45)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("gain (dB)")
+    ax.set_title(f"Commuta gain (model), f_hp {f_hp:.3g} Hz, parameters of {source}", fontsize=7)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=8, loc="lower right")
+    fig.tight_layout()
+    fig.savefig(folder / "model_gain.png", dpi=80)
+    fig, ax = plt.subplots(figsize=(6, 3.4))
+    ax.hist(1e3 * values, bins=25)
+    ax.axvline(1e3 * RIPPLE_ROW, color="r", lw=1, label="ripple row, 5 mV")
+    ax.set_xlabel("10 kHz component at OUT (mV)")
+    ax.set_ylabel("draws")
+    ax.set_title(f"Ripple over {len(values)} mismatch draws (model, seed {seed}), parameters of {source}",
+                 fontsize=7)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(folder / "model_ripple.png", dpi=80)
+    print(f"model.records: wrote {folder / 'model_gain.png'} and {folder / 'model_ripple.png'}")
 
 
 if __name__ == "__main__":
