@@ -228,3 +228,25 @@ What remains of the glitch has the same sign at both edges (20 kHz, not read by 
 At voff = 0 it was 101 mV in the scratch run of the old netlist, so most of it follows the electrode
 offset. That points to the Cin and Chp charges reaching the gates at slightly different times.
 R_hp has not been retuned for the extracted wiring.
+
+## 19. OUT's common mode at 0.12 V at ss_cold in one mismatch sample
+Seen: `signoff sim signoff/commuta.toml quiet --corner ss_cold --at voff=0.05 --samples 2 -j 1` at
+commit 3543761 (extracted core) gave ripple 6.08 and 52.2 mV. The 10 kHz component in the second
+sample decays with a time constant of about 2.5 ms. A scratch copy of that sample's run, with more
+nodes written out, gave these levels from 1.2 ms to the end:
+
+| node | sample 2 | no mismatch |
+|---|---|---|
+| O1P, O1N | 0.817, 0.779 V | 0.718, 0.718 V |
+| VREF1 | 0.740 V | 0.732 V |
+| OUTP, OUTN | 0.16-0.19, 0.077 V | 0.818, 0.823 V |
+| Gm2's PCM2 | 0.438 V | 0.488 V |
+
+Cause, as far as found: in this draw CMFB1 holds Gm1's output common mode 58 mV above VREF1 (14 mV
+below it with no mismatch). At -40 C that gate rise makes Gm2's NMOS (W=3 L=1) take far more than
+its PMOS loads can give with PCM2 at its lowest, so OUT's common mode collapses as in entry 2. Gm2
+then has little gain, and the RRL and the main loop remove the ripple slowly. Which mismatch sets the
+58 mV was not isolated (CMFB1's pairs, the fold sinks against the tail, VREF1 against Gm2's NMOS).
+CMFB1's source degeneration (entry 17) cuts its loop gain about 3.7 times, which scales any such error
+by the same factor.
+Fix: none yet.

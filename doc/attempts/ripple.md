@@ -34,6 +34,9 @@ PWL sources of the same timing (scratch decks, not committed).
    with `--samples 2`: 6.08 and 52.2 mV (vos 960 and 1102 uV). In the second sample the 10 kHz
    component at OUT falls from 145 mV at 0.6 ms to 47 mV at 3 ms, with a time constant of about
    2.5 ms (the RRL's own step is 0.18-0.28 ms). In the first it falls to 1.6 mV by the window's end.
-   So what is left under mismatch is the RRL's slow recovery from the wake-up in some draws (it
-   carries the mismatch ripple and the DSL's FAST offset of about 100 mV at OUT). The glitch is not
-   the cause. Not yet tried: the RRL at ss_cold under mismatch.
+   A scratch copy of the second sample's run with more nodes written out showed the cause
+   (doc/failures.md 19). OUT's common mode sits at 0.12 V from the wake-up on, because CMFB1 holds
+   O1P/O1N 58 mV above VREF1 in that draw and Gm2's NMOS then take more than its loads can give. Gm2
+   has little gain there, so the loops that remove the ripple are slow. The glitch is not the cause.
+   Not yet tried: a CMFB1 with a smaller error under mismatch, or a Gm2 that tolerates it. The same quiet command with
+   `--samples 2` at tt: 0.16-1.29 mV; at ff_hot: 0.36-1.27 mV.

@@ -17,5 +17,6 @@ the whole core extracted unless marked otherwise.
    | tt | +0.05 | 0 | 0.32 | 5.51 | 224 |
    | ss_cold | +0.05 | 0 | 1.59 | 5.11 | 160 |
    | ss_cold | -0.05 | 90 | 0.43 | 3.74 | 144 |
+   | ff_hot | +0.05 | 0 | 0.45 | 4.71 | 113 |
 
-   Not run yet: ff_hot, and the other two conditions at tt and ss_cold.
+   Not run yet: the other conditions at each corner (the whole row runs in `.ci/run`).
