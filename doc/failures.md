@@ -247,6 +247,6 @@ below it with no mismatch). At -40 C that gate rise makes Gm2's NMOS (W=3 L=1) t
 its PMOS loads can give with PCM2 at its lowest, so OUT's common mode collapses as in entry 2. Gm2
 then has little gain, and the RRL and the main loop remove the ripple slowly. Which mismatch sets the
 58 mV was not isolated (CMFB1's pairs, the fold sinks against the tail, VREF1 against Gm2's NMOS).
-CMFB1's source degeneration (entry 17) cuts its loop gain about 3.7 times, which scales any such error
-by the same factor.
+CMFB1's source degeneration (entry 17) cuts its loop gain about 3.7 times, so it may raise such an
+error by about that factor (not checked).
 Fix: none yet.
