@@ -1,55 +1,110 @@
-# Commuta datasheet (first cut, schematic)
+# Commuta datasheet
 
-Chopper-stabilised, capacitively coupled instrumentation amplifier with a ripple-reduction loop and a
-DC servo loop, on SKY130, for burst-mode biopotential sensing. Every figure on this page comes from
-the **schematic** of the first circuit (transistor-level, junction areas and estimated wire loads),
-simulated by ngspice under `signoff`; the run that made each is named with it. The core has since
-been drawn and the whole-circuit benches now simulate its extraction; the README's table of results
-gives those figures, and this page is to be redone from them. Noise figures are
-estimates from .noise, folded over the chopper harmonics (ngspice has no periodic noise analysis).
+Commuta is a chopper-stabilised, capacitively coupled instrumentation amplifier (CCIA) on SKY130 with
+a ripple-reduction loop (RRL) and a DC servo loop (DSL). It is the biopotential front end of a wearable
+microcontroller, which wakes it in short bursts: gain 100 (40 dB) over 0.5-100 Hz from electrodes with
+up to ±50 mV of offset, chopped at 10 kHz, settled about 2 ms after power-down is released.
 
-## Interface
+Every figure on this page names the run that made it and what was simulated:
+- **extracted**: the core (capacitor array, choppers, chopper gate, gate bias, Gm1, R_fb, R_hp and their
+  wiring) from its drawn layout's extraction (capacitance only), the other blocks from their
+  transistor schematics, in ngspice under `signoff`;
+- **schematic**: every block from its schematic;
+- **model**: the Python model (doc/model.md) with parameters from block simulations.
 
-| pin | function |
-|---|---|
-| VDD, VSS | 1.62-1.98 V supply |
-| INP, INN | electrode inputs (100 kOhm sources in the benches), up to ±50 mV of electrode offset |
-| OUTP, OUTN | differential output, common mode VDD/2, +100 (INP-INN) in the band; 5 pF each |
-| IBIAS | 1 uA into the pin from VDD |
-| CLK | 10 kHz chopper clock |
-| PD, RST, FAST | power-down, reset and fast-settling controls, active high, from the sequencer commuta_seq |
+Noise figures are estimates from .noise, folded over the chopper harmonics by the model, since ngspice
+has no periodic noise analysis.
 
-Wake-up: PD falls at t_pd; from the first clock edge the sequencer holds RST for n_rst = 2 cycles
-and FAST for n_fast = 15 cycles, then raises ready (doc/seq.md). During RST the gates are held at
-VCMI, CHin and CHfb are closed on both phases, and both loop integrators are held.
+## Block diagram
 
-## Main figures
+```
+ INP ─100k─┐                                   ┌── R_fb ── CHfb ◄─────────────── OUT
+ INN ─100k─┤                                  Cfb 100 fF
+           └─ CHin ─ Cin 10 pF ─┬─ GP/GN ─ gm1 [pair ─ CHout at both cascodes] ─ gm2 (Miller) ─┬─ OUTP/OUTN
+                                │  ▲ inbias (pseudo-R, RST)       ▲ FP/FN                   │   5 pF each
+ dsl: gm-C int ─ buffer ─ CHdsl ─ R_hp ─ Chp 1 pF                  rrl: Gm3 ◄ int ◄ CHsns ◄──┤
+      ▲ FAST / RST                                                      ▲ FAST / RST         │
+      └──────────────────────────────── OUT ◄────────────────────────────────────────────────┘
+ CLK ─ clkgen ─ P1 P1B P2 P2B ─ every chopper (chopgate: CHin, CHfb all-on during RST)
+ PD, RST, FAST ◄ commuta_seq (SystemVerilog)                                   IBIAS 1 µA ─ bias
+```
 
-The full table (every row, every corner) is in the README's results, from the run named there.
-Wake-up at tt, +50 mV offset, tone at 0 degrees (doc/img/chain_wake_tt.png, written by
-`python3 scripts/plot_wake.py build/signoff/commuta/spec/chain/tt_sig_deg_0_voff_0.05
-doc/img/chain_wake_tt.png` from the `.ci/run` of commit 3bf4730; the plot shows OUT against 100 times
-the tone and the 100 us mean of their difference; the spikes are the chopper edges):
+CHin modulates the electrode voltage to 10 kHz and CHfb modulates OUT the same way, so the charges of
+Cin and Cfb cancel at the gates and the gain is Cin/Cfb. Gm1's offset and 1/f noise are demodulated
+once, by CHout, into a square wave at OUT. The RRL senses that ripple with CHsns, integrates it and
+cancels Gm1's offset current at the fold nodes FP/FN. The DSL integrates OUT's DC and drives Chp through
+buffers, CHdsl and R_hp, which cancels the electrode offset at the gates and sets the 0.5 Hz high-pass
+corner.
 
-![wake-up](img/chain_wake_tt.png)
+## Pins
 
-All from `.ci/run` (`signoff run signoff/commuta.toml`) on a clean clone of commit 3bf4730:
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62-1.98 V |
+| INP, INN | in | electrode inputs; common mode near VDD/2, up to ±50 mV differential offset |
+| OUTP, OUTN | out | differential output, +100 (INP-INN) in the band, common mode VDD/2; rated for 5 pF each |
+| IBIAS | in | 1 µA into the pin from VDD |
+| CLK | in | 10 kHz chopper clock, rail to rail |
+| PD | in | power-down, active high |
+| RST | in | reset of the gate bias and of both loop integrators, active high (from commuta_seq) |
+| FAST | in | fast mode of both loop integrators, active high (from commuta_seq) |
 
-| figure | value |
-|---|---|
-| gain, ±50 mV offset, 0° and 90° | 40.15-40.31 dB at tt; 39.97-40.90 dB at ss_cold; 36.2-43.5 dB at ff_hot (unmet) |
-| active current, bench bias included (tt) | 31.7 uA |
-| power-down current (ff_hot) | 0.022 uA |
-| input impedance at 100 Hz | 4.77 MOhm (tt), 4.23 MOhm (ss_cold), 5.39 MOhm (ff_hot) |
-| input noise 0.5-100 Hz (.noise estimate, folded) | 1.57 uVrms (tt), 1.44 (ss_cold), 2.34 (ff_hot) (unmet) |
-| 10 kHz component in the wake-up runs | 1.0-3.3 mV (tt, ss_cold); 160-270 mV (ff_hot) |
-| 10 kHz component, quiet, 5 mismatch samples | 16-95 mV (tt) (unmet) |
-| tracking error from 2 ms, DC included | 31-150 % at tt (unmet; design-review R3) |
-| gate spike at the chopper edges (tt) | 5.3-5.4 mV |
-| DC left on the gates after reset (tt) | 9-17 uV |
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 85 | C |
+| chopper clock | | 10 | | kHz |
+| bias current into IBIAS | | 1 | | µA |
+| source resistance, each leg | | 100 | | kOhm |
+| electrode offset | -50 | | 50 | mV |
+| load, each output | | 5 | | pF |
+
+The corners simulated are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
+and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The crossings of these ranges were run once
+outside CI (doc/crossings.md).
+
+## Wake-up and the sequencer's straps
+
+The sequencer commuta_seq (rtl/commuta_seq.sv, doc/seq.md) counts rising CLK edges from the first one
+after PD falls (E0). RST falls at E(n_rst), FAST at E(n_fast), and READY rises one cycle after both.
+The straps of Commuta are n_rst = 3 and n_fast = 15.
+
+| event | edge | time after E0 | in the benches (PD falls at 0.1 ms) |
+|---|---|---|---|
+| RST falls | E3 | 0.3 ms | 0.425 ms |
+| FAST falls | E15 | 1.5 ms | 1.625 ms |
+| READY rises | E16 | 1.6 ms | 1.725 ms |
+| tracking window opens | | | 2.1 ms |
+
+During RST the gates are held at VCMI, CHin and CHfb are closed on both phases, and both integrators
+are held at their reset levels. n_rst = 3 lets the RRL's reset level settle at ss_cold (doc/seq.md,
+"Straps of Commuta").
+
+## Electrical characteristics
+
+ELECTRICAL_TABLE
+
+## Curves
+
+CURVES
+
+## Layout of the core
+
+The core is drawn by layout/core.py (klayout.db): the unit-capacitor array in common centroid (Cin+
+and Cin- interleaved, Cfb and Chp at the centre, a ring of dummies), Gm1's pair as a common-centroid
+array with dummies in three tiers, and the choppers mirrored about the axis. It is DRC clean and
+LVS matched in `signoff run signoff/core.toml`, and its Cin/Cfb ratio, extracted, is a row of that
+configuration (cap_ratio).
+
+![core layout](img/layout_core.png)
+
+The picture is written by `python3 scripts/plot_layout.py doc/img core` from build/gds/core.gds
+(`make layout`).
 
 ## Blocks
 
-Block datasheets written while designing: doc/blocks/chop_tg.md, doc/blocks/clkgen.md,
-doc/blocks/dsl.md; the sequencer: doc/seq.md. The other cells carry the reasons for their sizes in
-their comments (cells/*.spice).
+Block notes: doc/blocks/chop_tg.md, doc/blocks/clkgen.md, doc/blocks/dsl.md, doc/blocks/gm1.md,
+doc/blocks/rrl.md; the sequencer: doc/seq.md; the model: doc/model.md. The cells carry the reasons
+for their sizes in their comments (cells/*.spice).

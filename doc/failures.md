@@ -254,7 +254,7 @@ At voff = 0 it was 101 mV in the scratch run of the old netlist, so most of it f
 offset. That points to the Cin and Chp charges reaching the gates at slightly different times.
 R_hp has not been retuned for the extracted wiring.
 
-## 19. OUT's common mode at 0.12 V at ss_cold in one mismatch sample
+## 22. OUT's common mode at 0.12 V at ss_cold in one mismatch sample
 Seen: `signoff sim signoff/commuta.toml quiet --corner ss_cold --at voff=0.05 --samples 2 -j 1` at
 commit 3543761 (extracted core) gave ripple 6.08 and 52.2 mV. The 10 kHz component in the second
 sample decays with a time constant of about 2.5 ms. A scratch copy of that sample's run, with more

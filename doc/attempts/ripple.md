@@ -26,7 +26,7 @@ PWL sources of the same timing (scratch decks, not committed).
    FAST CM loop's copies to 6 nA gave 5.66-5.92 mV and a creeping common mode at ff_hot; not kept.
    At tt with the first of these cells: 0.84-1.84 mV.
    The cell that ships, the same command at tt and ff_hot: 0.37-0.98 mV and 0.48-0.61 mV.
-5. Chopper drive kept off one side of the extracted core (doc/failures.md 18). With the whole core
+5. Chopper drive kept off one side of the extracted core (doc/failures.md 21). With the whole core
    extracted (commit 6c38ecc) P1 and P1R coupled 6.5-21 fF into the N side's HPZ, O1N, TINN and TFBN
    and under 1 fF into the P side's nets. Commit 3543761 reorders the channel's tracks and each
    part's drops. `signoff sim signoff/commuta.toml quiet --corner ss_cold --at voff=0.05 --samples 0
@@ -35,7 +35,7 @@ PWL sources of the same timing (scratch decks, not committed).
    component at OUT falls from 145 mV at 0.6 ms to 47 mV at 3 ms, with a time constant of about
    2.5 ms (the RRL's own step is 0.18-0.28 ms). In the first it falls to 1.6 mV by the window's end.
    A scratch copy of the second sample's run with more nodes written out showed the cause
-   (doc/failures.md 19). OUT's common mode sits at 0.12 V from the wake-up on, because CMFB1 holds
+   (doc/failures.md 22). OUT's common mode sits at 0.12 V from the wake-up on, because CMFB1 holds
    O1P/O1N 58 mV above VREF1 in that draw and Gm2's NMOS then take more than its loads can give. Gm2
    has little gain there, so the loops that remove the ripple are slow. The glitch is not the cause.
    Not yet tried: a CMFB1 with a smaller error under mismatch, or a Gm2 that tolerates it. The same quiet command with

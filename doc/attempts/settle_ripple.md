@@ -8,7 +8,7 @@ the whole core extracted unless marked otherwise.
 2. Whole core extracted (`.ci/run` of commit 8ea5d8d): 13.5 mV at ss_cold (4.1 mV least). At tt,
    +50 mV, sig_deg 0, commit 6c38ecc: 6.23 mV, gate_spike 11.0 mV, out_glitch 289 mV. The two chopper
    edges of a period left unequal glitches at OUT (230 and 280 mV).
-3. Chopper drive kept off one side (commit 3543761, doc/failures.md 18). A scratch copy of
+3. Chopper drive kept off one side (commit 3543761, doc/failures.md 21). A scratch copy of
    attempt 2's tt run, with the four unmatched couplings from P1 and P1R set to the P side's values,
    read 0.92 mV first. Then the layout was changed:
 
