@@ -40,3 +40,15 @@ PWL sources of the same timing (scratch decks, not committed).
    has little gain there, so the loops that remove the ripple are slow. The glitch is not the cause.
    Not yet tried: a CMFB1 with a smaller error under mismatch, or a Gm2 that tolerates it. The same quiet command with
    `--samples 2` at tt: 0.16-1.29 mV; at ff_hot: 0.36-1.27 mV.
+6. The sink replica's feed four times larger (not kept). By hand estimate the mismatch of XMSF, the
+   single 7.4 um^2 PMOS finger that feeds the fold sinks' replica from PB, moves all 12.8 uA of sink
+   current by about 3 % at 1 sigma, and CMFB1's degenerated pairs need about 0.25 V of Gm1's output
+   common mode per uA to take it up: the 58 mV of doc/failures.md 22. Tried in a copy of commit
+   ae09f24: XMSF with four fingers (2.1 uA), the replica at 1/3 (XMSR four fingers, XRSR1-3 l=174),
+   the layout table changed alike (`signoff run signoff/core.toml`: SIGNOFF PASS).
+   `signoff sim signoff/commuta.toml quiet --corner ss_cold --at voff=0.05 --samples 2 -j 2`
+   (extracted core): ripple 6.30 and 13.1 mV (6.08 and 52.2 mV before), so the feed is a large part
+   of sample 2's error but not all of it. Sample 1's RRL reset level settled 67 us later
+   (rst_margin 43.75 us against the project row's 50), which was not explained, and the supply current
+   rises by 1.6 uA. Not kept. Left to try: CMFB1's degeneration cut with its margin re-checked at
+   ff_hot, and the common-mode range of Gm2's loads at ss_cold.
