@@ -121,7 +121,7 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - high
      - frames device by device by their place against CHout; each device's own spectrum to
        500 kHz is folded
-     - tests/test_meas_fold.py (the 1000 µm² pair of the chopper chapter, section 9.1),
+     - tests/test_model_fold.py (the 1000 µm² pair of the chopper chapter, section 9.1),
        tests/test_noise_bench.py; noise at every corner
      - closed at tt in hand runs; corners in the run of the README
    * - R11
@@ -239,9 +239,19 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - with the whole core extracted, the chopper-edge glitch at OUT (289 mV at tt) puts 6.2 mV of
        10 kHz into the wake-up runs and 9.7 mV into quiet at ss_cold
      - high
-     - none yet; the cause in the drawn core is not found
-     - settle_ripple, ripple
-     - open (settle_ripple, ripple)
+     - P1 and P1R coupled 6.5-21 fF into the N side's HPZ, O1N, TINN and TFBN and under 1 fF into the
+       P side's; the core's channel and each part's drops were reordered (doc/failures.md 21)
+     - settle_ripple (0.32-1.59 mV at tt, ss_cold and ff_hot, hand runs of commit 3543761); ripple
+       with no mismatch (0.58 mV at ss_cold)
+     - closed in hand runs; the ripple row stays open on F8
+   * - F8
+     - ripple 52.2 mV at ss_cold in one mismatch sample: CMFB1 holds Gm1's output common mode 58 mV
+       above VREF1, Gm2's loads cannot follow and OUT's common mode falls to 0.12 V
+     - high
+     - none yet; a four times larger feed of the sink replica brought the sample to 13.1 mV and was
+       not kept (doc/failures.md 22, doc/attempts/ripple.md attempt 6)
+     - ripple (quiet, five samples at ss_cold)
+     - open (ripple, rrl_ss_cold)
    * - F7
      - power-down current 0.24 uA at tt and 0.20 uA at ss_cold, above the 0.015 uA at ff_hot where
        the row is judged
@@ -257,4 +267,11 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - a [[fault]] of signoff/commuta.toml that seq_bench must fail
      - seq_bench (1460 failures with the patch, scratch copy, ``bash benches/seq.sh``)
      - caught in the hand run
-
+   * - FM1
+     - planted circuit fault tests/faults/rrl_gm3_tail_tenth.patch: Gm3's tail in the RRL drawn at a
+       tenth of its width, so its range is about a tenth
+     - test
+     - a [[fault]] of signoff/commuta.toml that the model's row model_ripple must fail
+     - model_ripple (44.0 and 39.9 mV at tt and ff_hot with the patch, against 1.4 mV; hand runs of
+       model_blocks on a patched copy)
+     - caught in the hand runs
