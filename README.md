@@ -8,12 +8,13 @@ settled 2 ms after power-down is released. The specification and the plan are th
 specification (Commuta specification) and its architecture (Commuta architecture: blocks, ports and
 budgets); this repository holds the circuits, benches, logic, measurements and sign-off configuration.
 
-State: **corners under way** (issue 6). Every block is a hand-written transistor schematic; the core
-(capacitor array, choppers, chopper gate, gate bias, Gm1, R_fb, R_hp) is drawn by `layout/core.py`,
-DRC clean and LVS matched (`signoff/core.toml`, SIGNOFF PASS). The whole-circuit benches simulate the
-core from its extraction (one flat subcircuit, capacitance only); the noise bench places each extracted
-device on its schematic device (`meas/netlist.py`), and the loop bench probes CMFB1 at the extracted
-sensing gates. The other blocks are schematics. What is not met or not built stands in `signoff/pending`.
+State: **model, flow and datasheet** (issue 7). Every block is a hand-written transistor schematic;
+the core (capacitor array, choppers, chopper gate, gate bias, Gm1, R_fb, R_hp) is drawn by
+`layout/core.py`, DRC clean and LVS matched (`signoff/core.toml`), and every whole-circuit bench
+simulates it from its extraction (capacitance only). The behavioural model (`model/`, doc/model.md)
+takes its parameters from block simulations at each corner and is compared with the transistors on
+the wake-up time; the sequencer goes through the stock OpenROAD flow (`flow/seq_flow.sh`). The
+datasheet is doc/datasheet.md. What is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -22,29 +23,12 @@ sensing gates. The other blocks are schematics. What is not met or not built sta
  INN ─100k─┤                                  Cfb 100 fF
            └─ CHin ─ Cin 10 pF ─┬─ GP/GN ─ gm1 [pair ─ CHout at both cascodes] ─ gm2 (Miller) ─┬─ OUTP/OUTN
                                 │  ▲ inbias (pseudo-R, RST)       ▲ FP/FN                   │   5 pF each
- dsl: gm-C int ─ buffer ─ R_hp ─ CHdsl ─ Chp 1 pF                  rrl: Gm3 ◄ int ◄ CHsns ◄──┤
+ dsl: gm-C int ─ buffer ─ CHdsl ─ R_hp ─ Chp 1 pF                  rrl: Gm3 ◄ int ◄ CHsns ◄──┤
       ▲ FAST / RST                                                      ▲ FAST / RST         │
       └──────────────────────────────── OUT ◄────────────────────────────────────────────────┘
  CLK ─ clkgen ─ P1 P1B P2 P2B ─ every chopper (chopgate: CHin, CHfb all-on during RST)
  PD, RST, FAST ◄ commuta_seq (SystemVerilog, in ngspice through d_cosim)      IBIAS 1 µA ─ bias
 ```
-
-| cell (cells/) | what it is |
-|---|---|
-| `bias` | mirrors the 1 µA IBIAS: NBIAS, PBIAS, VCMI (Gm1 gate level), VCMO; PD cuts every branch |
-| `clkgen` | non-overlapping two-phase clock from transistor gates; static in power-down |
-| `chop_tg` | chopper quad of transmission gates with half-size dummies (CHin, CHfb, CHdsl, CHsns) |
-| `chopgate` | closes all switches of CHin and CHfb during RST, releases after the gate reset |
-| `capbank` | cap_mim_m3_1 array: Cin 10 pF, Cfb 100 fF, Chp 1 pF a side |
-| `inbias` | pseudo-resistors and reset switches of Gm1's gates to VCMI |
-| `gm1` | folded cascode, 500 µm² pfet pair, output chopper at both cascode nodes, CMFB1 |
-| `gm2` | Miller-compensated NMOS common-source pair, CMFB2 to VDD/2 |
-| `rrl` | ripple-reduction loop: CHsns, nA gm-C integrator, Gm3 into Gm1's fold nodes |
-| `dsl` | DC servo loop: gm-C integrator with current division, buffers driving R_hp, CHdsl, Chp |
-| `core`, `commuta` | the levels above (core: the part to be drawn; commuta: the whole IP) |
-
-The sequencer is `rtl/commuta_seq.sv` (doc/seq.md); the measurements are the Python package
-`meas/`; the benches are plain ngspice decks in `benches/`.
 
 ## Results
 
@@ -89,11 +73,32 @@ Noise is a .noise estimate folded by the noise bench.
 The core's own row: Cin/Cfb of the drawn array, extracted, 99.93-99.95 (cap_ratio, limits 98.8-101.2,
 `signoff/core.toml`, same run); the planted layout fault is caught by LVS.
 
+## Cells
+
+| cell (cells/) | what it is |
+|---|---|
+| `bias` | mirrors the 1 µA IBIAS: NBIAS, PBIAS, VCMI (Gm1 gate level), VCMO; PD cuts every branch |
+| `clkgen` | non-overlapping two-phase clock from transistor gates; static in power-down |
+| `chop_tg` | chopper quad of transmission gates with half-size dummies (CHin, CHfb, CHdsl, CHsns) |
+| `chopgate` | closes all switches of CHin and CHfb during RST, releases after the gate reset |
+| `capbank` | cap_mim_m3_1 array: Cin 10 pF, Cfb 100 fF, Chp 1 pF a side |
+| `inbias` | pseudo-resistors and reset switches of Gm1's gates to VCMI |
+| `gm1` | folded cascode, 500 µm² pfet pair, output chopper at both cascode nodes, CMFB1 |
+| `gm2` | Miller-compensated NMOS common-source pair, CMFB2 to VDD/2 |
+| `rrl` | ripple-reduction loop: CHsns, nA gm-C integrator, Gm3 into Gm1's fold nodes |
+| `dsl` | DC servo loop: gm-C integrator with current division, buffers driving CHdsl, R_hp, Chp |
+| `core`, `commuta` | the levels above (core: the part to be drawn; commuta: the whole IP) |
+
+The sequencer is `rtl/commuta_seq.sv` (doc/seq.md); the measurements are the Python package
+`meas/`; the model is `model/`; the benches are plain ngspice decks and Python command benches in
+`benches/`.
+
 ## Tools and set-up
 
 The project needs ngspice 45 (with d_cosim and Icarus' ivlng), Icarus Verilog, Python 3 with the
-packages of `requirements.txt`, the SKY130 kit at `$PDK_ROOT/sky130A`, and `signoff`, the sign-off
-tool that judges the design (`signoff help`). Only a last line of **SIGNOFF PASS** from
+packages of `requirements.txt`, the SKY130 kit at `$PDK_ROOT/sky130A`, Magic, Netgen and KLayout for
+the drawn core, OpenROAD, Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`) for the sequencer's flow, and
+`signoff`, the sign-off tool that judges the design (`signoff help`). Only a last line of **SIGNOFF PASS** from
 `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, two commands do all the set-up and work:
@@ -108,11 +113,19 @@ bash scripts/setup.sh && make test    # the tests
 
 ## Layout of the repository
 
-- `cells/` one subcircuit a file; `benches/` decks, the noise command and the sequencer bench;
-  `benches/blocks/` block benches used while designing (run by hand, with their own model lines).
-- `meas/` measurement code (chain, quiet, wake-up timing, zin, noise folding, netlist matching) with
-  tests in `tests/`.
-- `rtl/` the sequencer and its d_cosim wrapper; `tests/seq/` its benches and planted test bugs.
-- `signoff/` the configuration, the copy of the locked limits, and `pending`.
+- `cells/` one subcircuit a file; `benches/` decks, the noise, loop and model commands and the
+  sequencer bench; `benches/blocks/` block benches used while designing (run by hand, with their own
+  model lines).
+- `meas/` measurement code (chain, quiet, wake-up timing, zin, loop, netlist matching) with tests in
+  `tests/`.
+- `model/` the behavioural model: chopper folding (which the noise bench calls), gain, ripple,
+  wake-up, its parameters from block simulations, and the records too long for CI
+  (`make model-records`, `make model-noise-record`).
+- `rtl/` the sequencer and its d_cosim wrapper; `tests/seq/` its benches and planted test bugs;
+  `flow/` the sequencer through the stock OpenROAD flow (bench `flow`).
+- `layout/core.py` draws the core; `scripts/` set-up, the datasheet's table and plots.
+- `signoff/` the configurations, the copy of the locked limits, and `pending`; `tests/faults/` the
+  planted faults that the configurations apply to copies.
 - `doc/` datasheet, review table (doc/design_review.rst), design failures (doc/failures.md), attempts at
-  missed rows (doc/attempts/), the crossings (doc/crossings.md), the sequencer and its straps (doc/seq.md).
+  missed rows (doc/attempts/), the model (doc/model.md), the crossings (doc/crossings.md), the sequencer,
+  its straps and its flow (doc/seq.md), block notes (doc/blocks/).
