@@ -24,3 +24,8 @@ is met at tt and ff_hot (3.08 % at both: model 1.575 ms, transistors 1.625 ms; c
    so the bench does not use it.
 
 The row stays pending at ss_cold. What moves it is the RRL's convergence at ss_cold, not the model.
+
+After the core's glitch fix (doc/failures.md 21), `signoff sim signoff/commuta.toml model --corner ss_cold
+-j 1` at commit 6d2b627 (core extracted, 724 s): still not decided. track_ac reads at most 0.55 % in
+the 1 ms windows that start from 1.78 to 5.6 ms after PD release, then 0.95-1.10 % in those that start
+from 5.62 to 5.77 ms, where OUT's residual wanders by about 0.4 mV. The model gives 1.575 ms.
