@@ -88,7 +88,34 @@ ELECTRICAL_TABLE
 
 ## Curves
 
-CURVES
+The plots are written from runs by committed scripts, each named below with its run.
+
+**Wake-up** at tt, +50 mV of electrode offset, the tone at 0 degrees (extracted): OUT against 100 times
+the tone, and the 100 us mean of their difference. The spikes are the chopper edges.
+`python3 scripts/plot_wake.py build/signoff/commuta/spec/chain/tt_sig_deg_0_voff_0.05
+doc/img/chain_wake_tt.png` in the `.ci/run` of commit 3102e0c.
+
+![wake-up](img/chain_wake_tt.png)
+
+**Input noise** at ff_hot, the worst corner, source included (extracted): the input-referred spectrum
+of .noise with the choppers standing still, and the same folded over the chopper harmonics by the
+model (model.fold), which is what the noise row integrates. `python3 scripts/plot_noise.py
+build/signoff/commuta/spec/noise/ff_hot doc/img/noise_ff_hot.png` in the same CI run.
+
+![input noise](img/noise_ff_hot.png)
+
+**Gain against frequency** (model, parameters from the block simulations at tt): the 0.5 Hz
+high-pass corner of the DSL and the flat band. **Ripple over 100 mismatch draws** of Gm1's and the
+RRL integrator's offsets (model, seed 1). Both from `make model-records` at commit 3102e0c
+(build/records/tt). The model's draws leave out the common-mode collapse that one transistor sample
+showed at ss_cold (doc/failures.md 22), so the ripple row's miss there is not in this histogram.
+
+![gain against frequency](img/model_gain.png)
+![ripple over mismatch](img/model_ripple.png)
+
+**A long noise record** (model): `make model-noise-record` builds 1000 s of noise with the folded
+spectrum of a noise run at ff_hot. At commit 07fdf66: 0.915 uVrms over the record (the spectrum's
+integral is 0.9105 uVrms), 8.0 uV peak to peak, and 0.81-1.09 uVrms over its 10 s segments.
 
 ## Layout of the core
 

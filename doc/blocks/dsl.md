@@ -85,7 +85,9 @@ a second, faster integrator and a slew booster. RST holds XP = XN. PD turns ever
   mismatch samples had not settled when FAST fell (quiet 172–229 mV).
 - **RST.** XP − rp − rn − XN through three transmission gates (nfets W=2, pfets W=0.42 low-Vt); rp and
   rn are tied to VDP and VDN while RST is low. The gates open before the ties close.
-- **PD.** NBIAS is cut from every gate and the gates go to the rails; the outputs float.
+- **PD.** NBIAS is cut from every gate and the gates go to the rails; the outputs float. A PMOS switch
+  (XPDOB) opens the booster's input dividers from VDD, which otherwise drew 0.24 uA at tt with OUT low
+  (doc/failures.md 20).
 
 ## Figures (schematic)
 
