@@ -70,12 +70,22 @@ wrdata model_tran.txt vo_i vs_i rst_v fast_v
 """
 
 
-def fixture_text():
-    """bench_fixture.inc with $ROOT filled in (a command bench's deck is not rewritten by signoff)."""
+def fixture_text(work):
+    """bench_fixture.inc for a deck run in work (a command bench's deck is not rewritten by signoff).
+    ngspice lowercases d_cosim's sim_args, so the sequencer's image is linked into work under a
+    lowercase name and named relative to it: an absolute path with capitals was not found, and the
+    sequencer then drove RST and FAST at mid-rail."""
     vvp = ROOT / "build" / "rtl" / "commuta_seq_cosim.vvp"
     if not vvp.is_file():
         raise MeasError(f"{vvp}: missing (make rtl)")
-    return (ROOT / "benches" / "bench_fixture.inc").read_text().replace("$ROOT", str(ROOT))
+    link = Path(work) / "commuta_seq_cosim.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(vvp)
+    text = (ROOT / "benches" / "bench_fixture.inc").read_text()
+    if "$ROOT/build/rtl/commuta_seq_cosim.vvp" not in text:
+        raise MeasError("benches/bench_fixture.inc: the sequencer's image is not $ROOT/build/rtl/commuta_seq_cosim.vvp")
+    return text.replace("$ROOT/build/rtl/commuta_seq_cosim.vvp", "commuta_seq_cosim.vvp")
 
 
 def falling(t, x, name):
@@ -93,11 +103,11 @@ def tran_wake(folder, header, netlist, timing):
     """wake_tran_ms from the whole-circuit transient."""
     netlist_text = Path(netlist).read_text()
     has_core = re.search(r"(?im)^\s*\.subckt\s+core\s", netlist_text) is not None
-    deck = TRAN.format(header=header, netlist=netlist, root=ROOT, fixture=fixture_text(),
-                       core="" if has_core else f'.include "{ROOT}/cells/core.spice"',
-                       voff_half=f"{VOFF / 2:g}", voff_neg=f"{-VOFF / 2:g}", t_end=f"{T_END:g}")
     work = Path(folder) / "tran"
     work.mkdir(parents=True, exist_ok=True)
+    deck = TRAN.format(header=header, netlist=netlist, root=ROOT, fixture=fixture_text(work),
+                       core="" if has_core else f'.include "{ROOT}/cells/core.spice"',
+                       voff_half=f"{VOFF / 2:g}", voff_neg=f"{-VOFF / 2:g}", t_end=f"{T_END:g}")
     (work / "model_tran.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "model_tran.sp"], cwd=work, capture_output=True, text=True)
     log = done.stdout + done.stderr

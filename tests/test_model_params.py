@@ -81,3 +81,26 @@ def test_transient_missing_short_or_garbled_fails(tmp_path):
     garbled.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasError):
         bench.wake_of_file(garbled, wake.Timing())
+
+
+def test_fixture_names_the_sequencer_image_relative_to_the_run(tmp_path, monkeypatch):
+    # ngspice lowercases d_cosim's sim_args: a run folder with capitals must not reach the deck
+    root = tmp_path / "Root.CASE"
+    (root / "build" / "rtl").mkdir(parents=True)
+    (root / "benches").mkdir()
+    (root / "build" / "rtl" / "commuta_seq_cosim.vvp").write_text("image")
+    (root / "benches" / "bench_fixture.inc").write_text((ROOT / "benches" / "bench_fixture.inc").read_text())
+    monkeypatch.setattr(bench, "ROOT", root)
+    work = tmp_path / "Run" / "tran"
+    work.mkdir(parents=True)
+    text = bench.fixture_text(work)
+    assert 'sim_args=["commuta_seq_cosim.vvp"]' in text
+    assert "Root.CASE" not in text and "$ROOT" not in text
+    assert (work / "commuta_seq_cosim.vvp").read_text() == "image"
+    bench.fixture_text(work)                      # a second call replaces the link
+
+
+def test_fixture_fails_without_the_image(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(MeasError, match="make rtl"):
+        bench.fixture_text(tmp_path)
