@@ -275,3 +275,13 @@ then has little gain, and the RRL and the main loop remove the ripple slowly. Wh
 CMFB1's source degeneration (entry 17) cuts its loop gain about 3.7 times, so it may raise such an
 error by about that factor (not checked).
 Fix: none yet.
+
+## 23. The model bench's transient ran without its sequencer in CI
+Seen: `.ci/run` on a clean clone of commit 3102e0c (in a folder named /work/ci.QJpT): the model bench
+stopped at every corner with "rst_v falls at 7.025 ms, the model's sequencer at 0.425 ms". RST and FAST
+toggled every few microseconds, and the transient's log said "commuta_seq_cosim.vvp: Unable to open
+input file" with the path in lower case. Cause: ngspice lowercases d_cosim's sim_args, so an absolute
+path with capitals names no file, and d_cosim then runs with no inputs or outputs. The hand runs passed
+because their folders had lower-case names; chain and quiet are not hit, since signoff writes their
+decks. Fix: the bench links the image into its run folder under a lower-case name and names it
+relative to that folder (commit 09c546b), with a test of a run folder that has capitals.
