@@ -241,9 +241,9 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - high
      - P1 and P1R coupled 6.5-21 fF into the N side's HPZ, O1N, TINN and TFBN and under 1 fF into the
        P side's; the core's channel and each part's drops were reordered (doc/failures.md 21)
-     - settle_ripple (0.32-1.59 mV at tt, ss_cold and ff_hot, hand runs of commit 3543761); ripple
-       with no mismatch (0.58 mV at ss_cold)
-     - closed in hand runs; the ripple row stays open on F8
+     - settle_ripple (0.10-1.47 mV at every corner and condition, ``.ci/run`` of commit 3102e0c); ripple
+       with no mismatch (0.58 mV at ss_cold, hand run of commit 3543761)
+     - closed; the ripple row stays open on F8
    * - F8
      - ripple 52.2 mV at ss_cold in one mismatch sample: CMFB1 holds Gm1's output common mode 58 mV
        above VREF1, Gm2's loads cannot follow and OUT's common mode falls to 0.12 V
@@ -265,13 +265,22 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
        edge, so RST and FAST rise again
      - test
      - a [[fault]] of signoff/commuta.toml that seq_bench must fail
-     - seq_bench (1460 failures with the patch, scratch copy, ``bash benches/seq.sh``)
-     - caught in the hand run
+     - seq_bench (1460 failures with the patch, scratch copy, ``bash benches/seq.sh``); the fault
+       check of ``signoff run signoff/commuta.toml`` in the ``.ci/run`` of commit 3102e0c
+     - caught
    * - FM1
      - planted circuit fault tests/faults/rrl_gm3_tail_tenth.patch: Gm3's tail in the RRL drawn at a
        tenth of its width, so its range is about a tenth
      - test
      - a [[fault]] of signoff/commuta.toml that the model's row model_ripple must fail
      - model_ripple (44.0 and 39.9 mV at tt and ff_hot with the patch, against 1.4 mV; hand runs of
-       model_blocks on a patched copy)
-     - caught in the hand runs
+       model_blocks on a patched copy); the fault check of the ``.ci/run`` of commit 3102e0c
+     - caught
+   * - F9
+     - the model bench's transient ran without its sequencer in CI: ngspice lowercased the absolute
+       path of the sequencer's image, which had capitals in the CI folder's name
+     - medium
+     - the image is linked into the run folder under a lower-case name (doc/failures.md 23)
+     - tests/test_model_params.py (a run folder with capitals); model_wake in the ``.ci/run`` of
+       commit 2af9cce
+     - closed when that run shows model_wake at tt and ff_hot

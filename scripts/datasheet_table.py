@@ -5,7 +5,8 @@
 One line per row of the configurations (limits and words from the .toml files, included files
 followed): least, typical and greatest value over every corner, sample and condition of the run,
 with the corner of each extreme. Typical is the value at tt with no mismatch sample, else the median
-of the tt values. LABEL (the run and what it simulated) goes into the last column of every line.
+of the tt values. LABEL (the run and what it simulated) goes into the last column of every line
+whose bench simulates the circuit; the logic's and the model's benches are named as such.
 A row of the configurations that the run did not measure is printed as not measured.
 """
 import csv
@@ -13,6 +14,10 @@ import statistics
 import sys
 import tomllib
 from pathlib import Path
+
+
+OWN_SOURCE = {"seq": "RTL in Icarus", "flow": "routed sequencer (OpenROAD)", "model_blocks": "model",
+              "model": "model against the transistors"}
 
 
 class TableError(Exception):
@@ -70,7 +75,7 @@ def limit_words(spec):
 
 
 def fmt(x):
-    return "" if x is None else f"{x:.4g}"
+    return "" if x is None else f"{x:.5g}"
 
 
 def table(values, rows, label):
@@ -84,8 +89,9 @@ def table(values, rows, label):
             continue
         least = min(points, key=lambda p: p[1])
         greatest = max(points, key=lambda p: p[1])
+        source = OWN_SOURCE.get(spec.get("figure", "").split(".")[0], label)
         lines.append(f"| {about} | {fmt(least[1])} ({least[0]}) | {fmt(typical(points))} | "
-                     f"{fmt(greatest[1])} ({greatest[0]}) | {unit} | {limit_words(spec)} | {label} |")
+                     f"{fmt(greatest[1])} ({greatest[0]}) | {unit} | {limit_words(spec)} | {source} |")
     return "\n".join(lines)
 
 

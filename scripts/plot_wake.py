@@ -32,7 +32,7 @@ def main(where, out):
     ax[1].plot(t * 1e3, box * 1e3, lw=1)
     ax[1].axhline(0.5, color="r", lw=0.5)
     ax[1].axhline(-0.5, color="r", lw=0.5)
-    ax[1].set_ylim(-20, 20)
+    ax[1].set_ylim(-80, 80)
     ax[1].set_ylabel("OUT - 100 x tone, 100 us mean (mV)")
     ax[1].set_xlabel("time (ms), power-down released at 0.1 ms")
     fig.tight_layout()

@@ -53,3 +53,15 @@ def test_limits_from_configuration():
     assert rows["zin"]["min"] == 4
     assert rows["pd_current"]["max"] == 0.5
     assert "gate_dc" in rows
+
+
+def test_logic_and_model_rows_name_their_source(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit\nflow_hold,tt,0.1343,ns\nmodel_ripple,tt,1.4,mV\npd_current,ff_hot,0.01,uA\n")
+    rows = {"flow_hold": {"about": "Hold", "figure": "flow.hold_slack_ns", "min": 0},
+            "model_ripple": {"about": "Model ripple", "figure": "model_blocks.ripple_mvpk", "max": 5},
+            "pd_current": {"about": "Power-down", "figure": "pd.ipd_ua", "max": 0.5}}
+    text = dt.table(dt.read_values(values), rows, "extracted, run X")
+    assert line_of(text, "Hold").endswith("| routed sequencer (OpenROAD) |")
+    assert line_of(text, "Model ripple").endswith("| model |")
+    assert line_of(text, "Power-down").endswith("| extracted, run X |")
