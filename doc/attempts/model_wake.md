@@ -29,3 +29,9 @@ After the core's glitch fix (doc/failures.md 21), `signoff sim signoff/commuta.t
 -j 1` at commit 6d2b627 (core extracted, 724 s): still not decided. track_ac reads at most 0.55 % in
 the 1 ms windows that start from 1.78 to 5.6 ms after PD release, then 0.95-1.10 % in those that start
 from 5.62 to 5.77 ms, where OUT's residual wanders by about 0.4 mV. The model gives 1.575 ms.
+
+In the `.ci/run` of commit 2af9cce (after the bench's path fix, doc/failures.md 23): 3.08 % at tt
+(model 1.575 ms, transistors 1.625 ms). At ss_cold and ff_hot the bench stops as not decided: track_ac
+is at most 0.55 % (ss_cold) and 0.45 % (ff_hot) in the windows that start from 1.625 to 5.5 ms after PD
+release, then reaches 1.10 % and 1.02 % in windows that start after 5.6 ms (read from the runs'
+model_tran.txt with model.track).
