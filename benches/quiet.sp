@@ -1,6 +1,6 @@
 * quiet: the whole Commuta circuit waking up with the electrode offset alone (no tone), run to
-* t_pd + 3 ms, for the 10 kHz ripple and the residual input offset under mismatch (architecture,
-* "Benches and figures"). voff comes from the row. Post-processing: meas.quiet.
+* t_pd + 3 ms, for the 10 kHz ripple, the residual input offset and the output's edge glitches under
+* mismatch (architecture, "Benches and figures"). voff comes from the row. Post-processing: meas.quiet.
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/commuta.spice
 .include $ROOT/benches/bench_fixture.inc
@@ -14,8 +14,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 tran 0.5u 3.1m 0 0.5u
+* the output's edge glitches are narrower than the grid: kept on the simulator's own points
+let vo = v(outp) - v(outn)
+wrdata quiet_raw.txt vo
 * the integral on the simulator's own time points keeps every charge packet on the uniform grid
-let vo_i = integ(v(outp) - v(outn))
+let vo_i = integ(vo)
 * wake-up timing (meas.wake): the sequencer's outputs, OUT, the levels that RST holds nodes on (r_)
 * and every diode-connected bias node (b_); Gm1's nodes by their names in the core's flat extraction
 let rst = v(rst)

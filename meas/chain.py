@@ -25,17 +25,24 @@ the ends interpolated) divided by T.
   gate_dc_mv    = |mean of vg| over the window's whole periods: a DC left on Gm1's gates in the
                   chopped frame (a charge trapped at the reset's release would show here)
   out_glitch_mv = max |vo - its period mean| over the window's whole periods (vo = OUTP - OUTN)
+The glitch area of each chopper edge (meas.glitch) is taken on vo's own points over the whole periods
+that start at a rising clock edge in the window (the clock rises at t_edge + k 100 us):
+  glitch_rise_mvus, glitch_fall_mvus  |area| after the rising and the falling edge, in mV us
+  glitch_diff_mvus                    |rise - fall|: 2 diff / T of 10 kHz at OUT
+  glitch_rise_signed_mvus, glitch_fall_signed_mvus   the signed areas
 """
 import sys
 
 import numpy as np
 
+from . import glitch as edges
 from .io import MeasError, emit, parser, read_wrdata, run_dir, samples_per, uniform_step
 from .wave import at_or_after, boxcar, fourier, whole_periods
 
 T_PD = 0.1e-3          # s, power-down release
 T_SKIP = 2e-3          # s, from t_pd to the start of the window
 FCH = 10e3             # Hz, chopper clock
+T_EDGE = 25e-6         # s, the bench clock's first rising edge (bench_fixture.inc)
 F_TONE = 200.0         # Hz, the bench's tone
 TONE_AMP = 0.5e-3      # V, the tone's amplitude (1 mVpp)
 MIN_TONE_PERIODS = 1   # whole tone periods the window must hold (run to t_pd + 7 ms: exactly one)
@@ -105,7 +112,8 @@ def track_pct(y, x, g, c, amp):
 
 
 def measure(t, vout, vs, idd, raw, path="chain.txt", t_pd=T_PD, t_skip=T_SKIP, fch=FCH,
-            f_tone=F_TONE, amp=TONE_AMP, min_periods=MIN_TONE_PERIODS, raw_path="chain_raw.txt"):
+            f_tone=F_TONE, amp=TONE_AMP, min_periods=MIN_TONE_PERIODS, raw_path="chain_raw.txt",
+            t_edge=T_EDGE):
     """[(name, value)] of the chain figures from the waveforms; raw = {time, vg, vo} on the
     simulator's own points."""
     dt = uniform_step(t, path)
@@ -137,7 +145,7 @@ def measure(t, vout, vs, idd, raw, path="chain.txt", t_pd=T_PD, t_skip=T_SKIP, f
         ("gate_dc_mv", 1e3 * abs(gate_dc)),
         ("out_glitch_mv", 1e3 * glitch),
         ("drift_mv_per_ms", ramp),
-    ]
+    ] + edges.figures(raw["time"], raw["vo"], t0, t_edge, 1.0 / fch, path=raw_path)
 
 
 def main(argv=None):
@@ -149,6 +157,7 @@ def main(argv=None):
     p.add_argument("--tone-amp", type=float, default=TONE_AMP, help="tone amplitude, V")
     p.add_argument("--min-periods", type=float, default=MIN_TONE_PERIODS,
                    help="whole tone periods the window must hold")
+    p.add_argument("--t-edge", type=float, default=T_EDGE, help="a rising edge of the clock, s")
     args = p.parse_args(argv)
 
     def run(a):
@@ -156,7 +165,7 @@ def main(argv=None):
         d = read_wrdata(path, ("vout", "vs", "idd"))
         raw = read_wrdata(raw_path, ("vg", "vo"))
         return measure(d["time"], d["vout"], d["vs"], d["idd"], raw, path, a.t_pd, a.t_skip,
-                       a.fch, a.f_tone, a.tone_amp, a.min_periods, raw_path)
+                       a.fch, a.f_tone, a.tone_amp, a.min_periods, raw_path, a.t_edge)
     return emit("chain", run, args)
 
 

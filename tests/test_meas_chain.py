@@ -215,7 +215,8 @@ def test_cli_prints_the_figures_only(tmp_path):
     got = {k: float(v) for k, v in (ln.split(" = ") for ln in lines)}
     assert list(got) == ["gain_db", "track_err_pct", "ripple_mvpk", "idd_ua", "gain_sign",
                          "track_ac_pct", "out_dc_mv", "out_dc_signed_mv", "gate_spike_mv", "gate_dc_mv",
-                         "out_glitch_mv", "drift_mv_per_ms"]
+                         "out_glitch_mv", "drift_mv_per_ms", "glitch_rise_mvus", "glitch_fall_mvus",
+                         "glitch_diff_mvus", "glitch_rise_signed_mvus", "glitch_fall_signed_mvus"]
     assert got["gain_db"] == pytest.approx(40.0, abs=1e-3)
     assert got["track_err_pct"] == pytest.approx(5.0, abs=0.01)
     assert got["ripple_mvpk"] == pytest.approx(4 / np.pi, rel=1e-3)
