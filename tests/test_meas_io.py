@@ -41,6 +41,9 @@ def lines_of(tmp_path, bench):
     if bench == "chain":   # its companion on the simulator's own points, left good
         t = np.cumsum(np.tile([0.3e-6, 0.9e-6], 3600))
         write_wrdata(tmp_path / "chain_raw.txt", {"time": t, "vg": 1e-4 + 0 * t, "vo": 1e-3 * np.sin(1e5 * t)})
+    if bench == "quiet":
+        t = np.cumsum(np.tile([0.3e-6, 0.9e-6], 2600))
+        write_wrdata(tmp_path / "quiet_raw.txt", {"time": t, "vo": 1e-3 * np.sin(1e5 * t)})
     return tmp_path / fname, (tmp_path / fname).read_text().splitlines(keepends=True)
 
 

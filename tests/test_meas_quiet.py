@@ -78,3 +78,17 @@ def test_cli(tmp_path):
                          "glitch_diff_mvus", "glitch_rise_signed_mvus", "glitch_fall_signed_mvus"]
     assert got["vos_uv"] == pytest.approx(4.0, rel=1e-4)
     assert got["ripple_mvpk"] == pytest.approx(8 / np.pi, rel=1e-3)
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    t, v, raw = vout(-0.4e-3, 2e-3)
+    write_wrdata(tmp_path / "quiet.txt", {"time": t, "vout": v})
+    write_wrdata(tmp_path / "quiet_raw.txt", raw)
+    lines = (tmp_path / "quiet_raw.txt").read_text().splitlines(keepends=True)
+    row = lines[700].split()
+    row[1] = "2.5e-03q"
+    (tmp_path / "quiet_raw.txt").write_text("".join(lines[:700] + ["  ".join(row) + "\n"] + lines[701:]))
+    r = subprocess.run([sys.executable, "-m", "meas.quiet", str(tmp_path)], cwd=ROOT,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode == 2 and r.stdout == ""
+    assert "quiet_raw.txt: garbled" in r.stderr
