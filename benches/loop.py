@@ -1,14 +1,15 @@
-"""loop: phase margins of Commuta's differential loop (Gm1-Gm2-Cfb) and of its common-mode loops
-(CMFB1 in gm1, CMFB2 in gm2), in .ac with every chopper held in one phase, at both phases.
+"""loop: phase margins of Commuta's differential loop (Gm1-Gm2-Cfb) and of its one common-mode loop
+(OUT sensed in gm2 against VDD/2, acting on Gm1's NCM), in .ac with every chopper held in one phase,
+at both phases.
 
 The loops are broken by a probe (meas.loop): the differential loop between Gm2's outputs and OUT,
-CMFB2 between OUT and the gates that sense it, CMFB1 between O1P/O1N and the gates that sense them.
-The probed netlists are made here from the cells that signoff supplies ($SIGNOFF_NETLIST, the core
-among them, flat when it is extracted) and from cells/commuta.spice: copies under new names in which
-only the probed nets are renamed, so they follow the cells as they change. A sensing gate or an
-instance that is not found stops the bench.
+the common-mode loop between OUT and the gates in gm2 that sense it, so the break takes in Gm1's
+common-mode sinks, the Miller capacitors and Gm2. The probed netlist is made here from the cells
+that signoff supplies ($SIGNOFF_NETLIST) and from cells/commuta.spice: copies under new names in
+which only the probed nets are renamed, so they follow the cells as they change. A sensing gate or
+an instance that is not found stops the bench.
 
-The differential loop's sweep starts at 300 Hz, the common-mode loops' at 0.1 Hz. Below a few
+The differential loop's sweep starts at 300 Hz, the common-mode loop's at 0.1 Hz. Below a few
 hundred hertz the circuit with its choppers standing still is not the chopped circuit: the gates'
 DC is held by the bench's aids and the DSL integrates a static chopper's output, so the low-frequency
 loop gain follows the aids (at tt it read 561 at 0 deg in phase 1 and 645 at 180 deg in phase 2
@@ -19,8 +20,8 @@ level, open in the sweep), 1 TOhm across the DSL's integrating nodes, 1 Ohm from
 integrator output to its reference, and a nodeset of OUT at VDD/2 (at ss_cold the static operating
 point otherwise settled with OUT's common mode at 0.29 V in some runs).
 
-Prints pm_dm_deg, ugf_khz (the differential loop's worst phase and its crossover), pm_cm_deg (the
-worst common-mode loop), pm_cmfb1_deg and pm_cmfb2_deg. Exits non-zero when a run fails.
+Prints pm_dm_deg, ugf_khz (the differential loop's worst phase and its crossover), pm_cm_deg and
+ugf_cm_khz (the common-mode loop's). Exits non-zero when a run fails.
 """
 import os
 import re
@@ -36,7 +37,7 @@ from meas.io import MeasError  # noqa: E402
 from meas.loop import loop_gain, phase_margin  # noqa: E402
 from meas.netlist import logical_lines  # noqa: E402
 
-SENSED = {"gm1": ("O1P", "O1N"), "gm2": ("OUTP", "OUTN")}
+SENSED = ("OUTP", "OUTN")     # the common-mode loop's sensing gates, in gm2
 
 DECK = """* loop: {mode}, choppers held in phase {phase}
 .include "{header}"
@@ -104,11 +105,6 @@ def write_subckt(name, ports, body):
     return "\n".join([f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"])
 
 
-def rename(line, nets):
-    """The line with every node token equal to a key of nets replaced (parameters left alone)."""
-    return " ".join(nets.get(tok, tok) if "=" not in tok else tok for tok in line.split())
-
-
 def sensing_copy(text, cell, sensed):
     """cell as <cell>_loop with the gates on the sensed nets moved to two new ports <net>S. Every
     MOSFET whose gate is on a sensed net is moved (in a flat extraction, each finger of the pair)."""
@@ -130,10 +126,6 @@ def sensing_copy(text, cell, sensed):
     return write_subckt(f"{cell}_loop", ports + [n + "S" for n in sensed], new_body)
 
 
-def holds(body, model):
-    return any(line.split()[-1].lower() == model for line in body if line[0].upper() == "X")
-
-
 def instance(body, model, where):
     for i, line in enumerate(body):
         if line.split()[-1].lower() == model:
@@ -142,38 +134,20 @@ def instance(body, model, where):
 
 
 def probed_cells(netlist_text, commuta_text, mode):
-    """Netlist text of commuta_loop (ports of commuta + A_P A_N B_P B_N) and what it needs. The core
-    is the one in the netlist: with gm1 inside (schematic), CMFB1's gates are moved in a copy of
-    gm1; flat (extracted), in a copy of the core itself."""
+    """Netlist text of commuta_loop (ports of commuta + A_P A_N B_P B_N) and what it needs."""
     c_ports, c_body = subckt(commuta_text, "commuta")
     ports = c_ports + ["A_P", "A_N", "B_P", "B_N"]
     extra = []
+    i = instance(c_body, "gm2", "commuta")
+    tokens = c_body[i].split()
     if mode == "dm":                       # Gm2's outputs drive A; the rest of OUT is B (= OUTP)
-        i = instance(c_body, "gm2", "commuta")
-        tokens = c_body[i].split()
         tokens[3:5] = ["A_P", "A_N"]
-        c_body[i] = " ".join(tokens)
-    elif mode == "cmfb2":                  # CMFB2's sensing gates are B; OUT is A
-        extra.append(sensing_copy(netlist_text, "gm2", SENSED["gm2"]))
-        i = instance(c_body, "gm2", "commuta")
-        tokens = c_body[i].split()
-        c_body[i] = " ".join(tokens[:-1] + ["B_P", "B_N", "gm2_loop"])
-    elif mode == "cmfb1":                  # CMFB1's sensing gates are B; O1P/O1N are A
-        k_ports, k_body = subckt(netlist_text, "core")
-        if holds(k_body, "gm1"):
-            extra.append(sensing_copy(netlist_text, "gm1", SENSED["gm1"]))
-            i = instance(k_body, "gm1", "core")
-            tokens = k_body[i].split()
-            k_body[i] = " ".join(tokens[:-1] + ["O1PS", "O1NS", "gm1_loop"])
-            extra.append(write_subckt("core_loop", k_ports + ["O1PS", "O1NS"], k_body))
-        else:
-            extra.append(sensing_copy(netlist_text, "core", SENSED["gm1"]))
-        i = instance(c_body, "core", "commuta")
-        tokens = c_body[i].split()
-        c_body[i] = " ".join(tokens[:-1] + ["B_P", "B_N", "core_loop"])
-        c_body = [rename(line, {"O1P": "A_P", "O1N": "A_N"}) for line in c_body]
+    elif mode == "cm":                     # the sensing gates are B; OUT is A
+        extra.append(sensing_copy(netlist_text, "gm2", SENSED))
+        tokens = tokens[:-1] + ["B_P", "B_N", "gm2_loop"]
     else:
         raise MeasError(f"unknown loop {mode}")
+    c_body[i] = " ".join(tokens)
     return "\n".join(extra + [write_subckt("commuta_loop", ports, c_body)])
 
 
@@ -203,10 +177,8 @@ def run(folder, header, netlist, mode, phase):
         raise MeasError(f"operating-point aid nodes missing in dsl/rrl: {', '.join(missing)}")
     if mode == "dm":
         a_p, a_n, b_p, b_n, angle, start = "pa_p", "pa_n", "outp", "outn", 180, 300
-    elif mode == "cmfb2":
-        a_p, a_n, b_p, b_n, angle, start = "outp", "outn", "pb_p", "pb_n", 0, 0.1
     else:
-        a_p, a_n, b_p, b_n, angle, start = "pa_p", "pa_n", "pb_p", "pb_n", 0, 0.1
+        a_p, a_n, b_p, b_n, angle, start = "outp", "outn", "pb_p", "pb_n", 0, 0.1
     clk = "{vdd}" if phase == 1 else "0"
     work = folder / f"{mode}_p{phase}"
     work.mkdir(parents=True, exist_ok=True)
@@ -228,7 +200,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop"))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     worst = {}
-    for mode in ("dm", "cmfb1", "cmfb2"):
+    for mode in ("dm", "cm"):
         for phase in (1, 2):
             freq, t = run(folder, header, netlist, mode, phase)
             pm, ugf = phase_margin(freq, t)
@@ -236,8 +208,7 @@ def main():
             if mode not in worst or pm < worst[mode][0]:
                 worst[mode] = (pm, ugf)
     figures = {"pm_dm_deg": worst["dm"][0], "ugf_khz": worst["dm"][1] / 1e3,
-               "pm_cmfb1_deg": worst["cmfb1"][0], "pm_cmfb2_deg": worst["cmfb2"][0],
-               "pm_cm_deg": min(worst["cmfb1"][0], worst["cmfb2"][0])}
+               "pm_cm_deg": worst["cm"][0], "ugf_cm_khz": worst["cm"][1] / 1e3}
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasError(f"figure {name} is not a finite number")

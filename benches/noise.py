@@ -9,8 +9,9 @@ Each device is put in a frame by its place against CHout (architecture, "The mod
   folded (Gm1's frame, chopped by CHout): the input pair, its tail and reference, the fold sinks with
     their degeneration and gate bias, the top sources and their reference, the gate node (inbias),
     and the RRL, which acts on Gm1 only through Gm3's drains at FP/FN;
-  baseband (added as it is): the cascodes, CHout's switches, the cascode gate references, CMFB1 (its
-    noise is common mode at FP/FN; unfolded is the pessimistic count), the source resistors, R_fb,
+  baseband (added as it is): the cascodes, CHout's switches, the cascode gate references, the
+    common-mode sinks' diode and feed (their noise is common mode at FP/FN; unfolded is the
+    pessimistic count), the source resistors, R_fb,
     R_hp, CHin, CHfb, CHdsl, the DSL, Gm2, the bias block, the clock generator.
 A folded device's own spectrum is its output noise divided by the transfer of its entry node at the
 same frequency; it is referred to the input with the in-band ratio of that transfer to the signal's
@@ -68,11 +69,9 @@ GM1_DEVICES = {
     "xmc1": "base", "xmc2": "base", "xmd1": "base", "xmd2": "base",
     **{f"xc{k}": "base" for k in range(1, 5)}, **{f"xd{k}": "base" for k in range(1, 5)},
     "xmb3": "base", "xmb4": "base", "xrb3": "base", "xrb5": "base", "xmb5": "base", "xmb6": "base",
-    "xmb7": "base", "xmb8": "base", **{f"xmf{k}": "base" for k in range(1, 10)},
-    **{f"xrf{k}": "base" for k in range(1, 5)},
-    "xmsc": "base", "xrsc": "base", "xmscpd": "base",
+    "xmsc": "base", "xrsc": "base", "xmsi": "base", "xmscpd": "base",
     "xip0": "base", "xin0": "base", "xmb2pd": "base", "xmb10pd": "base", "xmspd": "base",
-    "xmb4pd": "base", "xmf7pd": "base",
+    "xmb4pd": "base",
 }
 CORE = "xdut.xcore."
 GM1 = "xdut.xcore.xgm1."

@@ -30,8 +30,9 @@ let b_gm1_ns = v(xdut.xcore.xgm1_ns)
 let b_gm1_ncm = v(xdut.xcore.xgm1_ncm)
 let b_gm1_vcp = v(xdut.xcore.xgm1_vcp)
 let b_gm1_vcn = v(xdut.xcore.xgm1_vcn)
-let b_gm1_vref1 = v(xdut.xcore.xgm1_vref1)
 let b_gm2_vcm2 = v(xdut.xgm2.vcm2)
+let b_gm2_pl = v(xdut.xgm2.pl)
+let b_gm2_vi = v(xdut.xgm2.vi)
 let b_rrl_na = v(xdut.xrrl.na)
 let b_rrl_nw = v(xdut.xrrl.nw)
 let b_rrl_pt = v(xdut.xrrl.pt)
@@ -42,11 +43,11 @@ let b_dsl_vcn = v(xdut.xdsl.vcn)
 let b_dsl_vcp = v(xdut.xdsl.vcp)
 let b_dsl_vcml = v(xdut.xdsl.vcml)
 linearize vo_i rst fast b_nbias b_pbias r_vcmi b_vcmo b_gm1_pb b_gm1_pt b_gm1_ns b_gm1_ncm b_gm1_vcp
-+ b_gm1_vcn b_gm1_vref1 b_gm2_vcm2 b_rrl_na b_rrl_nw b_rrl_pt r_rrl_ir b_dsl_vbn b_dsl_vbp b_dsl_vcn
++ b_gm1_vcn b_gm2_vcm2 b_gm2_pl b_gm2_vi b_rrl_na b_rrl_nw b_rrl_pt r_rrl_ir b_dsl_vbn b_dsl_vbp b_dsl_vcn
 + b_dsl_vcp b_dsl_vcml
 let vout = deriv(vo_i)
 wrdata quiet.txt vout
 wrdata quiet_wake.txt rst fast vout b_nbias b_pbias r_vcmi b_vcmo b_gm1_pb b_gm1_pt b_gm1_ns
-+ b_gm1_ncm b_gm1_vcp b_gm1_vcn b_gm1_vref1 b_gm2_vcm2 b_rrl_na b_rrl_nw b_rrl_pt r_rrl_ir b_dsl_vbn
++ b_gm1_ncm b_gm1_vcp b_gm1_vcn b_gm2_vcm2 b_gm2_pl b_gm2_vi b_rrl_na b_rrl_nw b_rrl_pt r_rrl_ir b_dsl_vbn
 + b_dsl_vbp b_dsl_vcn b_dsl_vcp b_dsl_vcml
 .endc

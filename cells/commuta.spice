@@ -22,8 +22,8 @@ XBN6 FASTI FASTB0 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.2
 * ---- blocks
 XBIAS IBIAS PDI NBIAS PBIAS VCMI VCMO VDD VSS bias
 XCLK CLK PDI P1 P1B P2 P2B VDD VSS clkgen
-XCORE INP INN OUTP OUTN O1P O1N FP FN VDP VDN VCMI P1 P1B P2 P2B RSTI NBIAS PDI VDD VSS core
-XGM2 O1P O1N OUTP OUTN NBIAS PDI VDD VSS gm2
+XCORE INP INN OUTP OUTN O1P O1N FP FN NCM VDP VDN VCMI P1 P1B P2 P2B RSTI NBIAS PDI VDD VSS core
+XGM2 O1P O1N OUTP OUTN NCM NBIAS PDI VDD VSS gm2
 XRRL OUTP OUTN FP FN P1 P1B P2 P2B FASTI RSTI NBIAS PDI VDD VSS rrl
 XDSL OUTP OUTN VDP VDN FASTI RSTI NBIAS PDI VDD VSS dsl
 
@@ -38,4 +38,5 @@ CWVP VDP VSS 20f
 CWVN VDN VSS 20f
 CWFP FP VSS 10f
 CWFN FN VSS 10f
+CWNC NCM VSS 20f
 .ends commuta

@@ -1,4 +1,4 @@
-.subckt core INP INN OUTP OUTN O1P O1N FP FN VDP VDN VCMI P1 P1B P2 P2B RST NBIAS PD VDD VSS
+.subckt core INP INN OUTP OUTN O1P O1N FP FN NCM VDP VDN VCMI P1 P1B P2 P2B RST NBIAS PD VDD VSS
 * CHOPPERS
 * CHin and CHfb closed through RST, so that no capacitor keeps a differential charge at the release
 XCHG P1 P2 RST P1R P1RB P2R P2RB VDD VSS chopgate
@@ -21,5 +21,5 @@ XRHPN HPZ THPN VSS sky130_fd_pr__res_high_po w=0.35 l=1020
 * ARRAY, GATE BIAS, GM1
 XCAP TINP TINN TFBP TFBN THPP THPN GP GN VSS capbank
 XINB GP GN VCMI RST VDD VSS inbias
-XGM1 GP GN O1P O1N FP FN P1 P1B P2 P2B NBIAS PD VDD VSS gm1
+XGM1 GP GN O1P O1N FP FN NCM P1 P1B P2 P2B NBIAS PD VDD VSS gm1
 .ends core

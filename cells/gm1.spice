@@ -1,5 +1,5 @@
 * gm1: folded-cascode first stage with its output chopper CHout
-.subckt gm1 GP GN O1P O1N FP FN P1 P1B P2 P2B NBIAS PD VDD VSS
+.subckt gm1 GP GN O1P O1N FP FN NCM P1 P1B P2 P2B NBIAS PD VDD VSS
 * PD COMPLEMENT
 XIP0 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN0 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -18,33 +18,35 @@ XMP1 FP GP TAIL VDD sky130_fd_pr__pfet_01v8 W=900 L=1.25 nf=90 ad=261 as=261 pd=
 XMP2 FN GN TAIL VDD sky130_fd_pr__pfet_01v8 W=900 L=1.25 nf=90 ad=261 as=261 pd=1852.2 ps=1852.2
 
 * FOLD SINKS
-* One long sink a side over 20 kOhm of poly, 6.4 uA (half the tail and a little): gm about 70 uS
+* One long sink a side over 20 kOhm of poly, 6 uA (half the tail): gm about 70 uS
 * degenerated to about 30 uS, area 768 um^2 for flicker noise; 4kT/R of the poly sets the floor near
 * 0.5 pA/rtHz. The poly is 2.85 um wide: at 1.41 um its mismatch alone gave 0.1 mV of offset
 XMS1 FP NS SP VSS sky130_fd_pr__nfet_01v8 W=48 L=16 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
 XMS2 FN NS SN VSS sky130_fd_pr__nfet_01v8 W=48 L=16 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
 XRS1 SP VSS VSS sky130_fd_pr__res_high_po w=2.85 l=174
 XRS2 SN VSS VSS sky130_fd_pr__res_high_po w=2.85 l=174
-* sink replica at 1/12: one finger of XMS1 over three XRS1 of four times the length, fed from PB by
-* one of XMB2's 4 um fingers made a little short (L=1.9, 0.53 uA), so the sinks follow the tail at
-* every corner and CMFB1 sits near its balance
-XMSR NS NS SR0 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRSR1 SR0 SR1 VSS sky130_fd_pr__res_high_po w=2.85 l=696
-XRSR2 SR1 SR2 VSS sky130_fd_pr__res_high_po w=2.85 l=696
-XRSR3 SR2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=696
-XMSF NS PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1.85 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sink replica at 1/3: four XMS1 fingers over three XRS1 in series, fed by four of XMT's own
+* 4 um fingers (2 uA), so the sinks carry exactly half the tail and follow it under mismatch (about
+* 2 % at 1 sigma; one odd finger gave 4.2 %)
+XMSR NS NS SR0 VSS sky130_fd_pr__nfet_01v8 W=16 L=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XRSR1 SR0 SR1 VSS sky130_fd_pr__res_high_po w=2.85 l=174
+XRSR2 SR1 SR2 VSS sky130_fd_pr__res_high_po w=2.85 l=174
+XRSR3 SR2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=174
+XMSF NS PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMSPD NS PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* CMFB1 PART OF THE SINKS
-* The top sources' current, about 1.5 uA a side: two XMS1 fingers over 60 kOhm, gate NCM from a
-* half-size diode, a fast node in the CM loop (CMFB1 on NS, behind 2 x 768 um^2 of gate, rang at
-* 220 kHz)
+* COMMON-MODE SINKS
+* The top sources' and Gm3's current, about 2 uA a side: two XMS1 fingers over 60 kOhm each, their
+* gate NCM on a diode of the same size. One of XMT's fingers gives the diode 0.5 uA and the
+* common-mode loop in gm2 the rest, so O1 settles where Gm2's input devices carry their loads'
+* current
 XMS3 FP NCM SQP VSS sky130_fd_pr__nfet_01v8 W=8 L=16 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMS4 FN NCM SQN VSS sky130_fd_pr__nfet_01v8 W=8 L=16 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XRS3 SQP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=260
 XRS4 SQN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=260
-XMSC NCM NCM SQC VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRSC SQC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=520
+XMSC NCM NCM SQC VSS sky130_fd_pr__nfet_01v8 W=8 L=16 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XRSC SQC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=260
+XMSI NCM PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSCPD NCM PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CHOUT, NMOS HALF
@@ -63,7 +65,9 @@ XMC2 O1N VCN XN VSS sky130_fd_pr__nfet_01v8 W=64 L=8 nf=8 ad=18.56 as=18.56 pd=1
 * PMOS TOP SOURCES
 * 1.7 uA each, L=8, over 50 kOhm of poly (0.1 V): the poly's 4kT/R sets their noise near 0.3 pA/rtHz,
 * where the bare L=8 devices gave 0.09 uVrms each at ff_hot
-XMB9 PT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XMB9 five times the area of the W=1 L=4 copy that put 6.4 % of the top current at 1 sigma onto
+* FP/FN as a common-mode error
+XMB9 PT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB10 PT PT TR0 VDD sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRT1 VDD TR1 VSS sky130_fd_pr__res_high_po w=1.41 l=216
 XRT2 TR1 TR2 VSS sky130_fd_pr__res_high_po w=1.41 l=216
@@ -100,30 +104,4 @@ XRB5 VDD VCPR VSS sky130_fd_pr__res_high_po w=0.35 l=950
 XMB5 VCP VCP VCPR VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB6 VCP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* CMFB1
-* VREF1: a replica of Gm2's input device at its current density (W=1 L=1 at 1 uA)
-XMB7 VREF1 VREF1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB8 VREF1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* O1P and O1N each against VREF1; lvt in weak inversion so the tails keep their Vds at ff_hot, where
-* O1P/O1N sit near 0.6 V (nfet_01v8 W=2 L=1 left them in triode at every corner)
-XMF1 PCM O1P CD1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMF2 PCX VREF1 CD2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMF3 PCM O1N CD3 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMF4 PCX VREF1 CD4 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* about 180 kOhm in each source: gm R near 2.7 cuts the CM loop's gain about 3.7 times, for the
-* extracted core's wiring at O1P/O1N, PCM and NCM (38.5 deg at tt without it)
-XRF1 CD1 CF1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRF2 CD2 CF1 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRF3 CD3 CF2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XRF4 CD4 CF2 VSS sky130_fd_pr__res_high_po w=0.35 l=200
-XMF5 CF1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF6 CF2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* PCM carries the O1 side's 0.5 uA at balance, copied 1.5 times into NCM: a rising output CM sinks more
-* at FP/FN. PCX takes the VREF1 side, so both halves of each pair see the same Vds (into VDD they held
-* O1P/O1N about 20 mV above VREF1). A cross-coupled boost on PCM/PCX, which halved the offset to
-* VREF1, left about 30 deg
-XMF7 PCM PCM VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMF7PD PCM PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF9 PCX PCX VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMF8 NCM PCM VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=2 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
 .ends gm1

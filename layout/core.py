@@ -759,17 +759,18 @@ GM1 = [
         ("n", "FN", "NS", "SN", "VSS", 24, 16, 6),              # XMS2, 6 of 12 fingers
         ("n", "FP", "NS", "SP", "VSS", 24, 16, 6),              # XMS1
     ],
-    [   # tail, references, cascodes, output chopper, CMFB1
+    [   # tail, references, cascodes, output chopper, common-mode sinks' diode
         ("p", "PDB", "PD", "VDD", "VDD", 1, 0.25),              # XIP0
         ("n", "PDB", "PD", "VSS", "VSS", 0.5, 0.15),            # XIN0
         ("n", "PB", "NBIAS", "VSS", "VSS", 2, 4),               # XMB1
         ("p", "PB", "PB", "VDD", "VDD", 8, 2, 2),               # XMB2
         ("p", "PB", "PDB", "VDD", "VDD", 1, 0.25),              # XMB2PD
         ("p", "TAIL", "PB", "VDD", "VDD", 96, 2, 24),           # XMT
-        ("n", "NS", "NS", "SR0", "VSS", 4, 16),                 # XMSR
-        ("p", "NS", "PB", "VDD", "VDD", 4, 1.85),               # XMSF
+        ("n", "NS", "NS", "SR0", "VSS", 16, 16, 4),             # XMSR
+        ("p", "NS", "PB", "VDD", "VDD", 16, 2, 4),              # XMSF
         ("n", "NS", "PD", "VSS", "VSS", 0.5, 0.15),             # XMSPD
-        ("n", "NCM", "NCM", "SQC", "VSS", 4, 16),               # XMSC
+        ("n", "NCM", "NCM", "SQC", "VSS", 8, 16, 2),            # XMSC
+        ("p", "NCM", "PB", "VDD", "VDD", 4, 2),                 # XMSI
         ("n", "NCM", "PD", "VSS", "VSS", 0.5, 0.15),            # XMSCPD
         ("n", "FP", "P1", "XP", "VSS", 2, 0.15),                # XC1
         ("n", "FN", "P1", "XN", "VSS", 2, 0.15),                # XC2
@@ -777,7 +778,7 @@ GM1 = [
         ("n", "FN", "P2", "XP", "VSS", 2, 0.15),                # XC4
         ("n", "O1P", "VCN", "XP", "VSS", 64, 8, 8),             # XMC1
         ("n", "O1N", "VCN", "XN", "VSS", 64, 8, 8),             # XMC2
-        ("n", "PT", "NBIAS", "VSS", "VSS", 1, 4),               # XMB9
+        ("n", "PT", "NBIAS", "VSS", "VSS", 2, 10),              # XMB9
         ("p", "PT", "PT", "TR0", "VDD", 4, 8),                  # XMB10
         ("p", "PT", "PDB", "VDD", "VDD", 1, 0.25),              # XMB10PD
         ("p", "YP", "PT", "TP", "VDD", 16, 8, 4),               # XMU1
@@ -793,44 +794,30 @@ GM1 = [
         ("n", "VCN", "PD", "VSS", "VSS", 0.5, 0.15),            # XMB4PD
         ("p", "VCP", "VCP", "VCPR", "VDD", 4, 1, 1, "lvt"),     # XMB5
         ("n", "VCP", "NBIAS", "VSS", "VSS", 1, 4),              # XMB6
-        ("n", "VREF1", "VREF1", "VSS", "VSS", 1, 1),            # XMB7
-        ("p", "VREF1", "PB", "VDD", "VDD", 8, 2, 2),            # XMB8
-        ("n", "PCM", "O1P", "CD1", "VSS", 8, 2, 2, "lvt"),      # XMF1
-        ("n", "PCX", "VREF1", "CD2", "VSS", 8, 2, 2, "lvt"),    # XMF2
-        ("n", "PCM", "O1N", "CD3", "VSS", 8, 2, 2, "lvt"),      # XMF3
-        ("n", "PCX", "VREF1", "CD4", "VSS", 8, 2, 2, "lvt"),    # XMF4
-        ("n", "CF1", "NBIAS", "VSS", "VSS", 1, 4),              # XMF5
-        ("n", "CF2", "NBIAS", "VSS", "VSS", 1, 4),              # XMF6
-        ("p", "PCM", "PCM", "VDD", "VDD", 8, 2, 2),             # XMF7
-        ("p", "PCM", "PDB", "VDD", "VDD", 1, 0.25),             # XMF7PD
-        ("p", "PCX", "PCX", "VDD", "VDD", 8, 2, 2),             # XMF9
-        ("p", "NCM", "PCM", "VDD", "VDD", 12, 2, 3),            # XMF8
     ],
 ]
 GM1_RESISTORS = [
     [],
     [("SP", "VSS", 2.85, 174), ("SN", "VSS", 2.85, 174),                           # XRS1, XRS2
-     ("SR0", "SR1", 2.85, 696), ("SR1", "SR2", 2.85, 696), ("SR2", "VSS", 2.85, 696)],   # XRSR1-3
+     ("SR0", "SR1", 2.85, 174), ("SR1", "SR2", 2.85, 174), ("SR2", "VSS", 2.85, 174)],   # XRSR1-3
     [("SQP", "VSS", 1.41, 260), ("SQN", "VSS", 1.41, 260),                         # XRS3, XRS4
-     ("SQC", "VSS", 1.41, 520),                                                    # XRSC
+     ("SQC", "VSS", 1.41, 260),                                                    # XRSC
      ("VDD", "TR1", 1.41, 216), ("TR1", "TR2", 1.41, 216), ("TR2", "TR3", 1.41, 216),
      ("TR3", "TR0", 1.41, 216),                                                    # XRT1-4
      ("VDD", "TP", 1.41, 216), ("VDD", "TN", 1.41, 216),                           # XRU1, XRU2
-     ("VCNR", "VSS", 0.35, 370), ("VDD", "VCPR", 0.35, 950),                       # XRB3, XRB5
-     ("CD1", "CF1", 0.35, 200), ("CD2", "CF1", 0.35, 200),                         # XRF1, XRF2
-     ("CD3", "CF2", 0.35, 200), ("CD4", "CF2", 0.35, 200)],                        # XRF3, XRF4
+     ("VCNR", "VSS", 0.35, 370), ("VDD", "VCPR", 0.35, 950)],                      # XRB3, XRB5
 ]
 # Each side's sensitive nets have quiet neighbours, mirrored; the gates sit at the top of their
 # band, next to the pair, so that no clock line runs beside them.
 GM1_ORDER = {
     "nsd": ["PB", "NS", "SP", "FP", "XP", "O1P", "O1N", "XN", "SQP", "SQN", "FN", "SN", "NCM"],
     "psd": ["PB", "TP", "YP", "ZP", "O1P", "FP", "TAIL", "FN", "O1N", "ZN", "YN", "TN"],
-    "ngate": ["P1", "P2", "PD", "NBIAS", "NS", "NCM", "VCN", "VREF1", "O1P", "O1N"],
-    "pgate": ["PDB", "P1B", "P2B", "PT", "PCM", "PCX", "PB", "GP", "GN", "VCP"],
+    "ngate": ["P1", "P2", "PD", "NBIAS", "NS", "NCM", "VCN", "O1P", "O1N"],
+    "pgate": ["PDB", "P1B", "P2B", "PT", "PB", "GP", "GN", "VCP"],
     "tiers": ["VDD", "GP", "TAIL", "GN", "VDD", "VSS", "FP", "NS", "FN", "VSS"],
 }
 GM1_MIRRORED = (False, True, False)         # tiers whose rails take the other side's order
-GM1_PORTS = ["GP", "GN", "O1P", "O1N", "FP", "FN", "P1", "P1B", "P2", "P2B", "NBIAS", "PD", "VDD", "VSS"]
+GM1_PORTS = ["GP", "GN", "O1P", "O1N", "FP", "FN", "NCM", "P1", "P1B", "P2", "P2B", "NBIAS", "PD", "VDD", "VSS"]
 
 
 def gm1(layout):
@@ -951,13 +938,13 @@ TOP_TRACKS = ["TFBP", "THPP", "TINP"]         # TINP outermost: no line crosses 
 # charge onto one Chp path, a 10 kHz glitch at OUT
 BOTTOM_TRACKS = ["TINN", "TFBN", "THPN", "VSS", "GP", "GN", "VDD", "INP", "INN", "OUTP", "OUTN",
                  "OUTPR", "OUTNR", "VDP", "VDN", "HPY", "HPZ", "PD", "P1", "P1B", "P2", "P2B", "P1R",
-                 "P1RB", "P2R", "P2RB", "RST", "VCMI", "NBIAS", "O1P", "O1N", "FP", "FN"]
+                 "P1RB", "P2R", "P2RB", "RST", "VCMI", "NBIAS", "O1P", "O1N", "FP", "FN", "NCM"]
 CLOCKS = ("P1", "P1B", "P2", "P2B", "P1R", "P1RB", "P2R", "P2RB", "RST")
 STATIC = ("VDD", "NBIAS", "VSS", "PD")                # in drop order, NBIAS between the supplies
 # extra space before a track: TINP and THPP run side by side over 100 um, and GP beside GN coupled
 # them by 105 fF across the core's channel; OUTP beside INN fed 7.8 fF of OUT's edges to one input
 TRACK_SPACE = {"TINP": 2.0, "GN": 2.0, "OUTP": 2.0}
-CORE_PORTS = ["INP", "INN", "OUTP", "OUTN", "O1P", "O1N", "FP", "FN", "VDP", "VDN", "VCMI", "P1",
+CORE_PORTS = ["INP", "INN", "OUTP", "OUTN", "O1P", "O1N", "FP", "FN", "NCM", "VDP", "VDN", "VCMI", "P1",
               "P1B", "P2", "P2B", "RST", "NBIAS", "PD", "VDD", "VSS"]
 LEAVES = [   # instance, cell, {cell pin: core net}
     ("CHin", "chop_tg", {"A": "INN", "B": "INP", "Y": "TINP", "Z": "TINN", "P1": "P1R", "P1B": "P1RB",

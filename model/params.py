@@ -155,11 +155,14 @@ GM2 = HEAD + """VDD vdd 0 {{vdd}}
 IBIAS vdd ibias 1u
 XBIAS ibias pd nbias pbias vcmi vcmo vdd 0 bias
 VPD pd 0 0
-VCM cm 0 {v_o1cm}
 VD vd 0 DC 0
+* Gm1 closes Gm2's common-mode loop in the chip: here O1's common mode follows OUT's from the static
+* level, and NCM sees a load like Gm1's diode
+ECM cm 0 VOL = '{v_o1cm} + (v(outp) + v(outn))/2 - {{vdd}}/2'
 EIP o1p cm vd 0 0.5
 EIN o1n cm vd 0 -0.5
-XG o1p o1n outp outn nbias pd vdd 0 gm2
+RNCM ncm 0 400k
+XG o1p o1n outp outn ncm nbias pd vdd 0 gm2
 CLP outp 0 5p
 CLN outn 0 5p
 .control

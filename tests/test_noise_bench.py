@@ -93,7 +93,7 @@ def test_device_of(name, device):
     ("xdut.xcore.xgm1.xmu1", ("gm1", "yp")),          # top source: folded, enters at YP
     ("xdut.xcore.xgm1.xmc1", ("gm1", None)),          # NMOS cascode: after CHout, unfolded
     ("xdut.xcore.xgm1.xmd2", ("gm1", None)),          # PMOS cascode: unfolded
-    ("xdut.xcore.xgm1.xmf1", ("gm1", None)),          # CMFB1: unfolded
+    ("xdut.xcore.xgm1.xmsc", ("gm1", None)),          # common-mode sinks' diode: unfolded
     ("xdut.xcore.xgm1.xc1", ("gm1", None)),           # CHout switch: unfolded
     ("xdut.xcore.xinb.xpa1", ("gate", "gp")),         # pseudo-resistor: folded, a gate current
     ("xdut.xcore.xinb.xrp", ("gate", "gp")),          # reset switch

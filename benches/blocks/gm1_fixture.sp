@@ -21,12 +21,12 @@ VP1B p1b 0 0
 VP2 p2 0 0
 VP2B p2b 0 {vdd}
 
-XGM1 gp gn o1p o1n fp fn p1 p1b p2 p2b nbias pd vdd 0 gm1
-XGM2 o1p o1n outp outn nbias pd vdd 0 gm2
+XGM1 gp gn o1p o1n fp fn ncm p1 p1b p2 p2b nbias pd vdd 0 gm1
+XGM2 o1p o1n outp outn ncm nbias pd vdd 0 gm2
 
 * LOADS
-* Gm3's drains take about 0.15 uA from each fold node; 5 pF and 30 fF of wire on each output
-IG3P fp 0 0.15u
-IG3N fn 0 0.15u
+* Gm3's PMOS drains source about 0.2 uA into each fold node; 5 pF and 30 fF of wire on each output
+IG3P 0 fp 0.2u
+IG3N 0 fn 0.2u
 CLP outp 0 5.03p
 CLN outn 0 5.03p
