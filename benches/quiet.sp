@@ -27,7 +27,7 @@ let b_vcmo = v(xdut.vcmo)
 let b_gm1_pb = v(xdut.xcore.xgm1_pb)
 let b_gm1_pt = v(xdut.xcore.xgm1_pt)
 let b_gm1_ns = v(xdut.xcore.xgm1_ns)
-let b_gm1_ncm = v(xdut.xcore.xgm1_ncm)
+let b_gm1_ncm = v(xdut.ncm)
 let b_gm1_vcp = v(xdut.xcore.xgm1_vcp)
 let b_gm1_vcn = v(xdut.xcore.xgm1_vcn)
 let b_gm2_vcm2 = v(xdut.xgm2.vcm2)

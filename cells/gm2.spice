@@ -64,7 +64,7 @@ XMA VI PCX VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 
 XMAC NB PCM2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBD NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB VI NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCI VI VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+XCI VI VSS sky130_fd_pr__cap_mim_m3_1 w=89 l=89
 * about 1 uA over 200 kOhm of poly, so its transconductance stays near 4 uS
 XMI NCM VI SI VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XRI VDD SI VSS sky130_fd_pr__res_high_po w=0.35 l=215
