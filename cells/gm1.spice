@@ -37,16 +37,16 @@ XMSPD NS PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 
 
 * COMMON-MODE SINKS
 * The top sources' and Gm3's current, about 2 uA a side: two XMS1 fingers over 60 kOhm each, their
-* gate NCM on a diode of the same size. One of XMT's fingers gives the diode 0.5 uA and the
-* common-mode loop in gm2 the rest, so O1 settles where Gm2's input devices carry their loads'
-* current
+* gate NCM on a diode of the same size. Four of XMT's fingers give NCM 2 uA, and the common-mode
+* loop in gm2 adds about 0.5 uA and takes about 0.5 uA, so O1 settles where Gm2's input devices carry
+* their loads' current
 XMS3 FP NCM SQP VSS sky130_fd_pr__nfet_01v8 W=8 L=16 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMS4 FN NCM SQN VSS sky130_fd_pr__nfet_01v8 W=8 L=16 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XRS3 SQP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=260
 XRS4 SQN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=260
 XMSC NCM NCM SQC VSS sky130_fd_pr__nfet_01v8 W=8 L=16 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XRSC SQC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=260
-XMSI NCM PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSI NCM PB VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMSCPD NCM PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CHOUT, NMOS HALF

@@ -58,15 +58,17 @@ XMF9 NCM PCM2 VDD VDD sky130_fd_pr__pfet_01v8 W=14 L=1 nf=7 ad=4.06 as=4.06 pd=3
 * COMMON-MODE INTEGRATOR
 * Within 4 uS every 0.1 uA of mismatch at FP/FN would hold OUT 25 mV off (120 mV per sigma at
 * ss_cold), so the same pairs also drive an integrator: one finger of each diode, the VCM2 side
-* turned round in an NMOS mirror, charges CI with the difference of the two sides, and XMI feeds
-* NCM from it. Its zero lies a decade below the loop's crossover
+* turned round in an NMOS mirror, charges CI with the difference of the two sides, and XMI takes
+* current from NCM by it. Its zero lies a decade below the loop's crossover
 XMA VI PCX VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAC NB PCM2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBD NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB VI NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCI VI VSS sky130_fd_pr__cap_mim_m3_1 w=89 l=89
-* about 1 uA over 200 kOhm of poly, so its transconductance stays near 4 uS
-XMI NCM VI SI VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XRI VDD SI VSS sky130_fd_pr__res_high_po w=0.35 l=215
-XMIPD VI PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 0.5 uA over 200 kOhm, so its transconductance stays near 4 uS. An lvt NMOS keeps VI within
+* about 0.6 V of its power-down level: CI slews at 9 mV/us at most, and a PMOS here, VI 1.4 V below
+* VDD at ss_cold, held the wake-up 50 us longer
+XMI NCM VI SI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRI SI VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
+XMIPD VI PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends gm2

@@ -770,7 +770,7 @@ GM1 = [
         ("p", "NS", "PB", "VDD", "VDD", 16, 2, 4),              # XMSF
         ("n", "NS", "PD", "VSS", "VSS", 0.5, 0.15),             # XMSPD
         ("n", "NCM", "NCM", "SQC", "VSS", 8, 16, 2),            # XMSC
-        ("p", "NCM", "PB", "VDD", "VDD", 4, 2),                 # XMSI
+        ("p", "NCM", "PB", "VDD", "VDD", 16, 2, 4),             # XMSI
         ("n", "NCM", "PD", "VSS", "VSS", 0.5, 0.15),            # XMSCPD
         ("n", "FP", "P1", "XP", "VSS", 2, 0.15),                # XC1
         ("n", "FN", "P1", "XN", "VSS", 2, 0.15),                # XC2

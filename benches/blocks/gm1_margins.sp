@@ -14,14 +14,14 @@ print -i(vdd)
 print @m.xgm1.xmt.msky130_fd_pr__pfet_01v8[id] @m.xgm1.xms1.msky130_fd_pr__nfet_01v8[id] @m.xgm1.xmc1.msky130_fd_pr__nfet_01v8[id]
 print @m.xgm1.xmsr.msky130_fd_pr__nfet_01v8[id] @m.xgm1.xmsf.msky130_fd_pr__pfet_01v8[id] @m.xgm1.xmu1.msky130_fd_pr__pfet_01v8[id]
 print @m.xgm1.xms3.msky130_fd_pr__nfet_01v8[id] @m.xgm1.xmsc.msky130_fd_pr__nfet_01v8[id] @m.xgm2.xmf9.msky130_fd_pr__pfet_01v8[id] @m.xgm1.xmsi.msky130_fd_pr__pfet_01v8[id]
-print @m.xgm2.xmi.msky130_fd_pr__pfet_01v8[id] v(xgm2.vi) v(xgm2.nb)
+print @m.xgm2.xmi.msky130_fd_pr__nfet_01v8_lvt[id] v(xgm2.vi) v(xgm2.nb)
 print @m.xgm1.xmp1.msky130_fd_pr__pfet_01v8[gm] @m.xgm1.xms1.msky130_fd_pr__nfet_01v8[gm] @m.xgm2.xm1.msky130_fd_pr__nfet_01v8[id]
 
 * SATURATION MARGINS: |Vds| - |Vdsat| of every device meant to be saturated (switches, PD and
 * logic devices excluded)
 echo "MARGINS device vds vdsat margin"
 let tightest = 9
-foreach dev xgm1.xmb2 xgm1.xmt xgm1.xmp1 xgm1.xmp2 xgm1.xmsf xgm1.xmsi xgm1.xmu1 xgm1.xmu2 xgm1.xmb4 xgm1.xmb10 xgm2.xm3 xgm2.xm4 xgm2.xml xgm2.xmf7 xgm2.xmf8 xgm2.xmf9 xgm2.xma xgm2.xmac xgm2.xmi
+foreach dev xgm1.xmb2 xgm1.xmt xgm1.xmp1 xgm1.xmp2 xgm1.xmsf xgm1.xmsi xgm1.xmu1 xgm1.xmu2 xgm1.xmb4 xgm1.xmb10 xgm2.xm3 xgm2.xm4 xgm2.xml xgm2.xmf7 xgm2.xmf8 xgm2.xmf9 xgm2.xma xgm2.xmac
   let vds = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[vds])
   let vsat = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
   let margin = vds - vsat
@@ -51,7 +51,7 @@ foreach dev xgm1.xmd1 xgm1.xmd2 xgm1.xmb5
     set tightdev = $dev
   end
 end
-foreach dev xgm2.xmf1 xgm2.xmf2 xgm2.xmf3 xgm2.xmf4
+foreach dev xgm2.xmf1 xgm2.xmf2 xgm2.xmf3 xgm2.xmf4 xgm2.xmi
   let vds = abs(@m.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds])
   let vsat = abs(@m.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let margin = vds - vsat

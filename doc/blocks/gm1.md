@@ -1,34 +1,57 @@
 # gm1 — first stage with CHout (schematic)
 
-`cells/gm1.spice`, `.subckt gm1 GP GN O1P O1N FP FN P1 P1B P2 P2B NBIAS PD VDD VSS`
+`cells/gm1.spice`, `.subckt gm1 GP GN O1P O1N FP FN NCM P1 P1B P2 P2B NBIAS PD VDD VSS`
 
 ## Design
 
 Gm1 is a folded cascode with a pfet_01v8 input pair. CHout sits at both cascode sources, so the pair,
-the fold sinks and the top sources are chopped and only the cascodes and CMFB1 work at baseband.
+the fold sinks and the top sources are chopped and only the cascodes and the common-mode sinks' bias
+work at baseband. Gm1 has no common-mode loop of its own: the one loop of the IP senses OUT in gm2 and
+acts on Gm1's NCM.
 
 - **Pair and tail.** W=900 L=1.25 (1125 µm²) a side, 6 µA each, deep in weak inversion. The area is
   set by offset. L=2 raised Vsg by about 0.1 V and starved the tail at ss_cold. The tail is 12 fingers
   of the PMOS reference's 4 µm finger (12 µA).
-- **Fold sinks.** One nfet W=48 L=16 a side over 20 kΩ of high_po (2.85 µm wide) carries 6.4 µA. Its
-  gate NS comes from a 1/12 replica (one finger over the same poly, twelve times as long) fed from the
-  PMOS reference, so the sink follows the tail at every corner. The degenerated gm is about 30 µS
-  against the pair's 108 µS, and the poly's 4kT/R sets the floor near 0.5 pA/√Hz.
-- **CMFB1.** It sets the rest of the fold current (about 1.5 µA a side, the top sources' share)
-  through two more sink fingers per side over 60 kΩ (XMS3/XMS4). Their gate NCM comes from a half-size
-  diode, so the loop has no slow node. Two nfet_01v8_lvt pairs in weak inversion compare O1P and O1N
-  with VREF1, a replica of Gm2's input device. Both halves drain into equal PMOS diodes. The low Vgs of
-  the lvt pairs keeps the tails saturated (R17).
-- **Top sources.** pfet W=16 L=8 a side over 50 kΩ of poly, 1.7 µA, from their own degenerated diode.
+- **Fold sinks.** One nfet W=48 L=16 a side over 20 kΩ of high_po (2.85 µm wide) carries 6 µA, half
+  the tail. Its gate NS comes from a 1/3 replica (four of its fingers over three of its resistors in
+  series) fed by four of the tail's own 4 µm fingers, so the sinks follow the tail at every corner and
+  under mismatch (about 2 % at 1σ; the single odd finger used before gave 4.2 %, design-review R23).
+  The degenerated gm is about 30 µS against the pair's 108 µS, and the poly's 4kT/R sets the floor
+  near 0.5 pA/√Hz.
+- **Common-mode sinks.** The top sources' and Gm3's current (about 2 µA a side) goes through two more
+  sink fingers per side over 60 kΩ (XMS3/XMS4). Their gate NCM sits on a diode of the same size, fed
+  by one tail finger (0.5 µA) and by the common-mode loop in gm2 (about 1.5 µA). NCM is a port.
+- **Top sources.** pfet W=16 L=8 a side over 50 kΩ of poly, 1.8 µA, from their own degenerated diode.
+  Its feed XMB9 (W=2 L=10) has five times the area of the W=1 L=4 copy that put 6.4 % of the top
+  current at 1σ onto FP/FN.
 - **Cascodes.** The NMOS pair is W=64 L=8 (512 µm²) because its flicker noise reaches the input
   unchopped. The PMOS pair is pfet_01v8_lvt.
 - **Cascode gates.** VCN is the sinks' IR drop copied in poly plus the Vgs of a diode at 20 times the
   cascodes' current density, so FP follows the poly corner like the sinks. VCP is VDD minus 0.95 MΩ
   of poly at 0.5 µA minus an lvt diode, so the top sources keep about 0.47 V.
-- **Power-down.** PD pulls PB, PT and PCM to VDD and NS, NCM and VCN to VSS.
+- **Power-down.** PD pulls PB and PT to VDD and NS, NCM and VCN to VSS.
 
-gm2 changed only in CMFB2. Its pairs are nfet_01v8_lvt W=8 L=2 and the OUT side drains into a copy of
-the PCM2 diode. The loads have 2 µm fingers like the diode.
+## gm2 and the common-mode loop
+
+Gm2's loads (7 fingers of 2 µm) sit on a fixed PMOS diode fed by one NBIAS copy, so each side carries
+about 3 µA whatever Gm1's output common mode does. O1 settles at the Vgs that XM1/XM2 need for that
+current. Before this, CMFB2 set the loads from OUT and CMFB1 set O1 from a replica, and a 47 mV per
+σ error of CMFB1 could starve Gm2 or push it into triode (design-review R23, R40; doc/failures.md 22
+and 24).
+
+The one common-mode loop senses OUTP and OUTN against VCM2 (VDD/2) with two wide nfet_01v8_lvt pairs
+on 0.43 µA tails, 520 kΩ in each source. Two paths feed NCM from them:
+
+- a fast path, a 7/6 copy of the VCM2 side's diode into NCM. The Miller capacitors close the loop with
+  a feedback factor of 1, so this path is kept near 4 µS from OUT to FP and FN (R40);
+- an integrator, which charges 16 pF with the difference of one finger of each side's diode and
+  drives NCM through XMI (about 1 µA over 200 kΩ). Within 4 µS alone, each 0.1 µA of mismatch at FP/FN
+  would hold OUT 25 mV off. In 30 mismatch draws at ss_cold (`benches/blocks/gm2_cm_mc_ss_cold.sp`)
+  a first version without the integrator (three tail fingers and the fast path into NCM) left OUT's
+  common mode with σ = 120 mV, and one draw collapsed to VSS. With the integrator the same deck gives
+  a mean of −20 mV from VCM2 and σ = 22 mV (−61 to +21 mV).
+
+The stab_cm row breaks this loop at the sensing gates (`benches/loop.py`).
 
 ## Block benches
 
@@ -38,7 +61,7 @@ carried about 11 % more current than in signoff's runs, and the mismatch samples
 
 The fixture (`benches/blocks/gm1_fixture.sp`) holds gm1, gm2 and bias with the choppers in P1. GP/GN
 sit at VCMI with a 1/100 differential DC feedback from OUT (the DSL's role in the chip). Each fold
-node carries a 0.15 µA sink for Gm3, and each output 5 pF.
+node gets 0.2 µA from a source standing in for Gm3's PMOS drains, and each output 5 pF.
 
 ## Operating point and saturation margins
 
