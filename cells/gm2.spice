@@ -57,13 +57,14 @@ XMF9 NCM PCM2 VDD VDD sky130_fd_pr__pfet_01v8 W=14 L=1 nf=7 ad=4.06 as=4.06 pd=3
 
 * COMMON-MODE INTEGRATOR
 * Within 4 uS every 0.1 uA of mismatch at FP/FN would hold OUT 25 mV off (120 mV per sigma at
-* ss_cold), so the same pairs also drive an integrator: one finger of each diode, the VCM2 side
-* turned round in an NMOS mirror, charges CI with the difference of the two sides, and XMI takes
-* current from NCM by it. Its zero lies a decade below the loop's crossover
-XMA VI PCX VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAC NB PCM2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBD NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB VI NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ss_cold), so the same pairs also drive an integrator: a copy of each diode at about 1/6, the VCM2
+* side turned round in an NMOS mirror, charges CI with the difference of the two sides, and XMI takes
+* current from NCM by it. Its zero lies a decade below the loop's crossover. The copies are long, so
+* that their mismatch holds OUT about 10 mV off at 1 sigma (single W=2 L=1 fingers: 23 mV)
+XMA VI PCX VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMAC NB PCM2 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMBD NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB VI NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCI VI VSS sky130_fd_pr__cap_mim_m3_1 w=89 l=89
 * about 0.5 uA over 200 kOhm, so its transconductance stays near 4 uS. An lvt NMOS keeps VI within
 * about 0.6 V of its power-down level: CI slews at 9 mV/us at most, and a PMOS here, VI 1.4 V below

@@ -87,8 +87,8 @@ The core's own row: Cin/Cfb of the drawn array, extracted, 99.93-99.95 (cap_rati
 | `chopgate` | closes all switches of CHin and CHfb during RST, releases after the gate reset |
 | `capbank` | cap_mim_m3_1 array: Cin 10 pF, Cfb 100 fF, Chp 1 pF a side |
 | `inbias` | pseudo-resistors and reset switches of Gm1's gates to VCMI |
-| `gm1` | folded cascode, 500 µm² pfet pair, output chopper at both cascode nodes, CMFB1 |
-| `gm2` | Miller-compensated NMOS common-source pair, CMFB2 to VDD/2 |
+| `gm1` | folded cascode, 500 µm² pfet pair, output chopper at both cascode nodes, common-mode sinks on NCM |
+| `gm2` | Miller-compensated NMOS common-source pair on fixed loads; the one common-mode loop (OUT against VDD/2, onto Gm1's NCM) |
 | `rrl` | ripple-reduction loop: CHsns, nA gm-C integrator, Gm3 into Gm1's fold nodes |
 | `dsl` | DC servo loop: gm-C integrator with current division, buffers driving CHdsl, R_hp, Chp |
 | `core`, `commuta` | the levels above (core: the part to be drawn; commuta: the whole IP) |

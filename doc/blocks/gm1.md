@@ -19,8 +19,9 @@ acts on Gm1's NCM.
   The degenerated gm is about 30 µS against the pair's 108 µS, and the poly's 4kT/R sets the floor
   near 0.5 pA/√Hz.
 - **Common-mode sinks.** The top sources' and Gm3's current (about 2 µA a side) goes through two more
-  sink fingers per side over 60 kΩ (XMS3/XMS4). Their gate NCM sits on a diode of the same size, fed
-  by one tail finger (0.5 µA) and by the common-mode loop in gm2 (about 1.5 µA). NCM is a port.
+  sink fingers per side over 60 kΩ (XMS3/XMS4). Their gate NCM sits on a diode of the same size. Four
+  tail fingers feed it 2 µA, and the common-mode loop in gm2 adds about 0.5 µA and takes about 0.5 µA.
+  NCM is a port.
 - **Top sources.** pfet W=16 L=8 a side over 50 kΩ of poly, 1.8 µA, from their own degenerated diode.
   Its feed XMB9 (W=2 L=10) has five times the area of the W=1 L=4 copy that put 6.4 % of the top
   current at 1σ onto FP/FN.
@@ -45,7 +46,9 @@ on 0.43 µA tails, 520 kΩ in each source. Two paths feed NCM from them:
 - a fast path, a 7/6 copy of the VCM2 side's diode into NCM. The Miller capacitors close the loop with
   a feedback factor of 1, so this path is kept near 4 µS from OUT to FP and FN (R40);
 - an integrator, which charges 16 pF with the difference of one finger of each side's diode and
-  drives NCM through XMI (about 1 µA over 200 kΩ). Within 4 µS alone, each 0.1 µA of mismatch at FP/FN
+  takes current from NCM through an lvt NMOS (about 0.5 µA over 200 kΩ). Its node starts from VSS,
+  about 0.6 V below where it settles; a PMOS that fed NCM from a node 1.4 V below VDD at ss_cold held
+  the wake-up about 50 µs longer. Within 4 µS alone, each 0.1 µA of mismatch at FP/FN
   would hold OUT 25 mV off. In 30 mismatch draws at ss_cold (`benches/blocks/gm2_cm_mc_ss_cold.sp`)
   a first version without the integrator (three tail fingers and the fast path into NCM) left OUT's
   common mode with σ = 120 mV, and one draw collapsed to VSS. With the integrator the same deck gives
