@@ -285,3 +285,53 @@ path with capitals names no file, and d_cosim then runs with no inputs or output
 because their folders had lower-case names; chain and quiet are not hit, since signoff writes their
 decks. Fix: the bench links the image into its run folder under a lower-case name and names it
 relative to that folder (commit 09c546b), with a test of a run folder that has capitals.
+
+## 24. Gm2's current hung on Gm1's output common mode (design-review R23, R40)
+Seen: `signoff sim signoff/commuta.toml quiet --corner ss_cold --samples 5 --at voff=0.05 -j 2` at
+commit 8141c14 (extracted core): ripple 6.15, 52.3, 33.7, 1.79 and 2.76 mV. Sample 2 is the draw of
+entry 22. The levels below come from `scripts/sample_levels.py` on each sample's run folder. It reruns
+the folder's deck with the folder's own start-up file, so the mismatch sample is the same, and takes
+the median of the last millisecond of the transient. A static .op was not used, because with the
+choppers standing still the main loop has no DC path through Cin and Cfb, and OUT's difference goes
+to a rail in every mismatch sample. The least margin is the smallest |Vds| − |Vdsat| among the
+devices of gm1 and gm2 that are meant to be saturated (switches, power-down devices and shorted
+dummies left out). Gm2's current is the mean of XM1 and XM2.
+
+| sample | O1 CM (V) | OUT CM (V) | Gm2 (µA a side) | least margin, gm1 (mV) | least margin, gm2 (mV) | ripple (mV) |
+|---|---|---|---|---|---|---|
+| 1 | 0.610 | 0.941 | 0.29 | 32 (MF6, CMFB1 tail) | −9 (MF1, CMFB2 pair) | 6.15 |
+| 2 | 0.796 | 0.127 | 8.12 | 103 (MF6) | −63 (M1, triode) | 52.3 |
+| 3 | 0.756 | 0.704 | 6.48 | 86 (MF5) | 139 (MF4) | 33.7 |
+| 4 | 0.718 | 0.817 | 3.42 | 69 (MF6) | 148 (MF1) | 1.79 |
+| 5 | 0.727 | 0.788 | 4.13 | 78 (MF5) | 144 (MF4) | 2.76 |
+
+Cause: CMFB1 held O1's common mode only to about 47 mV per σ (R23). The fold sinks were fed by one
+odd PMOS finger that did not match the tail, and XMB9 (W=1 L=4) set the top sources. Gm2's NMOS then
+carried exp(ΔV·gm/I) of their current, which its loads could follow only from about −60 to +40 mV of
+O1 error. Sample 1 starved Gm2 and sample 2 pushed it into triode, and OUT's common mode collapsed.
+CMFB2 on Gm2's loads was a second common-mode loop in series with CMFB1 (R40).
+
+Fix (commits d2de10b to 9d49e87): one common-mode loop. Gm2's loads sit on a fixed diode, so Gm2
+carries about 3 µA a side, and O1 settles wherever XM1/XM2 carry that current. gm2 senses OUT against
+VDD/2 and acts on Gm1's NCM, a new port of gm1, gm2 and the core. A fast path keeps the loop near 4 µS
+from OUT to FP/FN (R40), and an integrator on 16 pF removes the mismatch of the common-mode currents
+at FP/FN, which the fast path alone left at σ = 120 mV at OUT (doc/blocks/gm1.md). The fold sinks'
+replica is fed by four of the tail's own fingers, XMB9 has five times the area, and CMFB1, VREF1 and
+CMFB2's diode feed are gone. The same quiet command at commit 9d49e87 (extracted core), each draw
+another sample because the netlist order changed:
+
+| sample | O1 CM (V) | OUT CM (V) | Gm2 (µA a side) | least margin, gm1 (mV) | least margin, gm2 (mV) | ripple (mV) |
+|---|---|---|---|---|---|---|
+| 1 | 0.707 | 0.824 | 2.72 | 106 (MB9) | 107 (MF5, sense tail) | 1.92 |
+| 2 | 0.710 | 0.793 | 2.88 | 111 (MB9) | 62 (MF6) | 16.3 |
+| 3 | 0.708 | 0.814 | 2.88 | 103 (MB9) | 103 (MF5) | 0.87 |
+| 4 | 0.712 | 0.787 | 2.99 | 105 (MB9) | 75 (MF6) | 4.85 |
+| 5 | 0.712 | 0.809 | 3.19 | 104 (MB9) | 109 (MF6) | 1.50 |
+
+OUT's common mode stays within 23 mV of VDD/2 (0.81 V) in every sample, Gm2 carries 2.7–3.2 µA a
+side, and every device keeps at least 62 mV. The ripple row still misses in sample 2, and the
+common-mode chain does not set it. Its 10 kHz component falls from 92 mV at 1.5 ms to 34, 16 and
+7.4 mV at 2, 2.5 and 3 ms (a time constant of about 0.7 ms), with 150 mV of DC left at OUT by the
+DSL. Sample 4 (4.85 mV, 114 mV of DC) decays the same way, and the three samples with less DC are
+below 2 mV by 2 ms. So the RRL's convergence after FAST falls sets them (design-review R34); which
+part of the RRL limits its rate was not isolated here.

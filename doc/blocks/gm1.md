@@ -52,7 +52,8 @@ on 0.43 µA tails, 520 kΩ in each source. Two paths feed NCM from them:
   would hold OUT 25 mV off. In 30 mismatch draws at ss_cold (`benches/blocks/gm2_cm_mc_ss_cold.sp`)
   a first version without the integrator (three tail fingers and the fast path into NCM) left OUT's
   common mode with σ = 120 mV, and one draw collapsed to VSS. With the integrator the same deck gives
-  a mean of −20 mV from VCM2 and σ = 22 mV (−61 to +21 mV).
+  a mean of −1.3 mV from VCM2 and σ = 11.5 mV (−27 to +20 mV). The integrator's copies are long
+  (W=8 L=4 and W=2 L=8); single W=2 L=1 fingers gave σ = 23 mV.
 
 The stab_cm row breaks this loop at the sensing gates (`benches/loop.py`).
 
@@ -68,32 +69,27 @@ node gets 0.2 µA from a source standing in for Gm3's PMOS drains, and each outp
 
 ## Operating point and saturation margins
 
-Decks `benches/blocks/gm1_op_C.sp` for C in the table. ss_lowrc is ss at 1.62 V and −40 C with res and
-cap low, and ff_highrc is ff at 1.62 V and 85 C with res and cap high. The margin is |Vds| − |Vdsat|
-of the 47 devices of gm1 and gm2 that are meant to be saturated (switches, PD and logic devices
-excluded).
+Decks `benches/blocks/gm1_op_C.sp` for C in the table (commit 9d49e87). ss_lowrc is ss at 1.62 V and
+−40 C with res and cap low, and ff_highrc is ff at 1.62 V and 85 C with res and cap high. The margin is
+|Vds| − |Vdsat| of the 45 devices of gm1 and gm2 that are meant to be saturated (switches, PD and
+logic devices excluded). I(VDD) includes the bench's 1 µA into IBIAS.
 
-| corner | FP (V) | O1P (V) | VREF1 (V) | OUT CM (V) | tail (µA) | gm pair (µS) | Gm2 side (µA) | I(VDD) (µA) | three tightest margins (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.425 | 0.658 | 0.664 | 0.915 | 11.91 | 109 | 3.11 | 30.3 | gm1 MF5 104, MF6 104, MS1 168 |
-| ss_cold | 0.420 | 0.724 | 0.732 | 0.807 | 11.57 | 125 | 3.75 | 30.5 | gm1 MF5 118, MF6 118, MB9 144 |
-| ff_hot | 0.418 | 0.602 | 0.607 | 1.021 | 12.13 | 105 | 2.72 | 30.5 | gm1 MF5 94, MF6 94, MC1 111 |
-| ss_lowrc | 0.372 | 0.725 | 0.732 | 0.806 | 11.60 | 125 | 3.81 | 30.7 | gm1 MU1 101, MU2 101, MF5 118 |
-| ff_highrc | 0.466 | 0.598 | 0.606 | 0.845 | 11.84 | 103 | 2.52 | 29.5 | gm1 MC1 58, MC2 58, MF5 89 |
+| corner | FP (V) | O1P (V) | OUT CM − VCM2 (mV) | tail (µA) | gm pair (µS) | Gm2 side (µA) | I(VDD) (µA) | three tightest margins (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.423 | 0.657 | 0.6 | 11.91 | 109 | 3.07 | 32.5 | gm1 MS3 132, MS4 132, MU1 162 |
+| ss_cold | 0.414 | 0.709 | 0.2 | 11.57 | 125 | 2.84 | 31.4 | gm1 MB9 106, gm2 MF5 108, MF6 108 |
+| ff_hot | 0.419 | 0.615 | 0.8 | 12.13 | 105 | 3.27 | 33.6 | gm1 MS3 114, MS4 114, MC1 122 |
+| ss_lowrc | 0.367 | 0.709 | −0.3 | 11.60 | 125 | 2.84 | 31.4 | gm1 MU1 72, MU2 72, MS3 131 |
+| ff_highrc | 0.468 | 0.614 | 1.6 | 11.84 | 103 | 3.21 | 32.7 | gm1 MC1 73, MC2 73, MS3 131 |
 
-The CMFB1 part of the sinks is centred for a Gm3 that sinks 0.15 µA from each fold node. A Gm3 that
-sources it instead moves O1P up by 17–20 mV (Gm2 then carries 3.7–5.1 µA a side). With XMSF at L=1.85
-instead of 1.9, O1P sits within 4 mV of VREF1 again and every margin stays at 62 mV or more (same
-decks with the stand-in reversed, on a scratch copy of the cell).
+O1 now sits where Gm2's NMOS carry their loads' current, 0.61–0.71 V over the corners. FP stays above
+0.40 V except at ss_lowrc (0.37 V), where the poly is low and the sinks need less. The common-mode
+sense tails (MF5/MF6 in gm2) keep 108 mV at ss_cold with OUT at VDD/2, and 62 mV or more in the five
+mismatch samples of doc/failures.md 24.
 
-The devices named in design-review R17 keep these margins over the five corners: CMFB1's tails
-(MF5/MF6) 89–118 mV, VCP's sink (MB6) 352–1058 mV and CMFB2's tails 185–436 mV. I(VDD) includes the
-bench's 1 µA into IBIAS. FP stays above 0.40 V except at ss_lowrc (0.37 V), where the poly is low and
-the sinks need less.
-
-CMFB1's loop was broken at the sinks' gates (1 GH for DC, 1 F for the injection, a copy of the gates'
-load on NCM) in a scratch copy of the cell, with rescap nominal. Its loop gain is 70 dB at 100 Hz, and
-it crosses at 272, 255 and 287 kHz with 55, 68 and 59 deg of phase margin (tt, ss_cold, ff_hot).
+`signoff sim signoff/commuta.toml loop --corner tt,ss_cold,ff_hot -j 1` at commit 9d49e87 (extracted
+core) breaks the one common-mode loop at gm2's sensing gates: 68.2, 75.5 and 66.5 deg at 69.7, 51.9 and
+87.6 kHz (tt, ss_cold, ff_hot). The differential loop keeps 65.6, 64.5 and 66.6 deg.
 
 ## Offset
 
@@ -108,7 +104,7 @@ it crosses at 272, 255 and 287 kHz with 55, 68 and 59 deg of phase margin (tt, s
 µVrms over 0.5–100 Hz, input-referred. Each gm1 device is in its own frame: the pair, the sinks and the
 top sources are folded, the cascodes unfolded.
 
-| corner | pair | fold sinks (incl. CMFB1 part, poly) | top sources | cascodes | rest of gm1 | vn_gm1 | vn_uvrms |
+| corner | pair | fold sinks (incl. the part then on CMFB1, poly) | top sources | cascodes | rest of gm1 | vn_gm1 | vn_uvrms |
 |---|---|---|---|---|---|---|---|
 | tt | 0.199 | 0.192 | 0.078 | 0.029 | 0.001 | 0.288 | 1.258 |
 | ss_cold | 0.165 | 0.143 | 0.059 | 0.023 | 0.002 | 0.228 | 1.137 |
@@ -127,7 +123,7 @@ own met2 rails. The cell is 305 × 207 µm (63,300 µm²); the single row it rep
 |---|---|---|---|
 | top | pair, 45 + 45 fingers, A B B A, dummies at both ends | XMS1, XMS2 (6 of 12 fingers each), XMS3, XMS4 (1 of 2 each) | none |
 | middle | pair, B A A B | the same sinks in mirrored order | XRS1, XRS2, XRSR1-3 |
-| bottom | tail, references, top sources, PMOS cascodes, CHout PMOS half, CMFB1 loads | cascodes, CHout NMOS half, replicas, CMFB1 pairs | the other resistors |
+| bottom | tail, references, sink feeds, top sources, PMOS cascodes, CHout PMOS half | cascodes, CHout NMOS half, replicas, common-mode sinks' diode | the other resistors |
 
 The pair is a common-centroid array in x and y. The middle tier takes the rail order with the P and
 N nets exchanged, so FP and FN (GP and GN) see the same neighbours over the two tiers. Nets used in
