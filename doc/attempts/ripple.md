@@ -52,3 +52,12 @@ PWL sources of the same timing (scratch decks, not committed).
    (rst_margin 43.75 us against the project row's 50), which was not explained, and the supply current
    rises by 1.6 uA. Not kept. Left to try: CMFB1's degeneration cut with its margin re-checked at
    ff_hot, and the common-mode range of Gm2's loads at ss_cold.
+7. One common-mode loop (doc/failures.md 24, commits d2de10b to 9d49e87): Gm2 on fixed loads, OUT
+   sensed in gm2 and acting on Gm1's NCM through a fast path and an integrator, the fold sinks fed
+   from four tail fingers, CMFB1 removed. `signoff sim signoff/commuta.toml quiet --corner ss_cold
+   --samples 5 --at voff=0.05 -j 2` at commit 9d49e87 (extracted core): 1.92, 16.3, 0.87, 4.85 and
+   1.50 mV (6.15, 52.3, 33.7, 1.79 and 2.76 mV at 8141c14, other draws since the netlist order
+   changed). OUT's common mode is within 23 mV of VDD/2 and Gm2 carries 2.7-3.2 µA a side in every
+   sample. Sample 2 still misses: its 10 kHz component decays with a time constant of about 0.7 ms
+   through the window, with 150 mV of DC left at OUT by the DSL; sample 4 (114 mV of DC) decays
+   alike. Left to the RRL's rate after FAST falls (design-review R34).

@@ -91,6 +91,16 @@ mismatch samples of doc/failures.md 24.
 core) breaks the one common-mode loop at gm2's sensing gates: 68.2, 75.5 and 66.5 deg at 69.7, 51.9 and
 87.6 kHz (tt, ss_cold, ff_hot). The differential loop keeps 65.6, 64.5 and 66.6 deg.
 
+## Supply current
+
+`signoff sim signoff/commuta.toml chain --corner tt --at voff=0.05 --at sig_deg=0 -j 1` at commit
+9d49e87 (extracted core): idd 38.38 µA against the 36.6 µA of the CI run of 2af9cce (design-review
+R39). By design currents the change is about +2.1 µA: CMFB1's tails, VREF1 and CMFB1's copy into NCM
+go (−2.75), the sinks' feed grows from 0.53 to 2 µA (+1.5), NCM's feed is 2 µA from four tail
+fingers and 0.5 µA from the fast path (+2.5), Gm2's load diode and the integrator's copies add 0.6,
+and the top sources 0.2. That leaves about 1.6 µA of the 40 µA row for the RRL's bias and CHin's gate
+drive. A half-size NCM diode (two sink fingers copied from one) would save about 1 µA.
+
 ## Offset
 
 `benches/blocks/gm1_vos.sp` (tt, kit mismatch on, 100 fixed-seed samples): σVos = 0.272 mV, mean
