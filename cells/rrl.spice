@@ -9,16 +9,30 @@ XIN1 RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.14
 * SENSE CHOPPER
 XCH OUTP OUTN SP SN P1 P1B P2 P2B VDD VSS chop_tg
 
-* NA REFERENCE
-* 42 nA from NBIAS (W/L = 0.42/20 against the unit's 2/4; four L=5 in series: the nfet 8-20 um bin
-* stopped the transient at ss and -40 C) into a W/L = 20 NMOS diode in weak inversion
-XMR1A NA NBIAS NR1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* PTAT REFERENCE
+* Self-biased pair in weak inversion: XMR6 (eight units) against the diode XMR1 (one), XRB between
+* their sources. Equal currents put Ut ln 8 across XRB, so I = Ut ln(8)/R, about 40 nA at 27 C, and
+* the integrator's gm = I_tail/(n Ut) no longer falls with temperature. A copy from NBIAS held it
+* constant, and its narrow-device mirror spread 2.9-5.3 nA between ss_cold and ff_hot besides.
+XMR1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR6 NA NG NS VSS sky130_fd_pr__nfet_01v8 W=32 L=4 nf=8 ad=8.48 as=8.48 pd=70.64 ps=70.64
+XRB NS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1350
+XMR2 NA NA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR5 NG NA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR2PD NA PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMR1PD NG PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* start-up: while the pair carries nothing, 42 nA from NBIAS (W/L = 0.42/20; four L=5 in series: the
+* nfet 8-20 um bin stopped the transient at ss and -40 C) holds NST low and XST2 feeds NG. Running,
+* XST3 sources four times the reference current, holds NST at VDD and turns XST2 off.
+XMR1A NST NBIAS NR1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMR1B NR1 NBIAS NR2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMR1C NR2 NBIAS NR3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMR1D NR3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMR2 NA NA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2PD NA PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMR3 NW NA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XST3 NST NA VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XST2 NG NST VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSTPD NST PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* copy into the W/L = 20 NMOS diode that the integrator's tail mirrors
+XMR3 NW NA VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMR4 NW NW VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XMR4PD NW PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

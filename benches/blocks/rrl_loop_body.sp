@@ -2,7 +2,8 @@
 * Gm2 + the main loop. The stand-in turns the offset current ios plus Gm3's differential current into
 * FP/FN into a chopped OUT, R_x (ios + i_gm3) chop(t), through the main loop's first-order response
 * (4 us, a 40 kHz crossover), as the whole circuit does to first order.
-* Timeline as the sequencer's: PD falls at 0.1 ms, RST at 0.325 ms, FAST at 1.625 ms. ios steps from 0
+* Timeline as the sequencer's (n_rst = 3, n_fast = 15): PD falls at 0.1 ms, RST at 0.425 ms, FAST at
+* 1.625 ms. ios steps from 0
 * to {ios} at 0.1 ms (the offset present from power-up) and by a further {ios}/4 at 2.2 ms (a step in
 * slow mode). OUT carries {vdc} of DSL DC besides. FAST toggles as in the circuit; the block does not
 * use it. The residual ios + i_gm3 is read through a 30 us low-pass (RRES, CRES), which removes the
@@ -24,7 +25,7 @@ XCG clk pd p1 p1b p2 p2b vdd 0 clkgen
 
 * logic: PD, RST, FAST through 1 kOhm with 5 ns edges
 VPD pds 0 PWL(0 {vdd} 0.1m {vdd} {0.1m+5n} 0)
-VRST rsts 0 PWL(0 {vdd} 0.325m {vdd} {0.325m+5n} 0)
+VRST rsts 0 PWL(0 {vdd} 0.425m {vdd} {0.425m+5n} 0)
 VFAST fasts 0 PWL(0 {vdd} 1.625m {vdd} {1.625m+5n} 0)
 RPD pds pd 1k
 RRST rsts rst 1k
@@ -62,23 +63,23 @@ tran 0.2u 3.2m 0 0.5u
 meas tran ios_val find v(iosv) at=1m
 let irel = v(resf) / ios_val
 echo "---- rrl loop figures (schematic) ----"
-meas tran ir_pre find v(xr.ir) at=0.32m
-meas tran ir_end find v(xr.ir) at=0.6m
-meas tran int_rel find v(xr.int) at=0.33m
-meas tran r_rel avg irel from=0.33m to=0.34m
-meas tran t_rel_e when irel=0.3679 fall=1 td=0.33m
-meas tran r_min min irel from=0.33m to=2.2m
+meas tran ir_pre find v(xr.ir) at=0.42m
+meas tran ir_end find v(xr.ir) at=0.7m
+meas tran int_rel find v(xr.int) at=0.43m
+meas tran r_rel avg irel from=0.43m to=0.44m
+meas tran t_rel_e when irel=0.3679 fall=1 td=0.43m
+meas tran r_min min irel from=0.43m to=2.2m
 meas tran r_w avg irel from=2.1m to=2.2m
 meas tran t_step_e when irel=0.092 fall=1 td=2.2m
 meas tran s_min min irel from=2.2m to=3.2m
 meas tran s_end avg irel from=3.1m to=3.2m
 let ir_settle_mv = 1000*(ir_end - ir_pre)
 let step_mv = 1000*(int_rel - ir_pre)
-let tau_release_ms = (t_rel_e - 0.325e-3)*1000
+let tau_release_ms = (t_rel_e - 0.425e-3)*1000
 let tau_step_ms = (t_step_e - 2.2e-3)*1000
 let undershoot_release_pct = -100*r_min
 let undershoot_step_pct = -100*(s_min - s_end)/0.25
-echo "IR from RST fall to 0.6 ms (mV), INT-IR just after the release (mV):"
+echo "IR from RST fall to 0.7 ms (mV), INT-IR just after the release (mV):"
 print ir_settle_mv step_mv
 echo "release with the offset current ios: residual/ios at the release, 1/e time (ms),"
 echo "undershoot (% of ios), residual/ios at 2.1-2.2 ms (the window opens at 2.1 ms):"

@@ -1,0 +1,8 @@
+* rrl DC: ff, 1.62 V, -40 C, res and cap low
+.param vdd=1.62 vfold=0.45
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
+.temp -40
+.include rrl_dc_body.sp
+.end

@@ -1,0 +1,90 @@
+"""The RRL's decay in a quiet run: OUT's 10 kHz component period by period, fitted as a decay.
+
+    python3 benches/blocks/rrl_decay.py RUN_DIR...     each holds quiet.txt and quiet_wake.txt
+
+For each whole chopper period from RST's fall to the end, c_k is the complex 10 kHz Fourier
+component of vout. While OUT is on a rail or the integrator slews the decay is not exponential, so
+the fit starts at the first period, after |c_k| has peaked, in which |c_k| is below START. The fit is
+c_k = a exp(-(t_k - t_start)/tau) + c over tau on a log grid (a and c complex, by least squares for
+each tau), so a floor that the loop does not remove (the integrator's offset, an edge glitch) does
+not bias tau. Printed: tau_us, the fit's start and its component there, the component in the period
+that ends at FAST's fall, the fitted floor |c|, and the fit's rms residual.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+from meas.chain import FCH, T_PD  # noqa: E402
+from meas.io import MeasError, read_wrdata, samples_per, uniform_step  # noqa: E402
+from meas.wake import falling_edge  # noqa: E402
+
+START = 30e-3          # V, the fit starts below this, past the peak after RST's fall
+TAUS = np.geomspace(20e-6, 20e-3, 600)
+
+
+def components(t, v, n, t_from):
+    """Start times and complex 10 kHz components of the whole periods from t_from."""
+    first = int(np.searchsorted(t, t_from - 1e-12))
+    count = (t.size - first) // n
+    if count < 4:
+        raise MeasError("fewer than four whole chopper periods to fit")
+    starts, comps = [], []
+    for k in range(count):
+        sl = slice(first + k * n, first + (k + 1) * n)
+        starts.append(t[sl.start])
+        comps.append(2.0 * np.mean(v[sl] * np.exp(-2j * np.pi * FCH * t[sl])))
+    return np.array(starts), np.array(comps)
+
+
+def fit_decay(tk, ck):
+    """(tau, a, c, rms) of the least-squares fit ck = a exp(-(tk - tk[0])/tau) + c."""
+    best = None
+    for tau in TAUS:
+        basis = np.column_stack([np.exp(-(tk - tk[0]) / tau), np.ones_like(tk)])
+        coef, *_ = np.linalg.lstsq(basis.astype(complex), ck, rcond=None)
+        rms = float(np.sqrt(np.mean(np.abs(basis @ coef - ck) ** 2)))
+        if best is None or rms < best[3]:
+            best = (float(tau), coef[0], coef[1], rms)
+    if best[0] in (TAUS[0], TAUS[-1]):
+        raise MeasError(f"tau at the end of the grid ({1e6 * best[0]:.0f} us): no decay to fit")
+    return best
+
+
+def measure(run_dir):
+    wave = read_wrdata(os.path.join(run_dir, "quiet.txt"), ["vout"])
+    wake = read_wrdata(os.path.join(run_dir, "quiet_wake.txt"), ["rst", "fast"])
+    t, v = wave["time"], wave["vout"]
+    n = samples_per(1.0 / FCH, uniform_step(t, "quiet.txt"), "chopper", "quiet.txt")
+    vdd = max(wake["rst"].max(), wake["fast"].max())
+    t_rst = falling_edge(wake["time"], wake["rst"], vdd, "rst", run_dir)
+    t_fast = falling_edge(wake["time"], wake["fast"], vdd, "fast", run_dir)
+    tk, ck = components(t, v, n, t_rst)
+    peak = int(np.argmax(np.abs(ck)))
+    below = np.flatnonzero(np.abs(ck[peak:]) < START)
+    if below.size == 0:
+        raise MeasError(f"10 kHz component never below {1e3 * START:.0f} mV after its peak")
+    k0 = peak + int(below[0])
+    if tk.size - k0 < 4:
+        raise MeasError("fewer than four periods after the component falls below START")
+    tau, a, c, rms = fit_decay(tk[k0:], ck[k0:])
+    at_fast = ck[int(np.searchsorted(tk, t_fast - 1.0 / FCH - 1e-9))]
+    return [("tau_us", 1e6 * tau), ("fit_from_us", 1e6 * (tk[k0] - T_PD)), ("start_mv", 1e3 * abs(ck[k0])),
+            ("at_fast_mv", 1e3 * abs(at_fast)), ("floor_mv", 1e3 * abs(c)), ("fit_rms_mv", 1e3 * rms)]
+
+
+def main(argv):
+    if not argv:
+        raise SystemExit(__doc__)
+    for run_dir in argv:
+        try:
+            figures = measure(run_dir)
+        except MeasError as err:
+            print(f"{run_dir}: {err}")
+            continue
+        print(run_dir + ": " + " ".join(f"{k}={x:.4g}" for k, x in figures))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
