@@ -9,30 +9,35 @@ XIN1 RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.14
 * SENSE CHOPPER
 XCH OUTP OUTN SP SN P1 P1B P2 P2B VDD VSS chop_tg
 
-* PTAT REFERENCE
-* Self-biased pair in weak inversion: XMR6 (eight units) against the diode XMR1 (one), XRB between
-* their sources. Equal currents put Ut ln 8 across XRB, so I = Ut ln(8)/R, about 40 nA at 27 C, and
-* the integrator's gm = I_tail/(n Ut) no longer falls with temperature. A copy from NBIAS held it
-* constant, and its narrow-device mirror spread 2.9-5.3 nA between ss_cold and ff_hot besides.
-XMR1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR6 NA NG NS VSS sky130_fd_pr__nfet_01v8 W=32 L=4 nf=8 ad=8.48 as=8.48 pd=70.64 ps=70.64
-XRB NS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1350
-XMR2 NA NA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMR5 NG NA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NA REFERENCE
+* 50 nA from NBIAS: 20 of the bias diode's own unit (W=2 L=4) in series, so the ratio 1/20 holds at
+* every corner and temperature. The integrator's gm then falls with temperature as Gm1's does, and
+* the loop's rate, which goes as gm_int/gm1, stays put. A PTAT tail (Ut ln 8 / R) rose with
+* temperature against gm1 and carried the poly's +-14 % corner spread, and the former W/L = 0.42/20
+* copy spread 2.9-5.3 nA between ss_cold and ff_hot.
+XMR1_1 NA NBIAS NR1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_2 NR1 NBIAS NR2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_3 NR2 NBIAS NR3 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_4 NR3 NBIAS NR4 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_5 NR4 NBIAS NR5 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_6 NR5 NBIAS NR6 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_7 NR6 NBIAS NR7 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_8 NR7 NBIAS NR8 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_9 NR8 NBIAS NR9 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_10 NR9 NBIAS NR10 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_11 NR10 NBIAS NR11 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_12 NR11 NBIAS NR12 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_13 NR12 NBIAS NR13 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_14 NR13 NBIAS NR14 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_15 NR14 NBIAS NR15 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_16 NR15 NBIAS NR16 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_17 NR16 NBIAS NR17 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_18 NR17 NBIAS NR18 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_19 NR18 NBIAS NR19 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_20 NR19 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2 NA NA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR2PD NA PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMR1PD NG PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* start-up: while the pair carries nothing, 42 nA from NBIAS (W/L = 0.42/20; four L=5 in series: the
-* nfet 8-20 um bin stopped the transient at ss and -40 C) holds NST low and XST2 feeds NG. Running,
-* XST3 sources four times the reference current, holds NST at VDD and turns XST2 off.
-XMR1A NST NBIAS NR1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMR1B NR1 NBIAS NR2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMR1C NR2 NBIAS NR3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMR1D NR3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XST3 NST NA VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XST2 NG NST VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSTPD NST PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* copy into the W/L = 20 NMOS diode that the integrator's tail mirrors
-XMR3 NW NA VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMR3 NW NA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR4 NW NW VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XMR4PD NW PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -126,8 +131,17 @@ XMG2 FN GB CG VDD sky130_fd_pr__pfet_01v8 W=100 L=1 nf=10 ad=29 as=29 pd=205.8 p
 XMG3 CG PT VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMG4 PT PT VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG4PD PT PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMG5A PT NBIAS PT1 VSS sky130_fd_pr__nfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMG5B PT1 NBIAS PT2 VSS sky130_fd_pr__nfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMG5C PT2 NBIAS PT3 VSS sky130_fd_pr__nfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMG5D PT3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* PT's 83 nA: 12 bias units in series (1/12 at every corner; W/L = 0.8/16 spread 13 %)
+XMG5_1 PT NBIAS PT1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_2 PT1 NBIAS PT2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_3 PT2 NBIAS PT3 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_4 PT3 NBIAS PT4 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_5 PT4 NBIAS PT5 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_6 PT5 NBIAS PT6 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_7 PT6 NBIAS PT7 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_8 PT7 NBIAS PT8 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_9 PT8 NBIAS PT9 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_10 PT9 NBIAS PT10 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_11 PT10 NBIAS PT11 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_12 PT11 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends rrl

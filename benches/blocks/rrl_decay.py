@@ -21,6 +21,7 @@ from meas.io import MeasError, read_wrdata, samples_per, uniform_step  # noqa: E
 from meas.wake import falling_edge  # noqa: E402
 
 START = 30e-3          # V, the fit starts below this, past the peak after RST's fall
+MIN_DECAY = 0.5e-3     # V, the least decaying part that counts as a decay
 TAUS = np.geomspace(20e-6, 20e-3, 600)
 
 
@@ -47,8 +48,10 @@ def fit_decay(tk, ck):
         rms = float(np.sqrt(np.mean(np.abs(basis @ coef - ck) ** 2)))
         if best is None or rms < best[3]:
             best = (float(tau), coef[0], coef[1], rms)
-    if best[0] in (TAUS[0], TAUS[-1]):
-        raise MeasError(f"tau at the end of the grid ({1e6 * best[0]:.0f} us): no decay to fit")
+    drop = abs(best[1]) * (1.0 - np.exp(-(tk[-1] - tk[0]) / best[0]))
+    if best[0] in (TAUS[0], TAUS[-1]) or drop < max(MIN_DECAY, 3 * best[3]):
+        raise MeasError(f"no decay to fit (tau {1e6 * best[0]:.0f} us, fitted drop "
+                        f"{1e3 * drop:.2f} mV, rms {1e3 * best[3]:.2f} mV)")
     return best
 
 
