@@ -85,6 +85,14 @@ XMI4K IN11 IA VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=5
 * the tail moved the mirror's gate (C about 5 pF) by n Ut ln(ratio), and the charge that took came out
 * of C_i as a 12 nA step of the correction when FAST fell.
 XMI5 CI NW VSS VSS sky130_fd_pr__nfet_01v8 W=4.8 L=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* mirror preset: during RST a PMOS diode at 51 times the mirror's W/L (one W=125 L=4 against its
+* series chain of 0.613) carries 25 times the tail, so IAR sits where IA will sit at balance, and
+* it moves IA's 16 pF from VDD there within the reset. Tied to IR, IA started 0.2-0.3 V off at the
+* cold corners (the mirror shut) and 0.11 V low at ss and 85 C, where the mirror's excess current
+* pulled IR 20 mV up until RST fell.
+XMI6 IAR IAR VDD VDD sky130_fd_pr__pfet_01v8 W=125 L=4 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5
+XMI7 IAR NW IS VSS sky130_fd_pr__nfet_01v8 W=120 L=2 nf=25 ad=34.8 as=34.8 pd=254.5 ps=254.5
+XMI7S IS RST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * C_i = 20 pF of NMOS gate capacitance (W=300 L=8 in 15 fingers; inverted with INT above 0.8 V)
 * behind R_z = 0.68 MOhm (high_po). OUT's signal reaches the integrator at 10 kHz +- f, and whatever
 * lags there beyond the integrator's -90 degrees (the mirror's pole, the main loop's response at FP)
@@ -100,14 +108,14 @@ XCI VSS INTC VSS VSS sky130_fd_pr__nfet_01v8 W=300 L=8 nf=15 ad=87 as=87 pd=610.
 * falls.
 XRIR VDD IR VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XMI9 IR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* RST gates INT-IR and IA-IR. IA would otherwise start from VDD after power-down and slew down on
-* the pair's nA for 0.5 ms, while the mirror gave INT nothing (INT ran the wrong way at ff_hot); held
-* at IR it starts within 0.15 V of its level. At ss_cold IR sits near 0.87 V, where the nfet is off
-* and a W=0.42 pfet was too weak to hold INT against the integrator's nA: the pfets are W=4
+* RST gates INT-IR and IA-IAR. IA would otherwise start from VDD after power-down and slew down on
+* the pair's nA for 0.5 ms, while the mirror gave INT nothing (INT ran the wrong way at ff_hot). At
+* ss_cold IR sits near 0.87 V, where the nfet is off and a W=0.42 pfet was too weak to hold INT
+* against the integrator's nA: the pfets are W=4
 XMRS1 INT RST IR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRS2 INT RSTB IR VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRS3 IA RST IR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRS4 IA RSTB IR VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS3 IA RST IAR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS4 IA RSTB IAR VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LEVEL SHIFT
 * NMOS followers (52 nA each, W/L 0.42/16 sinks) bring INT and IR down to Gm3's gates

@@ -45,7 +45,7 @@ let iir = @m.xr.xmi9.msky130_fd_pr__nfet_01v8[id]
 let iref = -@m.xr.xmr2.msky130_fd_pr__pfet_01v8[id]
 let ipt = -@m.xr.xmg4.msky130_fd_pr__pfet_01v8[id]
 print iblock igm3_tail vsd_gm3_tail vdsat_gm3_tail iint_tail iir iref ipt
-print v(xr.ia) v(xr.ir) v(xr.ci) v(xr.ib2) v(xr.in2) v(xr.ga) v(xr.gb) v(xr.cg)
+print v(xr.ia) v(xr.iar) v(xr.ir) v(xr.ci) v(xr.ib2) v(xr.in2) v(xr.ga) v(xr.gb) v(xr.cg)
 * integrator transfer: INT against the demodulated input vd
 dc VD -3m 3m 10u
 let din = deriv(v(xr.int))

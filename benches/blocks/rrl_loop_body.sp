@@ -66,6 +66,8 @@ echo "---- rrl loop figures (schematic) ----"
 meas tran ir_pre find v(xr.ir) at=0.42m
 meas tran ir_end find v(xr.ir) at=0.7m
 meas tran int_rel find v(xr.int) at=0.43m
+meas tran ia_pre find v(xr.ia) at=0.42m
+meas tran ia_bal avg v(xr.ia) from=2.1m to=2.2m
 meas tran r_rel avg irel from=0.43m to=0.44m
 meas tran t_rel_e when irel=0.3679 fall=1 td=0.43m
 meas tran r_min min irel from=0.43m to=2.2m
@@ -75,12 +77,14 @@ meas tran s_min min irel from=2.2m to=3.2m
 meas tran s_end avg irel from=3.1m to=3.2m
 let ir_settle_mv = 1000*(ir_end - ir_pre)
 let step_mv = 1000*(int_rel - ir_pre)
+let ia_start_mv = 1000*(ia_pre - ia_bal)
 let tau_release_ms = (t_rel_e - 0.425e-3)*1000
 let tau_step_ms = (t_step_e - 2.2e-3)*1000
 let undershoot_release_pct = -100*r_min
 let undershoot_step_pct = -100*(s_min - s_end)/0.25
-echo "IR from RST fall to 0.7 ms (mV), INT-IR just after the release (mV):"
-print ir_settle_mv step_mv
+echo "IR from RST fall to 0.7 ms (mV), INT-IR just after the release (mV), IA at RST's fall less"
+echo "its level at balance (mV):"
+print ir_settle_mv step_mv ia_start_mv
 echo "release with the offset current ios: residual/ios at the release, 1/e time (ms),"
 echo "undershoot (% of ios), residual/ios at 2.1-2.2 ms (the window opens at 2.1 ms):"
 print r_rel tau_release_ms undershoot_release_pct r_w
