@@ -36,9 +36,9 @@ chain: rtl layout
 signoff: rtl layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-CROSSINGS := ss_cold,ff_hot_lowv,ss_passlow,ff_passhigh
+CROSSINGS := ss_cold,ff_hot_lowv,ss_passlow,ff_passhigh,ss_hot_lowv,ss_hot_highv,ff_cold_highv,ff_cold_lowv
 crossings: rtl layout
-	signoff sim benches/crossings.toml quiet --corner $(CROSSINGS) --samples 0 --at voff=0.05 --out build/crossings/quiet
+	signoff sim benches/crossings.toml quiet --corner $(CROSSINGS) --samples 2 --at voff=0.05 --out build/crossings/quiet
 	signoff sim benches/crossings.toml loop pd --corner $(CROSSINGS) --out build/crossings/loop_pd
 
 MODEL_CORNER ?= tt

@@ -72,6 +72,16 @@ def test_missing_column_fails(tmp_path):
         rrl_decay.measure(path)
 
 
-def test_no_decay_fails(tmp_path):
-    with pytest.raises(MeasError):
-        rrl_decay.measure(run_dir(tmp_path, 10.0, peak=0.02))
+def test_no_decay_gives_no_tau(tmp_path):
+    f = figures(run_dir(tmp_path, 10.0, peak=0.02))
+    assert np.isnan(f["tau_us"])
+    assert np.isnan(f["settle_us"])              # 25 mV to the end: never settled
+
+
+def test_settle_time_known(tmp_path):
+    # 0.3 V at 0.9 ms decaying with 100 us: the fundamental (4/pi) 0.3 exp(-t/tau) meets 5 mV
+    # 433 us later, so the first settled period starts near 1.33 ms (1.23 ms after PD's release)
+    f = figures(run_dir(tmp_path, 100e-6))
+    assert f["settle_us"] == pytest.approx(1233, abs=100)
+    # the period before FAST falls (0.63-0.73 ms after the peak): (4/pi) (1 + 299 exp(-6.75)) mV
+    assert f["at_fast_mv"] == pytest.approx(1.74, rel=0.05)

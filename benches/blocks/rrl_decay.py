@@ -7,8 +7,11 @@ component of vout. While OUT is on a rail or the integrator slews the decay is n
 the fit starts at the first period, after |c_k| has peaked, in which |c_k| is below START. The fit is
 c_k = a exp(-(t_k - t_start)/tau) + c over tau on a log grid (a and c complex, by least squares for
 each tau), so a floor that the loop does not remove (the integrator's offset, an edge glitch) does
-not bias tau. Printed: tau_us, the fit's start and its component there, the component in the period
-that ends at FAST's fall, the fitted floor |c|, and the fit's rms residual.
+not bias tau. Printed: settle_us, the start (from PD's release) of the first period from which every
+later one has |c_k| <= SETTLED (nan if the last is above it); at_fast_mv, |c_k| in the period that ends at FAST's fall; then tau_us,
+the fit's start and its component there, the fitted floor |c| and the fit's rms residual. When the
+component falls from START to its floor within a few periods there is no decay to fit, and only the
+first two figures are printed.
 """
 import os
 import sys
@@ -21,6 +24,7 @@ from meas.io import MeasError, read_wrdata, samples_per, uniform_step  # noqa: E
 from meas.wake import falling_edge  # noqa: E402
 
 START = 30e-3          # V, the fit starts below this, past the peak after RST's fall
+SETTLED = 5e-3         # V, the ripple row's limit
 MIN_DECAY = 0.5e-3     # V, the least decaying part that counts as a decay
 TAUS = np.geomspace(20e-6, 20e-3, 600)
 
@@ -64,17 +68,32 @@ def measure(run_dir):
     t_rst = falling_edge(wake["time"], wake["rst"], vdd, "rst", run_dir)
     t_fast = falling_edge(wake["time"], wake["fast"], vdd, "fast", run_dir)
     tk, ck = components(t, v, n, t_rst)
+    above = np.flatnonzero(np.abs(ck) > SETTLED)
+    if above.size == 0:
+        settle = tk[0]
+    elif above[-1] == ck.size - 1:
+        settle = float("nan")                                  # not settled by the end of the run
+    else:
+        settle = tk[above[-1] + 1]
+    at_fast = ck[int(np.searchsorted(tk, t_fast - 1.0 / FCH - 1e-9))]
+    found = [("settle_us", 1e6 * (settle - T_PD)), ("at_fast_mv", 1e3 * abs(at_fast))]
+    return found + fitted(tk, ck)
+
+
+def fitted(tk, ck):
+    """The fit's figures, or [("tau_us", nan)] when the component has no decay left to fit."""
     peak = int(np.argmax(np.abs(ck)))
     below = np.flatnonzero(np.abs(ck[peak:]) < START)
-    if below.size == 0:
-        raise MeasError(f"10 kHz component never below {1e3 * START:.0f} mV after its peak")
-    k0 = peak + int(below[0])
-    if tk.size - k0 < 4:
-        raise MeasError("fewer than four periods after the component falls below START")
-    tau, a, c, rms = fit_decay(tk[k0:], ck[k0:])
-    at_fast = ck[int(np.searchsorted(tk, t_fast - 1.0 / FCH - 1e-9))]
+    k0 = peak + int(below[0]) if below.size else ck.size
+    try:
+        if tk.size - k0 < 4:
+            raise MeasError(f"fewer than four periods after the component falls below {1e3 * START:.0f} mV")
+        tau, a, c, rms = fit_decay(tk[k0:], ck[k0:])
+    except MeasError as err:
+        print(f"rrl_decay: no fit: {err}", file=sys.stderr)
+        return [("tau_us", float("nan"))]
     return [("tau_us", 1e6 * tau), ("fit_from_us", 1e6 * (tk[k0] - T_PD)), ("start_mv", 1e3 * abs(ck[k0])),
-            ("at_fast_mv", 1e3 * abs(at_fast)), ("floor_mv", 1e3 * abs(c)), ("fit_rms_mv", 1e3 * rms)]
+            ("floor_mv", 1e3 * abs(c)), ("fit_rms_mv", 1e3 * rms)]
 
 
 def main(argv):

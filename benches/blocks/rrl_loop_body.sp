@@ -67,6 +67,7 @@ meas tran ir_pre find v(xr.ir) at=0.42m
 meas tran ir_end find v(xr.ir) at=0.7m
 meas tran int_rel find v(xr.int) at=0.43m
 meas tran ia_pre find v(xr.ia) at=0.42m
+meas tran ia_early find v(xr.ia) at=0.375m
 meas tran ia_bal avg v(xr.ia) from=2.1m to=2.2m
 meas tran r_rel avg irel from=0.43m to=0.44m
 meas tran t_rel_e when irel=0.3679 fall=1 td=0.43m
@@ -75,19 +76,24 @@ meas tran r_w avg irel from=2.1m to=2.2m
 meas tran t_step_e when irel=0.092 fall=1 td=2.2m
 meas tran s_min min irel from=2.2m to=3.2m
 meas tran s_end avg irel from=3.1m to=3.2m
+meas tran s_area integ irel from=2.2m to=3.2m
 let ir_settle_mv = 1000*(ir_end - ir_pre)
 let step_mv = 1000*(int_rel - ir_pre)
 let ia_start_mv = 1000*(ia_pre - ia_bal)
+let ia_last_mv = 1000*(ia_pre - ia_early)
 let tau_release_ms = (t_rel_e - 0.425e-3)*1000
 let tau_step_ms = (t_step_e - 2.2e-3)*1000
 let undershoot_release_pct = -100*r_min
 let undershoot_step_pct = -100*(s_min - s_end)/0.25
+let tau_area_ms = 1000*(s_area - s_end*1m)/0.25
 echo "IR from RST fall to 0.7 ms (mV), INT-IR just after the release (mV), IA at RST's fall less"
-echo "its level at balance (mV):"
-print ir_settle_mv step_mv ia_start_mv
+echo "its level at balance and less its level half a chopper period earlier (mV):"
+print ir_settle_mv step_mv ia_start_mv ia_last_mv
 echo "release with the offset current ios: residual/ios at the release, 1/e time (ms),"
 echo "undershoot (% of ios), residual/ios at 2.1-2.2 ms (the window opens at 2.1 ms):"
 print r_rel tau_release_ms undershoot_release_pct r_w
-echo "step of ios/4 at 2.2 ms: 1/e time (ms), undershoot (% of the step), residual/ios at 3.1-3.2 ms:"
-print tau_step_ms undershoot_step_pct s_end
+echo "step of ios/4 at 2.2 ms: 1/e time (ms), undershoot (% of the step), residual/ios at 3.1-3.2 ms,"
+echo "and the residual's area over the step's (ms; the time constant of a first-order decay, which"
+echo "the 10 kHz left on the residual does not move as it moves the 1/e crossing by up to 50 us):"
+print tau_step_ms undershoot_step_pct s_end tau_area_ms
 .endc

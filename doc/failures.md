@@ -285,3 +285,26 @@ path with capitals names no file, and d_cosim then runs with no inputs or output
 because their folders had lower-case names; chain and quiet are not hit, since signoff writes their
 decks. Fix: the bench links the image into its run folder under a lower-case name and names it
 relative to that folder (commit 09c546b), with a test of a run folder that has capitals.
+
+## 24. The RRL's speed spread 1.6 times over the corners, by process and not by temperature
+Seen: the RRL loop decks (`benches/blocks/rrl_loop_C.sp`, schematic, commit 8141c14 with the decks of
+commit 9d20e68) gave a 25 nA step's 1/e time of 0.27-0.28 ms at ss (-40 C and 85 C alike) and
+0.17-0.18 ms at ff; the model's loop time 1/(k_rrl rx gm3) from `signoff sim benches/crossings.toml
+model_blocks` read 117-118 us at ss_cold, ss 1.62 V 85 C and ss 1.98 V 85 C, and 63-72 us at ff.
+Cause: the integrator's 42 nA reference came from NBIAS through a W/L = 0.42/20 stack against the
+bias diode's 2/4, and that ratio moves with process: the tail read 2.9-3.7 nA at ss and 4.5-5.3 nA
+at ff (`rrl_dc_C.sp`). Temperature does not move the loop's rate, because Gm1's gm falls with
+temperature as the integrator's does (rx = (Ctot/Cfb)/gm1 went from 2.40 to 2.74 MOhm between
+ss_cold and ss 1.98 V 85 C). A PTAT tail (I = Ut ln 8 / R) made it worse (attempt 2 in
+doc/attempts/fast_after_loops.md). Fix: both NBIAS copies in the RRL (the integrator's reference and
+Gm3's tail feed) are series stacks of the bias diode's own unit, W=2 L=4 (commit 80357f8).
+
+## 25. The RRL's mirror gate started up to 0.3 V from its level when RST fell
+Seen: `rrl_dc_C.sp` at commit 80357f8: the mirror's gate IA sits 200 mV below IR at ss_cold, 310-320
+mV below at ff -40 C and 110-118 mV above at ss 85 C. RST tied IA to IR, so at release the mirror was
+shut (cold) or gave about 15 times its current (ss 85 C). At ss 85 C that excess ran through the RST
+gate into IR, which fell back 17-20 mV after RST fell (`rrl_loop_ss_hot_*.sp`), and INT stepped 10-11
+mV from IR at the release. Cause: IR is a fixed resistor drop from VDD, while IA is the mirror's Vsg
+at 2.4 nA, which follows the PMOS threshold over process and temperature. Fix: during RST a PMOS
+diode at 51 times the mirror's W/L, carrying 25 times the tail, presets IA (commit 2a8be9a). IA now
+starts 18-27 mV below its balance level at every corner, IR moves 3 mV after RST and INT steps 3-6 mV.

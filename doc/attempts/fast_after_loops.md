@@ -21,3 +21,17 @@ The row is the project's own (signoff/commuta.toml), read by meas.wake from the 
    row reads 9.7-9.8 mV there), so no n_fast meets the row at ss_cold: its miss is the RRL's
    convergence at ss_cold (pending rrl_ss_cold, review F6), not the sequencer's timing. n_fast = 15
    is kept.
+2. The RRL's integrator tail from a PTAT reference inside the cell (design-review R34; commit
+   9d20e68, not kept). A self-biased weak-inversion pair (W=32 against W=4, L=4) with 1.35 MOhm of
+   high_po between the sources, I = Ut ln 8 / R, about 51 nA at tt, with a start-up that NBIAS drives,
+   copied into the integrator's W/L = 20 diode. `rrl_dc_C.sp`: tail 3.4 nA at ss_cold, 5.0 at tt, 7.0
+   at ff_hot, 5.1-5.4 at ss 85 C, 4.5-4.8 at ff -40 C, so the integrator's gm/T was flat over
+   temperature at each process but followed the poly's corner (res high with ss, low with ff).
+   `signoff sim benches/crossings.toml model_blocks --corner ss_cold,ss_hot_highv,ff_cold_highv,ff_hot,tt
+   -j 1` (schematic with the core extracted), the model's loop time 1/(k_rrl rx gm3): 102 us at ss_cold,
+   83 at ss 1.98 V 85 C, 71 at tt, 63 at ff 1.98 V -40 C, 54.5 at ff_hot, a spread of 1.87. At commit
+   8141c14 the same figure read 118, 117, 87, 63 and 72 us, also 1.87, but by process only: ss_cold and
+   ss 85 C were equal. The loop's rate goes as gm_int gm3 rx, and rx = (Ctot/Cfb)/gm1 rises with
+   temperature (2.40 MOhm at ss_cold, 2.74 at ss 1.98 V 85 C) because Gm1's pair is in weak inversion
+   on a constant current. An integrator whose gm holds over temperature therefore speeds the loop up
+   when hot, and the resistor adds its +-14 % corner spread. Replaced by attempt 3.

@@ -33,43 +33,60 @@ the demodulated OUT equals the integrator's own input offset, so the ripple left
   any lag there beyond the integrator's −90° (the mirror's pole, the main loop's response at FP)
   comes back to OUT in phase: the gain read 0.22 dB high at tt without R_z. Its zero at 12 kHz puts
   back about 40° at 10 kHz and lies far above the loop's crossover (about 1 kHz).
-- **Tail.** About 4 nA from a 42 nA reference (NBIAS through W/L = 0.42/20) and a W/L = 20 diode.
-- **One speed.** The loop runs at the same rate in every mode (step τ 0.18–0.28 ms). Switching the
+- **Tail.** About 4.8 nA at tt, a tenth of a 50 nA reference copied into a W/L = 20 diode. The
+  reference is NBIAS through 20 of the bias diode's own unit (W=2 L=4) in series, so its ratio to
+  the bench's 1 µA is the same at every corner and temperature. The loop's speed over the corners is
+  set here (see "Speed over corners and temperature" below).
+- **One speed.** The loop runs at the same rate in every mode (step τ about 0.19 ms). Switching the
   integrator's tail for FAST moved the mirror's gate, about 5 pF, by n·Ut·ln(ratio), and that charge
   came out of C_i: the correction stepped by 12 nA when FAST fell. C_i and Gm3 are not switched
   either, so nothing in the block steps when FAST changes.
 - **Reference and reset.** IR = VDD − 0.7 V, from 0.75 µA in 0.93 MΩ of high_po. A fixed drop keeps IR
   inside the integrator's output range and inside Gm3's input range at every corner; a PMOS diode
   spreads 0.3 V between ss and ff and left IR outside at ss_cold. (R + R_z)·C_i = 33 µs, so IR and
-  C_i settle in 7 time constants between PD release and the fall of RST. RST closes two transmission gates,
-  INT–IR and IA–IR, so that the mirror's gate also starts near its level (a floating IA came down
-  from VDD on the pair's nA for 0.5 ms, and INT first ran the wrong way at ff_hot). The pfets of the gates are W=4: at ss_cold IR
-  sits near 0.87 V, where the nfet is off.
+  C_i settle in 7 time constants between PD release and the fall of RST. RST closes two transmission
+  gates. INT–IR holds the output where Gm3 is balanced. IA–IAR presets the mirror's gate, since a
+  floating IA came down from VDD on the pair's nA for 0.5 ms, and INT first ran the wrong way at
+  ff_hot. IAR is a PMOS diode (one W=25 L=4 unit a finger, 51 times the mirror's W/L) that carries 25
+  times the tail during RST only, so it sits where IA will sit at balance and moves IA's 16 pF there
+  within the reset. IA was tied to IR before, but IR is a fixed drop from VDD and IA follows the PMOS
+  threshold: it started 0.2–0.3 V above its level at -40 C (the mirror shut) and 0.11 V below it at
+  ss and 85 C, where the mirror's excess current pulled IR 20 mV off until RST fell (doc/failures.md
+  25). The pfets of the gates are W=4: at ss_cold IR sits near 0.87 V, where the nfet is off.
 - **Level shift and Gm3.** NMOS followers (52 nA, W/L 40/1) bring INT and IR down to the gates of
-  Gm3, a PMOS pair (W=100 L=1, weak inversion) on its own PMOS tail of about 0.3 µA, four times a
-  diode fed from NBIAS. Gm3 sources into FP/FN, so its drains may sit anywhere from 0 to about 1 V;
+  Gm3, a PMOS pair (W=100 L=1, weak inversion) on its own PMOS tail of about 0.29 µA, four times a
+  diode fed from NBIAS through 12 bias units in series (a W/L = 0.8/16 feed spread 15 % from ss to ff). Gm3 sources into FP/FN, so its drains may sit anywhere from 0 to about 1 V;
   the tail keeps 0.39–0.40 V of Vsd with the fold nodes at 0.35 and 0.6 V at every corner.
   INT up raises GA and takes current out of FP; OUTP−OUTN rises with current into FP (Gm2 inverts
   O1P to OUTN), so the loop is negative.
 - **Power-down.** Every branch hangs from NBIAS or from a PMOS diode that PD pulls to VDD; IR and INT
-  sit at VDD through the resistor with no current.
+  sit at VDD through the resistor with no current, and IA and IAR float up to VDD on their diodes.
 
 ## Figures (schematic)
 
-Block benches in `benches/blocks/`. Run them from a scratch folder (ngspice writes bsim4v5.out into
-the working folder; the decks find their includes beside themselves), with a `.spiceinit` holding
-`set ngbehavior=hsa` as signoff writes it; without it the kit's models stop on a negative Pclm under
+Block benches in `benches/blocks/`. Run them from a scratch folder two levels below the root
+(ngspice writes bsim4v5.out into the working folder, and the decks' relative includes resolve from
+there), with a `.spiceinit` holding what signoff writes (`set num_threads=1`, `set ng_nomodcheck`,
+`set norefvalue`, `set numdgt=10`, `set ngbehavior=hsa`). Without `ng_nomodcheck` the kit's models
+stop on a negative Pclm in the bias block's W=1 L=8 pfets at ss and -40 C, and without hsa under
 mismatch: `cd build/NAME && SPICE_USERINIT_DIR=DIR ngspice -b ../../benches/blocks/DECK`.
 
-- `rrl_dc_tt.sp`, `rrl_dc_ss_cold.sp`, `rrl_dc_ff_hot.sp` (body `rrl_dc_body.sp`): operating point,
+- `rrl_dc_C.sp` for the locked corners and the crossings of design-review R34 (`ss_hot_lowv`,
+  `ss_hot_highv`: ss, 85 C, 1.62 and 1.98 V, res and cap high; `ff_cold_lowv`, `ff_cold_highv`: ff,
+  -40 C, 1.62 and 1.98 V, res and cap low), body `rrl_dc_body.sp`: operating point,
   the integrator's transfer in a DC sweep of the demodulated input (choppers held in P1, loop open,
   FP/FN held at 0.45 V), Gm3's range, the fold nodes at 0.35 and 0.6 V, power-down current.
 - `rrl_dc_mc.sp`: the same on tt_mm, one seed per run (`.option seed=N`, edited per run).
-- `rrl_loop_tt.sp`, `rrl_loop_ss_cold.sp`, `rrl_loop_ff_hot.sp` (body `rrl_loop_body.sp`): the RRL
-  closed around a stand-in of Gm1, CHout, Gm2 and the main loop (R_x = 1.28 MΩ, 4 µs), with the real
-  bias block and clkgen. PD falls at 0.1 ms, RST at 0.325 ms, FAST at 1.625 ms. An offset current of
-  100 nA is present from PD release; a further 25 nA step at 2.2 ms gives the small-signal step.
-  OUT carries 50 mV of DSL DC besides.
+- `rrl_loop_C.sp` at the same seven corners (body `rrl_loop_body.sp`): the RRL closed around a
+  stand-in of Gm1, CHout, Gm2 and the main loop (R_x = 1.28 MΩ, 4 µs), with the real bias block and
+  clkgen. PD falls at 0.1 ms, RST at 0.425 ms, FAST at 1.625 ms (the sequencer's n_rst = 3, n_fast =
+  15). An offset current of 100 nA is present from PD release; a further 25 nA step at 2.2 ms gives
+  the small-signal step. OUT carries 50 mV of DSL DC besides. R_x is fixed, so these decks leave out
+  how Gm1's gm, and with it the loop's gain, moves over the corners; the quiet runs and the model's
+  loop time include it.
+- `rrl_decay.py RUN_DIR...`: the decay of OUT's 10 kHz component in quiet runs, period by period,
+  fitted as a + c exp(-t/tau) from the first period under 30 mV after its peak (tests in
+  tests/test_rrl_decay.py).
 
 Block benches, schematic (`rrl_dc_C.sp` and `rrl_loop_C.sp` for each corner C). FP/FN at 0.45 V unless noted.
 
