@@ -84,10 +84,14 @@ XMI4K IN11 IA VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=5
 * tail W/L = 2.4, about 4 nA. One speed in every mode (tau about 0.2 ms): FAST is not used. Switching
 * the tail moved the mirror's gate (C about 5 pF) by n Ut ln(ratio), and the charge that took came out
 * of C_i as a 12 nA step of the correction when FAST fell.
-XMI5 CI NW VSS VSS sky130_fd_pr__nfet_01v8 W=4.8 L=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* The tail is off during RST. With IA held apart from IR, the pair's steering of OUT's wake-up
+* would otherwise run through the INT-IR gate into IR (2.4 nA in 0.93 MOhm) and move it after
+* it had settled.
+XMI5 CI NW CT VSS sky130_fd_pr__nfet_01v8 W=4.8 L=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMI5S CT RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * mirror preset: during RST a PMOS diode at 51 times the mirror's W/L (one W=125 L=4 against its
 * series chain of 0.613) carries 25 times the tail, so IAR sits where IA will sit at balance, and
-* it moves IA's 16 pF from VDD there within the reset. Tied to IR, IA started 0.2-0.3 V off at the
+* it moves IA's gate capacitance from VDD there within the reset. Tied to IR, IA started 0.2-0.3 V off at the
 * cold corners (the mirror shut) and 0.11 V low at ss and 85 C, where the mirror's excess current
 * pulled IR 20 mV up until RST fell.
 XMI6 IAR IAR VDD VDD sky130_fd_pr__pfet_01v8 W=125 L=4 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5

@@ -48,7 +48,7 @@ the demodulated OUT equals the integrator's own input offset, so the ripple left
   gates. INT–IR holds the output where Gm3 is balanced. IA–IAR presets the mirror's gate, since a
   floating IA came down from VDD on the pair's nA for 0.5 ms, and INT first ran the wrong way at
   ff_hot. IAR is a PMOS diode (one W=25 L=4 unit a finger, 51 times the mirror's W/L) that carries 25
-  times the tail during RST only, so it sits where IA will sit at balance and moves IA's 16 pF there
+  times the tail during RST only, so it sits where IA will sit at balance and moves IA's gate capacitance there
   within the reset. IA was tied to IR before, but IR is a fixed drop from VDD and IA follows the PMOS
   threshold: it started 0.2–0.3 V above its level at -40 C (the mirror shut) and 0.11 V below it at
   ss and 85 C, where the mirror's excess current pulled IR 20 mV off until RST fell (doc/failures.md
@@ -61,6 +61,28 @@ the demodulated OUT equals the integrator's own input offset, so the ripple left
   O1P to OUTN), so the loop is negative.
 - **Power-down.** Every branch hangs from NBIAS or from a PMOS diode that PD pulls to VDD; IR and INT
   sit at VDD through the resistor with no current, and IA and IAR float up to VDD on their diodes.
+
+## Speed over corners and temperature (design-review R34)
+
+The loop's rate is k_rrl·rx·gm3: the integrator's gain rate k_rrl = gm_int/C_i, OUT's ripple per
+ampere at FP/FN rx = (Ctot/Cfb)/gm1, and Gm3. Gm1's pair and the integrator both run in weak
+inversion on currents copied from the bench's 1 µA, so gm1 and gm_int both fall as 1/T, and rx
+rises as gm_int falls (rx 2.40 MΩ at ss_cold, 2.74 MΩ at ss 1.98 V 85 C in the model's block runs).
+Gm3 read 1.24–1.27 µS at ss at both temperatures. The loop therefore keeps its speed over
+temperature when the integrator's tail is a constant current, and the tail must not be PTAT.
+A PTAT tail (Ut·ln 8/R from a self-biased pair inside the cell, commit 9d20e68) was built and ran
+hot corners faster, and its poly resistor added the kit's ±14 % corner spread, since ss is paired
+with high resistors and ff with low ones (doc/attempts/fast_after_loops.md, attempt 2).
+
+What did spread the loop's speed was process. The old 42 nA reference came through a W/L = 0.42/20
+stack against the bias diode's 2/4, and that narrow, long copy gave 2.9–3.7 nA of tail at ss and
+4.5–5.3 nA at ff. Both NBIAS copies are now stacks of the bias diode's own unit, 20 of them for the
+integrator's 50 nA reference and 12 for Gm3's tail feed, so the tail reads 4.2–5.3 nA and Gm3's tail
+0.285–0.296 µA at all seven corners.
+
+R34's case (τ = 490 µs at ss, 1.98 V, 85 C against 213 µs at ss_cold for one draw) did not come back
+at commit 8141c14. The model's loop time read 117 µs at both, and in the quiet runs below the two
+corners differ by the wake-up's large-signal part, not by the small-signal rate.
 
 ## Figures (schematic)
 
