@@ -10,7 +10,7 @@ XIN1 RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.14
 XCH OUTP OUTN SP SN P1 P1B P2 P2B VDD VSS chop_tg
 
 * NA REFERENCE
-* 50 nA from NBIAS: 20 of the bias diode's own unit (W=2 L=4) in series, so the ratio 1/20 holds at
+* 44 nA from NBIAS: 20 of the bias diode's own unit (W=2 L=4) in series, so the ratio to it holds at
 * every corner and temperature. The integrator's gm then falls with temperature as Gm1's does, and
 * the loop's rate, which goes as gm_int/gm1, stays put. A PTAT tail (Ut ln 8 / R) rose with
 * temperature against gm1 and carried the poly's +-14 % corner spread, and the former W/L = 0.42/20
@@ -143,7 +143,7 @@ XMG2 FN GB CG VDD sky130_fd_pr__pfet_01v8 W=100 L=1 nf=10 ad=29 as=29 pd=205.8 p
 XMG3 CG PT VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMG4 PT PT VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG4PD PT PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* PT's 83 nA: 12 bias units in series (1/12 at every corner; W/L = 0.8/16 spread 13 %)
+* PT's 73 nA: 12 bias units in series (within 2 % at every corner; W/L = 0.8/16 spread 15 %)
 XMG5_1 PT NBIAS PT1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG5_2 PT1 NBIAS PT2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG5_3 PT2 NBIAS PT3 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

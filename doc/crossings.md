@@ -2,12 +2,20 @@
 
 The short whole-circuit benches run once, outside CI, at the corners that the locked ones do not
 cross: slow and cold (ss_cold itself), fast and hot at low supply (ff_hot_lowv: ff, 1.62 V, 85 C),
-and passives against transistors (ss_passlow: ss transistors, 1.62 V, -40 C, low resistors and
-capacitors; ff_passhigh: ff, 1.98 V, 85 C, high resistors and capacitors). The corners are in
-benches/crossings.toml, which includes the project's configuration, so the core is simulated from its
-extraction and the other blocks from their schematics. There are no mismatch samples here.
+passives against transistors (ss_passlow: ss transistors, 1.62 V, -40 C, low resistors and
+capacitors; ff_passhigh: ff, 1.98 V, 85 C, high resistors and capacitors), and, for the RRL's speed
+over temperature (design-review R34), slow and hot and fast and cold at both supplies (ss_hot_lowv,
+ss_hot_highv: ss, 85 C, 1.62 and 1.98 V, high resistors and capacitors as at ss_cold; ff_cold_lowv,
+ff_cold_highv: ff, -40 C, 1.62 and 1.98 V, low resistors and capacitors as at ff_hot). The slow
+transistors are paired with the high passives because that pairing gives the RRL's slowest rate
+when its currents depend on a resistor. The corners are in benches/crossings.toml, which includes the
+project's configuration, so the core is simulated from its extraction and the other blocks from their
+schematics. `make crossings` runs quiet with two mismatch samples at +50 mV, then loop and pd, at all
+eight crossings.
 
-Run on commit 7d8e24e (`make crossings` does the same with all cores):
+## The first four crossings, no mismatch
+
+Run on commit 7d8e24e, before the R34 crossings were added:
 
     signoff sim benches/crossings.toml quiet --corner ss_cold,ff_hot_lowv,ss_passlow,ff_passhigh --samples 0 --at voff=0.05 -j 4
     signoff sim benches/crossings.toml loop pd dsl --corner ss_cold,ff_hot_lowv,ss_passlow,ff_passhigh -j 4
@@ -27,3 +35,85 @@ least 59.9 deg. What misses is in bold:
 - The DSL's drift (a project row held at ff_hot only, 0.5 uV) reads 2.9-6.1 uV at the other
   crossings. Drift from leakage would be largest at ff_hot, so this is probably the settling that
   the drift figure sees at the slow corners. This is listed in signoff/pending (crossings_dsl_drift).
+
+## The RRL's crossings, two mismatch samples
+
+Quiet with two samples at +50 mV, before and after the RRL's changes for design-review R34:
+
+    signoff sim benches/crossings.toml quiet --corner C --samples 2 --at voff=0.05 -j 2
+
+The locked corners are run from the same file for comparison. "Settled" is the start, after PD's
+release, of the first chopper period from which OUT's 10 kHz component stays at or below 5 mV, "at
+FAST" that component in the period that ends when FAST falls (1525 us after PD's release), and tau the
+decay fitted to it once it is below 30 mV (`benches/blocks/rrl_decay.py`; no figure where it falls to
+its floor within a few periods). vos is quiet's input-referred offset (the stretch row's figure).
+Every run has bias_stuck = 0, and fast_margin reads 0 us in every run, before and after, because the
+DSL leaves more than 5 mV of DC on OUT through FAST (vos times the gain of 100).
+
+Before, commit 8141c14 (the run folder's crossings.toml had these corners added, nothing else):
+
+| corner | sample | ripple (mV, max 5) | vos (uV) | rst_margin (us, min 50) | fast_margin (us, min 100) | settled (us) | at FAST (mV) | tau (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 1.32 | 1151 | 151.75 | 0 | 1325 | 0.8 | 69 |
+| tt | 2 | 0.13 | 113 | 135.75 | 0 | 1026 | 1.0 | 65 |
+| ss_cold | 1 | 6.15 | 1104 | 115.25 | 0 | 2426 | 155.0 | 256 |
+| ss_cold | 2 | 52.34 | 962 | 103.75 | 0 | - | 69.3 | - |
+| ff_hot | 1 | 1.57 | 1238 | 165.75 | 0 | 1026 | 2.2 | 163 |
+| ff_hot | 2 | 0.36 | 330 | 160.25 | 0 | 826 | 0.5 | - |
+| ss_hot_lowv | 1 | 3.91 | 1105 | 148.25 | 0 | 1526 | 16.9 | - |
+| ss_hot_lowv | 2 | 1.08 | 232 | 141.75 | 0 | 1726 | 20.3 | 171 |
+| ss_hot_highv | 1 | 1.58 | 1395 | 148.25 | 0 | 1825 | 5.4 | - |
+| ss_hot_highv | 2 | 3.46 | 441 | 145.25 | 0 | 2226 | 39.6 | 308 |
+| ff_cold_highv | 1 | 3.40 | 1227 | 171.75 | 0 | 2026 | 22.1 | 256 |
+| ff_cold_highv | 2 | 84.89 | 300 | 164.75 | 0 | - | 97.3 | - |
+| ff_cold_lowv | 1 | 1.23 | 516 | 171.75 | 0 | 1526 | 21.6 | 39 |
+| ff_cold_lowv | 2 | 114.04 | 276 | 166.75 | 0 | - | 132.4 | - |
+
+After, commit 2a8be9a (the RRL's NBIAS copies from bias units, the mirror's gate preset during RST):
+
+| corner | sample | ripple (mV, max 5) | vos (uV) | rst_margin (us, min 50) | fast_margin (us, min 100) | settled (us) | at FAST (mV) | tau (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.09 | 441 | 135.75 | 0 | 1226 | 2.0 | - |
+| tt | 2 | 4.32 | 902 | 135.75 | 0 | 1226 | 4.8 | 119 |
+| ss_cold | 1 | 0.83 | 588 | 115.75 | 0 | 1926 | 109.6 | 133 |
+| ss_cold | 2 | 7.84 | 2393 | 110.25 | 0 | 2626 | 44.4 | 1032 |
+| ff_hot | 1 | 0.46 | 138 | 42.25 | 0 | 1126 | 2.4 | 167 |
+| ff_hot | 2 | 2.07 | 1011 | 138.75 | 0 | 1126 | 2.2 | 225 |
+| ss_hot_lowv | 1 | 0.75 | 462 | 131.25 | 0 | 1426 | 3.3 | 113 |
+| ss_hot_lowv | 2 | 1.39 | 980 | 132.75 | 0 | 1626 | 2.0 | - |
+| ss_hot_highv | 1 | 0.96 | 54 | 41.75 | 0 | 1226 | 2.0 | 119 |
+| ss_hot_highv | 2 | 2.61 | 1289 | 126.75 | 0 | 1325 | 2.7 | - |
+| ff_cold_highv | 1 | 0.39 | 391 | 138.25 | 0 | 1126 | 1.1 | 24 |
+| ff_cold_highv | 2 | 3.10 | 1355 | 175.75 | 0 | 2326 | 30.0 | 1256 |
+| ff_cold_lowv | 1 | 0.76 | 402 | 143.75 | 0 | 1426 | 2.3 | - |
+| ff_cold_lowv | 2 | 38.75 | 1503 | 177.75 | 0 | - | 84.7 | - |
+
+After, commit 137466e (the integrator's tail also off during RST), where 2a8be9a missed rst_margin:
+
+| corner | sample | ripple (mV, max 5) | vos (uV) | rst_margin (us, min 50) | fast_margin (us, min 100) | settled (us) | at FAST (mV) | tau (us) |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot | 1 | 0.38 | 70 | 167.75 | 0 | 925 | 0.4 | - |
+| ff_hot | 2 | 0.36 | 322 | 166.25 | 0 | 826 | 0.5 | 54 |
+| ss_hot_highv | 1 | 0.83 | 93 | 127.75 | 0 | 1226 | 0.2 | 137 |
+| ss_hot_highv | 2 | 2.58 | 290 | 125.75 | 0 | 1825 | 13.7 | 241 |
+
+loop and pd at the R34 crossings, commit 2a8be9a (`signoff sim benches/crossings.toml loop pd
+--corner ss_hot_lowv,ss_hot_highv,ff_cold_highv,ff_cold_lowv -j 2`); the tail switch of 137466e is
+closed in both benches:
+
+| corner | pm_dm (deg, min 45) | ugf (kHz) | pm_cm (deg, min 45) | pm_cmfb2 (deg) | ipd (uA, max 0.5) |
+|---|---|---|---|---|---|
+| ss_hot_lowv | 64.4 | 28.0 | 67.9 | 88.2 | 0.0051 |
+| ss_hot_highv | 63.9 | 28.6 | 71.2 | 99.6 | 0.0055 |
+| ff_cold_highv | 66.0 | 41.8 | 60.1 | 72.3 | 0.0011 |
+| ff_cold_lowv | 66.9 | 40.1 | 72.0 | 86.1 | 0.0008 |
+
+What misses:
+- ripple: ff 1.62 V -40 C sample 2 (38.7 mV) and ss_cold sample 2 (7.8 mV). OUT carries 151 and
+  240 mV of DC there, which CHsns turns into a square wave that switches the RRL integrator's
+  weak-inversion pair every half period and slows its decay to 1-1.3 ms (doc/attempts/fast_after_loops.md,
+  attempt 3). Before the change these two read 114 and 52.3 mV, and ff 1.98 V -40 C sample 2 read
+  84.9 mV (3.1 mV after).
+- fast_after_loops: 0 us everywhere, from OUT's DC (the DSL), and at ss_cold also from the RRL's
+  slewing after OUT leaves the rail (110 mV of 10 kHz left at FAST's fall in sample 1).
+- offset_stretch (10 uV): 54-2393 uV, as at the locked corners.

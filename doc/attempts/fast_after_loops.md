@@ -35,3 +35,38 @@ The row is the project's own (signoff/commuta.toml), read by meas.wake from the 
    temperature (2.40 MOhm at ss_cold, 2.74 at ss 1.98 V 85 C) because Gm1's pair is in weak inversion
    on a constant current. An integrator whose gm holds over temperature therefore speeds the loop up
    when hot, and the resistor adds its +-14 % corner spread. Replaced by attempt 3.
+3. The RRL's copies of NBIAS from stacks of the bias unit, the mirror's gate preset during RST and
+   the integrator's tail off during RST (commits 80357f8, 2a8be9a, 137466e; design-review R34,
+   doc/failures.md 24 and 25). `signoff sim benches/crossings.toml quiet --corner C --samples 2 --at
+   voff=0.05 -j 2` (core extracted, other blocks schematic), at commit 8141c14 and at 2a8be9a for seven
+   corners; ff_hot and ss 1.98 V 85 C again at 137466e. The RRL is counted as settled from the first
+   chopper period after which OUT's 10 kHz component stays at or below 5 mV (`benches/blocks/rrl_decay.py`);
+   FAST falls 1525 us after PD's release.
+
+   | corner | settled (us), 8141c14 | at 2a8be9a | 10 kHz at FAST's fall (mV), 8141c14 | at 2a8be9a |
+   |---|---|---|---|---|
+   | tt | 1325, 1026 | 1226, 1226 | 0.8, 1.0 | 2.0, 4.8 |
+   | ss_cold | 2426, never | 1926, 2626 | 155, 69 | 110, 44 |
+   | ff_hot | 1026, 826 | 1126, 1126 | 2.2, 0.5 | 2.4, 2.2 |
+   | ss 1.62 V 85 C | 1526, 1726 | 1426, 1626 | 16.9, 20.3 | 3.3, 2.0 |
+   | ss 1.98 V 85 C | 1825, 2226 | 1226, 1325 | 5.4, 39.6 | 2.0, 2.7 |
+   | ff 1.98 V -40 C | 2026, never | 1126, 2326 | 22.1, 97.3 | 1.1, 30.0 |
+   | ff 1.62 V -40 C | 1526, never | 1426, never | 21.6, 132 | 2.3, 84.7 |
+
+   The RRL now settles before FAST falls in nine of fourteen runs (four before). Each change moves the
+   mismatch draws of the devices after it in the netlist (the rest of the RRL and the DSL), so one
+   sample number is the same draw of Gm1 and of the core but not of the DSL. The row itself still reads
+   0 us everywhere, before and after, because it counts OUT's DC as well, and the DSL leaves 10-240 mV
+   of DC through FAST in every run (quiet's vos 54-2393 uV). What is left of the RRL's own part:
+   - ss_cold sample 1: the integrator slews. OUT sits on the rail until about 0.8 ms after PD's
+     release (the DSL's FAST slewing), so the RRL first sees the whole ripple (462 mV) then, and its
+     4.2 nA tail on 20 pF moves INT at 0.21 V/ms, which takes the ripple down at about 0.6 V/ms.
+   - ss_cold sample 2, ff -40 C sample 2 at both supplies: OUT carries 136-240 mV of DC. CHsns turns
+     it into a square wave at the integrator's inputs that switches the weak-inversion pair from one
+     side to the other every half period, so its mean gm falls about as sech^2(V_dc/(2 n Ut)), some
+     20-50 times at -40 C, and the ripple decays with 1.0-1.3 ms. A sense capacitor ahead of CHsns
+     (allowed by design-review R21) would keep that DC off the pair; it is not built.
+   - At 2a8be9a the IR reset level settled late in one sample each at ss 1.98 V 85 C and ff_hot
+     (rst_after_bias 41.75 and 42.25 us against 50): with IA no longer tied to IR, the pair's steering
+     during the wake-up ran through the INT-IR gate into IR. Commit 137466e turns the tail off during
+     RST: 125.75-167.75 us in the same four runs, ripple 0.36-2.58 mV.

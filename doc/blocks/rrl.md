@@ -33,7 +33,7 @@ the demodulated OUT equals the integrator's own input offset, so the ripple left
   any lag there beyond the integrator's −90° (the mirror's pole, the main loop's response at FP)
   comes back to OUT in phase: the gain read 0.22 dB high at tt without R_z. Its zero at 12 kHz puts
   back about 40° at 10 kHz and lies far above the loop's crossover (about 1 kHz).
-- **Tail.** About 4.8 nA at tt, a tenth of a 50 nA reference copied into a W/L = 20 diode. The
+- **Tail.** About 4.8 nA at tt, a ninth of a 44 nA reference copied into a W/L = 20 diode. The
   reference is NBIAS through 20 of the bias diode's own unit (W=2 L=4) in series, so its ratio to
   the bench's 1 µA is the same at every corner and temperature. The loop's speed over the corners is
   set here (see "Speed over corners and temperature" below).
@@ -77,12 +77,30 @@ with high resistors and ff with low ones (doc/attempts/fast_after_loops.md, atte
 What did spread the loop's speed was process. The old 42 nA reference came through a W/L = 0.42/20
 stack against the bias diode's 2/4, and that narrow, long copy gave 2.9–3.7 nA of tail at ss and
 4.5–5.3 nA at ff. Both NBIAS copies are now stacks of the bias diode's own unit, 20 of them for the
-integrator's 50 nA reference and 12 for Gm3's tail feed, so the tail reads 4.2–5.3 nA and Gm3's tail
+integrator's 44 nA reference and 12 for Gm3's tail feed, so the tail reads 4.2–5.3 nA and Gm3's tail
 0.285–0.296 µA at all seven corners.
 
-R34's case (τ = 490 µs at ss, 1.98 V, 85 C against 213 µs at ss_cold for one draw) did not come back
-at commit 8141c14. The model's loop time read 117 µs at both, and in the quiet runs below the two
-corners differ by the wake-up's large-signal part, not by the small-signal rate.
+At commit 8141c14 the model's loop time 1/(k_rrl·rx·gm3) (`signoff sim benches/crossings.toml
+model_blocks`) read 118 µs at ss_cold and 117 µs at ss 1.98 V 85 C, so R34's 2.3 times did not come
+from the small-signal rate. In the quiet runs of that commit one sample at ss 1.98 V 85 C decayed with
+τ = 308 µs and held 40 mV at FAST's fall. The quiet runs' decay also depends on the draw: a large
+offset current of Gm1 puts Gm3 far along its tanh, where its slope is lower, and a large DC at OUT
+compresses the integrator (below). The whole-circuit figures before and after are in
+doc/crossings.md; the RRL settles before FAST falls in nine of fourteen runs after the change (four
+before).
+
+Two more changes came out of the crossings. RST used to tie the mirror's gate IA to IR, which left IA
+0.1–0.3 V off its level at the cold corners and at ss, 85 C (doc/failures.md 25): it is now preset by
+a replica. With IA held apart, the pair's steering during the wake-up ran through the INT–IR gate
+into IR and moved it after it had settled (rst_after_bias 42 µs in two runs), so the integrator's tail
+is off during RST.
+
+What the RRL still does not handle is a large DC at OUT. CHsns turns OUT's DC into a square wave at
+the integrator's inputs, which switches the weak-inversion pair from side to side every half period;
+its mean gm falls about as sech²(V_dc/(2·n·Ut)), most at -40 C. With 136–240 mV of DSL DC on OUT the
+ripple decays with 1.0–1.3 ms. A sense capacitor ahead of CHsns (design-review R21) would keep that
+DC off the pair; it is not built. At ss_cold the integrator also slews after OUT leaves the rail
+(4.2 nA into 20 pF).
 
 ## Figures (schematic)
 
