@@ -15,7 +15,7 @@ the demodulated OUT equals the integrator's own input offset, so the ripple left
 | OUTP, OUTN | the amplifier's output, sensed through CHsns (gates only, no DC load) |
 | FP, FN | Gm1's fold nodes; Gm3 sources about 0.16 µA into each, ±0.3 µA differential |
 | P1, P1B, P2, P2B | chopper phases, as for every other chopper |
-| RST | holds INT and the mirror node IA on the reference IR |
+| RST | holds INT on the reference IR, presets the mirror node IA, turns the integrator's tail off |
 | FAST | not used (see below) |
 | NBIAS | the bias block's 1 µA NMOS gate |
 | PD | power-down; NBIAS is also pulled low by the bias block |
@@ -47,16 +47,19 @@ the demodulated OUT equals the integrator's own input offset, so the ripple left
   C_i settle in 7 time constants between PD release and the fall of RST. RST closes two transmission
   gates. INT–IR holds the output where Gm3 is balanced. IA–IAR presets the mirror's gate, since a
   floating IA came down from VDD on the pair's nA for 0.5 ms, and INT first ran the wrong way at
-  ff_hot. IAR is a PMOS diode (one W=25 L=4 unit a finger, 51 times the mirror's W/L) that carries 25
-  times the tail during RST only, so it sits where IA will sit at balance and moves IA's gate capacitance there
-  within the reset. IA was tied to IR before, but IR is a fixed drop from VDD and IA follows the PMOS
+  ff_hot. IAR is a PMOS diode of 25 of the mirror's unit fingers (W=5 L=4) in parallel, 51 times the
+  mirror's W/L, that carries 25 times the tail during RST only, so it sits where IA will sit at
+  balance and moves IA's gate capacitance there within the reset. IA was tied to IR before, but IR is a fixed drop from VDD and IA follows the PMOS
   threshold: it started 0.2–0.3 V above its level at -40 C (the mirror shut) and 0.11 V below it at
   ss and 85 C, where the mirror's excess current pulled IR 20 mV off until RST fell (doc/failures.md
-  25). The pfets of the gates are W=4: at ss_cold IR sits near 0.87 V, where the nfet is off.
+  25). The integrator's tail is off during RST: otherwise the pair's steering during the wake-up ran
+  through the INT–IR gate into IR and moved it after it had settled. The pfets of the gates are W=4:
+  at ss_cold IR sits near 0.87 V, where the nfet is off.
 - **Level shift and Gm3.** NMOS followers (52 nA, W/L 40/1) bring INT and IR down to the gates of
   Gm3, a PMOS pair (W=100 L=1, weak inversion) on its own PMOS tail of about 0.29 µA, four times a
-  diode fed from NBIAS through 12 bias units in series (a W/L = 0.8/16 feed spread 15 % from ss to ff). Gm3 sources into FP/FN, so its drains may sit anywhere from 0 to about 1 V;
-  the tail keeps 0.39–0.40 V of Vsd with the fold nodes at 0.35 and 0.6 V at every corner.
+  diode fed from NBIAS through 12 bias units in series (a W/L = 0.8/16 feed spread 15 % from ss to
+  ff). Gm3 sources into FP/FN, so its drains may sit anywhere from 0 to about 1 V; the tail keeps
+  0.39–0.46 V of Vsd with the fold nodes at 0.35 and 0.6 V at every corner.
   INT up raises GA and takes current out of FP; OUTP−OUTN rises with current into FP (Gm2 inverts
   O1P to OUTN), so the loop is negative.
 - **Power-down.** Every branch hangs from NBIAS or from a PMOS diode that PD pulls to VDD; IR and INT
@@ -128,38 +131,56 @@ mismatch: `cd build/NAME && SPICE_USERINIT_DIR=DIR ngspice -b ../../benches/bloc
   fitted as a + c exp(-t/tau) from the first period under 30 mV after its peak (tests in
   tests/test_rrl_decay.py).
 
-Block benches, schematic (`rrl_dc_C.sp` and `rrl_loop_C.sp` for each corner C). FP/FN at 0.45 V unless noted.
+Block benches, schematic (`rrl_dc_C.sp` and `rrl_loop_C.sp` at each corner, run by hand as above).
+FP/FN at 0.45 V unless noted. "8141c14" rows are the same decks on the cell before the R34 changes
+(its loop decks then released RST at 0.325 ms); the rest is commit 137466e.
 
-| figure | tt | ss_cold | ff_hot | budget |
-|---|---|---|---|---|
-| block current, active (µA) | 1.29 | 1.21 | 1.37 | 1.5 |
-| block current, power-down (nA) | 0.065 | 0.053 | 0.54 | leakage only |
-| integrator tail (nA) | 4.1 | 2.9 | 5.3 | |
-| integrator DC gain at INT = IR | 2990 | 2810 | 3220 | ≥ 100 |
-| integrator input where INT = IR, no mismatch (µV) | 27 | 77 | 3.5 | |
-| INT range in the sweep (V) | 0.51–1.72 | 0.35–1.55 | 0.67–1.82 | contains IR |
-| IR (V) / IA (V) at balance | 1.071 / 0.992 | 0.866 / 0.666 | 1.296 / 1.285 | |
-| Gm3 tail (µA), Vsd (V) with FP/FN at 0.35 V | 0.314, 0.385 | 0.292, 0.383 | 0.335, 0.394 | saturated |
-| Gm3 tail Vsd (V) / pair Vsd (V) with FP/FN at 0.6 V | 0.385 / 0.815 | 0.383 / 0.637 | 0.393 / 0.987 | |
-| k·Gm3 at INT = IR (µS) | 2.69 | 2.52 | 2.82 | |
-| IR's move after RST falls (mV) | 2.6 | 0.8 | 0.5 | settled |
-| INT − IR just after RST falls (mV) | 0.07 | 2.0 | 1.5 | |
-| release, 100 nA offset: 1/e time (ms) | 0.34 | 0.59 | 0.19 | |
-| release: undershoot (% of the offset) | 2.8 | 2.2 | 3.3 | |
-| residual / offset at 2.1–2.2 ms | 4.1e-4 | 4.4e-4 | 1.6e-4 | converged |
-| small step (25 nA) in slow mode: τ (ms) | 0.20 | 0.28 | 0.18 | ≤ 0.3 FAST, ≤ 1 slow |
-| small step: undershoot (% of the step) | 8.1 | 5.6 | 10.2 | one, no ringing |
+| figure | tt | ss_cold | ff_hot | ss 1.62 V 85 C | ss 1.98 V 85 C | ff 1.98 V -40 C | ff 1.62 V -40 C | budget |
+|---|---|---|---|---|---|---|---|---|
+| block current, active (µA) | 1.28 | 1.24 | 1.31 | 1.24 | 1.25 | 1.33 | 1.31 | 1.5 |
+| block current, active (µA), 8141c14 | 1.29 | 1.21 | 1.37 | 1.23 | 1.24 | 1.38 | 1.36 |  |
+| block current, power-down (nA) | 0.07 | 0.05 | 0.96 | 0.72 | 0.76 | 0.07 | 0.05 | leakage only |
+| integrator tail (nA) | 4.80 | 4.21 | 5.27 | 4.80 | 4.96 | 4.77 | 4.56 |  |
+| integrator tail (nA), 8141c14 | 4.11 | 2.90 | 5.26 | 3.58 | 3.72 | 4.73 | 4.49 |  |
+| integrator DC gain at INT = IR | 3098 | 3033 | 3224 | 2325 | 2965 | 3768 | 3328 | ≥ 100 |
+| integrator input where INT = IR, no mismatch (µV) | 29 | 78 | 6 | -38 | -34 | 88 | 107 |  |
+| INT range in the sweep (V) | 0.51–1.72 | 0.34–1.55 | 0.67–1.82 | 0.50–1.52 | 0.65–1.88 | 0.51–1.91 | 0.36–1.55 | contains IR |
+| Gm3 tail (µA) | 0.288 | 0.296 | 0.285 | 0.286 | 0.288 | 0.293 | 0.292 |  |
+| Gm3 tail (µA), 8141c14 | 0.314 | 0.292 | 0.335 | 0.296 | 0.299 | 0.336 | 0.333 |  |
+| Gm3 tail Vsd, FP/FN at 0.35 V / pair Vsd at 0.6 V (V) | 0.39 / 0.81 | 0.39 / 0.63 | 0.40 / 0.98 | 0.40 / 0.62 | 0.46 / 0.92 | 0.44 / 0.94 | 0.39 / 0.63 | saturated |
+| k·Gm3 at INT = IR (µS) | 2.50 | 2.55 | 2.42 | 2.40 | 2.44 | 2.57 | 2.50 |  |
+| IA at RST's fall less its balance level (mV) | -22 | -25 | -16 | -16 | -18 | -25 | -23 |  |
+| IR's move from RST's fall to 0.7 ms (mV) | -3.6 | -3.8 | -3.3 | -3.7 | -4.0 | -3.3 | -3.0 | settled |
+| IR's move after RST, 8141c14 (mV) | 2.6 | 0.8 | 0.5 | -18.3 | -21.4 | 3.7 | 3.5 |  |
+| INT − IR just after RST falls (mV) | 3.6 | 6.5 | 3.2 | 3.6 | 3.8 | 3.4 | 3.2 |  |
+| release, 100 nA offset: 1/e time (ms) | 0.18 | 0.15 | 0.18 | 0.20 | 0.19 | 0.16 | 0.17 |  |
+| release: undershoot (% of the offset) | 2.6 | 3.0 | 2.3 | 2.3 | 2.4 | 3.1 | 2.9 |  |
+| residual / offset at 2.1–2.2 ms | 1.8e-04 | 6.1e-04 | 2.5e-04 | -1.8e-04 | -8.5e-05 | 8.3e-04 | 1.2e-03 | converged |
+| small step (25 nA): 1/e time (ms) | 0.185 | 0.187 | 0.187 | 0.247 | 0.191 | 0.180 | 0.185 | ≤ 0.3 FAST, ≤ 1 slow |
+| small step: 1/e time (ms), 8141c14 | 0.199 | 0.280 | 0.175 | 0.271 | 0.267 | 0.173 | 0.177 |  |
+| small step: area time constant (ms) | 0.156 | 0.156 | 0.159 | 0.170 | 0.166 | 0.142 | 0.152 |  |
+| small step: undershoot (% of the step) | 8.6 | 9.6 | 7.6 | 7.4 | 7.8 | 10.2 | 9.3 | one, no ringing |
+
+The step's 1/e time is read where the low-passed residual crosses 1/e of the step, and the 10 kHz
+left on it moves that crossing by up to half a chopper period (0.247 ms at ss 1.62 V 85 C against an
+area time constant of 0.170 ms). The area time constant, the residual's integral over the step, is
+not moved by it. Over the seven corners it spans 0.142–0.170 ms (1.2 times); the 1/e time spanned
+0.173–0.280 ms (1.6 times) at commit 8141c14. The release figures of 8141c14 at ss, 85 C are not
+comparable: IR moved 17–21 mV after RST there, and the residual crossed 1/e early.
 
 Mismatch (`rrl_dc_mc.sp`, tt_mm, one run per seed): integrator input offset σ = 0.26 mV over seeds
 101–120 (range −0.29 to +0.47 mV, DC gain 2880 or more); σ = 0.30 mV over seeds 1–40 on the netlist
 before R_z was added (the same devices, other draws). So 3σ ≈ 0.9 mV, and with V_int/A_i ≤ 0.3 V / 2800
 ≈ 0.1 mV, (4/π)·(Vos_rrl + V_int/A_i) ≈ 1.3 mV at 3σ against 1.5 mV.
+These mismatch runs are of the cell before the R34 changes; the integrator's pair and mirror did not
+change, and they were not rerun.
 
 The INT − IR step after RST is the integrator's current through R_z, not a charge on C_i. The release's
 1/e time includes the integrator's slewing (100 nA of offset puts 128 mV on its input); at ss_cold
 50 mV of DSL DC on OUT compresses the weak-inversion pair as well.
 
-Whole circuit, in a private tree at HEAD 30711e7 with this cell (signoff, schematic, five fixed-seed
+Whole circuit, older figures (the cell before the R34 changes; the current ones are in
+doc/crossings.md), in a private tree at HEAD 30711e7 with that cell (signoff, schematic, five fixed-seed
 samples, voff = 0.05): `signoff sim signoff/commuta.toml quiet --corner C --samples 5 -j 2`.
 
 | quiet.ripple_mvpk (mV), samples 1–5 | worst | row |
@@ -175,14 +196,14 @@ at ss_cold, 40.191 dB at ff_hot; chain.ripple_mvpk 0.68, 2.42 and 1.18 mV. At tt
 
 ## Not done yet
 
-- ss_cold: the ripple row fails because OUT carries 0.05–0.8 V of DC there (quiet.vos_uv 0.5–8.2 mV
-  at the input): the DSL slews at about 0.35 V/ms and stops near −0.42 V of the −0.5 V it needs at
-  voff = 50 mV, and OUT sits on the rail until about 1.3 ms. The demodulated DC then switches the
-  weak-inversion pair hard every half period, so the loop barely moves (the block bench converges
-  with 100 mV of DC and not with 150 mV at ss_cold), and while OUT is on the rail the integrator
-  drifts (0.14 V in 1 ms in sample 3), because the mirror's gate follows the switching unevenly.
-  A sense capacitor ahead of CHsns with a switched
-  capacitor to a reference would keep OUT's DC off the integrator; it is not built.
+- A large DC at OUT (136–240 mV of DSL DC in three of fourteen crossing runs) switches the
+  weak-inversion pair hard every half period, and the ripple then decays with 1.0–1.3 ms (ripple
+  38.7 mV at ff 1.62 V -40 C and 7.8 mV at ss_cold in one sample each). A sense capacitor ahead of
+  CHsns with a switched capacitor to a reference would keep OUT's DC off the integrator; it is not
+  built.
+- At ss_cold the integrator slews (4.2 nA into 20 pF) after OUT leaves the rail, and 110 mV of 10
+  kHz was left at FAST's fall in one sample. A faster tail raises the step's undershoot (23 % at a
+  0.16 ms step, doc/failures.md 14); a slew boost is not built.
 - The gain's correction by R_z is set at tt, 0°, +50 mV; at 90°, +50 mV the gain reads 40.54 dB. On a
   later HEAD the same case read 40.023 dB with Gm3 off and 40.114 dB with R_z = 1.0 MΩ (l=1070), so
   R_z near 1 MΩ would cancel more; that value has not been run through quiet or the loop bench.
