@@ -10,12 +10,31 @@ XIN1 RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.14
 XCH OUTP OUTN SP SN P1 P1B P2 P2B VDD VSS chop_tg
 
 * NA REFERENCE
-* 42 nA from NBIAS (W/L = 0.42/20 against the unit's 2/4; four L=5 in series: the nfet 8-20 um bin
-* stopped the transient at ss and -40 C) into a W/L = 20 NMOS diode in weak inversion
-XMR1A NA NBIAS NR1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMR1B NR1 NBIAS NR2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMR1C NR2 NBIAS NR3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMR1D NR3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 44 nA from NBIAS: 20 of the bias diode's own unit (W=2 L=4) in series, so the ratio to it holds at
+* every corner and temperature. The integrator's gm then falls with temperature as Gm1's does, and
+* the loop's rate, which goes as gm_int/gm1, stays put. A PTAT tail (Ut ln 8 / R) rose with
+* temperature against gm1 and carried the poly's +-14 % corner spread, and the former W/L = 0.42/20
+* copy spread 2.9-5.3 nA between ss_cold and ff_hot.
+XMR1_1 NA NBIAS NR1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_2 NR1 NBIAS NR2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_3 NR2 NBIAS NR3 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_4 NR3 NBIAS NR4 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_5 NR4 NBIAS NR5 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_6 NR5 NBIAS NR6 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_7 NR6 NBIAS NR7 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_8 NR7 NBIAS NR8 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_9 NR8 NBIAS NR9 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_10 NR9 NBIAS NR10 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_11 NR10 NBIAS NR11 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_12 NR11 NBIAS NR12 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_13 NR12 NBIAS NR13 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_14 NR13 NBIAS NR14 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_15 NR14 NBIAS NR15 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_16 NR15 NBIAS NR16 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_17 NR16 NBIAS NR17 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_18 NR17 NBIAS NR18 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_19 NR18 NBIAS NR19 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR1_20 NR19 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR2 NA NA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR2PD NA PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMR3 NW NA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -65,7 +84,19 @@ XMI4K IN11 IA VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=4 nf=5 ad=7.25 as=7.25 pd=5
 * tail W/L = 2.4, about 4 nA. One speed in every mode (tau about 0.2 ms): FAST is not used. Switching
 * the tail moved the mirror's gate (C about 5 pF) by n Ut ln(ratio), and the charge that took came out
 * of C_i as a 12 nA step of the correction when FAST fell.
-XMI5 CI NW VSS VSS sky130_fd_pr__nfet_01v8 W=4.8 L=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* The tail is off during RST. With IA held apart from IR, the pair's steering of OUT's wake-up
+* would otherwise run through the INT-IR gate into IR (2.4 nA in 0.93 MOhm) and move it after
+* it had settled.
+XMI5 CI NW CT VSS sky130_fd_pr__nfet_01v8 W=4.8 L=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMI5S CT RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* mirror preset: during RST a PMOS diode at 51 times the mirror's W/L (one W=125 L=4 against its
+* series chain of 0.613) carries 25 times the tail, so IAR sits where IA will sit at balance, and
+* it moves IA's gate capacitance from VDD there within the reset. Tied to IR, IA started 0.2-0.3 V off at the
+* cold corners (the mirror shut) and 0.11 V low at ss and 85 C, where the mirror's excess current
+* pulled IR 20 mV up until RST fell.
+XMI6 IAR IAR VDD VDD sky130_fd_pr__pfet_01v8 W=125 L=4 nf=25 ad=36.25 as=36.25 pd=264.5 ps=264.5
+XMI7 IAR NW IS VSS sky130_fd_pr__nfet_01v8 W=120 L=2 nf=25 ad=34.8 as=34.8 pd=254.5 ps=254.5
+XMI7S IS RST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * C_i = 20 pF of NMOS gate capacitance (W=300 L=8 in 15 fingers; inverted with INT above 0.8 V)
 * behind R_z = 0.68 MOhm (high_po). OUT's signal reaches the integrator at 10 kHz +- f, and whatever
 * lags there beyond the integrator's -90 degrees (the mirror's pole, the main loop's response at FP)
@@ -81,14 +112,14 @@ XCI VSS INTC VSS VSS sky130_fd_pr__nfet_01v8 W=300 L=8 nf=15 ad=87 as=87 pd=610.
 * falls.
 XRIR VDD IR VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XMI9 IR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* RST gates INT-IR and IA-IR. IA would otherwise start from VDD after power-down and slew down on
-* the pair's nA for 0.5 ms, while the mirror gave INT nothing (INT ran the wrong way at ff_hot); held
-* at IR it starts within 0.15 V of its level. At ss_cold IR sits near 0.87 V, where the nfet is off
-* and a W=0.42 pfet was too weak to hold INT against the integrator's nA: the pfets are W=4
+* RST gates INT-IR and IA-IAR. IA would otherwise start from VDD after power-down and slew down on
+* the pair's nA for 0.5 ms, while the mirror gave INT nothing (INT ran the wrong way at ff_hot). At
+* ss_cold IR sits near 0.87 V, where the nfet is off and a W=0.42 pfet was too weak to hold INT
+* against the integrator's nA: the pfets are W=4
 XMRS1 INT RST IR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRS2 INT RSTB IR VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRS3 IA RST IR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRS4 IA RSTB IR VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRS3 IA RST IAR VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS4 IA RSTB IAR VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LEVEL SHIFT
 * NMOS followers (52 nA each, W/L 0.42/16 sinks) bring INT and IR down to Gm3's gates
@@ -112,8 +143,17 @@ XMG2 FN GB CG VDD sky130_fd_pr__pfet_01v8 W=100 L=1 nf=10 ad=29 as=29 pd=205.8 p
 XMG3 CG PT VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMG4 PT PT VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG4PD PT PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMG5A PT NBIAS PT1 VSS sky130_fd_pr__nfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMG5B PT1 NBIAS PT2 VSS sky130_fd_pr__nfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMG5C PT2 NBIAS PT3 VSS sky130_fd_pr__nfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMG5D PT3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=4 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* PT's 73 nA: 12 bias units in series (within 2 % at every corner; W/L = 0.8/16 spread 15 %)
+XMG5_1 PT NBIAS PT1 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_2 PT1 NBIAS PT2 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_3 PT2 NBIAS PT3 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_4 PT3 NBIAS PT4 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_5 PT4 NBIAS PT5 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_6 PT5 NBIAS PT6 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_7 PT6 NBIAS PT7 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_8 PT7 NBIAS PT8 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_9 PT8 NBIAS PT9 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_10 PT9 NBIAS PT10 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_11 PT10 NBIAS PT11 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5_12 PT11 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends rrl
