@@ -3,7 +3,8 @@ Design review table
 
 Each finding of the reviews of Commuta (the design review of the plan, R1–R8; the second review
 of the plan, cases 1–5; the review of the first circuit, R9–R19; the review of its revision,
-R20–R22) and each finding met since, with the failing case, its severity, the fix or the reason
+R20–R22; the review of the corners, the drawn core and the model, R23–R35; the review of the
+revised plan, R36–R40) and each finding met since, with the failing case, its severity, the fix or the reason
 for none, the test or run that covers it, and its state. Runs are ``signoff sim`` or ``signoff run``
 of the configurations in ``signoff/``; the commit and the figures of the run that closes a finding
 are in the README's table of results. Figures are from the schematic unless they say extracted.
@@ -200,6 +201,130 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - buffer tails ≥ 2 µA
      - gate_spike at every corner
      - closed in hand runs
+   * - R23
+     - quiet at ss_cold, +50 mV, samples 1 and 2: ripple 6.15 and 52.3 mV; O1's common mode −118 and
+       +64 mV from VREF1, Gm2 starved (0.36 µA) or in triode (8.2 µA)
+     - critical
+     - the sinks fed from the tail's own fingers, the top sources' feed lengthened, Gm2's current set
+       by its own loads and one common-mode loop from OUT to Gm1's NCM, CMFB1 and VREF1 removed
+       (doc/failures.md 24, with the per-sample table before and after)
+     - quiet at every corner, five samples; loop (stab_cm); scripts/sample_levels.py
+     - @R23@
+   * - R24
+     - settle cannot reach 1 % for any untuned servo (the R18 bound confirmed by a linear program)
+     - high
+     - none for the row: the lock's out_of_reach records copied into signoff/ unchanged (commit
+       8141c14); doc/attempts/settle.md
+     - chain (settle printed at every corner)
+     - open (settle, out of reach)
+   * - R25
+     - the DSL's FAST path holds OUT 59 mV per sigma off, mostly from the slew booster
+     - high
+     - none in this issue: it is issue 15's (the booster's dead zone, shared CM devices, FAST
+       auto-zeroed)
+     - quiet (vos), fast_after_loops
+     - open (dsl_sigma_vos)
+   * - R26
+     - the DSL's slow path has 19 mV per sigma at OUT and nothing measures it
+     - high
+     - none in this issue: issue 15 (the slow path chopped or auto-zeroed) and issue 13 (the model's
+       σVos_dsl from a mismatch run)
+     - quiet (vos) once the slow mode is settled
+     - open (dsl_sigma_vos)
+   * - R27
+     - the model's wake-up agreement cannot fail (3.08 % = 50 µs / 1.625 ms on both sides)
+     - high
+     - none in this issue: issue 13
+     - model (model_wake)
+     - open (model_wake)
+   * - R28
+     - the DSL drifts 6.1 µV in 6 ms at ss_cold, twelve times its row
+     - medium
+     - none in this issue: issue 15 (the row judged at every corner)
+     - dsl bench; doc/crossings.md
+     - open (crossings_dsl_drift)
+   * - R29
+     - the capacitor array is not common centroid (Cin± 3.4 µm, Chp± 17 µm, Cfb± 43 µm apart)
+     - medium
+     - none in this issue: issue 14 (each row split at the axis, centroids asserted)
+     - layout/core.py (to come)
+     - open (core_common_centroid)
+   * - R30
+     - the core's channel couples one side of each pair (FP–O1N 31.0 fF against FN–O1P 0.6 fF)
+     - medium
+     - none in this issue: issue 14 (mirrored halves, a test of C(xP, yN) = C(xN, yP) within 1 fF)
+     - the extraction (to come)
+     - open (core_common_centroid)
+   * - R31
+     - layout/core.py has grown into a placer and router
+     - low
+     - none in this issue: issue 14 (one short script drawing each half once and mirroring it)
+     - make layout; signoff run signoff/core.toml
+     - open (core_common_centroid)
+   * - R32
+     - small records out of date (antenna and density rules not listed, the README's pair area, the
+       layout picture's commit, the array fault's offset, the model's gain term, the model fault's
+       two fields)
+     - low
+     - none in this issue: issue 13 takes the model's records
+     - —
+     - open (small_records)
+   * - R33
+     - quiet at ss_cold, +50 mV, a draw outside CI's five: ripple 6.32 mV, edges 1106 and 728 mV·µs;
+       −50 mV never run for the row
+     - high
+     - each edge's glitch area and their difference printed by quiet and chain (meas/glitch.py);
+       project rows ripple_neg (−50 mV, five samples, every corner) and glitch_diff / glitch_edge at
+       ±50 mV; @R33fix@
+     - quiet at ±50 mV, five samples, every corner; tests/test_meas_glitch.py
+     - @R33@
+   * - R34
+     - at ss, 1.98 V, 85 C the RRL is 2.3 times slower (τ 490 µs) and a sample reads 6.48 mV
+     - high
+     - the RRL's tails from series stacks of the bias unit, so gm_int/gm1 holds over temperature;
+       the mirror preset by a replica during RST (doc/failures.md 25, 26; doc/blocks/rrl.md); the
+       crossings run extended to ss at 85 C and ff at −40 C (benches/crossings.toml, doc/crossings.md)
+     - make crossings (not in CI); quiet; fast_after_loops
+     - @R34@
+   * - R35
+     - a copy of a run deck draws another mismatch sample
+     - low
+     - scripts/rerun.sh reruns a run folder with its own start-up file (named in doc/failures.md)
+     - used for the scratch reruns of doc/failures.md 24 and 30
+     - closed
+   * - R36
+     - CHin's on-resistance mismatch sets the edges' glitch difference: CHin's nfets pass 0.81 V
+       0.1 V below threshold at ss_cold, σ(ΔRon) 3.45 kΩ
+     - critical
+     - @R36fix@
+     - benches/blocks/chop_in_mc.sp (σ(ΔRon)); quiet at ±50 mV
+     - @R36@
+   * - R37
+     - a FAST transconductor chopped at a sub-multiple of fch freezes part of its offset
+     - high
+     - none in this issue: issue 15 (FAST auto-zeroed during RST, only the slow path chopped)
+     - —
+     - open (dsl_sigma_vos)
+   * - R38
+     - a chopped slow path turns OUT's glitches and ripple into DC through its own lag
+     - high
+     - each edge's glitch area bounded (glitch_edge rows) as well as their difference; the chopped
+       slow path itself is issue 15's
+     - quiet at ±50 mV
+     - @R38@
+   * - R39
+     - the current budget is stale (Gm1 counted 12 + 1 µA, 21.2 µA in the netlist, 36.6 µA drawn)
+     - medium
+     - recounted from the measured current with CMFB1 and VREF1 removed (doc/blocks/gm1.md)
+     - chain (idd_active) at every corner
+     - @R39@
+   * - R40
+     - two common-mode loops in series fight for one node (CMFB1 as strong as CMFB2)
+     - medium
+     - one common-mode loop: CMFB2 senses OUT and acts on Gm1's NCM at most 5 µS from OUT to FP/FN;
+       CMFB1 removed; loop.py breaks that loop
+     - loop (stab_cm) at every corner
+     - @R40@
    * - F1
      - the gain read 2.8 % high (schematic) and 5 % high (drawn cells extracted)
      - high
