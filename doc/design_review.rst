@@ -274,7 +274,7 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
        −50 mV never run for the row
      - high
      - each edge's glitch area and their difference printed by quiet and chain (meas/glitch.py);
-       project rows ripple_neg (−50 mV, five samples, every corner) and glitch_diff / glitch_edge at
+       project rows ripple_neg (−50 mV, five samples, every corner) and glitch_diff, glitch_rise and glitch_fall at
        ±50 mV; @R33fix@
      - quiet at ±50 mV, five samples, every corner; tests/test_meas_glitch.py
      - @R33@
@@ -308,7 +308,7 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
    * - R38
      - a chopped slow path turns OUT's glitches and ripple into DC through its own lag
      - high
-     - each edge's glitch area bounded (glitch_edge rows) as well as their difference; the chopped
+     - each edge's glitch area bounded (glitch_rise and glitch_fall rows) as well as their difference; the chopped
        slow path itself is issue 15's
      - quiet at ±50 mV
      - @R38@

@@ -61,3 +61,19 @@ PWL sources of the same timing (scratch decks, not committed).
    sample. Sample 2 still misses: its 10 kHz component decays with a time constant of about 0.7 ms
    through the window, with 150 mV of DC left at OUT by the DSL; sample 4 (114 mV of DC) decays
    alike. Left to the RRL's rate after FAST falls (design-review R34).
+8. The RRL over temperature merged (commit 6f6ebc5: the RRL's tails from series stacks of the bias
+   unit, the mirror preset during RST; doc/failures.md 25, 26). `signoff sim signoff/commuta.toml
+   quiet --corner ss_cold --samples 5 --at voff=0.05 -j 2` and the same at voff=-0.05 (extracted
+   core; sample 5 of both runs was lost with the machine that ran them):
+
+   | sample | +50 mV: ripple (mV) | rise / fall (mV·µs) | vos (µV) | -50 mV: ripple (mV) | rise / fall (mV·µs) | vos (µV) |
+   |---|---|---|---|---|---|---|
+   | 1 | 1.26 | 908 / 841 | 206 | 1.32 | -672 / -743 | 97 |
+   | 2 | 2.15 | 1051 / 932 | 268 | 2.24 | -690 / -600 | 231 |
+   | 3 | 0.77 | 698 / 675 | 214 | 0.51 | -1078 / -1055 | 699 |
+   | 4 | **8.73** | 361 / 632 | 1092 | 2.20 | -1251 / -1117 | 1162 |
+
+   Sample 2, 16.3 mV in attempt 7, now reads 2.15 mV. Sample 4 at +50 mV misses with about 109 mV
+   of DSL DC on OUT, so its RRL is compressed as in attempt 7 (doc/failures.md 27 for the cause),
+   and its two edges differ by 272 mV·µs (2ΔA/T = 5.4 mV in quadrature with the square wave,
+   which the RRL does not see). out_glitch_mv reads 143-171 mV and fast_margin_us 0 in every sample.
