@@ -472,6 +472,55 @@ def chop_tg(layout):
 
 
 # ---------------------------------------------------------------------------------------------
+# CHOP_IN
+# CHin on rails: the boosted quad, its restore and start devices, the four cross-coupled NOR drivers of
+# the boost capacitors' bottom plates, and the four boost capacitors at the right end.
+CHOP_IN = [
+    ("n", "Y", "G2D", "Y", "VSS", 1, 0.15), ("n", "Y", "G1D", "Y", "VSS", 1, 0.15),       # XDN2Y, XDN1Y
+    ("n", "B", "G2", "Y", "VSS", 2, 0.15), ("n", "A", "G1", "Y", "VSS", 2, 0.15),         # XMN4, XMN1
+    ("n", "Z", "G2", "A", "VSS", 2, 0.15), ("n", "Z", "G1", "B", "VSS", 2, 0.15),         # XMN3, XMN2
+    ("n", "Z", "G1D", "Z", "VSS", 1, 0.15), ("n", "Z", "G2D", "Z", "VSS", 1, 0.15),       # XDN1Z, XDN2Z
+    ("n", "G1", "G1D", "A", "VSS", 0.42, 0.5), ("n", "G2", "G2D", "A", "VSS", 0.42, 0.5),     # XR1, XR2
+    ("n", "G1D", "G1", "B", "VSS", 0.42, 0.5), ("n", "G2D", "G2", "B", "VSS", 0.42, 0.5),     # XR1D, XR2D
+    ("n", "G1", "VDD", "S1", "VSS", 0.42, 0.15), ("n", "S1", "PD", "A", "VSS", 0.42, 0.15),   # XS1C, XS1
+    ("n", "G2", "VDD", "S2", "VSS", 0.42, 0.15), ("n", "S2", "PD", "A", "VSS", 0.42, 0.15),   # XS2C, XS2
+    ("n", "G1D", "VDD", "S1D", "VSS", 0.42, 0.15), ("n", "S1D", "PD", "B", "VSS", 0.42, 0.15),
+    ("n", "G2D", "VDD", "S2D", "VSS", 0.42, 0.15), ("n", "S2D", "PD", "B", "VSS", 0.42, 0.15),
+    ("n", "K1", "P1B", "VSS", "VSS", 1, 0.15), ("n", "K1", "PD", "VSS", "VSS", 1, 0.15),      # XK1D-F
+    ("n", "K1", "K1D", "VSS", "VSS", 1, 0.15),
+    ("n", "K1D", "P1", "VSS", "VSS", 1, 0.15), ("n", "K1D", "PD", "VSS", "VSS", 1, 0.15),     # XK3D-F
+    ("n", "K1D", "K1", "VSS", "VSS", 1, 0.15),
+    ("n", "K2", "P2B", "VSS", "VSS", 1, 0.15), ("n", "K2", "PD", "VSS", "VSS", 1, 0.15),      # XK2D-F
+    ("n", "K2", "K2D", "VSS", "VSS", 1, 0.15),
+    ("n", "K2D", "P2", "VSS", "VSS", 1, 0.15), ("n", "K2D", "PD", "VSS", "VSS", 1, 0.15),     # XK4D-F
+    ("n", "K2D", "K2", "VSS", "VSS", 1, 0.15),
+    ("p", "Y", "P2", "Y", "VDD", 0.5, 0.15), ("p", "Y", "P1", "Y", "VDD", 0.5, 0.15),     # XDP2Y, XDP1Y
+    ("p", "B", "P2B", "Y", "VDD", 1, 0.15), ("p", "A", "P1B", "Y", "VDD", 1, 0.15),       # XMP4, XMP1
+    ("p", "Z", "P2B", "A", "VDD", 1, 0.15), ("p", "Z", "P1B", "B", "VDD", 1, 0.15),       # XMP3, XMP2
+    ("p", "Z", "P1", "Z", "VDD", 0.5, 0.15), ("p", "Z", "P2", "Z", "VDD", 0.5, 0.15),     # XDP1Z, XDP2Z
+    ("p", "NK1", "PD", "VDD", "VDD", 2, 0.25), ("p", "MK1", "K1D", "NK1", "VDD", 2, 0.25),    # XK1A-C
+    ("p", "K1", "P1B", "MK1", "VDD", 2, 0.25),
+    ("p", "NK3", "PD", "VDD", "VDD", 2, 0.25), ("p", "MK3", "K1", "NK3", "VDD", 2, 0.25),     # XK3A-C
+    ("p", "K1D", "P1", "MK3", "VDD", 2, 0.25),
+    ("p", "NK2", "PD", "VDD", "VDD", 2, 0.25), ("p", "MK2", "K2D", "NK2", "VDD", 2, 0.25),    # XK2A-C
+    ("p", "K2", "P2B", "MK2", "VDD", 2, 0.25),
+    ("p", "NK4", "PD", "VDD", "VDD", 2, 0.25), ("p", "MK4", "K2", "NK4", "VDD", 2, 0.25),     # XK4A-C
+    ("p", "K2D", "P2", "MK4", "VDD", 2, 0.25),
+]
+# Y and Z each between an input and a quiet net that both share, A and B each between Y or Z and a
+# net that is static while chopping, and every boosted line and plate drive further out (G1's rail
+# beside Z's coupled 12.3 fF into TINN only: an edge charge of 18 fC at each rise of G1)
+CHOP_IN_ORDER = {"nsd": ["S1", "A", "Y", "VSS", "Z", "B", "S1D"], "psd": ["NK1", "A", "Y", "NK3", "Z", "B", "NK2"],
+                 "ngate": ["G1", "G2", "G1D", "G2D"]}
+CHOP_IN_PORTS = ["A", "B", "Y", "Z", "P1", "P1B", "P2", "P2B", "PD", "VDD", "VSS"]
+
+
+def chop_in(layout):
+    return rail_cell(layout, "chop_in", CHOP_IN, CHOP_IN_PORTS,
+                     mims=[("G1", "K1"), ("G1D", "K1D"), ("G2", "K2"), ("G2D", "K2D")], order=CHOP_IN_ORDER)
+
+
+# ---------------------------------------------------------------------------------------------
 # POLY RESISTORS
 # sky130_fd_pr__res_high_po: a body of width w marked by POLYRES, folded into legs of at most
 # LEG_MAX um, with a head of 2.16 um at each end holding a 0.19 x 2.0 um licon; RPM, PSDM and NPC
@@ -960,15 +1009,20 @@ TRACK_SPACE = {"TINP": 2.0, "GN": 2.0, "OUTP": 2.0}
 CORE_PORTS = ["INP", "INN", "OUTP", "OUTN", "O1P", "O1N", "FP", "FN", "VDP", "VDN", "VCMI", "P1",
               "P1B", "P2", "P2B", "RST", "NBIAS", "PD", "VDD", "VSS"]
 LEAVES = [   # instance, cell, {cell pin: core net}
-    ("CHin", "chop_tg", {"A": "INN", "B": "INP", "Y": "TINP", "Z": "TINN", "P1": "P1R", "P1B": "P1RB",
+    ("CHin", "chop_in", {"A": "INN", "B": "INP", "Y": "TINP", "Z": "TINN", "P1": "P1R", "P1B": "P1RB",
                          "P2": "P2R", "P2B": "P2RB"}),
     ("CHfb", "chop_tg", {"A": "OUTPR", "B": "OUTNR", "Y": "TFBP", "Z": "TFBN", "P1": "P1R",
                          "P1B": "P1RB", "P2": "P2R", "P2B": "P2RB"}),
-    ("CHdsl", "chop_tg", {"A": "VDN", "B": "VDP", "Y": "HPY", "Z": "HPZ"}),
+    ("CHdsl", "chop_tg", {"A": "VDN", "B": "VDP", "Y": "HPY", "Z": "HPZ", "P1": "P1R", "P1B": "P1RB",
+                          "P2": "P2R", "P2B": "P2RB"}),
     ("chopgate", "chopgate", {}),
     ("inbias", "inbias", {}),
 ]
 ROW_START, ROW_GAP = 160.0, 6.0
+R_HP_LENGTH = 830.0                  # um of res_high_po w=0.35 a side, as in cells/core.spice
+# after CHin, so that the drops of the leaves after it clear those of Gm1 and R_fb (at 6 um two met3
+# drops 0.25 um apart at x = 290; at 15 um a VDN drop on an OUTN drop)
+ROW_GAP_AFTER_CHIN = 20.0
 LEAF_Y = -60.0
 GM1_TOP = -215.0
 
@@ -977,7 +1031,8 @@ def core(layout):
     global LABELS
     LABELS = False
     try:
-        parts = {"capbank": capbank(layout), "chop_tg": chop_tg(layout), "chopgate": chopgate(layout),
+        parts = {"capbank": capbank(layout), "chop_tg": chop_tg(layout), "chop_in": chop_in(layout),
+                 "chopgate": chopgate(layout),
                  "inbias": inbias(layout), "gm1": gm1(layout)}
     finally:
         LABELS = True
@@ -1066,7 +1121,7 @@ def core(layout):
             pins.setdefault(pin, pin)
         # the gate bias places its own pins (GP and GN at its outer ends, the shared nets at its axis)
         drops(part, x, LEAF_Y, pins if part == "inbias" else quiet_between(pins))
-        x += box.right + ROW_GAP
+        x += box.right + ROW_GAP + (ROW_GAP_AFTER_CHIN if name == "CHin" else 0.0)
 
     def poly_resistor(net_a, net_b, length, legs, leg_top, x):
         """A folded resistor whose legs hang from leg_top, its heads' rails joined to their tracks."""
@@ -1084,7 +1139,7 @@ def core(layout):
 
     # R_HP in the row: odd legs on P (HPY below, THPP above), even legs on N
     for net_a, net_b, legs in (("HPY", "THPP", 17), ("HPZ", "THPN", 18)):
-        x = poly_resistor(net_a, net_b, 1020, legs, -10.0, x)
+        x = poly_resistor(net_a, net_b, R_HP_LENGTH, legs, -10.0, x)
     row_end = x
 
     # GM1 below the channel
@@ -1114,7 +1169,7 @@ def core(layout):
 def main(argv):
     out = Path(argv[1] if len(argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    for draw in (capbank, chop_tg, chopgate, inbias, gm1, core):
+    for draw in (capbank, chop_tg, chop_in, chopgate, inbias, gm1, core):
         layout = db.Layout()
         layout.dbu = DBU
         cell = draw(layout)

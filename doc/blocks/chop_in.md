@@ -1,0 +1,71 @@
+# chop_in — CHin, the boosted input chopper (schematic)
+
+`cells/chop_in.spice`, `.subckt chop_in A B Y Z P1 P1B P2 P2B PD VDD VSS`
+
+## What it does
+
+CHin is a chop_tg quad (A–Y and B–Z in P1, A–Z and B–Y in P2, half-size dummies on Y and Z) whose
+nfet gates are driven about VDD above the electrodes' level instead of to VDD. CHfb, CHdsl and CHsns
+stay chop_tg. In the core A is INN, B is INP, Y and Z are the Cin top plates, and the phases are the
+chopper gate's P1R to P2RB, so all four switches close during RST.
+
+Each of the four gate lines (G1 and G2 for the main nfets, G1D and G2D for their dummies) is the top
+plate of a 100 fF MIM. A NOR drives the bottom plate from 0 to VDD:
+
+| line | bottom plate | high while | rests on, low |
+|---|---|---|---|
+| G1 | K1 = NOR(P1B, PD, K1D) | P1 | A, through XR1 gated by G1D |
+| G1D | K1D = NOR(P1, PD, K1) | not P1 | B, through XR1D gated by G1 |
+| G2 | K2 = NOR(P2B, PD, K2D) | P2 | A, through XR2 gated by G2D |
+| G2D | K2D = NOR(P2, PD, K2) | not P2 | B, through XR2D gated by G2 |
+
+A low line rests at Vgs = 0 on the input and rises by VDD·CB/(CB + C_line) ≈ 0.94 VDD when its
+plate goes up (1.53 V at ss_cold, 2.34 V on a 0.81 V input). No device sees more than VDD between two
+terminals. In PD every plate is low and a stack of two nfets (PD under a cascode on VDD) leads each line
+to its rest, so the first edge after PD starts from a defined level; in the first run without it a
+line woke at 0.15 V and rose only to 1.56 V.
+
+## Sizes and why
+
+- **Main nfets W=2 L=0.15.** With 1.53 V of Vgs the nfet passes 0.81 V at about 0.5 kΩ at ss_cold and
+  moves 0.1 % per mV of Vt, where the W=8 nfet of chop_tg at VDD sits 0.1 V below threshold
+  (13.5 kΩ, 2.4 % per mV). Arithmetic at ss_cold: σVt = 3.36 mV·µm/√(2·0.15) = 6.1 mV, σRon ≈
+  0.5 kΩ · 0.1 %/mV · 6.1 mV ≈ 3 Ω, σ(ΔRon) = 2σRon ≈ 6 Ω for ΔRon = Ron1 + Ron2 − Ron3 − Ron4,
+  against 80 Ω.
+- **Main pfets W=1.** At ss_cold they are off at mid-rail; at the fast corners they keep it a
+  transmission gate. Half the nfet's width, as in chop_tg.
+- **Dummies** nfet W=1 on G1D and G2D, pfet W=0.5 on P1 and P2, so they take back half of each main
+  device's channel charge with the same gate swing.
+- **Both main lines rest on A.** The gate pairs then see the same Vgs in both phases, and ΔRon keeps
+  no term in the electrode offset (resting G2 on B would give 2·voff·Ron/Vov ≈ 90 Ω at ±50 mV).
+- **Restore nfets W=0.42 L=0.5**, so that the leak of a high line stays at a few pA at ff_hot.
+- **Cross-coupled plate drivers.** Each line's pair is break-before-make. With plain NORs both lines
+  of a phase were high for a few ns at each edge, and the rising line's restore nfet, still gated
+  on, pushed its boost charge into B and through the main nfet still on: 4.6 fC into one side at tt,
+  9.5 fC at ss_cold.
+- **The lvt alternative** was estimated and not taken: nfet_01v8_lvt at VDD passes 0.81 V at 1.68 kΩ
+  (W=8) and moves 1.87 % per mV; with σVt = 5.46/√(8·0.15) = 5.0 mV that is σ(ΔRon) ≈ 310 Ω. W=20
+  gives about 77 Ω at 2.5 times the nfet's junction and overlap capacitance on Y and Z, which zin
+  cannot carry (single-device DC sweeps at ss_cold, scratch decks).
+
+## Figures (schematic, ss_cold unless noted)
+
+**R_on under mismatch.** `benches/blocks/chop_in_mc.sp`: 40 quads, the kit's mismatch, seed 7, A and
+B at VDD/2, 1 mV across each conducting gate late in its phase.
+
+| quad | Ron mean | σRon | ΔRon mean | σ(ΔRon) |
+|---|---|---|---|---|
+| chop_in | 495 Ω | 7.7 Ω | 2.0 Ω | 16.2 Ω |
+| chop_tg (same bench, its quads' lines edited) | 13.5 kΩ | 1.6 kΩ | −238 Ω | 3.45 kΩ |
+
+**Charge per switch-off edge.** `benches/blocks/chop_in_q.sp`: real clkgen, 100 kΩ and 10 pF a side,
+q_y and q_z at the P1 edge, then dq = q_y − q_z at the P1 edge and at the P2 edge (fC), budget 1 fC.
+
+| vd (V) | tt: q_y, q_z | tt: dq P1 / P2 | ss_cold: q_y, q_z | ss_cold: dq P1 / P2 |
+|---|---|---|---|---|
+| 0 | −0.70, −1.34 | 0.64 / −0.64 | −0.53, −0.98 | 0.45 / −0.46 |
+| +0.1 | −0.78, −1.70 | 0.92 / −0.92 | −0.62, −1.33 | 0.71 / −0.72 |
+| −0.1 | −0.62, −0.98 | 0.35 / −0.35 | −0.44, −0.65 | 0.21 / −0.21 |
+
+The halves differ because the dummy lines rest on B: the small disturbance of B as a line falls
+reaches the B-side main nfet's plate before it opens. chop_tg in the same bench reads 0.02 fC.
