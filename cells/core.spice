@@ -18,11 +18,11 @@ XCHFB OUTPR OUTNR TFBP TFBN P1R P1RB P2R P2RB VDD VSS chop_tg
 * CHdsl takes CHin's phases (P1R...), so that Chp's charge starts with Cin's at both edges; all four
 * switches close during RST, while the DSL holds VDP and VDN at its common mode
 XCHDS VDN VDP HPY HPZ P1R P1RB P2R P2RB VDD VSS chop_tg
-* R_hp, about 0.77 MOhm: Chp's charge reaches the gates with the input's delay, so the offset charges
-* meet. Set on the extracted core with CHin boosted: at 0.95 MOhm Chp's charge came 160 ns after Cin's
-* at tt and 260 ns after at ss_cold, where the kit's poly is 8 % higher; 830 um splits the two
-XRHPP HPY THPP VSS sky130_fd_pr__res_high_po w=0.35 l=830
-XRHPN HPZ THPN VSS sky130_fd_pr__res_high_po w=0.35 l=830
+* R_hp, about 0.82 MOhm: Chp's charge reaches the gates with the input's delay, so the offset charges
+* meet. Set on the extracted core with CHin boosted: at 0.95 MOhm Chp's charge came about 160 ns after
+* Cin's at tt and 260 ns after at ss_cold, where the kit's poly is higher; 885 um splits the two
+XRHPP HPY THPP VSS sky130_fd_pr__res_high_po w=0.35 l=885
+XRHPN HPZ THPN VSS sky130_fd_pr__res_high_po w=0.35 l=885
 
 * ARRAY, GATE BIAS, GM1
 XCAP TINP TINN TFBP TFBN THPP THPN GP GN VSS capbank

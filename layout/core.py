@@ -473,13 +473,22 @@ def chop_tg(layout):
 
 # ---------------------------------------------------------------------------------------------
 # CHOP_IN
-# CHin on rails: the boosted quad, its restore and start devices, the four cross-coupled NOR drivers of
-# the boost capacitors' bottom plates, and the four boost capacitors at the right end.
-CHOP_IN = [
+# CHin in two tiers: the quad alone above, so that Y, Z, A and B run on rails as short as chop_tg's,
+# and below it the restore and start devices, the four cross-coupled NOR drivers of the boost
+# capacitors' bottom plates, and the four boost capacitors at the right end. With everything on one
+# set of rails (120 um) the wiring on each Cin top plate grew by 42 fF, 27-30 fF of it to the other
+# input.
+CHOP_IN_QUAD = [
     ("n", "Y", "G2D", "Y", "VSS", 1, 0.15), ("n", "Y", "G1D", "Y", "VSS", 1, 0.15),       # XDN2Y, XDN1Y
     ("n", "B", "G2", "Y", "VSS", 2, 0.15), ("n", "A", "G1", "Y", "VSS", 2, 0.15),         # XMN4, XMN1
     ("n", "Z", "G2", "A", "VSS", 2, 0.15), ("n", "Z", "G1", "B", "VSS", 2, 0.15),         # XMN3, XMN2
     ("n", "Z", "G1D", "Z", "VSS", 1, 0.15), ("n", "Z", "G2D", "Z", "VSS", 1, 0.15),       # XDN1Z, XDN2Z
+    ("p", "Y", "P2", "Y", "VDD", 0.5, 0.15), ("p", "Y", "P1", "Y", "VDD", 0.5, 0.15),     # XDP2Y, XDP1Y
+    ("p", "B", "P2B", "Y", "VDD", 1, 0.15), ("p", "A", "P1B", "Y", "VDD", 1, 0.15),       # XMP4, XMP1
+    ("p", "Z", "P2B", "A", "VDD", 1, 0.15), ("p", "Z", "P1B", "B", "VDD", 1, 0.15),       # XMP3, XMP2
+    ("p", "Z", "P1", "Z", "VDD", 0.5, 0.15), ("p", "Z", "P2", "Z", "VDD", 0.5, 0.15),     # XDP1Z, XDP2Z
+]
+CHOP_IN_DRIVE = [
     ("n", "G1", "G1D", "A", "VSS", 0.42, 0.5), ("n", "G2", "G2D", "A", "VSS", 0.42, 0.5),     # XR1, XR2
     ("n", "G1D", "G1", "B", "VSS", 0.42, 0.5), ("n", "G2D", "G2", "B", "VSS", 0.42, 0.5),     # XR1D, XR2D
     ("n", "G1", "VDD", "S1", "VSS", 0.42, 0.15), ("n", "S1", "PD", "A", "VSS", 0.42, 0.15),   # XS1C, XS1
@@ -494,10 +503,6 @@ CHOP_IN = [
     ("n", "K2", "K2D", "VSS", "VSS", 1, 0.15),
     ("n", "K2D", "P2", "VSS", "VSS", 1, 0.15), ("n", "K2D", "PD", "VSS", "VSS", 1, 0.15),     # XK4D-F
     ("n", "K2D", "K2", "VSS", "VSS", 1, 0.15),
-    ("p", "Y", "P2", "Y", "VDD", 0.5, 0.15), ("p", "Y", "P1", "Y", "VDD", 0.5, 0.15),     # XDP2Y, XDP1Y
-    ("p", "B", "P2B", "Y", "VDD", 1, 0.15), ("p", "A", "P1B", "Y", "VDD", 1, 0.15),       # XMP4, XMP1
-    ("p", "Z", "P2B", "A", "VDD", 1, 0.15), ("p", "Z", "P1B", "B", "VDD", 1, 0.15),       # XMP3, XMP2
-    ("p", "Z", "P1", "Z", "VDD", 0.5, 0.15), ("p", "Z", "P2", "Z", "VDD", 0.5, 0.15),     # XDP1Z, XDP2Z
     ("p", "NK1", "PD", "VDD", "VDD", 2, 0.25), ("p", "MK1", "K1D", "NK1", "VDD", 2, 0.25),    # XK1A-C
     ("p", "K1", "P1B", "MK1", "VDD", 2, 0.25),
     ("p", "NK3", "PD", "VDD", "VDD", 2, 0.25), ("p", "MK3", "K1", "NK3", "VDD", 2, 0.25),     # XK3A-C
@@ -507,17 +512,20 @@ CHOP_IN = [
     ("p", "NK4", "PD", "VDD", "VDD", 2, 0.25), ("p", "MK4", "K2", "NK4", "VDD", 2, 0.25),     # XK4A-C
     ("p", "K2D", "P2", "MK4", "VDD", 2, 0.25),
 ]
-# Y and Z each between an input and a quiet net that both share, A and B each between Y or Z and a
-# net that is static while chopping, and every boosted line and plate drive further out (G1's rail
-# beside Z's coupled 12.3 fF into TINN only: an edge charge of 18 fC at each rise of G1)
-CHOP_IN_ORDER = {"nsd": ["S1", "A", "Y", "VSS", "Z", "B", "S1D"], "psd": ["NK1", "A", "Y", "NK3", "Z", "B", "NK2"],
-                 "ngate": ["G1", "G2", "G1D", "G2D"]}
+# The quad's rails in chop_tg's order (Y and Z each beside one input). In the drive tier A and B are
+# the outermost rails, between VSS's two: G1's rail beside Z's over 120 um coupled 12.3 fF into TINN
+# alone (18 fC at each rise of G1), and the start stack's mid node S1, which follows G1 by 0.2 V,
+# beside A's coupled 11.7 fF into INN alone (a 10 kHz glitch of 7 mV at tt, +50 mV)
+CHOP_IN_ORDER = {"nsd": ["Y", "G1", "G2", "G1D", "G2D", "S1", "S2", "S1D", "S2D", "K1", "K1D", "K2", "K2D",
+                         "VSS", "A", "B", "Z"],
+                 "psd": ["Z", "B", "A", "Y"], "ngate": ["G1", "G2", "G1D", "G2D"]}
 CHOP_IN_PORTS = ["A", "B", "Y", "Z", "P1", "P1B", "P2", "P2B", "PD", "VDD", "VSS"]
 
 
 def chop_in(layout):
-    return rail_cell(layout, "chop_in", CHOP_IN, CHOP_IN_PORTS,
-                     mims=[("G1", "K1"), ("G1D", "K1D"), ("G2", "K2"), ("G2D", "K2D")], order=CHOP_IN_ORDER)
+    return tiered_cell(layout, "chop_in", [CHOP_IN_QUAD, CHOP_IN_DRIVE], [[], []], CHOP_IN_PORTS,
+                       CHOP_IN_ORDER, (False, False),
+                       mims={1: [("G1", "K1"), ("G1D", "K1D"), ("G2", "K2"), ("G2D", "K2D")]})
 
 
 # ---------------------------------------------------------------------------------------------
@@ -906,9 +914,10 @@ def copy_boxes(part, cell, trans):
                 cell.cell.shapes(target).insert(shape.dbox.transformed(trans))
 
 
-def tiered_cell(layout, name, tiers, resistors, ports, order, mirrored, gap=2.0):
+def tiered_cell(layout, name, tiers, resistors, ports, order, mirrored, gap=2.0, mims=None):
     """rail_cell tiers stacked downwards; a net in several tiers is joined by a met3 column left of
-    the tiers' rails, in order["tiers"] first (a net may be listed twice), then by first use."""
+    the tiers' rails, in order["tiers"] first (a net may be listed twice), then by first use. mims:
+    {tier: rail_cell's mims}."""
     global LABELS
     cell = Cell(layout, name)
     parts, y = [], 0.0
@@ -918,7 +927,8 @@ def tiered_cell(layout, name, tiers, resistors, ports, order, mirrored, gap=2.0)
             nets = {"VDD", "VSS"} | {n for r in tier_resistors for n in r[:2]} | \
                 {n for d in devices for m in (d[1:3] if d[0] == "pair" else (d,)) for n in m[1:5]}
             part = rail_cell(db.Layout(), f"tier{k}", devices, [n for n in ports if n in nets],
-                             resistors=tier_resistors, order=mirrored_order(order) if mirrored[k] else order)
+                             resistors=tier_resistors, order=mirrored_order(order) if mirrored[k] else order,
+                             mims=(mims or {}).get(k, ()))
             box = part.cell.dbbox()
             if parts:
                 y = parts[-1][1] + parts[-1][0].cell.dbbox().bottom - gap - box.top
@@ -1019,10 +1029,10 @@ LEAVES = [   # instance, cell, {cell pin: core net}
     ("inbias", "inbias", {}),
 ]
 ROW_START, ROW_GAP = 160.0, 6.0
-R_HP_LENGTH = 830.0                  # um of res_high_po w=0.35 a side, as in cells/core.spice
-# after CHin, so that the drops of the leaves after it clear those of Gm1 and R_fb (at 6 um two met3
-# drops 0.25 um apart at x = 290; at 15 um a VDN drop on an OUTN drop)
-ROW_GAP_AFTER_CHIN = 20.0
+R_HP_LENGTH = 885.0                  # um of res_high_po w=0.35 a side, as in cells/core.spice
+# after CHin, so that the drops of the leaves after it clear those of Gm1 and R_fb (at 6 and 10 um
+# met3 drops met at x = 290 and 318, shorting P1R and OUTNR to OUT; 25 and 30 um are clean)
+ROW_GAP_AFTER_CHIN = 25.0
 LEAF_Y = -60.0
 GM1_TOP = -215.0
 
