@@ -3,10 +3,10 @@
 * P1 (P1 high, P1B low): A-Y and B-Z conduct.  P2: A-Z and B-Y conduct.  PD high keeps every boost
 * capacitor's bottom plate low, so each boosted line starts from a clean rising edge at wake-up.
 *
-* Each line (G1, G2 for the main nfets, G1D, G2D for their dummies) is the top plate of a 100 fF MIM
+* Each line (G1, G2 for the main nfets, G1D, G2D for their dummies) is the top plate of a 400 fF MIM
 * whose bottom plate a NOR of the phase and PD drives from 0 to VDD. While a line is low it is pulled
 * to A (G1D, G2D to B) by a restore nfet gated by its complementary line, so it rests at Vgs = 0 and
-* rises to about 0.88 VDD above the input (its own load is about 14 fF). No device sees more than VDD
+* rises to about 0.85 VDD above the input (its own load is 60-70 fF drawn). No device sees more than VDD
 * between two terminals. Restoring both main lines to A makes the two gate pairs see the same Vgs:
 * dRon = Ron1 + Ron2 - Ron3 - Ron4 keeps no term in the electrode offset.
 *
@@ -39,11 +39,11 @@ XDP1Z Z P1 Z VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 
 XDN2Z Z G2D Z VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP2Z Z P2 Z VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- boost capacitors: 100 fF against about 14 fF of line load ----
-XCB1 G1 K1 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCB1D G1D K1D sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCB2 G2 K2 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCB2D G2D K2D sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* ---- boost capacitors: about 400 fF against the line's own 60-70 fF (devices and rails, extracted) ----
+XCB1 G1 K1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCB1D G1D K1D sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCB2 G2 K2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCB2D G2D K2D sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * ---- restore: a low line rests on the input; L=0.5 keeps the high line's leak to a few pA at ff_hot
 XR1 G1 G1D A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -68,7 +68,7 @@ XS2D S2D PD B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 * the other way round. Without it both lines of a phase were high for a few ns at each edge: the
 * restore nfet of the rising line, still gated on, clamped it to B and pushed its boost charge
 * through the main nfet still on, 4.6 fC into one side at tt.
-* series pfets W=2 L=0.25 swing 130 fF of plate in a few ns at ss_cold; L=0.25 for the leakage in PD
+* series pfets W=2 L=0.25 swing 0.5 pF of plate in about 20 ns at ss_cold; L=0.25 for the leakage in PD
 XK1A NK1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XK1B MK1 K1D NK1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XK1C K1 P1B MK1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58

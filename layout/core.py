@@ -520,12 +520,14 @@ CHOP_IN_ORDER = {"nsd": ["Y", "G1", "G2", "G1D", "G2D", "S1", "S2", "S1D", "S2D"
                          "VSS", "A", "B", "Z"],
                  "psd": ["Z", "B", "A", "Y"], "ngate": ["G1", "G2", "G1D", "G2D"]}
 CHOP_IN_PORTS = ["A", "B", "Y", "Z", "P1", "P1B", "P2", "P2B", "PD", "VDD", "VSS"]
+BOOST_SIDE = 14.0                    # um, the boost capacitors' side (cells/chop_in.spice)
 
 
 def chop_in(layout):
     return tiered_cell(layout, "chop_in", [CHOP_IN_QUAD, CHOP_IN_DRIVE], [[], []], CHOP_IN_PORTS,
                        CHOP_IN_ORDER, (False, False),
-                       mims={1: [("G1", "K1"), ("G1D", "K1D"), ("G2", "K2"), ("G2D", "K2D")]})
+                       mims={1: [(g, k, BOOST_SIDE) for g, k in (("G1", "K1"), ("G1D", "K1D"), ("G2", "K2"),
+                                                                ("G2D", "K2D"))]})
 
 
 # ---------------------------------------------------------------------------------------------
@@ -717,9 +719,10 @@ def rail_cell(layout, name, devices, ports, mims=(), resistors=(), order=None):
     # MIM capacitors at the right end: bottom plate on met3, top plate up through met4
     mim_x = right + 1.0
     mim_rails = []
-    for top, bottom in mims:
-        mim_rails.append((top, bottom, mim_x))
-        mim_x += UNIT + 3.0
+    for top, bottom, *size in mims:                 # (top, bottom[, side]), a unit by default
+        side = size[0] if size else UNIT
+        mim_rails.append((top, bottom, mim_x, side))
+        mim_x += side + 3.0
     if mims:
         right = mim_x
 
@@ -733,20 +736,20 @@ def rail_cell(layout, name, devices, ports, mims=(), resistors=(), order=None):
 
     # MIM units: met3 bottom plate joined to its rail by via2, met4 over the top plate joined down
     # to a met3 island on the top net's rail
-    for top, bottom, mx in mim_rails:
+    for top, bottom, mx, side in mim_rails:
         rails = {**low, **ngate, **pgate, **high, "VSS": vss, "VDD": vdd}
         by = rails[bottom]
         ty = rails[top]
         my = max(vdd[1], max(y for y1, y in rails.values())) + 2.0
-        cell.box(MET3, mx - 0.14, my - 0.14, mx + UNIT + 0.14, my + UNIT + 0.14)
-        cell.box(CAPM, mx, my, mx + UNIT, my + UNIT)
-        cell.cuts(VIA3, mx, my + 0.9, mx + UNIT, my + UNIT - 0.9, 0.2, 0.6, 0.3)
-        cell.box(MET4, mx + 0.1, my + 0.7, mx + UNIT - 0.1, my + UNIT - 0.7)
+        cell.box(MET3, mx - 0.14, my - 0.14, mx + side + 0.14, my + side + 0.14)
+        cell.box(CAPM, mx, my, mx + side, my + side)
+        cell.cuts(VIA3, mx, my + 0.9, mx + side, my + side - 0.9, 0.2, 0.6, 0.3)
+        cell.box(MET4, mx + 0.1, my + 0.7, mx + side - 0.1, my + side - 0.7)
         # bottom plate down to its rail
         cell.box(MET3, mx, by[0], mx + 0.6, my)
         cell.box(VIA2, mx + 0.2, (by[0] + by[1]) / 2 - 0.1, mx + 0.4, (by[0] + by[1]) / 2 + 0.1)
         # top plate: met4 down the right side onto a met3 island on the top net's rail
-        tx = mx + UNIT - 1.6
+        tx = mx + side - 1.6
         cell.box(MET4, tx, ty[0] - 0.2, tx + 1.0, my + 1.0)
         cell.box(MET3, tx, ty[0] - 0.05, tx + 1.0, ty[1] + 0.05)
         cell.box(VIA3, tx + 0.4, (ty[0] + ty[1]) / 2 - 0.1, tx + 0.6, (ty[0] + ty[1]) / 2 + 0.1)
