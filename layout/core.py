@@ -515,10 +515,12 @@ CHOP_IN_DRIVE = [
 # The quad's rails in chop_tg's order (Y and Z each beside one input). In the drive tier A and B are
 # the outermost rails, between VSS's two: G1's rail beside Z's over 120 um coupled 12.3 fF into TINN
 # alone (18 fC at each rise of G1), and the start stack's mid node S1, which follows G1 by 0.2 V,
-# beside A's coupled 11.7 fF into INN alone (a 10 kHz glitch of 7 mV at tt, +50 mV)
+# beside A's coupled 11.7 fF into INN alone. The joins between the tiers put A's and B's columns
+# between the supplies': B's beside G1's coupled 5.5 fF into INP alone.
 CHOP_IN_ORDER = {"nsd": ["Y", "G1", "G2", "G1D", "G2D", "S1", "S2", "S1D", "S2D", "K1", "K1D", "K2", "K2D",
                          "VSS", "A", "B", "Z"],
-                 "psd": ["Z", "B", "A", "Y"], "ngate": ["G1", "G2", "G1D", "G2D"]}
+                 "psd": ["Z", "B", "A", "Y"], "ngate": ["G1", "G2", "G1D", "G2D"],
+                 "tiers": ["A", "VSS", "B", "VDD"]}
 CHOP_IN_PORTS = ["A", "B", "Y", "Z", "P1", "P1B", "P2", "P2B", "PD", "VDD", "VSS"]
 BOOST_SIDE = 14.0                    # um, the boost capacitors' side (cells/chop_in.spice)
 
@@ -1153,7 +1155,6 @@ def core(layout):
     # R_HP in the row: odd legs on P (HPY below, THPP above), even legs on N
     for net_a, net_b, legs in (("HPY", "THPP", 17), ("HPZ", "THPN", 18)):
         x = poly_resistor(net_a, net_b, R_HP_LENGTH, legs, -10.0, x)
-    row_end = x
 
     # GM1 below the channel
     gm1_box = parts["gm1"].cell.dbbox()
@@ -1168,11 +1169,13 @@ def core(layout):
         x = poly_resistor(net_a, net_b, 6000, 30, GM1_TOP - 1.0, x)
 
     # TRACKS and ports
-    right = max(row_end, x) + 5.0
+    # each track ends at its last connection, the port's label there: run out to the core's right edge,
+    # the tracks of Gm1's outputs and fold nodes lay beside NBIAS and each other for 140 um more once
+    # CHin had widened the row, and the two edges' glitch areas at OUT parted by 480 mV.us at tt
     for net, xs in reach.items():
         ty = track_y[net]
         x1 = min(xs) - 1.0
-        x2 = max(xs + [right - 2.0 if net in CORE_PORTS else min(xs)]) + 1.0
+        x2 = max(xs) + 1.0
         cell.box(MET4, x1, ty, x2, ty + TRACK_H)
         if net in CORE_PORTS:
             cell.port(MET4, net, x2 - 1.0, ty, x2, ty + TRACK_H)

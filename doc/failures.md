@@ -285,3 +285,34 @@ path with capitals names no file, and d_cosim then runs with no inputs or output
 because their folders had lower-case names; chain and quiet are not hit, since signoff writes their
 decks. Fix: the bench links the image into its run folder under a lower-case name and names it
 relative to that folder (commit 09c546b), with a test of a run folder that has capitals.
+
+## 24. CHin's near-threshold on-resistance split the two edges' glitch areas
+Seen: design-review R33 and R36 (quiet at ss_cold, +50 mV, a mismatch draw outside CI's five: ripple
+6.32 mV, the two edges' areas 1106 and 728 mV·µs). `benches/blocks/chop_in_mc.sp` with chop_tg's
+quads at ss_cold (40 quads, kit mismatch): R_on 13.5 kΩ, σ 1.6 kΩ, σ(ΔRon) 3.45 kΩ for
+ΔRon = Ron1 + Ron2 − Ron3 − Ron4. Cause: at ss_cold CHin's nfets pass 0.81 V about 0.1 V below
+threshold, so R_on moves 2.4 % per mV of Vt, and the P1→P2 and P2→P1 edges move Cin's charge through
+different gate pairs. Fix: CHin is its own cell, chop_in, whose nfet gates are boosted to about VDD
+above the inputs (doc/blocks/chop_in.md): σ(ΔRon) 16 Ω in the same bench.
+
+## 25. The first boosted CHin pushed 4.6 fC into one side at each edge
+Seen: `benches/blocks/chop_in_q.sp` at tt, dq = q_y − q_z of 4.6 fC (9.5 fC at ss_cold) against the
+1 fC budget, always on the side of the B-side main nfet. Cause: the main and dummy lines of a phase
+were driven by two plain NORs from P1 and P1B, and P1 leads P1B, so both lines were high for a few ns.
+The rising dummy line's restore nfet, still gated on by the main line, clamped it to B and pushed its
+boost charge into B and on through the main nfet that was still closed. Fix: the two NORs of a phase
+are cross-coupled (each takes the other's output as a third input), so a line rises only after its
+partner has fallen: 0.64 fC at tt and 0.45 fC at ss_cold (0.73 and 0.53 fC with the 400 fF boost
+capacitors).
+
+## 26. The drawn boost lines rose too little and coupled into one side
+Seen: `signoff sim signoff/commuta.toml quiet --corner tt --samples 0 --at voff=0.05 -j 1` on the
+extracted core, with CHin drawn on one set of rails (uncommitted; the areas from
+scripts/edge_areas.py): edges 1367 and 1190 mV·µs, ripple 3.2 mV (1255 and 1199 mV·µs, 0.68 mV at
+commit 8141c14). The extraction gave G1's rail 12.3 fF to TINN and 0.3 fF to TINP (an 18 fC kick
+into one Cin at each rise of G1), and with the rails reordered the start stack's mid node S1 11.7 fF
+to INN only, B's join column 5.5 fF to G1. The lines carried 60-70 fF of rails and rose only 1.0 V
+(G2) and 1.1 V (G1) at tt with 100 fF boost capacitors. Cause: rail_cell runs every rail over the
+whole cell, and the drive and the capacitors made it 120 um wide. Fix: CHin is drawn in two tiers
+(the quad alone on short rails, the drive below it), the inputs' rails and join columns sit between
+supply rails, and the boost capacitors are 400 fF (lines 1.45-1.50 V above the inputs at tt).

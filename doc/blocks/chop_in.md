@@ -10,7 +10,7 @@ stay chop_tg. In the core A is INN, B is INP, Y and Z are the Cin top plates, an
 chopper gate's P1R to P2RB, so all four switches close during RST.
 
 Each of the four gate lines (G1 and G2 for the main nfets, G1D and G2D for their dummies) is the top
-plate of a 100 fF MIM. A NOR drives the bottom plate from 0 to VDD:
+plate of a 400 fF MIM (14 x 14 um). A NOR drives the bottom plate from 0 to VDD:
 
 | line | bottom plate | high while | rests on, low |
 |---|---|---|---|
@@ -19,15 +19,16 @@ plate of a 100 fF MIM. A NOR drives the bottom plate from 0 to VDD:
 | G2 | K2 = NOR(P2B, PD, K2D) | P2 | A, through XR2 gated by G2D |
 | G2D | K2D = NOR(P2, PD, K2) | not P2 | B, through XR2D gated by G2 |
 
-A low line rests at Vgs = 0 on the input and rises by VDD·CB/(CB + C_line) ≈ 0.94 VDD when its
-plate goes up (1.53 V at ss_cold, 2.34 V on a 0.81 V input). No device sees more than VDD between two
+A low line rests at Vgs = 0 on the input and rises by VDD·CB/(CB + C_line) when its plate goes up.
+The drawn lines carry 60-70 fF of rails and devices, so they rise 0.80-0.83 VDD in the extracted core
+(1.45-1.50 V above the inputs at tt) and about 0.96 VDD on the schematic. No device sees more than VDD between two
 terminals. In PD every plate is low and a stack of two nfets (PD under a cascode on VDD) leads each line
 to its rest, so the first edge after PD starts from a defined level; in the first run without it a
 line woke at 0.15 V and rose only to 1.56 V.
 
 ## Sizes and why
 
-- **Main nfets W=2 L=0.15.** With 1.53 V of Vgs the nfet passes 0.81 V at about 0.5 kΩ at ss_cold and
+- **Main nfets W=2 L=0.15.** With 1.5 V of Vgs the nfet passes 0.81 V at about 0.5 kΩ at ss_cold and
   moves 0.1 % per mV of Vt, where the W=8 nfet of chop_tg at VDD sits 0.1 V below threshold
   (13.5 kΩ, 2.4 % per mV). Arithmetic at ss_cold: σVt = 3.36 mV·µm/√(2·0.15) = 6.1 mV, σRon ≈
   0.5 kΩ · 0.1 %/mV · 6.1 mV ≈ 3 Ω, σ(ΔRon) = 2σRon ≈ 6 Ω for ΔRon = Ron1 + Ron2 − Ron3 − Ron4,
@@ -55,7 +56,8 @@ B at VDD/2, 1 mV across each conducting gate late in its phase.
 
 | quad | Ron mean | σRon | ΔRon mean | σ(ΔRon) |
 |---|---|---|---|---|
-| chop_in | 495 Ω | 7.7 Ω | 2.0 Ω | 16.2 Ω |
+| chop_in, 100 fF boost (commit cbf0098) | 495 Ω | 7.7 Ω | 2.0 Ω | 16.2 Ω |
+| chop_in, 400 fF boost (commit f9f9fce) | 457 Ω | 6.4 Ω | 3.3 Ω | 14.7 Ω |
 | chop_tg (same bench, its quads' lines edited) | 13.5 kΩ | 1.6 kΩ | −238 Ω | 3.45 kΩ |
 
 **Charge per switch-off edge.** `benches/blocks/chop_in_q.sp`: real clkgen, 100 kΩ and 10 pF a side,
@@ -63,9 +65,12 @@ q_y and q_z at the P1 edge, then dq = q_y − q_z at the P1 edge and at the P2 e
 
 | vd (V) | tt: q_y, q_z | tt: dq P1 / P2 | ss_cold: q_y, q_z | ss_cold: dq P1 / P2 |
 |---|---|---|---|---|
-| 0 | −0.70, −1.34 | 0.64 / −0.64 | −0.53, −0.98 | 0.45 / −0.46 |
-| +0.1 | −0.78, −1.70 | 0.92 / −0.92 | −0.62, −1.33 | 0.71 / −0.72 |
-| −0.1 | −0.62, −0.98 | 0.35 / −0.35 | −0.44, −0.65 | 0.21 / −0.21 |
+| 0 | −0.87, −1.61 | 0.73 / −0.73 | −0.65, −1.18 | 0.53 / −0.53 |
+| +0.1 | −0.96, −1.96 | 1.01 / −1.01 | −0.75, −1.53 | 0.79 / −0.79 |
+| −0.1 | −0.79, −1.24 | 0.45 / −0.45 | −0.56, −0.83 | 0.28 / −0.28 |
+
+These are with the 400 fF boost capacitors (commit f9f9fce); with 100 fF they were 0.64, 0.92 and
+0.35 fC at tt. At vd = +0.1 V (twice the largest electrode offset) tt is at the 1 fC budget.
 
 The halves differ because the dummy lines rest on B: the small disturbance of B as a line falls
 reaches the B-side main nfet's plate before it opens. chop_tg in the same bench reads 0.02 fC.
