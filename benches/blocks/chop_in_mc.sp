@@ -1,10 +1,11 @@
-* chop_in block bench at ss_cold under the kit's mismatch: R_on of the four main gates of 40 quads and
-* dRon = Ron1 + Ron2 - Ron3 - Ron4 of each (the difference of CHin's two gate pairs, design-review R36).
-* Power-down is released at 1 us; P1 is high from 5.1 to 54.9 us, P2 from 55.1 to 104.9 us. A and B
-* sit at vdd/2 by a source, Y and Z 1 mV above it by sources, so each Y and Z source carries 1 mV over the R_on of the gate that conducts: A-Y (Ron1)
-* and B-Z (Ron2) late in P1, A-Z (Ron3) and B-Y (Ron4) late in P2. Every quad draws its own devices
-* under a fixed seed. Run: ngspice -b chop_in_mc.sp (from benches/blocks); prints each quad's four R_on
-* and dRon, then the mean and sigma of R_on and of dRon over the quads (Ohm).
+* chop_in block bench at ss_cold under the kit's mismatch: R_on of the four main gates of 40 quads
+* and dRon = Ron1 + Ron2 - Ron3 - Ron4 of each (the difference of CHin's two gate pairs,
+* design-review R36). Power-down is released at 1 us; P1 is high from 5.1 to 54.9 us, P2 from 55.1
+* to 104.9 us. A and B sit at vdd/2 by a source, Y and Z 1 mV above it by sources, so each Y and Z
+* source carries 1 mV over the R_on of the gate that conducts: A-Y (Ron1) and B-Z (Ron2) late in P1,
+* A-Z (Ron3) and B-Y (Ron4) late in P2. Every quad draws its own devices under a fixed seed. Run:
+* ngspice -b chop_in_mc.sp (from benches/blocks); prints each quad's four R_on and dRon, then the
+* mean and sigma of R_on and of dRon over the quads (Ohm).
 .param MC_MM_SWITCH=1
 .param MC_PR_SWITCH=0
 .param corner_factor=1
@@ -160,7 +161,13 @@ VY39 y39 m 1m
 VZ39 z39 m 1m
 XQ39 m m y39 z39 p1 p1b p2 p2b pd vdd 0 chop_in
 
-.save v(p1) v(p2) i(VY0) i(VZ0) i(VY1) i(VZ1) i(VY2) i(VZ2) i(VY3) i(VZ3) i(VY4) i(VZ4) i(VY5) i(VZ5) i(VY6) i(VZ6) i(VY7) i(VZ7) i(VY8) i(VZ8) i(VY9) i(VZ9) i(VY10) i(VZ10) i(VY11) i(VZ11) i(VY12) i(VZ12) i(VY13) i(VZ13) i(VY14) i(VZ14) i(VY15) i(VZ15) i(VY16) i(VZ16) i(VY17) i(VZ17) i(VY18) i(VZ18) i(VY19) i(VZ19) i(VY20) i(VZ20) i(VY21) i(VZ21) i(VY22) i(VZ22) i(VY23) i(VZ23) i(VY24) i(VZ24) i(VY25) i(VZ25) i(VY26) i(VZ26) i(VY27) i(VZ27) i(VY28) i(VZ28) i(VY29) i(VZ29) i(VY30) i(VZ30) i(VY31) i(VZ31) i(VY32) i(VZ32) i(VY33) i(VZ33) i(VY34) i(VZ34) i(VY35) i(VZ35) i(VY36) i(VZ36) i(VY37) i(VZ37) i(VY38) i(VZ38) i(VY39) i(VZ39)
+.save v(p1) v(p2) i(VY0) i(VZ0) i(VY1) i(VZ1) i(VY2) i(VZ2) i(VY3) i(VZ3) i(VY4) i(VZ4) i(VY5)
++ i(VZ5) i(VY6) i(VZ6) i(VY7) i(VZ7) i(VY8) i(VZ8) i(VY9) i(VZ9) i(VY10) i(VZ10) i(VY11) i(VZ11)
++ i(VY12) i(VZ12) i(VY13) i(VZ13) i(VY14) i(VZ14) i(VY15) i(VZ15) i(VY16) i(VZ16) i(VY17) i(VZ17)
++ i(VY18) i(VZ18) i(VY19) i(VZ19) i(VY20) i(VZ20) i(VY21) i(VZ21) i(VY22) i(VZ22) i(VY23) i(VZ23)
++ i(VY24) i(VZ24) i(VY25) i(VZ25) i(VY26) i(VZ26) i(VY27) i(VZ27) i(VY28) i(VZ28) i(VY29) i(VZ29)
++ i(VY30) i(VZ30) i(VY31) i(VZ31) i(VY32) i(VZ32) i(VY33) i(VZ33) i(VY34) i(VZ34) i(VY35) i(VZ35)
++ i(VY36) i(VZ36) i(VY37) i(VZ37) i(VY38) i(VZ38) i(VY39) i(VZ39)
 .control
 set num_threads=1
 tran 10n 100u 0 10n

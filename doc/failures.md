@@ -316,3 +316,22 @@ to INN only, B's join column 5.5 fF to G1. The lines carried 60-70 fF of rails a
 whole cell, and the drive and the capacitors made it 120 um wide. Fix: CHin is drawn in two tiers
 (the quad alone on short rails, the drive below it), the inputs' rails and join columns sit between
 supply rails, and the boost capacitors are 400 fF (lines 1.45-1.50 V above the inputs at tt).
+
+## 27. With CHin boosted, the extracted core's two edges differ by 400 mV·µs at any offset
+Seen: `signoff sim signoff/commuta.toml quiet --corner tt --samples 0 --at voff=0.05 -j 1` at commit
+c4e5c89 (extracted core): edge areas 22 and −402 mV·µs (scripts/edge_areas.py), a square wave of
+−7.8 mV between the halves, ripple 9.8 mV (0.68 mV at commit 8141c14). The same with `--schematic`
+(commit f9f9fce): −639 and −660 mV·µs, ripple 0.4 mV. Copies of the run deck of commit f9f9fce with
+voff set to 0 and to −0.05 gave 89 and −376, 73 and −372 mV·µs, so the difference does not follow the
+electrode offset. It grew with the boost (347 mV·µs with the lines 1.0-1.1 V above the inputs, 481 at
+1.45-1.50 V), and at ss_cold it is 364 mV·µs (659 and 295).
+Cause, as far as found: coupling capacitance in the extraction, but no one group of it. In copies of
+the extracted netlists of commits f9f9fce and c4e5c89 (scratch runs at tt, +50 mV): with every
+coupling between two signal nets set to zero (those to VDD and VSS kept) the edges were −256 and −260 mV·µs. With only the couplings that touch CHin's own nets
+(boost lines, plates, restore and start nodes) set to zero, or only those of O1P/O1N, FP/FN, OUT,
+OUTPR/OUTNR and TFBP/TFBN, or of Gm1's inner nodes, or of THPP/THPN, HPY/HPZ and VDP/VDN, or of NBIAS,
+VCMI and PD, or of the clock lines, the difference stayed at 380-500 mV·µs. With every coupling that
+touches INN, INP, TINP, TINN, GP or GN set to zero it was 382, and with all the others set to zero 151.
+Fix: none yet. The next step is to zero single couplings between the input side and the rest on
+this netlist, and to look at the B-side restore, which at each closing edge draws on the input that
+the closing main nfet joins to one Cin (Z at one edge, Y at the other).

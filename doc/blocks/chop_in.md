@@ -20,11 +20,13 @@ plate of a 400 fF MIM (14 x 14 um). A NOR drives the bottom plate from 0 to VDD:
 | G2D | K2D = NOR(P2, PD, K2) | not P2 | B, through XR2D gated by G2 |
 
 A low line rests at Vgs = 0 on the input and rises by VDD·CB/(CB + C_line) when its plate goes up.
-The drawn lines carry 60-70 fF of rails and devices, so they rise 0.80-0.83 VDD in the extracted core
-(1.45-1.50 V above the inputs at tt) and about 0.96 VDD on the schematic. No device sees more than VDD between two
-terminals. In PD every plate is low and a stack of two nfets (PD under a cascode on VDD) leads each line
-to its rest, so the first edge after PD starts from a defined level; in the first run without it a
-line woke at 0.15 V and rose only to 1.56 V.
+The drawn lines carry 60-70 fF of rails and devices, so they rise 0.80-0.83 VDD in the extracted
+core (1.45-1.50 V above the inputs at tt) and about 0.96 VDD on the schematic. No device sees more
+than VDD between two terminals.
+
+In PD every plate is low and a stack of two nfets (PD under a cascode on VDD) leads each line to its
+rest, so the first edge after PD starts from a defined level; in the first run without it a line
+woke at 0.15 V and rose only to 1.56 V.
 
 ## Sizes and why
 
