@@ -332,6 +332,11 @@ coupling between two signal nets set to zero (those to VDD and VSS kept) the edg
 OUTPR/OUTNR and TFBP/TFBN, or of Gm1's inner nodes, or of THPP/THPN, HPY/HPZ and VDP/VDN, or of NBIAS,
 VCMI and PD, or of the clock lines, the difference stayed at 380-500 mV·µs. With every coupling that
 touches INN, INP, TINP, TINN, GP or GN set to zero it was 382, and with all the others set to zero 151.
-Fix: none yet. The next step is to zero single couplings between the input side and the rest on
-this netlist, and to look at the B-side restore, which at each closing edge draws on the input that
-the closing main nfet joins to one Cin (Z at one edge, Y at the other).
+The difference comes with a square wave between the halves (the step printed by
+scripts/edge_areas.py: −7.8 mV at tt, −0.4 mV on the schematic), and in the one sample of
+`quiet --corner ss_cold --samples 5 --at voff=0.05` (commit c4e5c89) whose square wave stayed large
+(+58.8 mV, ripple 37 mV) the two edges were equal (793 and 798 mV·µs). So the difference looks like
+the RRL's own correction turning over at each edge, against a gate-side offset that the extracted
+CHin brings, rather than a mismatch of the signal charges' timing. This was not confirmed.
+Fix: none yet. Next: the gate-side offset of the extracted core without the RRL (its Gm3 held), and
+single couplings between the input side and the rest zeroed on this netlist.

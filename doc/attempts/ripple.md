@@ -52,3 +52,24 @@ PWL sources of the same timing (scratch decks, not committed).
    (rst_margin 43.75 us against the project row's 50), which was not explained, and the supply current
    rises by 1.6 uA. Not kept. Left to try: CMFB1's degeneration cut with its margin re-checked at
    ff_hot, and the common-mode range of Gm2's loads at ss_cold.
+7. CHin boosted (design-review R33, R36; doc/failures.md 24-27; this helper's clone h_chin). Edge
+   areas from scripts/edge_areas.py on the runs' quiet.txt (rise, fall, mV·µs); every run below is
+   `signoff sim signoff/commuta.toml quiet ... -j 1` with the core extracted.
+   Before, commit 8141c14: tt +50 mV (`--samples 0`) 1255 and 1199, ripple 0.68 mV; tt −50 mV −1219
+   and −1244, 0.42 mV; ss_cold −50 mV (`--samples 0`) −774 and −775, 0.28 mV; ss_cold +50 mV with
+   `--samples 5`: ripple 6.15, 52.3, 33.7, 1.79 and 2.76 mV (edges 1171/1224, 543/1080, 360/944,
+   817/877, 748/652). The glitch followed the offset (about ±1230 mV·µs at ±50 mV at tt) and
+   the charge of Chp reached the gates 140-170 ns after Cin's at tt, 70-120 ns after at ss_cold
+   (scratch copies of the run decks with the top plates written out).
+   After: chop_in (σ(ΔRon) 16 Ω in the block bench against 3.45 kΩ), CHdsl on CHin's phases and
+   R_hp 885 um (commit c4e5c89): at tt the edges no longer follow the offset (copies of the run deck
+   at +50, 0 and −50 mV: 99/−382, 89/−376, 73/−372), but they differ by about 400 mV·µs at every
+   offset, which the schematic core does not show (−639/−660, ripple 0.4 mV): doc/failures.md 27.
+   tt +50 mV: 22 and −402, ripple 9.8 mV. ss_cold +50 mV `--samples 0`: 659 and 295.
+   ss_cold +50 mV `--samples 5`: ripple 11.7, 7.78, 8.41, 37.3 and 22.8 mV (edges 506/1, 495/159,
+   685/292, 793/798, 999/700; square wave between the halves −12.9, −6.9, −3.6, +58.8 and +32.6 mV).
+   The samples draw other devices than at commit 8141c14, since chop_in adds devices ahead of them
+   in the netlist, so sample n is not the same draw before and after. The ripple row is missed at
+   every sample; the cause in samples 1-3 is the edge difference of doc/failures.md 27, and samples
+   4 and 5 carry large square waves whose source (Gm1's common mode or offset under mismatch, the
+   RRL) was not looked into here.

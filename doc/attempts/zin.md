@@ -18,3 +18,10 @@
    extract to the same netlists at all three commits. A trial merge of commit 954fb00 with main at
    6e99c86 (n_rst = 3) read 4.10 at ss_cold. Met at the three corners; Gm1 and the core's wiring
    are still simulated from the schematic.
+4. CHin boosted (chop_in, doc/blocks/chop_in.md). Its W=2 nfets, W=1 dummies and W=1 pfets carry
+   about 28 fF less junction and overlap capacitance on each Cin top plate than chop_tg's, and the
+   drawn wiring on TINP and TINN is 288 and 277 fF (292 and 279 fF at commit 8141c14, drawn in two
+   tiers; 332 and 321 fF with the first drawing on one set of rails, which was not run for zin).
+   `signoff sim signoff/commuta.toml zin --corner ss_cold -j 1` (extracted core): 4.0426 MOhm at
+   commit eb94cb7 (100 fF boost capacitors) and 4.0393 MOhm at commit c4e5c89 (400 fF), against
+   4.0485 at commit 8141c14. Met, with 1 % of margin left. Where the 0.2 % went was not found.
