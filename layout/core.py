@@ -472,6 +472,67 @@ def chop_tg(layout):
 
 
 # ---------------------------------------------------------------------------------------------
+# CHOP_IN
+# CHin in two tiers: the quad alone above, so that Y, Z, A and B run on rails as short as chop_tg's,
+# and below it the restore and start devices, the four cross-coupled NOR drivers of the boost
+# capacitors' bottom plates, and the four boost capacitors at the right end. With everything on one
+# set of rails (120 um) the wiring on each Cin top plate grew by 42 fF, 27-30 fF of it to the other
+# input.
+CHOP_IN_QUAD = [
+    ("n", "Y", "G2D", "Y", "VSS", 1, 0.15), ("n", "Y", "G1D", "Y", "VSS", 1, 0.15),       # XDN2Y, XDN1Y
+    ("n", "B", "G2", "Y", "VSS", 2, 0.15), ("n", "A", "G1", "Y", "VSS", 2, 0.15),         # XMN4, XMN1
+    ("n", "Z", "G2", "A", "VSS", 2, 0.15), ("n", "Z", "G1", "B", "VSS", 2, 0.15),         # XMN3, XMN2
+    ("n", "Z", "G1D", "Z", "VSS", 1, 0.15), ("n", "Z", "G2D", "Z", "VSS", 1, 0.15),       # XDN1Z, XDN2Z
+    ("p", "Y", "P2", "Y", "VDD", 0.5, 0.15), ("p", "Y", "P1", "Y", "VDD", 0.5, 0.15),     # XDP2Y, XDP1Y
+    ("p", "B", "P2B", "Y", "VDD", 1, 0.15), ("p", "A", "P1B", "Y", "VDD", 1, 0.15),       # XMP4, XMP1
+    ("p", "Z", "P2B", "A", "VDD", 1, 0.15), ("p", "Z", "P1B", "B", "VDD", 1, 0.15),       # XMP3, XMP2
+    ("p", "Z", "P1", "Z", "VDD", 0.5, 0.15), ("p", "Z", "P2", "Z", "VDD", 0.5, 0.15),     # XDP1Z, XDP2Z
+]
+CHOP_IN_DRIVE = [
+    ("n", "G1", "G1D", "A", "VSS", 0.42, 0.5), ("n", "G2", "G2D", "A", "VSS", 0.42, 0.5),     # XR1, XR2
+    ("n", "G1D", "G1", "B", "VSS", 0.42, 0.5), ("n", "G2D", "G2", "B", "VSS", 0.42, 0.5),     # XR1D, XR2D
+    ("n", "G1", "VDD", "S1", "VSS", 0.42, 0.15), ("n", "S1", "PD", "A", "VSS", 0.42, 0.15),   # XS1C, XS1
+    ("n", "G2", "VDD", "S2", "VSS", 0.42, 0.15), ("n", "S2", "PD", "A", "VSS", 0.42, 0.15),   # XS2C, XS2
+    ("n", "G1D", "VDD", "S1D", "VSS", 0.42, 0.15), ("n", "S1D", "PD", "B", "VSS", 0.42, 0.15),
+    ("n", "G2D", "VDD", "S2D", "VSS", 0.42, 0.15), ("n", "S2D", "PD", "B", "VSS", 0.42, 0.15),
+    ("n", "K1", "P1B", "VSS", "VSS", 1, 0.15), ("n", "K1", "PD", "VSS", "VSS", 1, 0.15),      # XK1D-F
+    ("n", "K1", "K1D", "VSS", "VSS", 1, 0.15),
+    ("n", "K1D", "P1", "VSS", "VSS", 1, 0.15), ("n", "K1D", "PD", "VSS", "VSS", 1, 0.15),     # XK3D-F
+    ("n", "K1D", "K1", "VSS", "VSS", 1, 0.15),
+    ("n", "K2", "P2B", "VSS", "VSS", 1, 0.15), ("n", "K2", "PD", "VSS", "VSS", 1, 0.15),      # XK2D-F
+    ("n", "K2", "K2D", "VSS", "VSS", 1, 0.15),
+    ("n", "K2D", "P2", "VSS", "VSS", 1, 0.15), ("n", "K2D", "PD", "VSS", "VSS", 1, 0.15),     # XK4D-F
+    ("n", "K2D", "K2", "VSS", "VSS", 1, 0.15),
+    ("p", "NK1", "PD", "VDD", "VDD", 2, 0.25), ("p", "MK1", "K1D", "NK1", "VDD", 2, 0.25),    # XK1A-C
+    ("p", "K1", "P1B", "MK1", "VDD", 2, 0.25),
+    ("p", "NK3", "PD", "VDD", "VDD", 2, 0.25), ("p", "MK3", "K1", "NK3", "VDD", 2, 0.25),     # XK3A-C
+    ("p", "K1D", "P1", "MK3", "VDD", 2, 0.25),
+    ("p", "NK2", "PD", "VDD", "VDD", 2, 0.25), ("p", "MK2", "K2D", "NK2", "VDD", 2, 0.25),    # XK2A-C
+    ("p", "K2", "P2B", "MK2", "VDD", 2, 0.25),
+    ("p", "NK4", "PD", "VDD", "VDD", 2, 0.25), ("p", "MK4", "K2", "NK4", "VDD", 2, 0.25),     # XK4A-C
+    ("p", "K2D", "P2", "MK4", "VDD", 2, 0.25),
+]
+# The quad's rails in chop_tg's order (Y and Z each beside one input). In the drive tier A and B are
+# the outermost rails, between VSS's two: G1's rail beside Z's over 120 um coupled 12.3 fF into TINN
+# alone (18 fC at each rise of G1), and the start stack's mid node S1, which follows G1 by 0.2 V,
+# beside A's coupled 11.7 fF into INN alone. The joins between the tiers put A's and B's columns
+# between the supplies': B's beside G1's coupled 5.5 fF into INP alone.
+CHOP_IN_ORDER = {"nsd": ["Y", "G1", "G2", "G1D", "G2D", "S1", "S2", "S1D", "S2D", "K1", "K1D", "K2", "K2D",
+                         "VSS", "A", "B", "Z"],
+                 "psd": ["Z", "B", "A", "Y"], "ngate": ["G1", "G2", "G1D", "G2D"],
+                 "tiers": ["A", "VSS", "B", "VDD"]}
+CHOP_IN_PORTS = ["A", "B", "Y", "Z", "P1", "P1B", "P2", "P2B", "PD", "VDD", "VSS"]
+BOOST_SIDE = 14.0                    # um, the boost capacitors' side (cells/chop_in.spice)
+
+
+def chop_in(layout):
+    return tiered_cell(layout, "chop_in", [CHOP_IN_QUAD, CHOP_IN_DRIVE], [[], []], CHOP_IN_PORTS,
+                       CHOP_IN_ORDER, (False, False),
+                       mims={1: [(g, k, BOOST_SIDE) for g, k in (("G1", "K1"), ("G1D", "K1D"), ("G2", "K2"),
+                                                                ("G2D", "K2D"))]})
+
+
+# ---------------------------------------------------------------------------------------------
 # POLY RESISTORS
 # sky130_fd_pr__res_high_po: a body of width w marked by POLYRES, folded into legs of at most
 # LEG_MAX um, with a head of 2.16 um at each end holding a 0.19 x 2.0 um licon; RPM, PSDM and NPC
@@ -660,9 +721,10 @@ def rail_cell(layout, name, devices, ports, mims=(), resistors=(), order=None):
     # MIM capacitors at the right end: bottom plate on met3, top plate up through met4
     mim_x = right + 1.0
     mim_rails = []
-    for top, bottom in mims:
-        mim_rails.append((top, bottom, mim_x))
-        mim_x += UNIT + 3.0
+    for top, bottom, *size in mims:                 # (top, bottom[, side]), a unit by default
+        side = size[0] if size else UNIT
+        mim_rails.append((top, bottom, mim_x, side))
+        mim_x += side + 3.0
     if mims:
         right = mim_x
 
@@ -676,20 +738,20 @@ def rail_cell(layout, name, devices, ports, mims=(), resistors=(), order=None):
 
     # MIM units: met3 bottom plate joined to its rail by via2, met4 over the top plate joined down
     # to a met3 island on the top net's rail
-    for top, bottom, mx in mim_rails:
+    for top, bottom, mx, side in mim_rails:
         rails = {**low, **ngate, **pgate, **high, "VSS": vss, "VDD": vdd}
         by = rails[bottom]
         ty = rails[top]
         my = max(vdd[1], max(y for y1, y in rails.values())) + 2.0
-        cell.box(MET3, mx - 0.14, my - 0.14, mx + UNIT + 0.14, my + UNIT + 0.14)
-        cell.box(CAPM, mx, my, mx + UNIT, my + UNIT)
-        cell.cuts(VIA3, mx, my + 0.9, mx + UNIT, my + UNIT - 0.9, 0.2, 0.6, 0.3)
-        cell.box(MET4, mx + 0.1, my + 0.7, mx + UNIT - 0.1, my + UNIT - 0.7)
+        cell.box(MET3, mx - 0.14, my - 0.14, mx + side + 0.14, my + side + 0.14)
+        cell.box(CAPM, mx, my, mx + side, my + side)
+        cell.cuts(VIA3, mx, my + 0.9, mx + side, my + side - 0.9, 0.2, 0.6, 0.3)
+        cell.box(MET4, mx + 0.1, my + 0.7, mx + side - 0.1, my + side - 0.7)
         # bottom plate down to its rail
         cell.box(MET3, mx, by[0], mx + 0.6, my)
         cell.box(VIA2, mx + 0.2, (by[0] + by[1]) / 2 - 0.1, mx + 0.4, (by[0] + by[1]) / 2 + 0.1)
         # top plate: met4 down the right side onto a met3 island on the top net's rail
-        tx = mx + UNIT - 1.6
+        tx = mx + side - 1.6
         cell.box(MET4, tx, ty[0] - 0.2, tx + 1.0, my + 1.0)
         cell.box(MET3, tx, ty[0] - 0.05, tx + 1.0, ty[1] + 0.05)
         cell.box(VIA3, tx + 0.4, (ty[0] + ty[1]) / 2 - 0.1, tx + 0.6, (ty[0] + ty[1]) / 2 + 0.1)
@@ -844,9 +906,10 @@ def copy_boxes(part, cell, trans):
                 cell.cell.shapes(target).insert(shape.dbox.transformed(trans))
 
 
-def tiered_cell(layout, name, tiers, resistors, ports, order, mirrored, gap=2.0):
+def tiered_cell(layout, name, tiers, resistors, ports, order, mirrored, gap=2.0, mims=None):
     """rail_cell tiers stacked downwards; a net in several tiers is joined by a met3 column left of
-    the tiers' rails, in order["tiers"] first (a net may be listed twice), then by first use."""
+    the tiers' rails, in order["tiers"] first (a net may be listed twice), then by first use. mims:
+    {tier: rail_cell's mims}."""
     global LABELS
     cell = Cell(layout, name)
     parts, y = [], 0.0
@@ -856,7 +919,8 @@ def tiered_cell(layout, name, tiers, resistors, ports, order, mirrored, gap=2.0)
             nets = {"VDD", "VSS"} | {n for r in tier_resistors for n in r[:2]} | \
                 {n for d in devices for m in (d[1:3] if d[0] == "pair" else (d,)) for n in m[1:5]}
             part = rail_cell(db.Layout(), f"tier{k}", devices, [n for n in ports if n in nets],
-                             resistors=tier_resistors, order=mirrored_order(order) if mirrored[k] else order)
+                             resistors=tier_resistors, order=mirrored_order(order) if mirrored[k] else order,
+                             mims=(mims or {}).get(k, ()))
             box = part.cell.dbbox()
             if parts:
                 y = parts[-1][1] + parts[-1][0].cell.dbbox().bottom - gap - box.top
@@ -947,15 +1011,20 @@ TRACK_SPACE = {"TINP": 2.0, "GN": 2.0, "OUTP": 2.0}
 CORE_PORTS = ["INP", "INN", "OUTP", "OUTN", "O1P", "O1N", "FP", "FN", "NCM", "VDP", "VDN", "VCMI", "P1",
               "P1B", "P2", "P2B", "RST", "NBIAS", "PD", "VDD", "VSS"]
 LEAVES = [   # instance, cell, {cell pin: core net}
-    ("CHin", "chop_tg", {"A": "INN", "B": "INP", "Y": "TINP", "Z": "TINN", "P1": "P1R", "P1B": "P1RB",
+    ("CHin", "chop_in", {"A": "INN", "B": "INP", "Y": "TINP", "Z": "TINN", "P1": "P1R", "P1B": "P1RB",
                          "P2": "P2R", "P2B": "P2RB"}),
     ("CHfb", "chop_tg", {"A": "OUTPR", "B": "OUTNR", "Y": "TFBP", "Z": "TFBN", "P1": "P1R",
                          "P1B": "P1RB", "P2": "P2R", "P2B": "P2RB"}),
-    ("CHdsl", "chop_tg", {"A": "VDN", "B": "VDP", "Y": "HPY", "Z": "HPZ"}),
+    ("CHdsl", "chop_tg", {"A": "VDN", "B": "VDP", "Y": "HPY", "Z": "HPZ", "P1": "P1R", "P1B": "P1RB",
+                          "P2": "P2R", "P2B": "P2RB"}),
     ("chopgate", "chopgate", {}),
     ("inbias", "inbias", {}),
 ]
 ROW_START, ROW_GAP = 160.0, 6.0
+R_HP_LENGTH = 885.0                  # um of res_high_po w=0.35 a side, as in cells/core.spice
+# after CHin, so that the drops of the leaves after it clear those of Gm1 and R_fb (at 6 and 10 um
+# met3 drops met at x = 290 and 318, shorting P1R and OUTNR to OUT; 25 and 30 um are clean)
+ROW_GAP_AFTER_CHIN = 25.0
 LEAF_Y = -60.0
 GM1_TOP = -215.0
 
@@ -964,7 +1033,8 @@ def core(layout):
     global LABELS
     LABELS = False
     try:
-        parts = {"capbank": capbank(layout), "chop_tg": chop_tg(layout), "chopgate": chopgate(layout),
+        parts = {"capbank": capbank(layout), "chop_tg": chop_tg(layout), "chop_in": chop_in(layout),
+                 "chopgate": chopgate(layout),
                  "inbias": inbias(layout), "gm1": gm1(layout)}
     finally:
         LABELS = True
@@ -1053,7 +1123,7 @@ def core(layout):
             pins.setdefault(pin, pin)
         # the gate bias places its own pins (GP and GN at its outer ends, the shared nets at its axis)
         drops(part, x, LEAF_Y, pins if part == "inbias" else quiet_between(pins))
-        x += box.right + ROW_GAP
+        x += box.right + ROW_GAP + (ROW_GAP_AFTER_CHIN if name == "CHin" else 0.0)
 
     def poly_resistor(net_a, net_b, length, legs, leg_top, x):
         """A folded resistor whose legs hang from leg_top, its heads' rails joined to their tracks."""
@@ -1071,8 +1141,7 @@ def core(layout):
 
     # R_HP in the row: odd legs on P (HPY below, THPP above), even legs on N
     for net_a, net_b, legs in (("HPY", "THPP", 17), ("HPZ", "THPN", 18)):
-        x = poly_resistor(net_a, net_b, 1020, legs, -10.0, x)
-    row_end = x
+        x = poly_resistor(net_a, net_b, R_HP_LENGTH, legs, -10.0, x)
 
     # GM1 below the channel
     gm1_box = parts["gm1"].cell.dbbox()
@@ -1087,11 +1156,13 @@ def core(layout):
         x = poly_resistor(net_a, net_b, 6000, 30, GM1_TOP - 1.0, x)
 
     # TRACKS and ports
-    right = max(row_end, x) + 5.0
+    # each track ends at its last connection, the port's label there: run out to the core's right edge,
+    # the tracks of Gm1's outputs and fold nodes lay beside NBIAS and each other for 140 um more once
+    # CHin had widened the row, and the two edges' glitch areas at OUT parted by 480 mV.us at tt
     for net, xs in reach.items():
         ty = track_y[net]
         x1 = min(xs) - 1.0
-        x2 = max(xs + [right - 2.0 if net in CORE_PORTS else min(xs)]) + 1.0
+        x2 = max(xs) + 1.0
         cell.box(MET4, x1, ty, x2, ty + TRACK_H)
         if net in CORE_PORTS:
             cell.port(MET4, net, x2 - 1.0, ty, x2, ty + TRACK_H)
@@ -1101,7 +1172,7 @@ def core(layout):
 def main(argv):
     out = Path(argv[1] if len(argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    for draw in (capbank, chop_tg, chopgate, inbias, gm1, core):
+    for draw in (capbank, chop_tg, chop_in, chopgate, inbias, gm1, core):
         layout = db.Layout()
         layout.dbu = DBU
         cell = draw(layout)
