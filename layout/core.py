@@ -517,10 +517,17 @@ CHOP_IN_DRIVE = [
 # alone (18 fC at each rise of G1), and the start stack's mid node S1, which follows G1 by 0.2 V,
 # beside A's coupled 11.7 fF into INN alone. The joins between the tiers put A's and B's columns
 # between the supplies': B's beside G1's coupled 5.5 fF into INP alone.
-CHOP_IN_ORDER = {"nsd": ["Y", "G1", "G2", "G1D", "G2D", "S1", "S2", "S1D", "S2D", "K1", "K1D", "K2", "K2D",
+# Every other band, and the joins, read the same backwards with the phases exchanged (G1 for G2, K1D
+# for K2D, P1B for P2B, ...), so each rail of phase 1 has the neighbours of its phase-2 partner. The
+# orders by first use gave G2 35.6 fF to G1D, G2D 12.6 fF to S1 and 6.5 fF to P2R with no partner on
+# the other phase, and the two edges' glitch areas at OUT parted by 400 mV.us at any offset.
+CHOP_IN_ORDER = {"nsd": ["Y", "S1D", "G1D", "K1D", "K1", "G1", "S1", "S2", "G2", "K2", "K2D", "G2D", "S2D",
                          "VSS", "A", "B", "Z"],
-                 "psd": ["Z", "B", "A", "Y"], "ngate": ["G1", "G2", "G1D", "G2D"],
-                 "tiers": ["A", "VSS", "B", "VDD"]}
+                 "psd": ["Z", "B", "A", "Y", "NK1", "MK1", "K1", "NK3", "MK3", "K1D", "K2D", "MK4", "NK4", "K2",
+                         "MK2", "NK2"],
+                 "ngate": ["K1", "P1", "K1D", "P1B", "VDD", "G1D", "G1", "G2", "G2D", "PD", "P2B", "K2D", "P2", "K2"],
+                 "pgate": ["K1", "P1", "K1D", "P1B", "PD", "P2B", "K2D", "P2", "K2"],
+                 "tiers": ["A", "VSS", "B", "VDD", "G1D", "G1", "G2", "G2D", "VDD", "P1", "P1B", "P2B", "P2"]}
 CHOP_IN_PORTS = ["A", "B", "Y", "Z", "P1", "P1B", "P2", "P2B", "PD", "VDD", "VSS"]
 BOOST_SIDE = 14.0                    # um, the boost capacitors' side (cells/chop_in.spice)
 
@@ -1020,7 +1027,7 @@ LEAVES = [   # instance, cell, {cell pin: core net}
     ("chopgate", "chopgate", {}),
     ("inbias", "inbias", {}),
 ]
-ROW_START, ROW_GAP = 160.0, 6.0
+ROW_START, ROW_GAP = 159.3, 6.0       # CHin's second VDD join widens it 0.7 um to the left
 R_HP_LENGTH = 885.0                  # um of res_high_po w=0.35 a side, as in cells/core.spice
 # after CHin, so that the drops of the leaves after it clear those of Gm1 and R_fb (at 6 and 10 um
 # met3 drops met at x = 290 and 318, shorting P1R and OUTNR to OUT; 25 and 30 um are clean)
