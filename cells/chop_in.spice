@@ -6,8 +6,9 @@
 * Each line (G1, G2 for the main nfets, G1D, G2D for their dummies) is the top plate of a 400 fF MIM
 * whose bottom plate a NOR of the phase and PD drives from 0 to VDD. While a line is low it is pulled
 * to A (G1D, G2D to B) by a restore nfet gated by its complementary line, so it rests at Vgs = 0 and
-* rises to about 0.85 VDD above the input (its own load is 60-70 fF drawn). No device sees more than VDD
-* between two terminals. Restoring both main lines to A makes the two gate pairs see the same Vgs:
+* rises to about 0.85 VDD above the input (its own load is 60-70 fF drawn). A high line sits up to
+* 2.7 V above VSS; drawn, no device has more than 1.83 V between gate, drain and source at ff, 1.98 V
+* (chop_in_vmax.sp). Restoring both main lines to A makes the two gate pairs see the same Vgs:
 * dRon = Ron1 + Ron2 - Ron3 - Ron4 keeps no term in the electrode offset.
 *
 * Sizes: at ss_cold a W=2 nfet with 1.43 V of Vgs passes 0.81 V at about 0.5 kOhm and moves 0.1 %

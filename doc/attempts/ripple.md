@@ -82,3 +82,39 @@ PWL sources of the same timing (scratch decks, not committed).
    every sample; the cause in samples 1-3 is the edge difference of doc/failures.md 30, and samples
    4 and 5 carry large square waves whose source (Gm1's common mode or offset under mismatch, the
    RRL) was not looked into here.
+9. CHin's drive tier drawn symmetric between the phases (doc/failures.md 30, commit cb49d21; helper
+   clone h_chin2). Every run is `signoff sim signoff/commuta.toml quiet ...` with the core extracted;
+   edges are glitch_rise_signed_mvus / glitch_fall_signed_mvus from post.log (mV·µs), the step between
+   the halves from scripts/edge_areas.py.
+   tt +50 mV (`--corner tt --samples 0 --at voff=0.05 -j 1`): edges −287/−325, step −0.75 mV, ripple
+   0.83 mV, out_glitch 56 mV. The same command at commit c90892a: 22/−379, step −7.5 mV, ripple 9.41 mV.
+   ss_cold (`--corner ss_cold --samples 5 --at voff=0.05,-0.05 -j 2`):
+
+   | voff (V) | sample | ripple (mV) | edges | difference | step (mV) | vos (µV) | out_glitch (mV) |
+   |---|---|---|---|---|---|---|---|
+   | +0.05 | 1 | 0.69 | 176 / 171 | 5 | −1.05 | 295 | 91 |
+   | +0.05 | 2 | 105.4 | 304 / 1473 | 1169 | 167.2 | 2309 | 142 |
+   | +0.05 | 3 | 1.99 | 653 / 747 | 93 | −0.47 | 812 | 72 |
+   | +0.05 | 4 | 0.52 | 93 / 111 | 19 | −0.17 | 351 | 83 |
+   | +0.05 | 5 | 0.60 | 374 / 342 | 32 | −0.80 | 37 | 75 |
+   | −0.05 | 1 | 0.45 | −1143 / −1145 | 2 | 0.74 | 306 | 214 |
+   | −0.05 | 2 | 8.90 | −797 / −590 | 207 | 16.6 | 1019 | 252 |
+   | −0.05 | 3 | 0.27 | −781 / −753 | 28 | 1.74 | 766 | 259 |
+   | −0.05 | 4 | 0.63 | −1130 / −1146 | 15 | 0.59 | 384 | 200 |
+   | −0.05 | 5 | 1.02 | −999 / −999 | 1 | 1.44 | 3 | 213 |
+
+   The ripple row is met in eight runs of ten and missed in sample 2 at both offsets. There the square
+   wave between the halves is still decaying at the end of the window (at +50 mV from 202 mV at
+   2.1 ms to 138 mV at 2.9 ms, at −50 mV from 27 to 10 mV), with 231 and 102 mV of DC left at OUT by
+   the DSL. In a rerun of the +50 mV case with the RRL's nodes written out (scripts/rerun.sh, the same
+   draw) INT was still climbing 2 mV per 0.2 ms at the end, with Gm3's gate GA 8 mV below GB. So this
+   is the slow convergence after FAST falls of attempt 7 (fast_after_loops is missed in eight runs of
+   ten, the loops settling at 1200-1525 µs), and the large edge difference of that sample comes with
+   the unsettled square wave, not from CHin.
+   Each edge's area is above the 600 mV·µs of glitch_rise and glitch_fall in nine edges of ten at
+   −50 mV (590-1146) and in three at +50 mV (samples 2 and 3). In a rerun of sample 1 at −50 mV with
+   the plates written out (charges from the nominal capacitances), Cin's charge leads Chp's cancelling
+   charge at each edge: within 25 ns of the switch 72-82 fC have come through Cin and 16-23 fC through
+   Chp, and 0.25 µs after it 214 against 176 fC. The gates' differential voltage peaks at 14 mV. This
+   is R_hp's corner split (cells/core.spice: Chp's charge comes later at ss_cold, where the kit's poly
+   is higher) and was not changed here.

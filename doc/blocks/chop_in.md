@@ -21,8 +21,12 @@ plate of a 400 fF MIM (14 x 14 um). A NOR drives the bottom plate from 0 to VDD:
 
 A low line rests at Vgs = 0 on the input and rises by VDD·CB/(CB + C_line) when its plate goes up.
 The drawn lines carry 60-70 fF of rails and devices, so they rise 0.80-0.83 VDD in the extracted
-core (1.45-1.50 V above the inputs at tt) and about 0.96 VDD on the schematic. No device sees more
-than VDD between two terminals.
+core (1.45-1.50 V above the inputs at tt) and about 0.96 VDD on the schematic. A high line therefore
+sits nearly 2·VDD above VSS. In the drawn cell no device has more than 1.83 V between gate, drain and
+source at ff, 1.98 V and 85 C, within the 1.95 V where the kit's 1.8 V models hold, but the gates of
+the main nfets and the dummies, and the drains of the restore and start nfets on a high line, are up
+to 2.70 V above the substrate. The schematic lines rise higher and put up to 2.12 V (main nfets) and
+2.30 V (restore nfets) across devices, outside that range (terminal voltages below).
 
 In PD every plate is low and a stack of two nfets (PD under a cascode on VDD) leads each line to its
 rest, so the first edge after PD starts from a defined level; in the first run without it a line
@@ -62,6 +66,9 @@ B at VDD/2, 1 mV across each conducting gate late in its phase.
 | chop_in, 400 fF boost (commit f9f9fce) | 457 Ω | 6.4 Ω | 3.3 Ω | 14.7 Ω |
 | chop_tg (same bench, its quads' lines edited) | 13.5 kΩ | 1.6 kΩ | −238 Ω | 3.45 kΩ |
 
+The bench rerun at commit cb49d21 (`ngspice -b chop_in_mc.sp`) gives the 400 fF figures again: 457 Ω,
+6.4 Ω, 3.3 Ω and 14.7 Ω.
+
 **Charge per switch-off edge.** `benches/blocks/chop_in_q.sp`: real clkgen, 100 kΩ and 10 pF a side,
 q_y and q_z at the P1 edge, then dq = q_y − q_z at the P1 edge and at the P2 edge (fC), budget 1 fC.
 
@@ -76,3 +83,27 @@ These are with the 400 fF boost capacitors (commit f9f9fce); with 100 fF they we
 
 The halves differ because the dummy lines rest on B: the small disturbance of B as a line falls
 reaches the B-side main nfet's plate before it opens. chop_tg in the same bench reads 0.02 fC.
+
+**Terminal voltages.** `benches/blocks/chop_in_vmax.sp` at ff, 1.98 V and 85 C (the highest lines):
+the real clkgen, A and B at VDD/2 ± vd/2 through 100 kΩ, Y and Z into 10 pF, the largest value from
+20 to 220 µs (V). The drawn cell is its own extraction from `signoff run signoff/core.toml`. The
+kit's models hold for nfet_01v8 up to 1.95 V of VGS and VDS (VBS +0.3 to −1.95 V) and for the MIM up
+to 5 V (SkyWater PDK documentation, device details).
+
+| device, terminals | schematic vd +0.1 / −0.1 | drawn vd +0.1 / −0.1 |
+|---|---|---|
+| main nfets, gate to input | 2.12 / 2.02 | 1.70 / 1.60 |
+| main lines G1, G2 to VSS | 3.06 / 2.96 | 2.64 / 2.54 |
+| dummy lines G1D, G2D to VSS | 3.01 / 3.11 | 2.60 / 2.70 |
+| dummies, gate to Y | 2.06 / 2.17 | 1.66 / 1.75 |
+| restore nfets, drain (line) to input | 2.30 / 2.27 | 1.69 / 1.75 |
+| restore nfets, gate to input | 2.04 / 2.17 | 1.70 / 1.83 |
+| start cascodes, drain to source | 1.49 / 1.59 | 0.96 / 0.89 |
+| start cascodes, gate (VDD) to source | 1.03 / 1.06 | 1.09 / 1.18 |
+| start nfets, drain to source | 0.75 / 0.84 | 0.75 / 0.75 |
+| boost capacitors | 1.04 / 1.04 | 1.04 / 1.04 |
+
+Runs at commit 87aa12f: `ngspice -b chop_in_vmax.sp` in benches/blocks (schematic) and a copy whose
+cell line includes build/signoff/core/netlists/chop_in.spice (drawn). Most of the largest figures
+come within 100 ns of a clock edge (the times that the log prints with them); late in a phase the
+schematic's main nfets have 1.94-2.04 V of Vgs.
