@@ -409,22 +409,24 @@ scripts/edge_areas.py: −7.8 mV at tt, −0.4 mV on the schematic), and in the 
 (+58.8 mV, ripple 37 mV) the two edges were equal (793 and 798 mV·µs). So the difference looks like
 the RRL's own correction turning over at each edge, against a gate-side offset that the extracted
 CHin brings, rather than a mismatch of the signal charges' timing. This was not confirmed.
-Cause, found afterwards: the drive tier's rails were ordered by first use, so several lines of one phase ran beside a line of
-the other phase whose partner had no such neighbour. The extraction of commit c90892a (CHin drawn as
-at c4e5c89; `signoff run signoff/core.toml --only pex,lvs` in a worktree) gives, against the same
-coupling with the phases exchanged: G2 to G1D 35.6 fF (G1 to G2D 0.5 fF), K2 to K1D 16.4 fF (0.7),
-K1 to P2RB 13.1 fF (K2 to P1RB 0.3), K1D to NK2, K1 to S2D, G2D to S1, S2 to S1D and K2D to P1R
-12.6-12.8 fF each (0.1-0.4 fF), G2D to P2R 6.5 fF (0.3). The square wave was the RRL's answer to the edge
-difference and not its source: CHsns's demodulated mean is zero when the step between the halves is
-−2(A_rise − A_fall)/T, −8.5 mV for the areas above against −7.8 mV seen. The same quiet command at
-commit c90892a (the worktree, extracted core) reads 24 and −382 mV·µs, step −7.5 mV (−8.1 mV by the
-formula), ripple_mvpk 9.41 mV, out_glitch_mv 91 mV.
+Cause, found afterwards: the drive tier's rails were ordered by first use, so several lines of one
+phase ran beside a line of the other phase whose partner had no such neighbour. The extraction of
+commit c90892a (CHin drawn as at c4e5c89; `signoff run signoff/core.toml --only pex,lvs` in a
+worktree) gives, against the same coupling with the phases exchanged: G2 to G1D 35.6 fF (G1 to G2D
+0.5 fF), K2 to K1D 16.4 fF (0.7), K1 to P2RB 13.1 fF (K2 to P1RB 0.3), K1D to NK2, K1 to S2D, G2D to
+S1, S2 to S1D and K2D to P1R 12.6-12.8 fF each (0.1-0.4 fF), G2D to P2R 6.5 fF (0.3). The square
+wave was the RRL's answer to the edge difference and not its source: CHsns's demodulated mean is
+zero when the step between the halves is −2(A_rise − A_fall)/T, −8.5 mV for the areas above against
+−7.8 mV seen. The same quiet command at commit c90892a (the worktree, extracted core) reads 24 and
+−382 mV·µs, step −7.5 mV (−8.1 mV by the formula), ripple_mvpk 9.41 mV, out_glitch_mv 91 mV.
 Fix: the drive tier is drawn symmetric between the phases (commit cb49d21, layout/core.py): every
-band and the joins read the same backwards with G1 and G2, G1D and G2D, K1 and K2, S1 and S2 and
-the clock rails exchanged. In its extraction no coupling between two signal nets differs from its
-phase partner by more than 2.1 fF (K1 to S1D); the rails that still differ by 11-13 fF run against
-VDD, VSS and PD, which do not move while the chopper runs. Core LVS passes (`signoff run
+band and the joins read the same backwards with G1 and G2, G1D and G2D, K1 and K2, S1 and S2 and the
+clock rails exchanged. In its extraction no coupling between two signal nets differs from its phase
+partner by more than 2.1 fF (K1 to S1D); the rails that still differ by 11-13 fF run against VDD,
+VSS and PD, which do not move while the chopper runs. Core LVS passes (`signoff run
 signoff/core.toml`). After, `signoff sim signoff/commuta.toml quiet --corner tt --samples 0 --at
 voff=0.05 -j 1` at commit cb49d21 (extracted core): edges −288 and −325 mV·µs, step −0.75 mV
-(scripts/edge_areas.py; −0.75 mV by the formula), ripple_mvpk 0.83 mV, out_glitch_mv 56 mV. The
-edge difference of 37 mV·µs is within the 175 mV·µs of glitch_diff. At ss_cold see doc/attempts/ripple.md, attempt 9.
+(scripts/edge_areas.py; −0.75 mV by the formula), ripple_mvpk 0.83 mV, out_glitch_mv 56 mV. The edge
+difference of 37 mV·µs is within the 175 mV·µs of glitch_diff. With --at voff=-0.05 (the same
+commit) the edges are −290 and −305 mV·µs, ripple_mvpk 0.65 mV, so they no longer depend on the
+offset at tt. Other corners and mismatch samples are in doc/attempts/ripple.md, attempt 9.

@@ -88,6 +88,7 @@ PWL sources of the same timing (scratch decks, not committed).
    the halves from scripts/edge_areas.py.
    tt +50 mV (`--corner tt --samples 0 --at voff=0.05 -j 1`): edges −287/−325, step −0.75 mV, ripple
    0.83 mV, out_glitch 56 mV. The same command at commit c90892a: 22/−379, step −7.5 mV, ripple 9.41 mV.
+   tt −50 mV (`--at voff=-0.05`): −290/−305, step 0.85 mV, ripple 0.65 mV, out_glitch 142 mV.
    ss_cold (`--corner ss_cold --samples 5 --at voff=0.05,-0.05 -j 2`):
 
    | voff (V) | sample | ripple (mV) | edges | difference | step (mV) | vos (µV) | out_glitch (mV) |
@@ -118,3 +119,22 @@ PWL sources of the same timing (scratch decks, not committed).
    Chp, and 0.25 µs after it 214 against 176 fC. The gates' differential voltage peaks at 14 mV. This
    is R_hp's corner split (cells/core.spice: Chp's charge comes later at ss_cold, where the kit's poly
    is higher) and was not changed here.
+   tt and ff_hot at +50 mV (`--corner tt,ff_hot --samples 5 --at voff=0.05 -j 2`), the ripple row's
+   other corners:
+
+   | corner | sample | ripple (mV) | edges | difference | step (mV) | vos (µV) | out_glitch (mV) |
+   |---|---|---|---|---|---|---|---|
+   | tt | 1 | 0.64 | −230 / −255 | 26 | −0.69 | 101 | 53 |
+   | tt | 2 | 5.94 | 89 / 273 | 184 | 10.84 | 1563 | 52 |
+   | tt | 3 | 0.86 | 9 / 29 | 19 | −0.54 | 649 | 54 |
+   | tt | 4 | 1.03 | −460 / −521 | 60 | −1.04 | 279 | 59 |
+   | tt | 5 | 0.91 | −344 / −390 | 47 | −0.66 | 107 | 52 |
+   | ff_hot | 1 | 0.80 | −649 / −680 | 31 | −0.65 | 306 | 154 |
+   | ff_hot | 2 | 0.56 | −508 / −468 | 40 | 0.81 | 703 | 155 |
+   | ff_hot | 3 | 0.89 | −561 / −569 | 9 | −0.79 | 524 | 160 |
+   | ff_hot | 4 | 1.60 | −854 / −943 | 89 | −1.01 | 112 | 157 |
+   | ff_hot | 5 | 1.49 | −861 / −945 | 84 | −0.78 | 138 | 149 |
+
+   Sample 2 misses at tt too (5.94 mV) in the same way: 156 mV of DC at OUT and a square wave that
+   falls from 24 mV at 2.1 ms to 2.7 mV at 2.9 ms. fast_after_loops is missed in all ten runs. Every
+   other edge difference is at most 89 mV·µs; at ff_hot six edges of ten are above 600 mV·µs.
