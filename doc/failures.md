@@ -357,3 +357,76 @@ mV from IR at the release. Cause: IR is a fixed resistor drop from VDD, while IA
 at 2.4 nA, which follows the PMOS threshold over process and temperature. Fix: during RST a PMOS
 diode at 51 times the mirror's W/L, carrying 25 times the tail, presets IA (commit 2a8be9a). IA now
 starts 18-27 mV below its balance level at every corner, IR moves 3 mV after RST and INT steps 3-6 mV.
+## 27. CHin's near-threshold on-resistance split the two edges' glitch areas
+Seen: design-review R33 and R36 (quiet at ss_cold, +50 mV, a mismatch draw outside CI's five: ripple
+6.32 mV, the two edges' areas 1106 and 728 mV·µs). `benches/blocks/chop_in_mc.sp` with chop_tg's
+quads at ss_cold (40 quads, kit mismatch): R_on 13.5 kΩ, σ 1.6 kΩ, σ(ΔRon) 3.45 kΩ for
+ΔRon = Ron1 + Ron2 − Ron3 − Ron4. Cause: at ss_cold CHin's nfets pass 0.81 V about 0.1 V below
+threshold, so R_on moves 2.4 % per mV of Vt, and the P1→P2 and P2→P1 edges move Cin's charge through
+different gate pairs. Fix: CHin is its own cell, chop_in, whose nfet gates are boosted to about VDD
+above the inputs (doc/blocks/chop_in.md): σ(ΔRon) 16 Ω in the same bench.
+
+## 28. The first boosted CHin pushed 4.6 fC into one side at each edge
+Seen: `benches/blocks/chop_in_q.sp` at tt, dq = q_y − q_z of 4.6 fC (9.5 fC at ss_cold) against the
+1 fC budget, always on the side of the B-side main nfet. Cause: the main and dummy lines of a phase
+were driven by two plain NORs from P1 and P1B, and P1 leads P1B, so both lines were high for a few ns.
+The rising dummy line's restore nfet, still gated on by the main line, clamped it to B and pushed its
+boost charge into B and on through the main nfet that was still closed. Fix: the two NORs of a phase
+are cross-coupled (each takes the other's output as a third input), so a line rises only after its
+partner has fallen: 0.64 fC at tt and 0.45 fC at ss_cold (0.73 and 0.53 fC with the 400 fF boost
+capacitors).
+
+## 29. The drawn boost lines rose too little and coupled into one side
+Seen: `signoff sim signoff/commuta.toml quiet --corner tt --samples 0 --at voff=0.05 -j 1` on the
+extracted core, with CHin drawn on one set of rails (uncommitted; the areas from
+scripts/edge_areas.py): edges 1367 and 1190 mV·µs, ripple 3.2 mV (1255 and 1199 mV·µs, 0.68 mV at
+commit 8141c14). The extraction gave G1's rail 12.3 fF to TINN and 0.3 fF to TINP (an 18 fC kick
+into one Cin at each rise of G1), and with the rails reordered the start stack's mid node S1 11.7 fF
+to INN only, B's join column 5.5 fF to G1. The lines carried 60-70 fF of rails and rose only 1.0 V
+(G2) and 1.1 V (G1) at tt with 100 fF boost capacitors. Cause: rail_cell runs every rail over the
+whole cell, and the drive and the capacitors made it 120 um wide. Fix: CHin is drawn in two tiers
+(the quad alone on short rails, the drive below it), the inputs' rails and join columns sit between
+supply rails, and the boost capacitors are 400 fF (lines 1.45-1.50 V above the inputs at tt).
+
+## 30. With CHin boosted, the extracted core's two edges differ by 400 mV·µs at any offset
+Seen: `signoff sim signoff/commuta.toml quiet --corner tt --samples 0 --at voff=0.05 -j 1` at commit
+c4e5c89 (extracted core): edge areas 22 and −402 mV·µs (scripts/edge_areas.py), a square wave of
+−7.8 mV between the halves, ripple 9.8 mV (0.68 mV at commit 8141c14). The same with `--schematic`
+(commit f9f9fce): −639 and −660 mV·µs, ripple 0.4 mV. Copies of the run deck of commit f9f9fce with
+voff set to 0 and to −0.05 gave 89 and −376, 73 and −372 mV·µs, so the difference does not follow the
+electrode offset. It grew with the boost (347 mV·µs with the lines 1.0-1.1 V above the inputs, 481 at
+1.45-1.50 V), and at ss_cold it is 364 mV·µs (659 and 295).
+Cause, as far as found: coupling capacitance in the extraction, but no one group of it. In copies of
+the extracted netlists of commits f9f9fce and c4e5c89 (scratch runs at tt, +50 mV): with every
+coupling between two signal nets set to zero (those to VDD and VSS kept) the edges were −256 and −260 mV·µs. With only the couplings that touch CHin's own nets
+(boost lines, plates, restore and start nodes) set to zero, or only those of O1P/O1N, FP/FN, OUT,
+OUTPR/OUTNR and TFBP/TFBN, or of Gm1's inner nodes, or of THPP/THPN, HPY/HPZ and VDP/VDN, or of NBIAS,
+VCMI and PD, or of the clock lines, the difference stayed at 380-500 mV·µs. With every coupling that
+touches INN, INP, TINP, TINN, GP or GN set to zero it was 382, and with all the others set to zero 151.
+The difference comes with a square wave between the halves (the step printed by
+scripts/edge_areas.py: −7.8 mV at tt, −0.4 mV on the schematic), and in the one sample of
+`quiet --corner ss_cold --samples 5 --at voff=0.05` (commit c4e5c89) whose square wave stayed large
+(+58.8 mV, ripple 37 mV) the two edges were equal (793 and 798 mV·µs). So the difference looks like
+the RRL's own correction turning over at each edge, against a gate-side offset that the extracted
+CHin brings, rather than a mismatch of the signal charges' timing. This was not confirmed.
+Cause, found afterwards: the drive tier's rails were ordered by first use, so several lines of one
+phase ran beside a line of the other phase whose partner had no such neighbour. The extraction of
+commit c90892a (CHin drawn as at c4e5c89; `signoff run signoff/core.toml --only pex,lvs` in a
+worktree) gives, against the same coupling with the phases exchanged: G2 to G1D 35.6 fF (G1 to G2D
+0.5 fF), K2 to K1D 16.4 fF (0.7), K1 to P2RB 13.1 fF (K2 to P1RB 0.3), K1D to NK2, K1 to S2D, G2D to
+S1, S2 to S1D and K2D to P1R 12.6-12.8 fF each (0.1-0.4 fF), G2D to P2R 6.5 fF (0.3). The square
+wave was the RRL's answer to the edge difference and not its source: CHsns's demodulated mean is
+zero when the step between the halves is −2(A_rise − A_fall)/T, −8.5 mV for the areas above against
+−7.8 mV seen. The same quiet command at commit c90892a (the worktree, extracted core) reads 24 and
+−382 mV·µs, step −7.5 mV (−8.1 mV by the formula), ripple_mvpk 9.41 mV, out_glitch_mv 91 mV.
+Fix: the drive tier is drawn symmetric between the phases (commit cb49d21, layout/core.py): every
+band and the joins read the same backwards with G1 and G2, G1D and G2D, K1 and K2, S1 and S2 and the
+clock rails exchanged. In its extraction no coupling between two signal nets differs from its phase
+partner by more than 2.1 fF (K1 to S1D); the rails that still differ by 11-13 fF run against VDD,
+VSS and PD, which do not move while the chopper runs. Core LVS passes (`signoff run
+signoff/core.toml`). After, `signoff sim signoff/commuta.toml quiet --corner tt --samples 0 --at
+voff=0.05 -j 1` at commit cb49d21 (extracted core): edges −288 and −325 mV·µs, step −0.75 mV
+(scripts/edge_areas.py; −0.75 mV by the formula), ripple_mvpk 0.83 mV, out_glitch_mv 56 mV. The edge
+difference of 37 mV·µs is within the 175 mV·µs of glitch_diff. With --at voff=-0.05 (the same
+commit) the edges are −290 and −305 mV·µs, ripple_mvpk 0.65 mV, so they no longer depend on the
+offset at tt. Other corners and mismatch samples are in doc/attempts/ripple.md, attempt 9.

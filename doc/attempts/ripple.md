@@ -61,19 +61,96 @@ PWL sources of the same timing (scratch decks, not committed).
    sample. Sample 2 still misses: its 10 kHz component decays with a time constant of about 0.7 ms
    through the window, with 150 mV of DC left at OUT by the DSL; sample 4 (114 mV of DC) decays
    alike. Left to the RRL's rate after FAST falls (design-review R34).
-8. The RRL over temperature merged (commit 6f6ebc5: the RRL's tails from series stacks of the bias
-   unit, the mirror preset during RST; doc/failures.md 25, 26). `signoff sim signoff/commuta.toml
-   quiet --corner ss_cold --samples 5 --at voff=0.05 -j 2` and the same at voff=-0.05 (extracted
-   core; sample 5 of both runs was lost with the machine that ran them):
+8. CHin boosted (design-review R33, R36; doc/failures.md 27-30; this helper's clone h_chin). Edge
+   areas from scripts/edge_areas.py on the runs' quiet.txt (rise, fall, mV·µs); every run below is
+   `signoff sim signoff/commuta.toml quiet ... -j 1` with the core extracted.
+   Before, commit 8141c14: tt +50 mV (`--samples 0`) 1255 and 1199, ripple 0.68 mV; tt −50 mV −1219
+   and −1244, 0.42 mV; ss_cold −50 mV (`--samples 0`) −774 and −775, 0.28 mV; ss_cold +50 mV with
+   `--samples 5`: ripple 6.15, 52.3, 33.7, 1.79 and 2.76 mV (edges 1171/1224, 543/1080, 360/944,
+   817/877, 748/652). The glitch followed the offset (about ±1230 mV·µs at ±50 mV at tt) and
+   the charge of Chp reached the gates 140-170 ns after Cin's at tt, 70-120 ns after at ss_cold
+   (scratch copies of the run decks with the top plates written out).
+   After: chop_in (σ(ΔRon) 16 Ω in the block bench against 3.45 kΩ), CHdsl on CHin's phases and
+   R_hp 885 um (commit c4e5c89): at tt the edges no longer follow the offset (copies of the run deck
+   at +50, 0 and −50 mV: 99/−382, 89/−376, 73/−372), but they differ by about 400 mV·µs at every
+   offset, which the schematic core does not show (−639/−660, ripple 0.4 mV): doc/failures.md 30.
+   tt +50 mV: 22 and −402, ripple 9.8 mV. ss_cold +50 mV `--samples 0`: 659 and 295.
+   ss_cold +50 mV `--samples 5`: ripple 11.7, 7.78, 8.41, 37.3 and 22.8 mV (edges 506/1, 495/159,
+   685/292, 793/798, 999/700; square wave between the halves −12.9, −6.9, −3.6, +58.8 and +32.6 mV).
+   The samples draw other devices than at commit 8141c14, since chop_in adds devices ahead of them
+   in the netlist, so sample n is not the same draw before and after. The ripple row is missed at
+   every sample; the cause in samples 1-3 is the edge difference of doc/failures.md 30, and samples
+   4 and 5 carry large square waves whose source (Gm1's common mode or offset under mismatch, the
+   RRL) was not looked into here.
+9. CHin's drive tier drawn symmetric between the phases (doc/failures.md 30, commit cb49d21; helper
+   clone h_chin2). Every run is `signoff sim signoff/commuta.toml quiet ...` with the core extracted;
+   edges are glitch_rise_signed_mvus / glitch_fall_signed_mvus from post.log (mV·µs), the step between
+   the halves from scripts/edge_areas.py.
+   tt +50 mV (`--corner tt --samples 0 --at voff=0.05 -j 1`): edges −287/−325, step −0.75 mV, ripple
+   0.83 mV, out_glitch 56 mV. The same command at commit c90892a: 22/−379, step −7.5 mV, ripple 9.41 mV.
+   tt −50 mV (`--at voff=-0.05`): −290/−305, step 0.85 mV, ripple 0.65 mV, out_glitch 142 mV.
+   ss_cold (`--corner ss_cold --samples 5 --at voff=0.05,-0.05 -j 2`):
 
-   | sample | +50 mV: ripple (mV) | rise / fall (mV·µs) | vos (µV) | -50 mV: ripple (mV) | rise / fall (mV·µs) | vos (µV) |
-   |---|---|---|---|---|---|---|
-   | 1 | 1.26 | 908 / 841 | 206 | 1.32 | -672 / -743 | 97 |
-   | 2 | 2.15 | 1051 / 932 | 268 | 2.24 | -690 / -600 | 231 |
-   | 3 | 0.77 | 698 / 675 | 214 | 0.51 | -1078 / -1055 | 699 |
-   | 4 | **8.73** | 361 / 632 | 1092 | 2.20 | -1251 / -1117 | 1162 |
+   | voff (V) | sample | ripple (mV) | edges | difference | step (mV) | vos (µV) | out_glitch (mV) |
+   |---|---|---|---|---|---|---|---|
+   | +0.05 | 1 | 0.69 | 176 / 171 | 5 | −1.05 | 295 | 91 |
+   | +0.05 | 2 | 105.4 | 304 / 1473 | 1169 | 167.2 | 2309 | 142 |
+   | +0.05 | 3 | 1.99 | 653 / 747 | 93 | −0.47 | 812 | 72 |
+   | +0.05 | 4 | 0.52 | 93 / 111 | 19 | −0.17 | 351 | 83 |
+   | +0.05 | 5 | 0.60 | 374 / 342 | 32 | −0.80 | 37 | 75 |
+   | −0.05 | 1 | 0.45 | −1143 / −1145 | 2 | 0.74 | 306 | 214 |
+   | −0.05 | 2 | 8.90 | −797 / −590 | 207 | 16.6 | 1019 | 252 |
+   | −0.05 | 3 | 0.27 | −781 / −753 | 28 | 1.74 | 766 | 259 |
+   | −0.05 | 4 | 0.63 | −1130 / −1146 | 15 | 0.59 | 384 | 200 |
+   | −0.05 | 5 | 1.02 | −999 / −999 | 1 | 1.44 | 3 | 213 |
 
-   Sample 2, 16.3 mV in attempt 7, now reads 2.15 mV. Sample 4 at +50 mV misses with about 109 mV
-   of DSL DC on OUT, so its RRL is compressed as in attempt 7 (doc/failures.md 27 for the cause),
-   and its two edges differ by 272 mV·µs (2ΔA/T = 5.4 mV in quadrature with the square wave,
-   which the RRL does not see). out_glitch_mv reads 143-171 mV and fast_margin_us 0 in every sample.
+   The ripple row is met in eight runs of ten and missed in sample 2 at both offsets. There the square
+   wave between the halves is still decaying at the end of the window (at +50 mV from 202 mV at
+   2.1 ms to 138 mV at 2.9 ms, at −50 mV from 27 to 10 mV), with 231 and 102 mV of DC left at OUT by
+   the DSL. In a rerun of the +50 mV case with the RRL's nodes written out (scripts/rerun.sh, the same
+   draw) INT was still climbing 2 mV per 0.2 ms at the end, with Gm3's gate GA 8 mV below GB. So this
+   is the slow convergence after FAST falls of attempt 7 (fast_after_loops is missed in eight runs of
+   ten, the loops settling at 1200-1525 µs), and the large edge difference of that sample comes with
+   the unsettled square wave, not from CHin.
+   Each edge's area is above the 600 mV·µs of glitch_rise and glitch_fall in nine edges of ten at
+   −50 mV (590-1146) and in three at +50 mV (samples 2 and 3). In a rerun of sample 1 at −50 mV with
+   the plates written out (charges from the nominal capacitances), Cin's charge leads Chp's cancelling
+   charge at each edge: within 25 ns of the switch 72-82 fC have come through Cin and 16-23 fC through
+   Chp, and 0.25 µs after it 214 against 176 fC. The gates' differential voltage peaks at 14 mV. This
+   is R_hp's corner split (cells/core.spice: Chp's charge comes later at ss_cold, where the kit's poly
+   is higher) and was not changed here.
+   tt and ff_hot at +50 mV (`--corner tt,ff_hot --samples 5 --at voff=0.05 -j 2`), the ripple row's
+   other corners:
+
+   | corner | sample | ripple (mV) | edges | difference | step (mV) | vos (µV) | out_glitch (mV) |
+   |---|---|---|---|---|---|---|---|
+   | tt | 1 | 0.64 | −230 / −255 | 26 | −0.69 | 101 | 53 |
+   | tt | 2 | 5.94 | 89 / 273 | 184 | 10.84 | 1563 | 52 |
+   | tt | 3 | 0.86 | 9 / 29 | 19 | −0.54 | 649 | 54 |
+   | tt | 4 | 1.03 | −460 / −521 | 60 | −1.04 | 279 | 59 |
+   | tt | 5 | 0.91 | −344 / −390 | 47 | −0.66 | 107 | 52 |
+   | ff_hot | 1 | 0.80 | −649 / −680 | 31 | −0.65 | 306 | 154 |
+   | ff_hot | 2 | 0.56 | −508 / −468 | 40 | 0.81 | 703 | 155 |
+   | ff_hot | 3 | 0.89 | −561 / −569 | 9 | −0.79 | 524 | 160 |
+   | ff_hot | 4 | 1.60 | −854 / −943 | 89 | −1.01 | 112 | 157 |
+   | ff_hot | 5 | 1.49 | −861 / −945 | 84 | −0.78 | 138 | 149 |
+
+   Sample 2 misses at tt too (5.94 mV) in the same way: 156 mV of DC at OUT and a square wave that
+   falls from 24 mV at 2.1 ms to 2.7 mV at 2.9 ms. fast_after_loops is missed in all ten runs. Every
+   other edge difference is at most 89 mV·µs; at ff_hot six edges of ten are above 600 mV·µs.
+10. Main before CHin's boost was merged: the RRL over temperature (commit 6f6ebc5: the RRL's tails
+    from series stacks of the bias unit, the mirror preset during RST; doc/failures.md 25, 26). `signoff sim signoff/commuta.toml
+    quiet --corner ss_cold --samples 5 --at voff=0.05 -j 2` and the same at voff=-0.05 (extracted
+    core; sample 5 of both runs was lost with the machine that ran them):
+
+    | sample | +50 mV: ripple (mV) | rise / fall (mV·µs) | vos (µV) | -50 mV: ripple (mV) | rise / fall (mV·µs) | vos (µV) |
+    |---|---|---|---|---|---|---|
+    | 1 | 1.26 | 908 / 841 | 206 | 1.32 | -672 / -743 | 97 |
+    | 2 | 2.15 | 1051 / 932 | 268 | 2.24 | -690 / -600 | 231 |
+    | 3 | 0.77 | 698 / 675 | 214 | 0.51 | -1078 / -1055 | 699 |
+    | 4 | **8.73** | 361 / 632 | 1092 | 2.20 | -1251 / -1117 | 1162 |
+
+    Sample 2, 16.3 mV in attempt 7, now reads 2.15 mV. Sample 4 at +50 mV misses with about 109 mV
+    of DSL DC on OUT, so its RRL is compressed as in attempt 7 (doc/failures.md 27 for the cause),
+    and its two edges differ by 272 mV·µs (2ΔA/T = 5.4 mV in quadrature with the square wave,
+    which the RRL does not see). out_glitch_mv reads 143-171 mV and fast_margin_us 0 in every sample.
