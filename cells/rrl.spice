@@ -7,7 +7,8 @@ XIP1 RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd
 XIN1 RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SENSE CHOPPER
-XCH OUTP OUTN SP SN P1 P1B P2 P2B VDD VSS chop_tg
+* fed from OUT through the sense capacitors at the end of the cell
+XCH XP XN SP SN P1 P1B P2 P2B VDD VSS chop_tg
 
 * NA REFERENCE
 * 44 nA from NBIAS: 20 of the bias diode's own unit (W=2 L=4) in series, so the ratio to it holds at
@@ -156,4 +157,34 @@ XMG5_9 PT8 NBIAS PT9 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd
 XMG5_10 PT9 NBIAS PT10 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG5_11 PT10 NBIAS PT11 VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG5_12 PT11 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SENSE CAPACITORS
+* Placed last in the cell, so that every device above keeps its mismatch draw.
+* OUT reaches CHsns through C_s, so OUT's DC never reaches the integrator's gates. CHsns swaps the
+* gates' capacitance (C_g about 1.2 pF a side) between XP and XN at every edge, and that swap carries
+* XP-XN's DC away, a share (C_s - C_g)/(C_s + C_g) of it left per edge, while OUT's 10 kHz part
+* arrives demodulated in full. C_s = 2.4 pF a side leaves about 0.35 per edge (tau about 50 us). A
+* DC-coupled sense switched the weak-inversion pair across its range every half period with
+* 114-240 mV of DSL DC at OUT, and the ripple then decayed with 0.7-1.3 ms.
+XCSP XP OUTP sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+XCSN XN OUTN sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+
+* SENSE COMMON MODE
+* CMS = VDD - Vsg: a wide PMOS diode on 5.5 nA, an eighth of the integrator's reference (NW), about
+* 0.7 V at ss_cold and 1.3 V at ff_hot, inside the pair's input range. Its 5 MOhm settles C_s's
+* common-mode charge during RST. Two matched PMOS diodes at VDD/2 carried 25 pA at ss_cold, and a
+* W/L = 1 diode left the tail 0.12 V there.
+XMCF CMS NW VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMCD CMS CMS VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+* RST holds XP and XN on CMS, so C_s starts from OUT's level at the release and XP-XN from zero
+XMCP1 XP RST CMS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCP2 XP RSTB CMS VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCN1 XN RST CMS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCN2 XN RSTB CMS VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* after RST the common mode only has leakage to carry: back-to-back PMOS diodes (GOhm and more at
+* small voltage) keep XP and XN near CMS without loading the 10 kHz part
+XMPP1 XPM XPM XP XP sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPP2 XPM XPM CMS CMS sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPN1 XNM XNM XN XN sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPN2 XNM XNM CMS CMS sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends rrl

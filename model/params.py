@@ -262,11 +262,12 @@ VRST rst 0 PWL(0 {{vdd}} 20u {{vdd}} 20.005u 0)
 VFAST fast 0 0
 VCM cm 0 {v_ocm}
 VD vd 0 DC 0 AC 0
-EOP op cm vd 0 0.5
-EON on cm vd 0 -0.5
-* OUT through Gm2's output resistance; choppers held in phase 1
-ROP op outp 10k
-RON on outn 10k
+* OUT held at its common mode; the demodulated input goes in behind the sense capacitors, which block
+* DC, at CHsns's own inputs XP/XN about the cell's own common mode CMS; choppers held in phase 1
+ROP cm outp 10k
+RON cm outn 10k
+EXP xr.xp xr.cms vd 0 0.5
+EXN xr.xn xr.cms vd 0 -0.5
 VP1 p1 0 {{vdd}}
 VP1B p1b 0 0
 VP2 p2 0 0

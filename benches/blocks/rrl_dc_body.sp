@@ -11,13 +11,15 @@ XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 * the bias block's power-down switch: NBIAS to VSS while PD is high
 XNBPD nb pd 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* OUT: vdd/2 +- vd/2 through Gm2's output resistance (10 kOhm); choppers held in P1
+* OUT at vdd/2 through Gm2's output resistance (10 kOhm). The sense capacitors block DC, so the
+* demodulated input vd goes in at CHsns's own inputs XP/XN, about the cell's
+* own common mode CMS; choppers held in P1
 VCM cm 0 {vdd/2}
 VD vd 0 0
-EOP op cm vd 0 0.5
-EON on cm vd 0 -0.5
-ROP op outp 10k
-RON on outn 10k
+ROP cm outp 10k
+RON cm outn 10k
+EXP xr.xp xr.cms vd 0 0.5
+EXN xr.xn xr.cms vd 0 -0.5
 VP1 p1 0 {vdd}
 VP1B p1b 0 0
 VP2 p2 0 0
@@ -46,6 +48,11 @@ let iref = -@m.xr.xmr2.msky130_fd_pr__pfet_01v8[id]
 let ipt = -@m.xr.xmg4.msky130_fd_pr__pfet_01v8[id]
 print iblock igm3_tail vsd_gm3_tail vdsat_gm3_tail iint_tail iir iref ipt
 print v(xr.ia) v(xr.iar) v(xr.ir) v(xr.ci) v(xr.ib2) v(xr.in2) v(xr.ga) v(xr.gb) v(xr.cg)
+* the sense side: CMS and its stack's current, and one input's gate capacitance C_g (the six devices
+* on SP), which CHsns swaps between XP and XN
+let icms = -@m.xr.xmcd.msky130_fd_pr__pfet_01v8[id]
+let cg_sp = @m.xr.xmi1a.msky130_fd_pr__nfet_01v8[cgg] + @m.xr.xmi1b.msky130_fd_pr__nfet_01v8[cgg] + @m.xr.xmi1c.msky130_fd_pr__nfet_01v8[cgg] + @m.xr.xmi1d.msky130_fd_pr__nfet_01v8[cgg] + @m.xr.xmi1e.msky130_fd_pr__nfet_01v8[cgg] + @m.xr.xmi1f.msky130_fd_pr__nfet_01v8[cgg]
+print v(xr.cms) icms cg_sp
 * integrator transfer: INT against the demodulated input vd
 dc VD -3m 3m 10u
 let din = deriv(v(xr.int))

@@ -5,8 +5,9 @@
 * Timeline as the sequencer's (n_rst = 3, n_fast = 15): PD falls at 0.1 ms, RST at 0.425 ms, FAST at
 * 1.625 ms. ios steps from 0
 * to {ios} at 0.1 ms (the offset present from power-up) and by a further {ios}/4 at 2.2 ms (a step in
-* slow mode). OUT carries {vdc} of DSL DC besides. FAST toggles as in the circuit; the block does not
-* use it. The residual ios + i_gm3 is read through a 30 us low-pass (RRES, CRES), which removes the
+* slow mode). OUT carries DSL DC besides, in three runs: none, 200 mV from the start (the quiet runs at
+* ss_cold left 114-240 mV), and 200 mV arriving in 20 us at 0.6 ms, after RST's release, as when OUT
+* leaves the rail. FAST toggles as in the circuit; the block does not use it. The residual ios + i_gm3 is read through a 30 us low-pass (RRES, CRES), which removes the
 * 10 kHz part that R_z passes to Gm3 and keeps the loop's own response.
 .include ../../cells/rrl.spice
 .include ../../cells/chop_tg.spice
@@ -43,10 +44,13 @@ CX x 0 {4u/rx}
 VCM cm 0 {vdd/2}
 EOP op cm x 0 0.5
 EON on cm x 0 -0.5
-VDCP opd op {vdc/2}
-VDCN ond on {-vdc/2}
-ROP opd outp 500
-RON ond outn 500
+VDCP opd op 0
+VDCN ond on 0
+VDCSTEP dcstep 0 PWL(0 0 0.6m 0 0.62m 1)
+EDCP ope opd dcstep 0 0
+EDCN one ond dcstep 0 0
+ROP ope outp 500
+RON one outn 500
 CLP outp 0 5p
 CLN outn 0 5p
 
@@ -59,10 +63,24 @@ XR outp outn fp fn p1 p1b p2 p2b fast rst nb pd vdd 0 rrl
 
 .control
 set num_threads=1
+echo "---- rrl loop figures (schematic) ----"
+compose dc_start values 0 0.2 0
+compose dc_late values 0 0 0.2
+foreach run 0 1 2
+let vdc_half = dc_start[$run]/2
+let vdc_neg = -vdc_half
+let late_half = dc_late[$run]/2
+let late_neg = -late_half
+alter VDCP dc = $&vdc_half
+alter VDCN dc = $&vdc_neg
+alter @EDCP[gain] = $&late_half
+alter @EDCN[gain] = $&late_neg
 tran 0.2u 3.2m 0 0.5u
+let dc_start_mv = 1000*dc_start[$run]
+let dc_late_mv = 1000*dc_late[$run]
+echo "==== DSL DC at OUT (mV): $&dc_start_mv from the start, $&dc_late_mv more from 0.6 ms"
 meas tran ios_val find v(iosv) at=1m
 let irel = v(resf) / ios_val
-echo "---- rrl loop figures (schematic) ----"
 meas tran ir_pre find v(xr.ir) at=0.42m
 meas tran ir_end find v(xr.ir) at=0.7m
 meas tran int_rel find v(xr.int) at=0.43m
@@ -96,4 +114,5 @@ echo "step of ios/4 at 2.2 ms: 1/e time (ms), undershoot (% of the step), residu
 echo "and the residual's area over the step's (ms; the time constant of a first-order decay, which"
 echo "the 10 kHz left on the residual does not move as it moves the 1/e crossing by up to 50 us):"
 print tau_step_ms undershoot_step_pct s_end tau_area_ms
+end
 .endc

@@ -1,5 +1,5 @@
 * rrl loop: ff, 1.62 V, -40 C, res and cap low
-.param vdd=1.62 vfold=0.45 ios=100n rx=1.28meg vdc=0.05
+.param vdd=1.62 vfold=0.45 ios=100n rx=1.28meg
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
