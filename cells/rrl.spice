@@ -161,9 +161,9 @@ XMG5_12 PT11 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 
 * SENSE CAPACITORS
 * Placed last in the cell, so that every device above keeps its mismatch draw.
 * OUT reaches CHsns through C_s, so OUT's DC never reaches the integrator's gates. CHsns swaps the
-* gates' capacitance (C_g about 1.2 pF a side) between XP and XN at every edge, and that swap carries
+* gates' capacitance (C_g 1.3-1.6 pF a side) between XP and XN at every edge, and that swap carries
 * XP-XN's DC away, a share (C_s - C_g)/(C_s + C_g) of it left per edge, while OUT's 10 kHz part
-* arrives demodulated in full. C_s = 2.4 pF a side leaves about 0.35 per edge (tau about 50 us). A
+* arrives demodulated in full. C_s = 2.2 pF a side (w = l = 33) leaves about 0.2 per edge. A
 * DC-coupled sense switched the weak-inversion pair across its range every half period with
 * 114-240 mV of DSL DC at OUT, and the ripple then decayed with 0.7-1.3 ms.
 XCSP XP OUTP sky130_fd_pr__cap_mim_m3_1 w=33 l=33

@@ -114,5 +114,15 @@ echo "step of ios/4 at 2.2 ms: 1/e time (ms), undershoot (% of the step), residu
 echo "and the residual's area over the step's (ms; the time constant of a first-order decay, which"
 echo "the 10 kHz left on the residual does not move as it moves the 1/e crossing by up to 50 us):"
 print tau_step_ms undershoot_step_pct s_end tau_area_ms
+* the DC that reaches CHsns's inputs, XP-XN averaged over whole chopper periods (the old cell has no XP/XN)
+let xpn = v(xr.xp) - v(xr.xn)
+meas tran xdc_1 avg xpn from=0.625m to=0.725m
+meas tran xdc_2 avg xpn from=0.725m to=0.825m
+meas tran xdc_3 avg xpn from=0.825m to=0.925m
+let xdc_1_mv = 1000*xdc_1
+let xdc_2_mv = 1000*xdc_2
+let xdc_3_mv = 1000*xdc_3
+echo "DC at XP-XN over the periods from 0.625, 0.725 and 0.825 ms (mV):"
+print xdc_1_mv xdc_2_mv xdc_3_mv
 end
 .endc
