@@ -181,6 +181,13 @@ XMCP1 XP RST CMS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=
 XMCP2 XP RSTB CMS VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCN1 XN RST CMS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCN2 XN RSTB CMS VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* during RST a further 20 units of XMCF (about 110 nA) pull CMS down against OUT's common mode, which
+* rises to 0.3 V below VDD and falls back while RST is high and moves CMS through 2 C_s. On 5.5 nA
+* alone CMS still sat 0.5 V high at the release at ss_cold, XP/XN kept that common mode, and the
+* integrator's pair stopped integrating (47 % of the offset current left in the loop deck). With the
+* gates high the pair also tied IA's preset to INT, so IR moved 14 mV in the last 50 us of RST.
+XMCF2 CMS NW CSR VSS sky130_fd_pr__nfet_01v8 W=100 L=2 nf=20 ad=29 as=29 pd=211.6 ps=211.6
+XMCFS CSR RST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * after RST the common mode only has leakage to carry: back-to-back PMOS diodes (GOhm and more at
 * small voltage) keep XP and XN near CMS without loading the 10 kHz part
 XMPP1 XPM XPM XP XP sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

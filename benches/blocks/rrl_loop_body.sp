@@ -7,7 +7,9 @@
 * to {ios} at 0.1 ms (the offset present from power-up) and by a further {ios}/4 at 2.2 ms (a step in
 * slow mode). OUT carries DSL DC besides, in three runs: none, 200 mV from the start (the quiet runs at
 * ss_cold left 114-240 mV), and 200 mV arriving in 20 us at 0.6 ms, after RST's release, as when OUT
-* leaves the rail. FAST toggles as in the circuit; the block does not use it. The residual ios + i_gm3 is read through a 30 us low-pass (RRES, CRES), which removes the
+* leaves the rail. OUT's common mode wakes up as in the quiet runs at ss_cold: from 0 V to 0.3 V below
+* VDD shortly after PD falls, and back to VDD/2 before 0.3 ms, so the sense capacitors take that step
+* during RST. FAST toggles as in the circuit; the block does not use it. The residual ios + i_gm3 is read through a 30 us low-pass (RRES, CRES), which removes the
 * 10 kHz part that R_z passes to Gm3 and keeps the loop's own response.
 .include ../../cells/rrl.spice
 .include ../../cells/chop_tg.spice
@@ -41,7 +43,7 @@ VIOS iosv 0 PWL(0 0 0.1m 0 {0.1m+1u} {ios} 2.2m {ios} {2.2m+1u} {1.25*ios})
 BX 0 x I = (v(iosv) + i(VFP) - i(VFN)) * (v(p1) - v(p2)) / {vdd}
 RX x 0 {rx}
 CX x 0 {4u/rx}
-VCM cm 0 {vdd/2}
+VCM cm 0 PWL(0 0 0.11m 0 0.14m {vdd-0.3} 0.25m {vdd-0.3} 0.3m {vdd/2})
 EOP op cm x 0 0.5
 EON on cm x 0 -0.5
 VDCP opd op 0
@@ -82,6 +84,7 @@ echo "==== DSL DC at OUT (mV): $&dc_start_mv from the start, $&dc_late_mv more f
 meas tran ios_val find v(iosv) at=1m
 let irel = v(resf) / ios_val
 meas tran ir_pre find v(xr.ir) at=0.42m
+meas tran ir_hold find v(xr.ir) at=0.37m
 meas tran ir_end find v(xr.ir) at=0.7m
 meas tran int_rel find v(xr.int) at=0.43m
 meas tran ia_pre find v(xr.ia) at=0.42m
@@ -96,6 +99,7 @@ meas tran s_min min irel from=2.2m to=3.2m
 meas tran s_end avg irel from=3.1m to=3.2m
 meas tran s_area integ irel from=2.2m to=3.2m
 let ir_settle_mv = 1000*(ir_end - ir_pre)
+let ir_hold_mv = 1000*(ir_pre - ir_hold)
 let step_mv = 1000*(int_rel - ir_pre)
 let ia_start_mv = 1000*(ia_pre - ia_bal)
 let ia_last_mv = 1000*(ia_pre - ia_early)
@@ -105,8 +109,9 @@ let undershoot_release_pct = -100*r_min
 let undershoot_step_pct = -100*(s_min - s_end)/0.25
 let tau_area_ms = 1000*(s_area - s_end*1m)/0.25
 echo "IR from RST fall to 0.7 ms (mV), INT-IR just after the release (mV), IA at RST's fall less"
-echo "its level at balance and less its level half a chopper period earlier (mV):"
-print ir_settle_mv step_mv ia_start_mv ia_last_mv
+echo "its level at balance and less its level half a chopper period earlier (mV), IR's move over the"
+echo "last 50 us before RST falls (mV; the reset levels must hold within 2 mV):"
+print ir_settle_mv step_mv ia_start_mv ia_last_mv ir_hold_mv
 echo "release with the offset current ios: residual/ios at the release, 1/e time (ms),"
 echo "undershoot (% of ios), residual/ios at 2.1-2.2 ms (the window opens at 2.1 ms):"
 print r_rel tau_release_ms undershoot_release_pct r_w
@@ -124,5 +129,12 @@ let xdc_2_mv = 1000*xdc_2
 let xdc_3_mv = 1000*xdc_3
 echo "DC at XP-XN over the periods from 0.625, 0.725 and 0.825 ms (mV):"
 print xdc_1_mv xdc_2_mv xdc_3_mv
+* XP/XN's common mode is held only during RST: where it starts, it stays
+let xcm = (v(xr.xp) + v(xr.xn))/2
+meas tran cms_rel find v(xr.cms) at=0.42m
+meas tran cms_end avg v(xr.cms) from=2.1m to=2.2m
+meas tran xcm_end avg xcm from=2.1m to=2.2m
+echo "CMS at RST's fall and at 2.1-2.2 ms, XP/XN's common mode at 2.1-2.2 ms (V):"
+print cms_rel cms_end xcm_end
 end
 .endc
