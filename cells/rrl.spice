@@ -170,10 +170,8 @@ XCSP XP OUTP sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 XCSN XN OUTN sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * SENSE COMMON MODE
-* CMS = VDD - Vsg: a wide PMOS diode on 5.5 nA, an eighth of the integrator's reference (NW), about
-* 0.7 V at ss_cold and 1.3 V at ff_hot, inside the pair's input range. Its 5 MOhm settles C_s's
-* common-mode charge during RST. Two matched PMOS diodes at VDD/2 carried 25 pA at ss_cold, and a
-* W/L = 1 diode left the tail 0.12 V there.
+* CMS = VDD - Vsg: a wide PMOS diode on 5.5 nA, an eighth of the integrator's reference (NW), 0.76 V
+* at ss_cold and 1.41 V at ff_hot, inside the pair's input range
 XMCF CMS NW VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMCD CMS CMS VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 * RST holds XP and XN on CMS, so C_s starts from OUT's level at the release and XP-XN from zero
@@ -181,11 +179,9 @@ XMCP1 XP RST CMS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=
 XMCP2 XP RSTB CMS VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCN1 XN RST CMS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCN2 XN RSTB CMS VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* during RST a further 20 units of XMCF (about 110 nA) pull CMS down against OUT's common mode, which
-* rises to 0.3 V below VDD and falls back while RST is high and moves CMS through 2 C_s. On 5.5 nA
-* alone CMS still sat 0.5 V high at the release at ss_cold, XP/XN kept that common mode, and the
-* integrator's pair stopped integrating (47 % of the offset current left in the loop deck). With the
-* gates high the pair also tied IA's preset to INT, so IR moved 14 mV in the last 50 us of RST.
+* 110 nA more during RST. OUT's common mode rises to 0.3 V below VDD and falls back while RST is high,
+* and through 2 C_s it pushes CMS up, where only the sink can bring it back. On 5.5 nA alone XP/XN
+* were released 0.5 V high at ss_cold, and the integrator stopped converging there.
 XMCF2 CMS NW CSR VSS sky130_fd_pr__nfet_01v8 W=100 L=2 nf=20 ad=29 as=29 pd=211.6 ps=211.6
 XMCFS CSR RST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * after RST the common mode only has leakage to carry: back-to-back PMOS diodes (GOhm and more at

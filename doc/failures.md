@@ -357,3 +357,44 @@ mV from IR at the release. Cause: IR is a fixed resistor drop from VDD, while IA
 at 2.4 nA, which follows the PMOS threshold over process and temperature. Fix: during RST a PMOS
 diode at 51 times the mirror's W/L, carrying 25 times the tail, presets IA (commit 2a8be9a). IA now
 starts 18-27 mV below its balance level at every corner, IR moves 3 mV after RST and INT steps 3-6 mV.
+
+## 27. OUT's DC compressed the RRL integrator, and the ripple decayed with 0.7-1.3 ms
+Seen: quiet at ss_cold, +50 mV (`signoff sim signoff/commuta.toml quiet --corner ss_cold --samples 5
+--at voff=0.05 -j 2`, extracted core, commit 9d49e87): samples 2 and 4 carried 150 and 114 mV of DSL
+DC at OUT, and their 10 kHz component decayed with about 0.7 ms through the window (16.3 and 4.85
+mV). The crossings showed the same with 151 and 240 mV of DC (doc/crossings.md). The RRL loop deck
+at ss_cold (`cd benches/blocks && ngspice -b rrl_loop_ss_cold.sp`, schematic, the cell of commit
+6f6ebc5 with the decks of commit 35b8795) gave a release 1/e time of 0.152 ms and 0.09 % of the
+offset current left at 2.1-2.2 ms without DC at OUT. With 200 mV of DC from the start these read
+0.956 ms and 30 %, and the 25 nA step that follows never crossed its 1/e level (38 % of the offset
+current left at 3.2 ms). With 200 mV arriving at 0.6 ms, 7.9 % was left at 2.1-2.2 ms.
+Cause: CHsns was DC-coupled to OUT, so it turned OUT's DC into a square wave of the same size at the
+integrator's gates. The weak-inversion pair is linear over about ±2nUt (±55 mV at -40 C), and driven
+past that every half period its mean gm falls as sech²(V_dc/(2nUt)).
+Fix: sense capacitors between OUT and CHsns (2.2 pF a side), their far plates held on a local common
+mode CMS during RST (commits 35b8795, 0d3bbc7). The chopper's swap of the gates' own capacitance
+removes the DC that reaches XP/XN after the release (doc/blocks/rrl.md). The same deck on commit
+0d3bbc7 gives 0.150 ms and 0.08 % in all three cases at ss_cold (0.168 ms and 0.04 % at tt, 0.171 ms
+and at most 0.02 % at ff_hot). The common mode CMS of that commit was too weak (28).
+
+## 28. The sense capacitors' common mode stood 0.5 V high after RST at ss_cold
+Seen: quiet at ss_cold on commit 0d3bbc7 (`signoff sim signoff/commuta.toml quiet --corner ss_cold
+--samples 5 --at voff=0.05 -j 2 --out build/q_ssc_p50`, extracted core): rst_after_bias read
+21.75-35.75 us against 50 in every sample, with the RRL's IR the slowest reset level, and the ripple
+read 4.51, 1.85, 12.7, 1.87 and 3.74 mV (11.4 mV in sample 3 at -50 mV). In sample 3 at +50 mV
+(rerun with the RRL's nodes saved) OUT's common mode rose from 0 V to about 1.3 V within 140 us of
+PD's fall, and XP, XN and CMS went with it to 1.59 V. The 5.5 nA of CMS's sink brought them back
+only to 1.19 V by RST's fall (0.78 V is its level). After the release XP/XN kept that common mode
+(1.21 V at 3 ms), and the integrator left INT 8 mV from IR while about 10 mV of demodulated ripple
+(π/4 of 12.7 mV) stood at its input. During RST IR sagged 100 mV and was still moving when RST fell.
+We read this as the pair, its gates near VDD and its tail off, tying INT to IA's preset. The loop
+deck at ss_cold with OUT's common-mode wake-up added (commit 98e0cac's deck on commit 0d3bbc7's
+cell) shows the same: CMS 1.26 V at the release, XP/XN at 1.26 V at 2.1 ms, 47 % of the offset
+current left, IR moving 14.5 mV in the last 50 us of RST.
+Cause: CMS is a PMOS diode, which restores CMS at once when OUT pulls it down, but only its 5.5 nA
+sink brings it back when OUT pushes it up through 2 C_s (4.4 pF), about 0.07 V per 100 us at
+ss_cold. After RST the back-to-back diodes hold nothing, so the common mode at the release stays.
+Fix: during RST CMS sinks 20 more units (W=100 L=2, about 110 nA; commit 98e0cac). The loop deck at
+ss_cold then gives CMS 0.62 V at the release, XP/XN at 0.60 V, 0.08 % left and IR within 0.25 mV
+over the last 50 us of RST. Quiet at ss_cold, +50 mV, on commit 98e0cac: ripple 0.88, 2.49, 0.14,
+1.81 and 2.64 mV, rst_after_bias 117.75-142.75 us.

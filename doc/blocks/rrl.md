@@ -5,22 +5,53 @@
 ## What it does
 
 CHout leaves Gm1's offset current at OUT as a 10 kHz square wave of amplitude R_x·I_os, with
-R_x = (Ctot/Cfb)/gm1 ≈ 1.3 MΩ. CHsns demodulates OUT back to DC, a gm-C integrator stores it on C_i,
+R_x = (Ctot/Cfb)/gm1 ≈ 1.3 MΩ. OUT reaches CHsns through sense capacitors, which keep its DC off the
+integrator. CHsns demodulates the ripple back to DC, a gm-C integrator stores it on C_i,
 and Gm3 feeds the matching current into Gm1's fold nodes FP/FN, before CHout. The loop settles where
 the demodulated OUT equals the integrator's own input offset, so the ripple left at OUT is
 (4/π)·(Vos_rrl + V_int/A_i). The integrator is therefore large and has a high DC gain.
 
 | port | use |
 |---|---|
-| OUTP, OUTN | the amplifier's output, sensed through CHsns (gates only, no DC load) |
+| OUTP, OUTN | the amplifier's output, sensed through C_s (2.2 pF a side) and CHsns, no DC load |
 | FP, FN | Gm1's fold nodes; Gm3 sources about 0.16 µA into each, ±0.3 µA differential |
 | P1, P1B, P2, P2B | chopper phases, as for every other chopper |
-| RST | holds INT on the reference IR, presets the mirror node IA, turns the integrator's tail off |
+| RST | holds INT on the reference IR, presets the mirror node IA, turns the integrator's tail off, holds XP/XN on CMS |
 | FAST | not used (see below) |
 | NBIAS | the bias block's 1 µA NMOS gate |
 | PD | power-down; NBIAS is also pulled low by the bias block |
 
 ## How, sizes and why
+
+- **Sense capacitors.** C_s = 2.2 pF of cap_mim_m3_1 a side (w = l = 33 µm) lies between OUT and
+  CHsns's inputs XP/XN, bottom plate on OUT. RST holds XP and XN on the cell's own common mode CMS,
+  so at the release C_s holds OUT's level and XP−XN starts from zero. DC that reaches OUT later is
+  removed by CHsns itself. At every edge it swaps the integrator's gate capacitance C_g (1.57 pF a
+  side by the devices' cgg at ss_cold) between XP and XN, and charge balance across the edge leaves
+  a share ρ = (C_s − C_g)/(C_s + C_g) of XP−XN's DC, about 0.2 with C_s = 2.2 pF. OUT's 10 kHz
+  ripple, in step with the chopper, needs no charge across an edge and arrives demodulated in full,
+  less the share of XP's own parasitic capacitance. The same balance should remove OUT's baseband
+  (the 200 Hz tone) as well; the chain bench has not been run on this cell. C_s much larger than C_g
+  would make ρ approach −1 and the DC linger; much smaller would slow the ripple's transfer. In the
+  loop decks 200 mV of DC arriving at OUT after the release left 28 mV at XP−XN averaged over the
+  next chopper period, then 2.8 and 0.5 mV (ss_cold; 3.9, 1.4 and 0.3 mV come from the ripple's own
+  decay without the DC).
+- **Sense common mode.** CMS is a PMOS diode (W=20 L=1) on 5.5 nA, an eighth of the integrator's
+  reference: 0.76 V at ss_cold, 1.10 V at tt and 1.41 V at ff_hot, inside the pair's input range.
+  During RST a further 20 units of its sink (W=100 L=2, about 110 nA) are switched on, and CMS sits
+  at 0.62, 0.96 and 1.26 V when RST falls. The reason is OUT's common mode, which wakes up while RST
+  is high. In the quiet runs at ss_cold it rises from 0 V to about 1.3 V shortly after PD falls and
+  comes back near VDD/2 before the release, and through 2·C_s it carries CMS with it. When OUT pulls
+  CMS down the diode restores it at once, but when OUT pushes it up only the sink brings it back. On
+  5.5 nA alone CMS still stood 0.5 V high when RST fell (doc/failures.md 28). After RST a pair of
+  back-to-back PMOS diodes (W=0.42 L=2) on each side keeps XP and XN near CMS. They carry only
+  leakage and load the 10 kHz part with GΩ, so XP and XN keep the common mode they had at the
+  release (0.60 V at ss_cold, 0.93 V at tt, 1.22 V at ff_hot in the loop decks).
+- **Why not a degenerated pair.** Keeping ±240 mV of square wave linear on a 4.2 nA tail needs
+  I_tail·R_s/2 ≥ 0.24 V, R_s ≈ 115 MΩ a side (about 120 mm of high_po), and the pair's gm would fall
+  from about 78 nS a side to 1/R_s ≈ 9 nS, so the loop would run nine times slower or C_i would
+  shrink to 2 pF. The resistors' mismatch would add to Vos_rrl. The capacitors cost 2 × 1090 µm²,
+  5.5 nA, and 110 nA during RST.
 
 - **Integrator.** NMOS pair with a PMOS mirror, single-ended output INT on C_i = 20 pF of NMOS gate
   capacitance. Each input device is a self-cascode: a long W/L = 1 device (five W=20 L=4 in series,
@@ -98,12 +129,11 @@ a replica. With IA held apart, the pair's steering during the wake-up ran throug
 into IR and moved it after it had settled (rst_after_bias 42 µs in two runs), so the integrator's tail
 is off during RST.
 
-What the RRL still does not handle is a large DC at OUT. CHsns turns OUT's DC into a square wave at
-the integrator's inputs, which switches the weak-inversion pair from side to side every half period;
-its mean gm falls about as sech²(V_dc/(2·n·Ut)), most at -40 C. With 136–240 mV of DSL DC on OUT the
-ripple decays with 1.0–1.3 ms. A sense capacitor ahead of CHsns (design-review R21) would keep that
-DC off the pair; it is not built. At ss_cold the integrator also slews after OUT leaves the rail
-(4.2 nA into 20 pF).
+A large DC at OUT used to slow the loop as well. With CHsns DC-coupled to OUT, the DC became a square
+wave at the integrator's gates, which switched the weak-inversion pair from side to side every half
+period, and its mean gm fell about as sech²(V_dc/(2·n·Ut)), most at -40 C. With 136–240 mV of DSL
+DC on OUT the ripple decayed with 0.7–1.3 ms (doc/failures.md 27). The sense capacitors now keep
+that DC off the pair (figures below).
 
 ## Figures (schematic)
 
@@ -124,7 +154,11 @@ mismatch: `cd build/NAME && SPICE_USERINIT_DIR=DIR ngspice -b ../../benches/bloc
   stand-in of Gm1, CHout, Gm2 and the main loop (R_x = 1.28 MΩ, 4 µs), with the real bias block and
   clkgen. PD falls at 0.1 ms, RST at 0.425 ms, FAST at 1.625 ms (the sequencer's n_rst = 3, n_fast =
   15). An offset current of 100 nA is present from PD release; a further 25 nA step at 2.2 ms gives
-  the small-signal step. OUT carries 50 mV of DSL DC besides. R_x is fixed, so these decks leave out
+  the small-signal step. OUT's common mode wakes up during RST as in the quiet runs at ss_cold (0 V,
+  then VDD − 0.3 V from 0.14 to 0.25 ms, then VDD/2 from 0.3 ms). Each deck runs three cases of
+  DSL DC at OUT: none, 200 mV from the start, and 200 mV arriving in 20 µs at 0.6 ms. Before
+  commit 35b8795 the decks ran 50 mV of DC, and before commit 98e0cac OUT's common mode sat at VDD/2
+  throughout. R_x is fixed, so these decks leave out
   how Gm1's gm, and with it the loop's gain, moves over the corners; the quiet runs and the model's
   loop time include it.
 - `rrl_decay.py RUN_DIR...`: the decay of OUT's 10 kHz component in quiet runs, period by period,
@@ -176,8 +210,61 @@ These mismatch runs are of the cell before the R34 changes; the integrator's pai
 change, and they were not rerun.
 
 The INT − IR step after RST is the integrator's current through R_z, not a charge on C_i. The release's
-1/e time includes the integrator's slewing (100 nA of offset puts 128 mV on its input); at ss_cold
-50 mV of DSL DC on OUT compresses the weak-inversion pair as well.
+1/e time includes the integrator's slewing (100 nA of offset puts 128 mV on its input).
+
+### Sense capacitors and their common mode
+
+Loop decks on commit 98e0cac (`cd benches/blocks && ngspice -b rrl_loop_C.sp`, schematic, no
+.spiceinit). The three cases of DSL DC at OUT (none, 200 mV from the start, 200 mV from 0.6 ms) give
+the same figures to the digits shown unless a range is given. The other four corners have not been
+rerun on this cell.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| IR's move over the last 50 µs of RST (mV) | -0.03 | -0.25 | -0.00 |
+| IR's move from RST's fall to 0.7 ms (mV) | -3.8 | -4.1 | -3.3 |
+| INT − IR just after RST falls (mV) | 3.8 | 7.0 | 3.4 |
+| CMS at RST's fall / after RST (V) | 0.96 / 1.10 | 0.62 / 0.76 | 1.26 / 1.41 |
+| XP/XN common mode at 2.1–2.2 ms (V) | 0.93 | 0.60 | 1.22 |
+| release, 100 nA offset: 1/e time (ms) | 0.165 | 0.147 | 0.171 |
+| release: undershoot (% of the offset) | 0.96–1.16 | 1.19–1.50 | 0.79–0.95 |
+| residual / offset at 2.1–2.2 ms | 3.9e-04 | 7.6e-04 | 1.6e-04 |
+| small step (25 nA): 1/e time (ms) | 0.183 | 0.188 | 0.186 |
+| small step: area time constant (ms) | 0.126 | 0.126 | 0.132 |
+| small step: undershoot (% of the step) | 2.1 | 2.9 | 1.5 |
+| XP−XN DC over the three periods from 0.625 ms, 200 mV late (mV) | 25.7, 2.7, 0.6 | 28.4, 2.8, 0.5 | 21.5, 2.5, 0.7 |
+| the same without DC (mV) | 4.4, 1.6, 0.3 | 3.9, 1.4, 0.3 | 4.6, 1.7, 0.4 |
+
+The same deck at ss_cold on earlier cells:
+
+| cell (deck) | DC at OUT | release 1/e (ms) | residual at 2.1–2.2 ms | IR over the last 50 µs of RST (mV) |
+|---|---|---|---|---|
+| 6f6ebc5, DC-coupled (decks of 35b8795) | none | 0.152 | 8.7e-04 | not printed |
+| 6f6ebc5, DC-coupled (decks of 35b8795) | 200 mV from the start | 0.956 | 0.30 | not printed |
+| 6f6ebc5, DC-coupled (decks of 35b8795) | 200 mV from 0.6 ms | 0.152 | 0.079 | not printed |
+| 0d3bbc7, CMS on 5.5 nA (its own deck, OUT's common mode at VDD/2) | all three | 0.150 | 8.0e-04 | not printed |
+| 0d3bbc7, CMS on 5.5 nA (deck of 98e0cac) | all three | never reached 1/e | 0.47 | 14.5 |
+
+C_g (1.57 pF a side at ss_cold) is the sum of cgg over the six devices on SP in `rrl_dc_ss_cold.sp`
+on commit 0d3bbc7.
+
+Whole circuit at ss_cold on commit 98e0cac, extracted core, five fixed-seed samples:
+`signoff sim signoff/commuta.toml quiet --corner ss_cold --samples 5 --at voff=V -j 2`. The sense
+capacitors add devices to the RRL, and every block that follows it in the netlist (the DSL) draws
+other mismatch values, so sample N here is not sample N of an earlier commit.
+
+| voff | ripple_mvpk, samples 1–5 (mV, max 5) | vos_uv | rst_margin_us (min 50) | glitch_diff_mvus |
+|---|---|---|---|---|
+| +50 mV | 0.88, 2.49, 0.14, 1.81, 2.64 | 294, 982, 1238, 130, 149 | 137, 134, 118, 143, 127 | 50, 135, 15, 78, 137 |
+| −50 mV | 1.47, 1.32, 0.78, 1.11, 4.18 | 178, 1308, 1180, 163, 207 | 137, 134, 118, 143, 127 | 76, 60, 28, 27, 201 |
+
+fast_margin_us reads 0 in every sample, from the DSL's DC at OUT (vos times the gain of 100). In
+every sample OUT's 10 kHz component is at its floor by 1.7 ms, and that floor is close to the
+fundamental of the two edges' glitch areas, 2·f_ch·|glitch_diff| (1.0, 2.7, 0.3, 1.6, 2.7 mV at +50 mV;
+1.5, 1.2, 0.6, 0.5, 4.0 mV at −50 mV). What is left of the ripple is therefore the edge charge at OUT,
+which the RRL does not see as a square wave. On commit 0d3bbc7 (CMS on 5.5 nA) the same runs gave 4.51,
+1.85, 12.7, 1.87, 3.74 mV at +50 mV and 4.13, 1.32, 11.4, 2.36, 4.63 mV at −50 mV, with rst_margin
+21.75–35.75 µs (doc/failures.md 28).
 
 Whole circuit, older figures (the cell before the R34 changes; the current ones are in
 doc/crossings.md), in a private tree at HEAD 30711e7 with that cell (signoff, schematic, five fixed-seed
@@ -196,11 +283,13 @@ at ss_cold, 40.191 dB at ff_hot; chain.ripple_mvpk 0.68, 2.42 and 1.18 mV. At tt
 
 ## Not done yet
 
-- A large DC at OUT (136–240 mV of DSL DC in three of fourteen crossing runs) switches the
-  weak-inversion pair hard every half period, and the ripple then decays with 1.0–1.3 ms (ripple
-  38.7 mV at ff 1.62 V -40 C and 7.8 mV at ss_cold in one sample each). A sense capacitor ahead of
-  CHsns with a switched capacitor to a reference would keep OUT's DC off the integrator; it is not
-  built.
+- XP and XN keep the common mode they had when RST fell: after RST only the back-to-back diodes
+  tie them to CMS. In the quiet runs OUT swings close to both rails after the release. On commit
+  0d3bbc7 (sample 3 at ss_cold, CMS 1.19 V at the release) that took XP to 1.82 V, 0.2 V above
+  VDD. A swing past the rails, or the junctions' leakage at ff_hot, could move that common mode.
+  XP/XN have not been saved in the quiet runs of commit 98e0cac.
+- The chain bench (gain, the 200 Hz tone through C_s) has not been run on the sense capacitors,
+  and R_z's correction of the gain was set before them.
 - At ss_cold the integrator slews (4.2 nA into 20 pF) after OUT leaves the rail, and 110 mV of 10
   kHz was left at FAST's fall in one sample. A faster tail raises the step's undershoot (23 % at a
   0.16 ms step, doc/failures.md 14); a slew boost is not built.
