@@ -221,7 +221,7 @@ rerun on this cell.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| IR's move over the last 50 µs of RST (mV) | -0.03 | -0.25 | -0.00 |
+| IR's move over the last 50 µs of RST (mV) | -0.03 | -0.25 | -0.003 |
 | IR's move from RST's fall to 0.7 ms (mV) | -3.8 | -4.1 | -3.3 |
 | INT − IR just after RST falls (mV) | 3.8 | 7.0 | 3.4 |
 | CMS at RST's fall / after RST (V) | 0.96 / 1.10 | 0.62 / 0.76 | 1.26 / 1.41 |
@@ -245,8 +245,9 @@ The same deck at ss_cold on earlier cells:
 | 0d3bbc7, CMS on 5.5 nA (its own deck, OUT's common mode at VDD/2) | all three | 0.150 | 8.0e-04 | not printed |
 | 0d3bbc7, CMS on 5.5 nA (deck of 98e0cac) | all three | never reached 1/e | 0.47 | 14.5 |
 
-C_g (1.57 pF a side at ss_cold) is the sum of cgg over the six devices on SP in `rrl_dc_ss_cold.sp`
-on commit 0d3bbc7.
+`rrl_dc_C.sp` on commit 98e0cac (XP/XN driven about CMS's level after RST): block current 1.25,
+1.21 and 1.29 µA active and 0.10, 0.06 and 1.41 nA in power-down at tt, ss_cold and ff_hot; C_g,
+the sum of cgg over the six devices on SP, 1.42, 1.57 and 1.33 pF.
 
 Whole circuit at ss_cold on commit 98e0cac, extracted core, five fixed-seed samples:
 `signoff sim signoff/commuta.toml quiet --corner ss_cold --samples 5 --at voff=V -j 2`. The sense
@@ -258,13 +259,23 @@ other mismatch values, so sample N here is not sample N of an earlier commit.
 | +50 mV | 0.88, 2.49, 0.14, 1.81, 2.64 | 294, 982, 1238, 130, 149 | 137, 134, 118, 143, 127 | 50, 135, 15, 78, 137 |
 | −50 mV | 1.47, 1.32, 0.78, 1.11, 4.18 | 178, 1308, 1180, 163, 207 | 137, 134, 118, 143, 127 | 76, 60, 28, 27, 201 |
 
-fast_margin_us reads 0 in every sample, from the DSL's DC at OUT (vos times the gain of 100). In
-every sample OUT's 10 kHz component is at its floor by 1.7 ms, and that floor is close to the
-fundamental of the two edges' glitch areas, 2·f_ch·|glitch_diff| (1.0, 2.7, 0.3, 1.6, 2.7 mV at +50 mV;
-1.5, 1.2, 0.6, 0.5, 4.0 mV at −50 mV). What is left of the ripple is therefore the edge charge at OUT,
-which the RRL does not see as a square wave. On commit 0d3bbc7 (CMS on 5.5 nA) the same runs gave 4.51,
-1.85, 12.7, 1.87, 3.74 mV at +50 mV and 4.13, 1.32, 11.4, 2.36, 4.63 mV at −50 mV, with rst_margin
-21.75–35.75 µs (doc/failures.md 28).
+At tt and ff_hot, +50 mV, on commit 98e0cac (the same command with `--corner tt` and `--corner
+ff_hot`):
+
+| corner | ripple_mvpk, samples 1–5 (mV, max 5) | vos_uv | rst_margin_us (min 50) | glitch_diff_mvus |
+|---|---|---|---|---|
+| tt | 0.69, 1.07, 0.42, 0.95, 0.90 | 300, 445, 1136, 73, 136 | 170, 169, 157, 169, 155 | 52, 74, 35, 45, 58 |
+| ff_hot | 0.39, 0.39, 0.26, 0.78, 0.43 | 230, 322, 994, 3.8, 147 | 181, 180, 180, 182, 173 | 11, 21, 5, 1, 13 |
+
+fast_margin_us reads 0 in every sample but one (ff_hot sample 4, 425 µs, where vos is 3.8 µV), from
+the DSL's DC at OUT (vos times the gain of 100). In the ss_cold samples looked at period by period
+(2 and 5 at +50 mV, 5 at −50 mV), OUT's 10 kHz component stays at a constant floor from 1.7 ms on.
+In all ten ss_cold samples the ripple lies within 0.6 mV of the fundamental of the two edges' glitch
+areas, 2·f_ch·|glitch_diff| (1.0, 2.7, 0.3, 1.6, 2.7 mV at +50 mV; 1.5, 1.2, 0.6, 0.5, 4.0 mV at −50
+mV). What is left of the ripple there is therefore the edge charge at OUT, which the RRL does not
+remove. On commit 0d3bbc7 (CMS on 5.5 nA) the same runs gave 4.51, 1.85, 12.7, 1.87, 3.74 mV at +50
+mV and 4.13, 1.32, 11.4, 2.36, 4.63 mV at −50 mV, with rst_margin 21.75–35.75 µs (doc/failures.md
+28).
 
 Whole circuit, older figures (the cell before the R34 changes; the current ones are in
 doc/crossings.md), in a private tree at HEAD 30711e7 with that cell (signoff, schematic, five fixed-seed
