@@ -11,12 +11,13 @@ clock's edges, with chopper sign s_n = +-1 and vin_n the mean of the input over 
     x   <- clip(x - T/2 [slow(o_n) + FAST (fast(f) + boost(o_n))], +-x_max)
     f   <- o_n + (f - o_n) exp(-T/(2 tau_f))           the FAST pair's input filter
     v   <- clip(v + T/2 [rrl(u_+) + rrl(u_-)], +-v_max)   once a clock period, after its second half
-           u_n = s_n clip(b_k + s_n r, +-out_max)
+           u_+ = u_- = [clip(b_k + r, +-out_max) - clip(b_k - r, +-out_max)] / 2
 
 slow(u) = s_slow tanh(k_slow u / s_slow), fast(u) and rrl(u) alike, are weak-inversion pairs; boost(u) = k_boost sign(u) max(|u| - v_dead, 0) is the FAST booster beyond its dead zone. The
-FAST term uses f's mean over the step. CHsns demodulates OUT: the ripple r becomes a DC at the RRL
-integrator and the baseband b = G vin + G_hp x a square wave, which reaches the integrator's
-baseband only by compressing its pair (rrl is not linear). b_k is b of the clock period's first
+FAST term uses f's mean over the step. OUT reaches CHsns through the RRL's sense capacitors, whose
+DC the chopper's swap of the gate capacitance removes within a few edges (taken as at once here):
+the ripple r becomes a DC at the RRL integrator, and the baseband b = G vin + G_hp x does not reach
+it, except where OUT clips and shortens the ripple's swing. b_k is b of the clock period's first
 half, held through the second, so that the tone's slope between two half periods does not pass as
 a DC (it lies at fch +- 200 Hz, where the integrator averages it out). For the same reason Gm3's
 correction moves once a clock period: INT's swing within a period (its 10 kHz part) is left out. While PD is high and while RST holds the gates and both
@@ -144,7 +145,8 @@ def simulate(p, t_end, voff=0.05, amp=TONE_AMP, f_tone=F_TONE, phase_deg=0.0, ti
         if sign[n] > 0 or n == 0:
             held = base
         o = float(np.clip(base + sign[n] * ripple, -p.out_max, p.out_max))
-        u = sign[n] * float(np.clip(held + sign[n] * ripple, -p.out_max, p.out_max))
+        u = 0.5 * float(np.clip(held + ripple, -p.out_max, p.out_max)
+                        - np.clip(held - ripple, -p.out_max, p.out_max))
         fast = t < t_fast - 1e-12
         f_mean = o + (f - o) * f_mean_weight
         rate = slow_rate(p, o) + (fast_rate(p, f_mean) + boost(p, o) if fast else 0.0)
