@@ -42,16 +42,19 @@ half period n, with chopper sign s_n:
     x  <- clip(x - T/2 [slow(o_n) + FAST (fast(f) + boost(o_n))], +-x_max)
     f  <- o_n + (f - o_n) exp(-T/(2 tau_f))
     v  <- clip(v + T/2 [rrl(u_+) + rrl(u_-)], +-v_max)    once a clock period
+    u_+ = u_- = [clip(b + r, +-out_max) - clip(b - r, +-out_max)] / 2,   b = G vin + G_hp x
 
 slow, fast and rrl are weak-inversion pairs, s tanh(k u / s). boost is the FAST booster beyond its
-dead zone. CHsns demodulates OUT, so the RRL integrator sees the ripple as a DC and the baseband as a
-square wave, which only compresses its pair. The baseband is held through each clock period, so
-that the tone's slope between two half periods does not pass as a DC, and Gm3's correction moves
-once a clock period (INT's 10 kHz swing is left out). While PD is high, and while RST holds the gates
-and both integrators, everything is zero. The sequencer's timing is doc/seq.md's: E0 is the first
-rising clock edge after PD falls (0.125 ms), RST falls at E3 (0.425 ms) and FAST at E15 (1.625 ms).
-The tone that FAST holds when it falls is the difference of G_hp x at that edge between runs with
-and without the tone (`frozen_mv`).
+dead zone. OUT reaches CHsns through the RRL's sense capacitors, whose DC is removed within a few
+chopper edges (taken as at once), so the RRL integrator sees the ripple as a DC and the baseband not
+at all, except where OUT clips and shortens the ripple's swing. Before the sense capacitors the
+baseband reached the integrator as a square wave that compressed its pair (doc/failures.md 27). The
+baseband is held through each clock period, so that the tone's slope between two half periods does
+not pass as a DC, and Gm3's correction moves once a clock period (INT's 10 kHz swing is left out).
+While PD is high, and while RST holds the gates and both integrators, everything is zero. The
+sequencer's timing is doc/seq.md's: E0 is the first rising clock edge after PD falls (0.125 ms), RST
+falls at E3 (0.425 ms) and FAST at E15 (1.625 ms). The tone that FAST holds when it falls is the
+difference of G_hp x at that edge between runs with and without the tone (`frozen_mv`).
 
 **Wake-up time.** OUT and the tone are reduced to means over the chopper's half periods, between the
 clock edges (for the transistors, differences of OUT's integral on the simulator's own points).
@@ -91,6 +94,11 @@ model_blocks --corner tt -j 1` at commit 1076a07.
 | s_rrl | 86.7 V/s | `rrl`, .tran with the input 0.3 V past balance |
 | sigma_vos1, sigma_vos_rrl, sigma_vos_dsl | 0.247, 0.354, 0.751 mV | kit Avt and the drawn areas (cells/gm1.spice, rrl.spice, dsl.spice) |
 
+The RRL's parameters on commit 70b726c (the sense capacitors, `signoff sim signoff/commuta.toml
+model --corner tt -j 1`): vos_rrl 33 uV, a_int 2869, gm3 1.247 uS, v_max 0.391 V, i3_max 144 nA,
+k_rrl 3775 /s, s_rrl 204 V/s, rx 2.76 MOhm. The `rrl` simulation drives XP/XN directly, so C_s is
+not in these figures.
+
 The FAST rate line's delay (tau_f) reads zero at every corner, although the FAST pair sees OUT
 through about 50 us of filter. The fit of s_fast, k_boost and v_dead from three points is rough: at
 ss_cold it gave v_dead = 1.24 V against 0.20-0.31 V at the other corners. Neither moves the wake-up
@@ -106,6 +114,7 @@ chain bench's circuit with voff = 50 mV and the tone at 0 degrees, core extracte
 | tt | 1.575 | 1.625 | 3.08 (met) | 510cf0d |
 | ss_cold | 1.575 | not decided | no figure (bench fails) | 510cf0d |
 | ff_hot | 1.575 | 1.625 | 3.08 (met) | 1076a07 |
+| tt | 1.575 | 1.625 | 3.08 (met) | 70b726c (sense capacitors; model_ripple 1.407 mV) |
 
 At ss_cold the transistors' track_ac stays at 0.49-0.95 % from 1.725 ms to 5.5 ms after PD
 release, then rises to 1.2-1.42 % in the last windows. OUT's ripple swings from -7.2 mV to +4.2 mV
