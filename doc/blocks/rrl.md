@@ -216,8 +216,7 @@ The INT − IR step after RST is the integrator's current through R_z, not a cha
 
 Loop decks on commit 98e0cac (`cd benches/blocks && ngspice -b rrl_loop_C.sp`, schematic, no
 .spiceinit). The three cases of DSL DC at OUT (none, 200 mV from the start, 200 mV from 0.6 ms) give
-the same figures to the digits shown unless a range is given. The other four corners have not been
-rerun on this cell.
+the same figures to the digits shown unless a range is given.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -234,6 +233,18 @@ rerun on this cell.
 | small step: undershoot (% of the step) | 2.1 | 2.9 | 1.5 |
 | XP−XN DC over the three periods from 0.625 ms, 200 mV late (mV) | 25.7, 2.7, 0.6 | 28.4, 2.8, 0.5 | 21.5, 2.5, 0.7 |
 | the same without DC (mV) | 4.4, 1.6, 0.3 | 3.9, 1.4, 0.3 | 4.6, 1.7, 0.4 |
+
+At the R34 crossings, the same decks on commit 98e0cac (ranges over the three cases of DC):
+
+| figure | ss 1.62 V 85 C | ss 1.98 V 85 C | ff 1.98 V -40 C | ff 1.62 V -40 C |
+|---|---|---|---|---|
+| IR's move over the last 50 µs of RST (mV) | -0.10 | -0.13 | 0.005 | 0.003 |
+| CMS at RST's fall (V) / XP/XN common mode at 2.1–2.2 ms (V) | 0.88 / 0.85 | 1.24 / 1.21 | 1.00 / 0.98 | 0.65 / 0.62 |
+| release, 100 nA offset: 1/e time (ms) | 0.187 | 0.176 | 0.146 | 0.162 |
+| residual / offset at 2.1–2.2 ms | -1.6e-04 | -1.8e-04 | 7.9e-04 to 8.9e-04 | 7.6e-04 to 8.8e-04 |
+| small step (25 nA): 1/e time (ms) | 0.207 | 0.196 | 0.160 | 0.177 |
+| small step: area time constant (ms) | 0.154 | 0.143 | 0.100 | 0.114 |
+| small step: undershoot (% of the step) | 0.8 | 0.9 | 4.1 | 3.8 |
 
 The same deck at ss_cold on earlier cells:
 
