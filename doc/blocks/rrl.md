@@ -31,7 +31,7 @@ the demodulated OUT equals the integrator's own input offset, so the ripple left
   a share ρ = (C_s − C_g)/(C_s + C_g) of XP−XN's DC, about 0.2 with C_s = 2.2 pF. OUT's 10 kHz
   ripple, in step with the chopper, needs no charge across an edge and arrives demodulated in full,
   less the share of XP's own parasitic capacitance. The same balance should remove OUT's baseband
-  (the 200 Hz tone) as well; the chain bench has not been run on this cell. C_s much larger than C_g
+  (the 200 Hz tone) as well; the chain runs below show the gain, not the tone at the gates. C_s much larger than C_g
   would make ρ approach −1 and the DC linger; much smaller would slow the ripple's transfer. In the
   loop decks 200 mV of DC arriving at OUT after the release left 28 mV at XP−XN averaged over the
   next chopper period, then 2.8 and 0.5 mV (ss_cold; 3.9, 1.4 and 0.3 mV come from the ripple's own
@@ -288,6 +288,18 @@ remove. On commit 0d3bbc7 (CMS on 5.5 nA) the same runs gave 4.51, 1.85, 12.7, 1
 mV and 4.13, 1.32, 11.4, 2.36, 4.63 mV at −50 mV, with rst_margin 21.75–35.75 µs (doc/failures.md
 28).
 
+Chain on commit f41ba67 (the cell of 98e0cac), nominal, +50 mV: `signoff sim
+signoff/commuta.toml chain --corner C --at voff=0.05 --at sig_deg=D -j 1`.
+
+| corner, tone phase | gain_db (39.5–40.5) | chain.ripple_mvpk | idd_ua (max 40) | track_err_pct (max 1) |
+|---|---|---|---|---|
+| tt, 0° | 40.074 | 0.96 | 38.37 | 91.2 |
+| tt, 90° | 40.070 | 0.80 | 38.37 | 33.4 |
+| ss_cold, 0° | 39.978 | 0.44 | 37.53 | 96.4 |
+
+At tt, 90°, +50 mV the gain read 40.54 dB with the DC-coupled sense (below), now 40.070 dB. The
+settle row misses as before (out of reach, signoff/pending).
+
 Whole circuit, older figures (the cell before the R34 changes; the current ones are in
 doc/crossings.md), in a private tree at HEAD 30711e7 with that cell (signoff, schematic, five fixed-seed
 samples, voff = 0.05): `signoff sim signoff/commuta.toml quiet --corner C --samples 5 -j 2`.
@@ -310,8 +322,8 @@ at ss_cold, 40.191 dB at ff_hot; chain.ripple_mvpk 0.68, 2.42 and 1.18 mV. At tt
   0d3bbc7 (sample 3 at ss_cold, CMS 1.19 V at the release) that took XP to 1.82 V, 0.2 V above
   VDD. A swing past the rails, or the junctions' leakage at ff_hot, could move that common mode.
   XP/XN have not been saved in the quiet runs of commit 98e0cac.
-- The chain bench (gain, the 200 Hz tone through C_s) has not been run on the sense capacitors,
-  and R_z's correction of the gain was set before them.
+- The chain bench has been run on the sense capacitors at three cases only (below); R_z's
+  correction of the gain was set before them and has not been revisited.
 - At ss_cold the integrator slews (4.2 nA into 20 pF) after OUT leaves the rail, and 110 mV of 10
   kHz was left at FAST's fall in one sample. A faster tail raises the step's undershoot (23 % at a
   0.16 ms step, doc/failures.md 14); a slew boost is not built.
