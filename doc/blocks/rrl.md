@@ -297,7 +297,7 @@ signoff/commuta.toml chain --corner C --at voff=0.05 --at sig_deg=D -j 1`.
 | tt, 90° | 40.070 | 0.80 | 38.37 | 33.4 |
 | ss_cold, 0° | 39.978 | 0.44 | 37.53 | 96.4 |
 
-At tt, 90°, +50 mV the gain read 40.54 dB with the DC-coupled sense (below), now 40.070 dB. The
+At tt, 90°, +50 mV the gain read 40.54 dB on the older cell (below), now 40.070 dB. The
 settle row misses as before (out of reach, signoff/pending).
 
 Whole circuit, older figures (the cell before the R34 changes; the current ones are in
