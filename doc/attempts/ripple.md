@@ -151,6 +151,6 @@ PWL sources of the same timing (scratch decks, not committed).
     | 4 | **8.73** | 361 / 632 | 1092 | 2.20 | -1251 / -1117 | 1162 |
 
     Sample 2, 16.3 mV in attempt 7, now reads 2.15 mV. Sample 4 at +50 mV misses with about 109 mV
-    of DSL DC on OUT, so its RRL is compressed as in attempt 7 (doc/failures.md 27 for the cause),
+    of DSL DC on OUT, so its RRL is compressed as in attempt 7 (doc/failures.md 31 for the cause),
     and its two edges differ by 272 mV·µs (2ΔA/T = 5.4 mV in quadrature with the square wave,
     which the RRL does not see). out_glitch_mv reads 143-171 mV and fast_margin_us 0 in every sample.
