@@ -448,7 +448,7 @@ Fix: sense capacitors between OUT and CHsns (2.2 pF a side), their far plates he
 mode CMS during RST (commits 35b8795, 0d3bbc7). The chopper's swap of the gates' own capacitance
 removes the DC that reaches XP/XN after the release (doc/blocks/rrl.md). The same deck on commit
 0d3bbc7 gives 0.150 ms and 0.08 % in all three cases at ss_cold (0.168 ms and 0.04 % at tt, 0.171 ms
-and at most 0.02 % at ff_hot). The common mode CMS of that commit was too weak (28).
+and at most 0.02 % at ff_hot). The common mode CMS of that commit was too weak (32).
 
 ## 32. The sense capacitors' common mode stood 0.5 V high after RST at ss_cold
 Seen: quiet at ss_cold on commit 0d3bbc7 (`signoff sim signoff/commuta.toml quiet --corner ss_cold
