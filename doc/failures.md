@@ -430,3 +430,18 @@ voff=0.05 -j 1` at commit cb49d21 (extracted core): edges −288 and −325 mV·
 difference of 37 mV·µs is within the 175 mV·µs of glitch_diff. With --at voff=-0.05 (the same
 commit) the edges are −290 and −305 mV·µs, ripple_mvpk 0.65 mV, so they no longer depend on the
 offset at tt. Other corners and mismatch samples are in doc/attempts/ripple.md, attempt 9.
+
+## 31. The edges' offset-dependent area follows R_hp's process corner
+Seen: on the extracted core (commit 1460ef1, R_hp 885 µm) D = (A(+50 mV) − A(−50 mV))/2 of each
+chopper edge's area at OUT is about +660 mV·µs at ss_cold, 0 at tt and −400 at ff_hot. Attempt 1 in
+doc/attempts/glitch_edge.md showed that no single length of R_hp keeps every corner within the 600
+mV·µs rows. On the schematic (`signoff sim signoff/commuta.toml quiet --corner tt,ss_cold,ff_hot
+--samples 0 --at voff=0.05,-0.05 --schematic -j 2`, commit 1460ef1) D is −669, −44 and −1188
+mV·µs (rise edge) at tt, ss_cold and ff_hot.
+Cause: R_hp (res_high_po) reads 881.5, 943.1 and 803.6 kΩ at tt, ss_cold and ff_hot, but the 100 kΩ
+source that times Cin's charge stays fixed. With R_hp's length set at ss_cold and ff_hot to give tt's
+881.5 kΩ (scratch copies of the same decks), D is −700 and −542 mV·µs, a spread of 158 against 1144
+mV·µs. CHdsl's plain transmission gates are not the cause. With CHdsl a chop_in the spread was 1127
+mV·µs (attempt 2).
+Fix: none yet. CHdsl stays chop_tg. The options are a per-part trim of R_hp, which moves D by 73-93
+mV·µs per %, or a Chp path whose timing does not rest on a kit resistor.
