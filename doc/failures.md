@@ -486,3 +486,11 @@ mV·µs. CHdsl's plain transmission gates are not the cause. With CHdsl a chop_i
 mV·µs (attempt 2).
 Fix: none yet. CHdsl stays chop_tg. The options are a per-part trim of R_hp, which moves D by 73-93
 mV·µs per %, or a Chp path whose timing does not rest on a kit resistor.
+
+## 34. With the RRL's sense capacitors, zin fell below its row at ss_cold
+Seen: `signoff sim signoff/commuta.toml zin --corner ss_cold -j 1` (extracted core): 3.9457 MOhm
+against 4 on the cell of commit 74d4494, 4.0952 MOhm one commit before the sense capacitors
+(1460ef1). Cause, as far as found: the loss comes with CHsns being fed from OUT through the sense
+capacitors. It does not follow C_s's size (3.9445-3.9475 MOhm for 1.1-4.4 pF) nor the RRL's
+correction (Gm3 disconnected: 3.9425), and it goes with CHsns moved back onto OUT (4.0947);
+doc/attempts/zin.md 5 for the runs. Fix: none yet; zin is listed in signoff/pending.

@@ -25,3 +25,17 @@
    `signoff sim signoff/commuta.toml zin --corner ss_cold -j 1` (extracted core): 4.0426 MOhm at
    commit eb94cb7 (100 fF boost capacitors) and 4.0393 MOhm at commit c4e5c89 (400 fF), against
    4.0485 at commit 8141c14. Met, with 1 % of margin left. Where the 0.2 % went was not found.
+5. The RRL's sense capacitors (commit 74d4494, doc/failures.md 31, 32) took zin below the row at
+   ss_cold. `signoff sim signoff/commuta.toml zin --corner ss_cold -j 1` (extracted core): 4.1066 MOhm
+   at commit 6f6ebc5, 4.0952 at commit 1460ef1 (CHin boosted, its drive tier symmetric), 3.9457 with
+   the sense capacitors (a trial merge of 1460ef1 with the RRL branch, the cell of 74d4494). Copies
+   of 74d4494 with one change each, same command: C_s 4.4 pF a side (w = l = 47) 3.9475 MOhm; C_s
+   1.1 pF (w = l = 23) 3.9445; Gm3's drains on VSS instead of FP/FN (the RRL acting on nothing)
+   3.9425; CHsns back on OUTP/OUTN with the sense capacitors and their common-mode devices left on
+   XP/XN 4.0947. So the loss comes with CHsns being fed through the capacitors, not with C_s's size
+   and not with the RRL's correction; the mechanism was not found in the time. The input current's
+   100 Hz part is 3.6 % larger (also with a linear trend removed: 4.248 against 4.096 MOhm), and its
+   phase is the same (-1.0 against -1.1 degrees). Not mended: the sense capacitors stay, because
+   without them the ripple row misses by up to 105 mV at ss_cold (doc/attempts/ripple.md 9).
+   Next: the input current's packets at each edge with and without the capacitors, and OUT's load
+   at the edges (CHsns's swap through C_s draws its charge from OUT within the edge).
