@@ -209,7 +209,7 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
        by its own loads and one common-mode loop from OUT to Gm1's NCM, CMFB1 and VREF1 removed
        (doc/failures.md 24, with the per-sample table before and after)
      - quiet at every corner, five samples; loop (stab_cm); scripts/sample_levels.py
-     - @R23@
+     - closed: quiet at ss_cold ±50 mV, five samples (hand runs of commit 74d4494's cells), ripple 0.18-2.36 mV; stab_cm in the .ci/run named in the README
    * - R24
      - settle cannot reach 1 % for any untuned servo (the R18 bound confirmed by a linear program)
      - high
@@ -275,9 +275,9 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - high
      - each edge's glitch area and their difference printed by quiet and chain (meas/glitch.py);
        project rows ripple_neg (−50 mV, five samples, every corner) and glitch_diff, glitch_rise and glitch_fall at
-       ±50 mV; @R33fix@
+       ±50 mV; CHin boosted and its drive tier drawn symmetric (R36), the RRL's sense capacitors (doc/failures.md 31, 32); the two edges' difference left at 6-118 mV·µs
      - quiet at ±50 mV, five samples, every corner; tests/test_meas_glitch.py
-     - @R33@
+     - partly closed: ripple met at ±50 mV at every corner and at the eight crossings in hand runs (0.17-2.36 mV); glitch_diff misses its 25 mV·µs (pending glitch_*)
    * - R34
      - at ss, 1.98 V, 85 C the RRL is 2.3 times slower (τ 490 µs) and a sample reads 6.48 mV
      - high
@@ -285,7 +285,7 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
        the mirror preset by a replica during RST (doc/failures.md 25, 26; doc/blocks/rrl.md); the
        crossings run extended to ss at 85 C and ff at −40 C (benches/crossings.toml, doc/crossings.md)
      - make crossings (not in CI); quiet; fast_after_loops
-     - @R34@
+     - closed for the ripple: `make crossings` at commit 74d4494, ripple 0.25-1.86 mV at the eight crossings with two samples (doc/crossings.md); fast_after_loops still open (the DSL's DC)
    * - R35
      - a copy of a run deck draws another mismatch sample
      - low
@@ -296,9 +296,9 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - CHin's on-resistance mismatch sets the edges' glitch difference: CHin's nfets pass 0.81 V
        0.1 V below threshold at ss_cold, σ(ΔRon) 3.45 kΩ
      - critical
-     - @R36fix@
+     - CHin's gates bootstrapped (chop_in, doc/blocks/chop_in.md): σ(ΔRon) 14.7 Ω at ss_cold in benches/blocks/chop_in_mc.sp (schematic); the drive tier drawn symmetric so the extracted edges match (doc/failures.md 27-30)
      - benches/blocks/chop_in_mc.sp (σ(ΔRon)); quiet at ±50 mV
-     - @R36@
+     - closed: edge differences at most 118 mV·µs where they were 272; the rest is R38 and R_hp's corner (doc/failures.md 33)
    * - R37
      - a FAST transconductor chopped at a sub-multiple of fch freezes part of its offset
      - high
@@ -311,20 +311,20 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - each edge's glitch area bounded (glitch_rise and glitch_fall rows) as well as their difference; the chopped
        slow path itself is issue 15's
      - quiet at ±50 mV
-     - @R38@
+     - open: each edge's area reads up to 1280 mV·µs at ss_cold, −50 mV, and follows R_hp's process corner against the fixed source (pending glitch_*; doc/attempts/glitch_edge.md 1-2)
    * - R39
      - the current budget is stale (Gm1 counted 12 + 1 µA, 21.2 µA in the netlist, 36.6 µA drawn)
      - medium
      - recounted from the measured current with CMFB1 and VREF1 removed (doc/blocks/gm1.md)
      - chain (idd_active) at every corner
-     - @R39@
+     - closed: idd_active in the .ci/run named in the README
    * - R40
      - two common-mode loops in series fight for one node (CMFB1 as strong as CMFB2)
      - medium
      - one common-mode loop: CMFB2 senses OUT and acts on Gm1's NCM at most 5 µS from OUT to FP/FN;
        CMFB1 removed; loop.py breaks that loop
      - loop (stab_cm) at every corner
-     - @R40@
+     - closed: stab_cm at every corner in the .ci/run named in the README
    * - F1
      - the gain read 2.8 % high (schematic) and 5 % high (drawn cells extracted)
      - high
