@@ -117,3 +117,32 @@ What misses:
 - fast_after_loops: 0 us everywhere, from OUT's DC (the DSL), and at ss_cold also from the RRL's
   slewing after OUT leaves the rail (110 mV of 10 kHz left at FAST's fall in sample 1).
 - offset_stretch (10 uV): 54-2393 uV, as at the locked corners.
+
+## CHin boosted and the RRL's sense capacitors, two mismatch samples
+
+Commit 74d4494 (CHin's bootstrapped quad with its drive tier symmetric, the RRL's sense capacitors),
+`make crossings` (the quiet part, which stops make because rows miss) and then
+`signoff sim benches/crossings.toml loop pd --corner <the eight> -j 2 --out build/crossings/loop_pd`.
+Extracted core, other blocks from their schematics. Every run has bias_stuck = 0 and fast_margin 0 us.
+
+| corner | sample | ripple (mV, max 5) | vos (uV) | rst_margin (us, min 50) | edges +50 mV (mV·µs) | pm_dm (deg, min 45) | ugf (kHz) | pm_cm (deg, min 45) | ipd (uA, max 0.5) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1 / 2 | 0.40 / 1.38 | 4 / 2815 | 121 / 136 | 354-502 | **38.6** | 69.7 | 74.2 | 0.0008 |
+| ff_hot_lowv | 1 / 2 | 0.91 / 0.25 | 151 / 1937 | 179 / 181 | 831-944 | 70.4 | 35.1 | 64.1 | 0.0142 |
+| ss_passlow | 1 / 2 | 1.40 / 0.59 | 191 / 1941 | 190 / 193 | 1888-2017 | **43.8** | 81.7 | 70.2 | 0.0008 |
+| ff_passhigh | 1 / 2 | 1.86 / 1.08 | 150 / 2778 | 111 / 116 | 2019-2239 | 65.4 | 28.9 | 73.0 | 0.0154 |
+| ss_hot_lowv | 1 / 2 | 1.59 / 0.82 | 177 / 2342 | 139 / 142 | 1095-1279 | 71.0 | 29.3 | 69.4 | 0.0055 |
+| ss_hot_highv | 1 / 2 | 1.07 / 0.61 | 196 / 2346 | 134 / 139 | 1105-1262 | 66.7 | 29.1 | 71.8 | 0.0059 |
+| ff_cold_highv | 1 / 2 | 1.37 / 0.73 | 144 / 2295 | 197 / 183 | 1398-1554 | 71.0 | 43.4 | 67.3 | 0.0011 |
+| ff_cold_lowv | 1 / 2 | 1.12 / 0.58 | 159 / 2288 | 184 / 187 | 1431-1565 | 60.2 | 74.9 | 71.2 | 0.0008 |
+
+The edges are the magnitudes of glitch_rise_mvus and glitch_fall_mvus over both samples.
+What misses:
+- ripple: met at every crossing (0.25-1.86 mV), where 2a8be9a read up to 38.7 mV at ff 1.62 V -40 C.
+- pm_dm at ss_cold and ss_passlow: a defect of the loop bench, not yet mended (signoff/pending
+  stab_main and static_chin_benches). It holds the choppers still, and CHin's bootstrapped lines need
+  clock edges, so in its operating point they sit at about 0 V and CHin is open where its pfets are
+  off too (the cold, slow crossings); the crossover then moves from about 29 to 70-82 kHz.
+- each edge's glitch area: above the 600 mV·µs of glitch_rise and glitch_fall at every crossing but
+  ss_cold, up to 2239 mV·µs where R_hp is at its low corner (ff_passhigh, doc/failures.md 33).
+- fast_after_loops: 0 us everywhere (the DSL's DC).

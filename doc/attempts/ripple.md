@@ -154,3 +154,23 @@ PWL sources of the same timing (scratch decks, not committed).
     of DSL DC on OUT, so its RRL is compressed as in attempt 7 (doc/failures.md 31 for the cause),
     and its two edges differ by 272 mV·µs (2ΔA/T = 5.4 mV in quadrature with the square wave,
     which the RRL does not see). out_glitch_mv reads 143-171 mV and fast_margin_us 0 in every sample.
+11. CHin boosted with its drive tier symmetric (attempt 9) and the RRL's sense capacitors (commit
+    74d4494, doc/failures.md 31, 32) together. Every run is `signoff sim signoff/commuta.toml quiet
+    ... -j 2` with the core extracted; ss_cold in a trial merge of commit 1460ef1 with the RRL's
+    branch at the same RRL cell as 74d4494 (`--corner ss_cold --samples 5 --at voff=0.05,-0.05`), tt
+    and ff_hot at commit 74d4494 (`--corner tt,ff_hot --samples 5 --at voff=0.05,-0.05 -j 6`), the
+    second seed at commit 3a2bff1 (`--corner ss_cold --samples 5 --at voff=0.05 --seed 2`).
+    ripple_mvpk in mV, samples 1-5:
+
+    | corner | +50 mV | -50 mV |
+    |---|---|---|
+    | tt | 0.70, 0.17, 1.01, 0.76, 0.83 | 0.31, 0.89, 0.43, 0.41, 0.52 |
+    | ss_cold | 0.40, 1.38, 0.49, 0.18, 0.42 | 1.07, 0.58, 2.36, 0.62, 0.71 |
+    | ff_hot | 0.94, 0.44, 1.38, 1.38, 1.40 | 0.20, 0.75, 0.60, 0.47, 0.41 |
+    | ss_cold, --seed 2 | 1.71, 1.56, 1.57, 0.31, 0.75 | not run |
+
+    The row is met in all 35 runs, at most 2.36 mV, and at the eight crossings with two samples
+    each (`make crossings` at commit 74d4494: 0.25-1.86 mV, doc/crossings.md). What is left follows
+    the two edges' glitch difference (2·ΔA/T; 118 mV·µs in the 2.36 mV sample). rst_margin reads
+    107-184 us. fast_after_loops is still 0 us in nearly every run (the DSL's DC, design-review R25).
+    The .ci/run figures are in the README.
