@@ -18,7 +18,10 @@ crossover as the angle from -1, which needs no phase unwrapped from there.
 Bench-only operating-point aids, as in the noise bench: 1e13 H from each Gm1 gate to VCMI (a DC
 level, open in the sweep), 1 TOhm across the DSL's integrating nodes, 1 Ohm from the RRL's
 integrator output to its reference, and a nodeset of OUT at VDD/2 (at ss_cold the static operating
-point otherwise settled with OUT's common mode at 0.29 V in some runs).
+point otherwise settled with OUT's common mode at 0.29 V in some runs). CHin's two high lines of
+the phase are held 0.85 VDD above their input (meas.netlist.chin_hold): a still clock gives the
+boost capacitors no edge, and without the hold CHin's nfets were off (at ss_cold 38.6 deg at 70 kHz
+with the input side floating, against about 28 kHz with CHin conducting).
 
 Prints pm_dm_deg, ugf_khz (the differential loop's worst phase and its crossover), pm_cm_deg and
 ugf_cm_khz (the common-mode loop's). Exits non-zero when a run fails.
@@ -35,7 +38,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from meas.io import MeasError  # noqa: E402
 from meas.loop import loop_gain, phase_margin  # noqa: E402
-from meas.netlist import logical_lines  # noqa: E402
+from meas.netlist import chin_hold, logical_lines, subcircuits  # noqa: E402
 
 SENSED = ("OUTP", "OUTN")     # the common-mode loop's sensing gates, in gm2
 
@@ -53,6 +56,7 @@ VCM cm 0 {{vdd/2}}
 RSP cm inp 100k
 RSN cm inn 100k
 xdut vdd 0 inp inn outp outn ibias clk pd rst fast {a_p} {a_n} {b_p} {b_n} commuta_loop
+{hold}
 CLP outp 0 5p
 CLN outn 0 5p
 VTP {b_p} {a_p} DC 0 AC 1 0
@@ -184,7 +188,8 @@ def run(folder, header, netlist, mode, phase):
     work.mkdir(parents=True, exist_ok=True)
     (work / "loop.sp").write_text(DECK.format(mode=mode, phase=phase, header=header, netlist=netlist, root=ROOT,
                                               cells=cells, clk=clk, a_p=a_p, a_n=a_n, b_p=b_p, b_n=b_n,
-                                              angle=angle, start=start))
+                                              angle=angle, start=start,
+                                              hold=chin_hold(subcircuits(netlist_text), phase)))
     done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=work, capture_output=True, text=True)
     (work / "loop.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", done.stdout + done.stderr):

@@ -30,7 +30,10 @@ the gates' DC is set by the reset; the inductor holds it at DC and resonates wit
 transfer and inflated the baseband sources below 3 Hz); 1 TOhm across the DSL's integrating nodes (its loop
 has no DC path through Chp when the choppers stand still); 1 Ohm from the RRL's integrator output to
 its reference (standing still, the RRL would be a DC servo of about 100 Hz on the signal; chopped, its
-integrator sees the signal only at 10 kHz). The nodes these aids name are checked in the netlist.
+integrator sees the signal only at 10 kHz); CHin's two high lines of phase P1 held 0.85 VDD above
+their input by a noiseless controlled source (meas.netlist.chin_hold: a still clock gives the boost
+capacitors no edge, and without it CHin's nfets were off and, at ss_cold, the input side floated).
+The nodes these aids name are checked in the netlist.
 
 Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST; prints vn_uvrms (total), vn_gm1 (the
 gm1 cell, each device in its frame), vn_dsl, vn_src, vn_rrl, vn_gate, vn_base (the rest of the
@@ -48,7 +51,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model.fold import F1, F2, FCH, fold, vrms  # noqa: E402
 from meas.io import MeasError  # noqa: E402
-from meas.netlist import flat_net, flatten, place, subcircuits  # noqa: E402
+from meas.netlist import chin_hold, flat_net, flatten, place, subcircuits  # noqa: E402
 
 F_TOP = 1e6             # Hz, end of the sweeps (at least 500 kHz; whole decades from 0.1 Hz, so
                         # .noise and .ac step alike)
@@ -102,6 +105,7 @@ VSIG sa cm DC 0 AC 1
 RSP sa inp 100k
 RSN cm inn 100k
 xdut vdd 0 inp inn outp outn ibias clk pd rst fast commuta
+{hold}
 CLP outp 0 5p
 CLN outn 0 5p
 LGPB xdut.xcore.gp xdut.vcmi 1e13
@@ -188,7 +192,8 @@ def run_ngspice(folder):
     cells = subcircuits(netlist_text)
     yp, yn = (flat_net(cells, "core", "xgm1", node) for node in ("yp", "yn"))
     placement = core_placement(netlist_text)
-    deck = DECK.format(header=header, netlist=netlist, root=ROOT, f_top=f"{F_TOP:g}", yp=yp, yn=yn)
+    deck = DECK.format(header=header, netlist=netlist, root=ROOT, f_top=f"{F_TOP:g}", yp=yp, yn=yn,
+                      hold=chin_hold(cells, 1))
     (folder / "noise.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "noise.log").write_text(done.stdout + done.stderr)

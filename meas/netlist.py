@@ -266,3 +266,28 @@ def inner_nets(cells, name):
         positional = [w.lower() for w in line.split()[1:] if "=" not in w]
         nets.update(positional[:-1] if line[0].lower() == "x" else positional[:2])
     return nets
+
+
+# CHin's boosted gate lines (cells/chop_in.spice): in phase 1 G1 (restored to A) and G2D (restored
+# to B) are the high lines, in phase 2 G2 and G1D; each rises about 0.85 VDD above its input (the
+# 400 fF boost capacitor against the line's own 60-70 fF). In the core, CHin's A is INN and B is INP.
+CHIN_HIGH = {1: (("g1", "inn"), ("g2d", "inp")), 2: (("g2", "inn"), ("g1d", "inp"))}
+BOOST = 0.85
+
+
+def chin_hold(cells, phase, core="xdut.xcore.", top_nets=None):
+    """Bench lines that hold CHin's two high lines of `phase` at BOOST*vdd above their input, as the
+    clock edges leave them: a still clock gives the boost capacitors no edge, so without these a
+    still-chopper bench (.op, .ac, .noise) sees every line near 0 V and CHin's nfets off. The low
+    lines need nothing: their restore nfets, gated by the held lines, lead them to their input.
+    `top_nets` maps the core's INN and INP to the bench's nets (by default inn and inp)."""
+    if phase not in CHIN_HIGH:
+        raise MeasError(f"CHin has no phase {phase}")
+    top_nets = top_nets or {"inn": "inn", "inp": "inp"}
+    out = [f"* bench aid: CHin's high lines of phase {phase} held {BOOST} VDD above their input"]
+    for line, source in CHIN_HIGH[phase]:
+        node = core + flat_net(cells, "core", "xchin", line)
+        name = line.upper()
+        out.append(f"EHOLD{name} hold_{line} 0 {top_nets[source]} 0 1")
+        out.append(f"VHOLD{name} {node} hold_{line} {{{BOOST}*vdd}}")
+    return "\n".join(out)
