@@ -32,7 +32,7 @@ datasheet is doc/datasheet.md. What is not met or not built stands in `signoff/p
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit @CIC@ (2026-12-24, `CI=true HOME=$(mktemp -d)`): exit @RC@, @TESTS@ tests passed; `signoff run signoff/commuta.toml` ended @VERDICT@ (everything that failed is in `signoff/pending`) with its planted faults caught, and `signoff run signoff/core.toml` @COREV@. Sign-off wall time @SOWALL@ s and the whole CI @CIWALL@ s wall, @CIUSER@ CPU-minutes (user + system) on 8 cores, over the 200 CPU-minutes that a 2-core machine allows in 120 minutes (pending ci_time). The table is signoff's spec/table.md of that run. "On the schematic" is signoff's label: these runs simulate the whole core (capacitor array, choppers, chopper gate, gate bias, Gm1, R_fb, R_hp and their wiring) from its **extraction** and the other blocks from their schematics. Noise is a .noise estimate folded by the model, with the choppers held still; at ss_cold that bench leaves CHin's bootstrapped switches open, so the noise and stab_main figures there are the bench's, not the circuit's (pending static_chin_benches). The model rows come from the model with its parameters from block simulations; the sequencer rows from its RTL in Icarus and its routed layout (OpenROAD). The datasheet (doc/datasheet.md) gives min, typical and max of every row from the same run, and the glitch at OUT per corner.
+Run: `.ci/run` on a clean clone of commit @CIC@ (2026-12-24, `CI=true HOME=$(mktemp -d)`): exit @RC@, @TESTS@ tests passed; `signoff run signoff/commuta.toml` ended @VERDICT@ (everything that failed is in `signoff/pending`) with its planted faults caught, and `signoff run signoff/core.toml` @COREV@. Sign-off wall time @SOWALL@ s and the whole CI @CIWALL@ s wall, @CIUSER@ CPU-minutes (user + system) on 8 cores, over the 200 CPU-minutes that a 2-core machine allows in 120 minutes (pending ci_time). The table is signoff's spec/table.md of that run. "On the schematic" is signoff's label: these runs simulate the whole core (capacitor array, choppers, chopper gate, gate bias, Gm1, R_fb, R_hp and their wiring) from its **extraction** and the other blocks from their schematics. Noise is a .noise estimate folded by the model, with the choppers held still and CHin's boosted gate lines held at their in-phase level, as in the loop bench (doc/failures.md 35). The model rows come from the model with its parameters from block simulations; the sequencer rows from its RTL in Icarus and its routed layout (OpenROAD). The datasheet (doc/datasheet.md) gives min, typical and max of every row from the same run, and the glitch at OUT per corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

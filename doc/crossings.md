@@ -139,10 +139,27 @@ Extracted core, other blocks from their schematics. Every run has bias_stuck = 0
 The edges are the magnitudes of glitch_rise_mvus and glitch_fall_mvus over both samples.
 What misses:
 - ripple: met at every crossing (0.25-1.86 mV), where 2a8be9a read up to 38.7 mV at ff 1.62 V -40 C.
-- pm_dm at ss_cold and ss_passlow: a defect of the loop bench, not yet mended (signoff/pending
-  stab_main and static_chin_benches). It holds the choppers still, and CHin's bootstrapped lines need
-  clock edges, so in its operating point they sit at about 0 V and CHin is open where its pfets are
-  off too (the cold, slow crossings); the crossover then moves from about 29 to 70-82 kHz.
+- pm_dm at ss_cold and ss_passlow: a defect of the loop bench, mended at commit 762b605 (doc/failures.md
+  35). It held the choppers still, and CHin's bootstrapped lines need clock edges, so in its
+  operating point they sat at about 0 V and CHin was open where its pfets are off too (the cold,
+  slow crossings); the crossover then moved from about 29 to 70-82 kHz. The rerun with the lines
+  held is in the table below.
 - each edge's glitch area: above the 600 mV·µs of glitch_rise and glitch_fall at every crossing but
   ss_cold, up to 2239 mV·µs where R_hp is at its low corner (ff_passhigh, doc/failures.md 33).
 - fast_after_loops: 0 us everywhere (the DSL's DC).
+
+### The loop with CHin's lines held (commit 762b605)
+
+`signoff sim benches/crossings.toml loop --corner <the eight> -j 3`, extracted core, the loop bench
+holding CHin's two high lines of the held phase at their in-phase level (doc/failures.md 35).
+
+| corner | pm_dm (deg, min 45) | ugf (kHz) | pm_cm (deg, min 45) | ugf_cm (kHz) |
+|---|---|---|---|---|
+| ss_cold | 65.0 | 33.0 | 75.3 | 52.2 |
+| ff_hot_lowv | 68.6 | 34.8 | 64.1 | 83.0 |
+| ss_passlow | 68.6 | 40.7 | 70.9 | 81.6 |
+| ff_passhigh | 64.5 | 28.8 | 73.0 | 55.0 |
+| ss_hot_lowv | 65.4 | 28.3 | 69.5 | 53.9 |
+| ss_hot_highv | 65.0 | 28.9 | 71.8 | 56.8 |
+| ff_cold_highv | 67.3 | 42.3 | 67.4 | 88.4 |
+| ff_cold_lowv | 68.2 | 40.5 | 71.8 | 80.8 |

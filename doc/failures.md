@@ -494,3 +494,18 @@ against 4 on the cell of commit 74d4494, 4.0952 MOhm one commit before the sense
 capacitors. It does not follow C_s's size (3.9445-3.9475 MOhm for 1.1-4.4 pF) nor the RRL's
 correction (Gm3 disconnected: 3.9425), and it goes with CHsns moved back onto OUT (4.0947);
 doc/attempts/zin.md 5 for the runs. Fix: none yet; zin is listed in signoff/pending.
+
+## 35. The still-chopper benches left CHin open
+Seen: the loop bench read pm_dm 38.6 deg at 70 kHz at ss_cold (43.8 at ss_passlow) and the noise
+bench 3.96 uVrms at ss_cold, while the chopped circuit showed nothing of either. The .op of the
+ss_cold loop deck had CHin's gate lines G1 and G2 at about 35 uV.
+Cause: the loop and noise benches hold the clock still. CHin's nfet gates are boost capacitors'
+top plates that rise only on a clock edge, so with no edge every line stays near 0 V and CHin's
+nfets are off. At the slow, cold corners its pfets are off as well, the input side floats, the
+feedback factor rises and the crossover moves up. The noise run loses the path from the source.
+Fix: both benches hold the two high lines of the held phase 0.85 VDD above their input, by a
+controlled source in the bench (meas.netlist.chin_hold, tests/test_chin_hold.py). The low lines
+are led to their input by their own restore nfets. Commit 762b605, extracted core,
+`signoff sim signoff/commuta.toml loop --corner ss_cold -j 1` and `... loop noise --corner tt,ff_hot -j 4`:
+pm_dm 65.0, 67.1 and 68.3 deg at ss_cold, tt and ff_hot (crossover 33.0, 32.9 and 35.6 kHz); noise
+`... noise --corner ss_cold -j 1`: 0.723 uVrms at ss_cold, 0.811 at tt and 0.906 at ff_hot.
