@@ -490,7 +490,21 @@ mV·µs per %, or a Chp path whose timing does not rest on a kit resistor.
 ## 34. With the RRL's sense capacitors, zin fell below its row at ss_cold
 Seen: `signoff sim signoff/commuta.toml zin --corner ss_cold -j 1` (extracted core): 3.9457 MOhm
 against 4 on the cell of commit 74d4494, 4.0952 MOhm one commit before the sense capacitors
-(1460ef1). Cause, as far as found: the loss comes with CHsns being fed from OUT through the sense
-capacitors. It does not follow C_s's size (3.9445-3.9475 MOhm for 1.1-4.4 pF) nor the RRL's
-correction (Gm3 disconnected: 3.9425), and it goes with CHsns moved back onto OUT (4.0947);
-doc/attempts/zin.md 5 for the runs. Fix: none yet; zin is listed in signoff/pending.
+(1460ef1).
+Cause: before the sense capacitors the RRL integrated the signal. CHsns, DC-coupled to OUT, turned
+OUT's 100 Hz baseband into a 10 kHz square wave at the integrator, INT ramped within each half
+period, and Gm3 fed the ramp into FP/FN. The main loop cancelled it with a gate residual of the
+input's sign (37 uV per mV of input at the edges) while OUT sagged 6 % towards each edge, so Cin
+gave back 3.5 % of each edge's charge before the next one. The 4.0952 MOhm was flattered by that
+error. With Gm3 off, the DC-coupled sense reads 3.9414 MOhm, and with the RRL taking nothing from
+OUT 3.9430 (doc/attempts/zin.md 6). With the sense capacitors the gates are within 1 uV of their
+mark at every edge, and 3.946 MOhm is the input network's own figure. Each edge takes 12.04 fC for
+1 mV, so C_eff = 12.0 pF against Cin = 11.45 pF at ss (cap_mim at its high corner, 114.5 fF a unit
+against 100 fF at tt) and 288 fF of TIN wiring. On this bench zin is about 1/(2 f_ch C_eff) - 2 R_s,
+and the row at ss_cold needs C_eff of at most 11.9 pF.
+Fix: none in the RRL, whose sense capacitors stay. The row needs about 0.15 pF less on each TIN
+node at ss_cold (0.4 pF for 2 % of margin), from smaller units for every capacitor of the array
+(the ratios kept) or from less TIN wiring. Units of 6.84 um instead of 6.92 (2.2 % less area), set
+in a scratch copy of the extracted netlist with the wiring unchanged, read 4.0359 MOhm. Not done
+yet: the array's redraw moves the gain ratio, noise and the edge timing through R_hp Chp and
+R_fb Cfb. zin stays in signoff/pending.

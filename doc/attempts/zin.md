@@ -39,3 +39,31 @@
    without them the ripple row misses by up to 105 mV at ss_cold (doc/attempts/ripple.md 9).
    Next: the input current's packets at each edge with and without the capacitors, and OUT's load
    at the edges (CHsns's swap through C_s draws its charge from OUT within the edge).
+6. Mechanism of attempt 5 (diagnostic runs, no fix tried). The run folder came from `signoff sim
+   signoff/commuta.toml zin --corner ss_cold -j 1 --out build/zin_base` at commit 202a151 (extracted
+   core; stopped once signoff had written its netlists). Scratch copies of its deck, each with one
+   edit in the copied cells.spice and the raw vectors written before `linearize`, were run with
+   `SPICE_USERINIT_DIR=build/zin_base/spice ngspice -b run.sp` and read with `python3 -m meas.zin`.
+   The 100 Hz part of each quantity was taken at every chopper edge (P1R or P2R falling) over the
+   last 10 ms, from the simulator's own points.
+
+   | copy | edit | zin | charge per edge | gate residual before the edge | OUT before the edge |
+   |---|---|---|---|---|---|
+   | A | none (sense capacitors) | 3.9457 MOhm | 12.04 fC | 0.7 uV | 99.6 mV |
+   | B | CHsns on OUTP/OUTN | 4.0947 MOhm | 11.63 fC | 37 uV | 93.6 mV |
+   | B2 | as B, Gm3's drains on VSS | 3.9414 MOhm | 12.06 fC | 0.1 uV | 99.7 mV |
+   | N | CHsns held in P1, Gm3's drains on VSS | 3.9430 MOhm | 12.05 fC | -0.1 uV | 99.7 mV |
+
+   Figures are the 100 Hz parts in phase with the source (1 mV). The gate residual is GP-GN in
+   Gm1's frame. In A and B the charge is the same up to 15 us after the edge (12.27 and 12.30 fC).
+   In B, OUT then falls from 100 mV at 25 us to 94 mV at the next edge, the gates follow with the
+   input's sign, and Cin gives back 0.67 fC (0.23 fC in A). The DC-coupled sense let the RRL
+   integrate the signal: CHsns turned OUT's baseband into a 10 kHz square wave at the integrator,
+   and Gm3 fed the ramp into FP/FN. With Gm3 off (B2), B reads as A does. With the RRL taking
+   nothing from OUT and giving nothing to FP/FN (N), the figure is A's again. Therefore 4.0952 MOhm
+   was flattered by the RRL acting on the signal, and 3.946 MOhm is the input network's own figure
+   at ss_cold (doc/failures.md 34). No change to CHsns, C_s or the edge timing can raise it without
+   letting the loop follow the input again, so none of the three tries was spent there.
+   What-if, not a design change: copy A with every 6.92 um unit of the array (Cin, Cfb, Chp and the
+   dummies; not the chopper gate's delay capacitor) set to 6.84 um in the extracted netlist, wiring
+   unchanged (2.2 % less area per unit), read 4.0359 MOhm (11.79 fC per edge).
