@@ -67,3 +67,7 @@
    What-if, not a design change: copy A with every 6.92 um unit of the array (Cin, Cfb, Chp and the
    dummies; not the chopper gate's delay capacitor) set to 6.84 um in the extracted netlist, wiring
    unchanged (2.2 % less area per unit), read 4.0359 MOhm (11.79 fC per edge).
+
+   Decision after attempt 6: the array's units stay at 100 fF, since the specification sets Cin at
+   10 pF. The lever left is the TIN wiring (288 fF a node, of which about 150 fF must go), which
+   belongs to the core's redraw (issue 14).
