@@ -275,19 +275,18 @@ CHIN_HIGH = {1: (("g1", "inn"), ("g2d", "inp")), 2: (("g2", "inn"), ("g1d", "inp
 BOOST = 0.85
 
 
-def chin_hold(cells, phase, core="xdut.xcore.", top_nets=None):
+def chin_hold(cells, phase, core="xdut.xcore."):
     """Bench lines that hold CHin's two high lines of `phase` at BOOST*vdd above their input, as the
     clock edges leave them: a still clock gives the boost capacitors no edge, so without these a
     still-chopper bench (.op, .ac, .noise) sees every line near 0 V and CHin's nfets off. The low
     lines need nothing: their restore nfets, gated by the held lines, lead them to their input.
-    `top_nets` maps the core's INN and INP to the bench's nets (by default inn and inp)."""
+    The bench's nets inn and inp are the core's INN and INP."""
     if phase not in CHIN_HIGH:
         raise MeasError(f"CHin has no phase {phase}")
-    top_nets = top_nets or {"inn": "inn", "inp": "inp"}
     out = [f"* bench aid: CHin's high lines of phase {phase} held {BOOST} VDD above their input"]
     for line, source in CHIN_HIGH[phase]:
         node = core + flat_net(cells, "core", "xchin", line)
         name = line.upper()
-        out.append(f"EHOLD{name} hold_{line} 0 {top_nets[source]} 0 1")
+        out.append(f"EHOLD{name} hold_{line} 0 {source} 0 1")
         out.append(f"VHOLD{name} {node} hold_{line} {{{BOOST}*vdd}}")
     return "\n".join(out)
