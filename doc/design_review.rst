@@ -409,3 +409,37 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - tests/test_model_params.py (a run folder with capitals); the model bench ran at every corner in
        the ``.ci/run`` of commit 2af9cce (model_wake 3.08 % at tt; not decided at ss_cold and ff_hot)
      - closed (model_wake stays open)
+   * - F10
+     - the loop and noise benches hold the clock still, so CHin's boost capacitors never see an edge:
+       every boosted gate line sat near 0 V and CHin was open (pm_dm 38.6 deg at 70 kHz and noise
+       3.96 uVrms at ss_cold, both the bench's)
+     - high
+     - the benches hold the two high lines of the held phase 0.85 VDD above their input
+       (meas.netlist.chin_hold; doc/failures.md 35)
+     - tests/test_chin_hold.py (an ngspice case of known answer); stab_main 64.96-68.27 deg and noise
+       0.723-0.906 uVrms at tt, ss_cold and ff_hot in the ``.ci/run`` of commit 9593a21; pm_dm
+       64.5-68.6 deg at the eight crossings (doc/crossings.md); the fault gm2_miller_tenth caught
+     - closed
+   * - F11
+     - benches/quiet.sp named Gm1's wake-up nodes by the extracted core's flat names, so
+       ``quiet --schematic`` ended in an ngspice error
+     - low
+     - the nodes are read under both names, and the deck stops with an error when neither exists
+     - hand runs of quiet at tt (nominal, +50 mV), extracted and schematic, at commit f6b69a5
+     - closed
+   * - F12
+     - zin at ss_cold, 3.9457 MOhm against 4: the 4.0952 before the RRL's sense capacitors was
+       flattered by the RRL integrating the signal; the input network's own figure is set by Cin at
+       the MIM's high corner and 288 fF of TIN wiring (C_eff 12.0 pF a node, at most 11.9 needed)
+     - medium
+     - none yet: Cin stays at the specification's 10 pF; the TIN wiring is to be cut in the core's
+       redraw (issue 14); doc/attempts/zin.md 6, doc/failures.md 34
+     - zin in the ``.ci/run`` of commit 9593a21
+     - open
+   * - F13
+     - ngspice's default gmin hides about 50 mV of OUT's DC through FAST: with gmin = 1e-15, quiet at
+       tt (nominal, +50 mV) read vos 500.6 uV against 3.16
+     - medium
+     - none yet: the DSL's offset work (issue 15); the benches keep the default gmin until then
+     - one hand run of quiet in a scratch copy at commit f6b69a5 (signoff/pending gmin)
+     - open
