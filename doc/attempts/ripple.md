@@ -173,4 +173,11 @@ PWL sources of the same timing (scratch decks, not committed).
     each (`make crossings` at commit 74d4494: 0.25-1.86 mV, doc/crossings.md). What is left follows
     the two edges' glitch difference (2·ΔA/T; 118 mV·µs in the 2.36 mV sample). rst_margin reads
     107-184 us. fast_after_loops is still 0 us in nearly every run (the DSL's DC, design-review R25).
+
+    Second seed at both offsets, outside CI, at commit ea16955 (extracted core): `signoff sim
+    signoff/commuta.toml quiet --corner ss_cold --samples 5 --at voff=0.05,-0.05 --seed 2 -j 8`.
+    ripple_mvpk 1.67, 1.69, 1.56, 0.29 and 0.76 mV at +50 mV and 0.43, 1.00, 0.91, 0.80 and 1.54 mV
+    at -50 mV (samples 1-5), so ripple and ripple_neg hold with this seed too. In the same runs
+    rst_after_bias reads 110-133 us (at least 50) and bias_start 0; fast_after_loops, the glitch
+    rows and offset_stretch miss as in CI.
     The .ci/run figures are in the README.
