@@ -443,3 +443,10 @@ States: **closed** (the fix is in and its run or test shows it at every corner t
      - none yet: the DSL's offset work (issue 15); the benches keep the default gmin until then
      - one hand run of quiet in a scratch copy at commit f6b69a5 (signoff/pending gmin)
      - open
+   * - F14
+     - README and datasheet called Commuta settled 2 ms after wake-up, while the settle row reads up
+       to 117.1 %
+     - low
+     - both now state the miss and its figure
+     - settle in the ``.ci/run`` of commit 9593a21
+     - closed

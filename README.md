@@ -3,10 +3,13 @@
 Commuta is a chopper-stabilised, capacitively coupled instrumentation amplifier on SKY130 with a
 ripple-reduction loop: the biopotential front end of a wearable microcontroller that wakes it in short
 bursts. Gain 100 (40 dB) from the electrodes (100 kOhm a leg, up to ±50 mV of electrode offset) to a
-differential output at VDD/2, 0.5–100 Hz, chopped at 10 kHz, 1.62–1.98 V, -40 to 85 C, 40 µA, and
-settled 2 ms after power-down is released. The specification and the plan are the product
-specification (Commuta specification) and its architecture (Commuta architecture: blocks, ports and
-budgets); this repository holds the circuits, benches, logic, measurements and sign-off configuration.
+differential output at VDD/2, 0.5–100 Hz, chopped at 10 kHz, 1.62–1.98 V, -40 to 85 C, 40 µA. From
+2 ms after power-down is released its gain and ripple meet the specification, but OUT's DC still
+differs from gain times input by up to 117.1 % of the output's peak and decays with the 0.5 Hz corner,
+so the settling row is missed (extracted core, `.ci/run` of commit 9593a21, signoff/pending). The
+specification and the plan are the product specification (Commuta specification) and its architecture
+(Commuta architecture: blocks, ports and budgets); this repository holds the circuits, benches,
+logic, measurements and sign-off configuration.
 
 State: **model, flow and datasheet** (issue 7). Every block is a hand-written transistor schematic;
 the core (capacitor array, choppers, chopper gate, gate bias, Gm1, R_fb, R_hp) is drawn by

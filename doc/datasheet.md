@@ -3,7 +3,10 @@
 Commuta is a chopper-stabilised, capacitively coupled instrumentation amplifier (CCIA) on SKY130 with
 a ripple-reduction loop (RRL) and a DC servo loop (DSL). It is the biopotential front end of a wearable
 microcontroller, which wakes it in short bursts: gain 100 (40 dB) over 0.5-100 Hz from electrodes with
-up to ±50 mV of offset, chopped at 10 kHz, settled about 2 ms after power-down is released.
+up to ±50 mV of offset, chopped at 10 kHz. From 2 ms after power-down is released its gain and ripple
+meet the specification, but OUT's DC still differs from gain times input by up to 117.1 % of the
+output's peak and decays with the 0.5 Hz corner, so the settling row is missed (extracted core,
+`.ci/run` of commit 9593a21, signoff/pending).
 
 Every figure on this page names the run that made it and what was simulated:
 - **extracted**: the core (capacitor array, choppers, chopper gate, gate bias, Gm1, R_fb, R_hp and their

@@ -4,7 +4,7 @@
 integrator, a separate FAST integrator switched make-before-break, a T-switch reset, a resistive CM
 sense, large buffers) with a degenerated slew booster. The redesign's first booster made the FAST loop
 oscillate in the whole circuit (doc/failures.md 13). The booster described below keeps its slope
-bounded, and the whole circuit now settles at tt, ss_cold and ff_hot.
+bounded, and the FAST loop no longer oscillates in the whole circuit at tt, ss_cold and ff_hot.
 
 `cells/dsl.spice`, `.subckt dsl OUTP OUTN VDP VDN FAST RST NBIAS PD VDD VSS`
 
